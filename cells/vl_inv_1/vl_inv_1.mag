@@ -38,6 +38,9 @@ port 3 nsew power bidirectional abutment
 rlabel metal1 0 -44 288 44 0 VSS
 port 4 nsew ground bidirectional abutment
 << properties >>
+string LEFclass CORE
+string LEFsite vl_site12t
+string LEFsymmetry X Y
 string FIXED_BBOX 0 0 288 1008
 string MASKHINTS_PSD 0 504 288 972
 << end >>

@@ -11,8 +11,8 @@ rect 0 -30 192 30
 << nsubdiff >>
 rect 48 978 144 1038
 << psubdiffcont >>
-rect 44 -16 76 16
-rect 116 -16 148 16
+rect 32 -16 64 16
+rect 128 -16 160 16
 << nsubdiffcont >>
 rect 80 992 112 1024
 << metal1 >>
@@ -24,6 +24,9 @@ port 1 nsew power bidirectional abutment
 rlabel metal1 0 -44 192 44 0 VSS
 port 2 nsew ground bidirectional abutment
 << properties >>
+string LEFclass CORE WELLTAP
+string LEFsite vl_site12t
+string LEFsymmetry X Y
 string FIXED_BBOX 0 0 192 1008
 string MASKHINTS_PSD 0 504 192 972
 << end >>

@@ -1,0 +1,3 @@
+// vl_tap: well tap, no logic.
+module vl_tap ();
+endmodule

@@ -1,0 +1,40 @@
+# The kit, as the flow uses it: paths under $PDK_ROOT and the characterization corners.
+# Every script and test reads these; a missing piece is reported as `nokit: <what>`.
+namespace eval kit {
+    variable name ihp-sg13g2
+    variable paths {
+        magicrc   libs.tech/magic/ihp-sg13g2.magicrc
+        drc       libs.tech/klayout/tech/drc/run_drc.py
+        lvs       libs.tech/klayout/tech/lvs/run_lvs.py
+        spiceinit libs.tech/ngspice/.spiceinit
+        mosmodels libs.tech/ngspice/models/cornerMOSlv.lib
+        netgen    libs.tech/netgen/ihp-sg13g2_setup.tcl
+        techlef   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+        sclef     libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+        scgds     libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+        sclib_typ libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+        sccdl     libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+    }
+    # Liberty corners, named like the kit's files: name {model-section vdd temp}
+    variable corners {
+        typ_1p20V_25C   {mos_tt 1.20 25}
+        slow_1p08V_125C {mos_ss 1.08 125}
+    }
+    proc root {} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }
+        return [file join $::env(PDK_ROOT) $kit::name]
+    }
+    proc path {key} { return [file join [root] [dict get $kit::paths $key]] }
+    # Exit with `nokit: ...` (status 2) unless every named kit file is there.
+    proc require {args} {
+        set miss {}
+        if {[root] eq ""} { lappend miss "PDK_ROOT (unset)" }
+        foreach k $args {
+            if {[root] eq "" || ![file exists [path $k]]} { lappend miss "$k ([dict get $kit::paths $k])" }
+        }
+        if {[llength $miss]} {
+            puts "nokit: missing [join $miss {, }] under PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {}}]"
+            exit 2
+        }
+    }
+}

@@ -1,0 +1,53 @@
+# Shared by the tests: repo paths, the kit, running the flow's own scripts, and the verdict.
+# A test runs in its own empty folder (the current directory); REPO is the repository.
+set repo $env(REPO)
+source $repo/tech/kit.tcl
+source $repo/tech/template.tcl
+set build $repo/build
+set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set errors {}
+proc fail {msg} { global errors; lappend errors $msg; puts "FAIL: $msg" }
+proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { fail $msg } }
+proc finish {} {
+    global errors
+    if {[llength $errors]} { puts "[llength $errors] check(s) failed"; exit 1 }
+    puts ok; exit 0
+}
+# A build output the test reads: missing means the build did not run (a failure, not a skip).
+proc built {rel} {
+    global build
+    if {![file exists $build/$rel]} { puts "FAIL: build output $rel missing (run make)"; exit 1 }
+    return $build/$rel
+}
+proc magic {script args} {
+    # args: env pairs; runs a flow script in the current folder
+    set e {}
+    foreach {k v} $args { lappend e $k=$v }
+    return [exec env {*}$e magic -dnull -noconsole -rcfile [kit::path magicrc] $script 2>@1]
+}
+# The flow's DRC on one GDS: returns {} when clean, else the violation lines.
+proc drc {gds cell dir} {
+    global repo
+    if {[catch {exec tclsh $repo/scripts/drc.tcl $gds $cell $dir} out]} { return [split $out \n] }
+    return {}
+}
+# netgen LVS through scripts/lvs.tcl: returns PASS or FAIL: <why>
+proc lvs {layout lcell schem scell tag} {
+    global repo
+    catch {exec env LAYOUT=$layout LCELL=$lcell SCHEM=$schem SCELL=$scell OUT=[pwd]/$tag.rpt \
+        SETUP=[kit::path netgen] netgen -batch source $repo/scripts/lvs.tcl > $tag.log 2>@1}
+    if {![file exists $tag.rpt.verdict]} { return "FAIL: netgen wrote no verdict" }
+    set f [open $tag.rpt.verdict]; set v [string trim [read $f]]; close $f
+    return $v
+}
+# A copy of the cell folders with one cell's .mag changed by a regsub; returns the copy's path.
+proc damaged {cell pattern replacement} {
+    global repo
+    file mkdir cells
+    foreach d [glob -type d $repo/cells/*] { file copy -force $d cells/ }
+    set p cells/$cell/$cell.mag
+    set f [open $p]; set t [read $f]; close $f
+    if {![regsub -line $pattern $t $replacement t]} { puts "FAIL: damage pattern not found: $pattern"; exit 1 }
+    set f [open $p w]; puts -nonewline $f $t; close $f
+    return [file normalize cells]
+}
