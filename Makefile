@@ -40,7 +40,11 @@ verilog: liberty
 update: all
 	cp $(B)/lib/vireo_link.lef $(B)/lib/vl_site12t.lef $(B)/lib/*.lib $(B)/lib/vireo_link.v lib/
 
-test: all
+# Builds first when the kit is there (a failed build leaves its checks to fail, so the harness
+# still reports); without the kit every test reports `nokit`.
+test:
+	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -j$(NPROC) all || echo "BUILD FAILED"; \
+	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; fi
 	tclsh tests/run.tcl -jobs $(NPROC)
 
 clean:

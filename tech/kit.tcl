@@ -20,6 +20,18 @@ namespace eval kit {
         typ_1p20V_25C   {mos_tt 1.20 25}
         slow_1p08V_125C {mos_ss 1.08 125}
     }
+    # Characterization grid and thresholds, read by scripts/characterize.tcl, liberty.tcl, verilog.tcl.
+    # Input slews are 20-80 % times in ns, loads in pF for drive 1 (scaled by a cell's drive, the
+    # _N ending its name).  The kit's own 7x7 sg13g2 grid, so our tables compare point for point.
+    # specify: the table point (0-based slew index, load index) whose delays go into the Verilog.
+    variable char {
+        slews    {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        loads    {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+        slew_lo  20
+        slew_hi  80
+        delay_th 50
+        specify  {1 1}
+    }
     proc root {} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }
         return [file join $::env(PDK_ROOT) $kit::name]

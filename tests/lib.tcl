@@ -34,20 +34,46 @@ proc drc {gds cell dir} {
 # netgen LVS through scripts/lvs.tcl: returns PASS or FAIL: <why>
 proc lvs {layout lcell schem scell tag} {
     global repo
+    if {![file exists $layout]} { return "ERROR: no layout netlist $layout" }
     catch {exec env LAYOUT=$layout LCELL=$lcell SCHEM=$schem SCELL=$scell OUT=[pwd]/$tag.rpt \
         SETUP=[kit::path netgen] netgen -batch source $repo/scripts/lvs.tcl > $tag.log 2>@1}
-    if {![file exists $tag.rpt.verdict]} { return "FAIL: netgen wrote no verdict" }
+    if {![file exists $tag.rpt.verdict]} { return "ERROR: netgen wrote no verdict (see $tag.log)" }
     set f [open $tag.rpt.verdict]; set v [string trim [read $f]]; close $f
     return $v
 }
-# A copy of the cell folders with one cell's .mag changed by a regsub; returns the copy's path.
+# A copy of the cell folders with one cell's .mag changed by a regsub (whole lines: the pattern
+# may span lines with \n; an empty replacement drops the lines); returns the copy's path.
 proc damaged {cell pattern replacement} {
     global repo
     file mkdir cells
     foreach d [glob -type d $repo/cells/*] { file copy -force $d cells/ }
     set p cells/$cell/$cell.mag
     set f [open $p]; set t [read $f]; close $f
-    if {![regsub -line $pattern $t $replacement t]} { puts "FAIL: damage pattern not found: $pattern"; exit 1 }
+    if {![regsub "(?n)^$pattern\n" $t [expr {$replacement eq "" ? "" : "$replacement\n"}] t]} { puts "FAIL: damage pattern not found: $pattern"; exit 1 }
     set f [open $p w]; puts -nonewline $f $t; close $f
     return [file normalize cells]
+}
+# Extract one cell (between taps) with the flow's script into ./ext; returns the folder.
+proc extract {cell {cells ""}} {
+    global repo
+    file mkdir ext
+    set e [list CELL $cell]
+    if {$cells ne ""} { lappend e CELLS_DIR $cells }
+    set here [pwd]; cd ext
+    catch {magic $repo/scripts/extract.tcl {*}$e} out
+    cd $here
+    return [file normalize ext]
+}
+# The flow's functional check of an extracted netlist: returns {} or the mismatch lines.
+proc funcsim {cell netlist corner dir} {
+    global repo
+    if {[catch {exec tclsh $repo/scripts/funcsim.tcl -cell $cell -netlist $netlist -corner $corner -dir $dir} out]} {
+        return [split $out \n]
+    }
+    return {}
+}
+# Logic cells (everything but the tap), from the cell folders.
+proc logic_cells {} {
+    global repo
+    lsort [lsearch -all -inline -not [lmap d [glob -type d $repo/cells/*] {file tail $d}] ${tpl::prefix}tap]
 }

@@ -56,6 +56,8 @@ foreach sdir [lsort -dictionary [glob -nocomplain -type d $repo/tests/stage*]] {
 }
 set f [open $repo/docs/open-figures.md]; set open [read $f]; close $f
 puts "\n== open figures (docs/open-figures.md)\n[string trim $open]\n"
-puts "wall time [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s on $opt(-jobs) jobs"
+set wall "tests [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+if {[info exists env(CI_START)]} { append wall ", build and tests [expr {[clock seconds] - $env(CI_START)}] s" }
+puts "wall time: $wall on $opt(-jobs) jobs ([exec nproc] cores)"
 puts "$pass passed, $failed failed, $skip skipped"
 exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,17 @@
+# With the kit missing (PDK_ROOT an empty folder), every other test says `nokit`, names what is
+# missing, and exits 2 (skipped); it must neither pass nor fail.
+source $env(REPO)/tests/lib.tcl
+file mkdir empty_pdk
+set me [file tail [info script]]
+foreach t [lsort [glob $repo/tests/stage*/*.tcl]] {
+    if {[file tail $t] eq $me} continue
+    set name [file tail [file dirname $t]]/[file rootname [file tail $t]]
+    set dir [file join run [string map {/ _} $name]]
+    file mkdir $dir
+    set rc [catch {exec sh -c {cd "$1" && PDK_ROOT="$2" REPO="$3" tclsh "$4"} sh $dir [file normalize empty_pdk] $repo $t} out opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    set ok [expr {$code == 2 && [regexp -line {^nokit: missing \S.*} $out]}]
+    puts "$name: exit $code, [lindex [split $out \n] 0]"
+    check {$ok} "$name did not report nokit with the kit missing"
+}
+finish

@@ -1,0 +1,21 @@
+# vireo-link
+
+A small current-mode signalling (CMS) cell library for the IHP SG13G2 open kit, on a 12-track
+(5.04 um) row with a 0.48 um site. Every layout is a hand-written Magic `.mag`; schematics are
+hand-written CDL; the flow is Tcl run through Magic, netgen, ngspice, OpenSTA and OpenROAD.
+
+Needs: `$PDK_ROOT/ihp-sg13g2` (the kit), magic, netgen, ngspice, klayout (Python module, for the
+kit's DRC), openroad, sta, iverilog, tclsh.
+
+    make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
+    make test       # build, then run every check; ends with `N passed, N failed, N skipped`
+
+`make update` copies regenerated views over the committed ones in `lib/`. CI runs `.ci/run`
+(`make test` on a clean clone).
+
+- `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`).
+- `tech/template.tcl`: the row template (documented in `docs/template.md`); `tech/kit.tcl`: kit paths and corners.
+- `scripts/`: one Tcl tool per flow step (the Makefile shows the flow).
+- `lib/`: committed views (LEF, site LEF, Liberty, Verilog).
+- `tests/stage<N>/`: checks, run stage by stage; `tests/cases/`: inputs we wrote.
+- `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.

@@ -1,0 +1,19 @@
+# Row template
+
+The numbers live in `tech/template.tcl`; scripts and tests read them from there. This page says why.
+
+| item | value | why |
+|---|---|---|
+| cell prefix | `vl_` | our own; never `sg13g2_` |
+| site | `vl_site12t`, 0.48 x 5.04 um | 0.48 is the kit's Metal2 pitch; 5.04 = 12 Metal1/Metal3 tracks of 0.42 |
+| Metal1, Metal3 tracks | horizontal, y = k * 0.42 from the row origin | rails sit on tracks 0 and 12 |
+| Metal2 tracks | vertical, x = 0.24 + k * 0.48 | the middle of every site, so no track runs on a cell edge |
+| VDD / VSS | Metal1, 0.44 wide, centred on y = 5.04 / y = 0 | shared with the flipped neighbour row; the PDN's Metal1 followpins use the same width |
+| signal pins | Metal1; each holds a vertical Via1 landing (0.21 x 0.29) centred on a Metal2 track at a Metal1 track height | checked for every pin |
+| NWell | y = 2.52 to 5.43, the full cell width | the edge between the nMOS and pMOS halves; 5.43 encloses the ntap strip by NW.e (0.24) and overlaps the flipped row above |
+| pSD | band y = 2.52 to 4.86, the full cell width, in every cell (Magic `MASKHINTS_PSD`) | abutting cells share one band, so no pSD.b gap (0.31) can form at a cell edge (KIT-FACTS: the pSD trap). 4.86 keeps pSD.c1 (0.03) off the ntap strip |
+| tap strips | Activ +-0.15 about y = 0 (ptap, full width) and y = 5.04 (ntap, inset 0.24 for NW.e) | only the tap cell draws them; contacts sit one per site at the site centre so taps of neighbouring rows stack contact-on-contact at any site offset (CntB rules) |
+| Activ keep-out | 0.36 from the row edges in tapless cells | leaves the rails' Activ to taps |
+| bias track | Metal3 track 11 (y = 4.62) | reserved for Vbn, Vbp, Vref: no cell uses it yet |
+| taps | `vl_tap`, 0.96 wide, CLASS CORE WELLTAP; every other cell is tapless | a 0.48-wide tap cannot hold NW.e and a tap; LU.a/LU.b (20 um) set the tap spacing |
+| orientation | SYMMETRY X Y; rows alternate N / FS | checked by the abutment array DRC |
