@@ -36,7 +36,8 @@ foreach line [split [read $f] \n] {
         box [expr {$x0 + $x1/200.0}] [expr {$y1/200.0}] [expr {$x0 + $x2/200.0}] [expr {$y2/200.0}]
         label $lab c $layer
     } elseif {[lindex $line 0] eq "port" && $lab ne ""} {
-        port make [lindex $line 1]
+        # a port drawn as several shapes: the first label makes it, the rest join it
+        if {![info exists made($lab)]} { port make [lindex $line 1]; set made($lab) 1 }
         set lab {}
     }
 }

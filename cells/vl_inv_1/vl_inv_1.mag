@@ -37,6 +37,10 @@ rlabel metal1 0 964 288 1052 0 VDD
 port 3 nsew power bidirectional abutment
 rlabel metal1 0 -44 288 44 0 VSS
 port 4 nsew ground bidirectional abutment
+rlabel metal1 77 684 109 1008 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 77 0 109 244 0 VSS
+port 4 nsew ground bidirectional
 << properties >>
 string LEFclass CORE
 string LEFsite vl_site12t

@@ -1,0 +1,30 @@
+# Every signal pin reachable from a Metal2 track through a Via1 on a Metal1 track
+# (scripts/pin_access.tcl).  Damage: the same script on LEF copies where vl_inv_1 pin A is
+# narrowed to 0.18 um (no landing fits either way) or shifted 0.1 um off the Metal2 track.
+source $env(REPO)/tests/lib.tcl
+kit::require magicrc
+set lef [built lib/vireo_link.lef]
+proc access {lef} {
+    global repo
+    set rc [catch {exec tclsh $repo/scripts/pin_access.tcl $lef 2>@1} out]
+    regsub {\nchild process exited abnormally$} $out {} out
+    return [list $rc $out]
+}
+lassign [access $lef] rc out
+puts $out
+check {$rc == 0} "signal pins without Metal2 access (see above)"
+check {[regexp -line {^vl_inv_1 A: ok} $out]} "pin A not reported reachable in the undamaged LEF"
+
+set f [open $lef]; set t [read $f]; close $f
+set orig {RECT 0.120 1.600 0.360 3.000 ;}
+if {![regexp {MACRO vl_inv_1\n.*?  PIN A\n.*?(RECT [^\n]*;)\n.*?  END A\n} $t -> r] || $r ne $orig} {
+    # the damage is sized for this rect: if pin A changed, the damage must be redesigned
+    puts "FAIL: vl_inv_1 pin A is '$r', damage was made for '$orig'"; exit 1
+}
+foreach {tag new} {narrowed {RECT 0.120 1.600 0.300 3.000 ;} shifted {RECT 0.220 1.600 0.460 3.000 ;}} {
+    set f [open $tag.lef w]; puts -nonewline $f [string map [list $orig $new] $t]; close $f
+    lassign [access [pwd]/$tag.lef] rc out
+    puts "damage $tag: exit $rc\n$out"
+    check {$rc == 1 && [regexp -line {^vl_inv_1 A: no Via1 landing} $out]} "pin A $tag was not caught"
+}
+finish
