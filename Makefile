@@ -28,16 +28,26 @@ $(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.t
 	@mkdir -p $(@D)
 	OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl > $(B)/lib/lef.log 2>&1
 
-# characterization (ngspice on the extracted netlists) and the Liberty writer
-liberty: ext
-	tclsh scripts/characterize.tcl -jobs $(NPROC) -out $(B)/char
-	tclsh scripts/liberty.tcl -char $(B)/char -out $(B)/lib
+# characterization (ngspice on the extracted netlists, at most 4 runs at once) and the Liberty
+# writer (cell areas from the LEF)
+CHARJOBS := $(shell n=$(NPROC); echo $$(( n < 4 ? n : 4 )))
+liberty: ext lef
+	tclsh scripts/characterize.tcl -jobs $(CHARJOBS) -out $(B)/char
+	tclsh scripts/liberty.tcl -char $(B)/char -lef $(B)/lib/vireo_link.lef -out $(B)/lib
 
 verilog: liberty
 	tclsh scripts/verilog.tcl -lib $(B)/lib -out $(B)/lib/vireo_link.v
 
+# the routed test block (tests/cases/vl_chain.v): OpenROAD place and route, merged into one GDS
+# (the block tests build their own copy in their folders)
+block: gds lef liberty
+	tclsh scripts/block.tcl -netlist tests/cases/vl_chain.v -top vl_chain \
+	  -lib $(B)/lib/vireo_link_typ_1p20V_25C.lib -libdir $(B)/lib -gdsdir $(B)/gds -out $(B)/block
+.PHONY: block
+
 # copy the regenerated views over the committed ones
 update: all
+	mkdir -p lib
 	cp $(B)/lib/vireo_link.lef $(B)/lib/vl_site12t.lef $(B)/lib/*.lib $(B)/lib/vireo_link.v lib/
 
 # Builds first when the kit is there (a failed build leaves its checks to fail, so the harness

@@ -10,6 +10,7 @@ namespace eval kit {
         mosmodels libs.tech/ngspice/models/cornerMOSlv.lib
         netgen    libs.tech/netgen/ihp-sg13g2_setup.tcl
         techlef   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+        lefdefmap libs.tech/klayout/tech/sg13g2.map
         sclef     libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
         scgds     libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
         sclib_typ libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -22,15 +23,17 @@ namespace eval kit {
     }
     # Characterization grid and thresholds, read by scripts/characterize.tcl, liberty.tcl, verilog.tcl.
     # Input slews are 20-80 % times in ns, loads in pF for drive 1 (scaled by a cell's drive, the
-    # _N ending its name).  The kit's own 7x7 sg13g2 grid, so our tables compare point for point.
-    # specify: the table point (0-based slew index, load index) whose delays go into the Verilog.
+    # _N ending its name).  8 x 8, roughly doubling: on the kit's 7x7 grid the bilinear
+    # interpolation erred up to 12 % at working loads of inv_1.
+    # specify: the table point (0-based slew index, load index) whose delays go into the Verilog:
+    # 0.08 ns, 0.02 pF x drive, near an FO4 stage of vl_inv_1 (62-82 ps slews, 18 fF).
     variable char {
-        slews    {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-        loads    {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+        slews    {0.0186 0.04 0.08 0.16 0.32 0.64 1.28 2.5074}
+        loads    {0.001 0.0025 0.005 0.01 0.02 0.05 0.12 0.3}
         slew_lo  20
         slew_hi  80
         delay_th 50
-        specify  {1 1}
+        specify  {2 4}
     }
     proc root {} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }

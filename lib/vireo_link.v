@@ -1,0 +1,17 @@
+// vireo-link cells: function and timing.  Written by scripts/verilog.tcl; do not edit.
+// specify delays (rise, fall of the output) = vireo_link_typ_1p20V_25C.lib cell_rise/cell_fall at
+// input slew index 2 and load index 4 (0-based) of each cell's tables:
+// slew 0.08 ns, load 0.02 pF x drive.
+`timescale 1ns/1ps
+
+// vl_inv_1: function. Timing (specify) is added from the Liberty file into lib/vireo_link.v.
+module vl_inv_1 (input A, output Y);
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.102, 0.090);
+  endspecify
+endmodule
+
+// vl_tap: well tap, no logic.
+module vl_tap ();
+endmodule
