@@ -2,6 +2,33 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO vl_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN vl_fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE vl_site12t ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 0.480 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END vl_fill_1
+
 MACRO vl_inv_1
   CLASS CORE ;
   FOREIGN vl_inv_1 ;

@@ -4,6 +4,10 @@
 // slew 0.08 ns, load 0.02 pF x drive.
 `timescale 1ns/1ps
 
+// vl_fill_1: filler, no logic.
+module vl_fill_1 ();
+endmodule
+
 // vl_inv_1: function. Timing (specify) is added from the Liberty file into lib/vireo_link.v.
 module vl_inv_1 (input A, output Y);
   assign Y = ~A;

@@ -49,6 +49,20 @@ library (vireo_link_slow_1p08V_125C) {
     index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
     index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
   }
+  cell (vl_fill_1) {
+    area : 2.4192;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (vl_inv_1) {
     area : 7.2576;
     cell_leakage_power : 304.164;

@@ -72,8 +72,14 @@ proc funcsim {cell netlist corner dir} {
     }
     return {}
 }
-# Logic cells (everything but the tap), from the cell folders.
+# Logic cells: those whose function module has an output (not the tap, not fillers).
 proc logic_cells {} {
     global repo
-    lsort [lsearch -all -inline -not [lmap d [glob -type d $repo/cells/*] {file tail $d}] ${tpl::prefix}tap]
+    set cells {}
+    foreach d [lsort [glob -type d $repo/cells/*]] {
+        set c [file tail $d]
+        set f [open $d/$c.v]; set v [read $f]; close $f
+        if {[regexp {\moutput\M} $v]} { lappend cells $c }
+    }
+    return $cells
 }

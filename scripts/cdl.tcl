@@ -1,0 +1,41 @@
+#!/usr/bin/env tclsh
+# The schematic for a block's LVS: a flat structural Verilog netlist (named connections only) as a
+# CDL top subcircuit, after the cells' hand-written CDL.  Cell pins the Verilog leaves out that the
+# CDL has (VDD, VSS) connect to the nets of the same name, which become ports of the top.
+# usage: tclsh scripts/cdl.tcl NETLIST.v TOP OUT.cdl CELL.cdl...
+lassign $argv vfile topname out
+set cdls [lrange $argv 3 end]
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# subcircuit pin orders, from the cells' CDL
+set text ""
+foreach f $cdls {
+    set t [slurp $f]
+    append text [string trim $t] \n
+    foreach {- name pins} [regexp -all -inline -line {^\.SUBCKT\s+(\S+)\s+(.*)$} $t] { dict set order $name $pins }
+}
+set supplies {VDD VSS}
+
+set v [regsub -all {//[^\n]*|/\*.*?\*/} [slurp $vfile] ""]
+if {![regexp "module\\s+$topname\\s*\\((.*?)\\);(.*?)endmodule" $v -> header body]} {
+    puts stderr "cdl: no module $topname in $vfile"; exit 1
+}
+set ports [regexp -all -inline {\w+} [regsub -all {\m(input|output|inout|wire)\M} $header ""]]
+set lines [list "$text" "* $topname: from [file tail $vfile]" ".SUBCKT $topname $ports $supplies"]
+set n 0
+foreach {- cell inst conns} [regexp -all -inline {(\w+)\s+(\w+)\s*\(\s*(\.[^;]*?)\)\s*;} $body] {
+    if {![dict exists $order $cell]} { puts stderr "cdl: no CDL for $cell ($inst)"; exit 1 }
+    set c [dict create]
+    foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\w+)\s*\)} $conns] { dict set c $pin $net }
+    set nets {}
+    foreach p [dict get $order $cell] {
+        if {[dict exists $c $p]} { lappend nets [dict get $c $p]
+        } elseif {$p in $supplies} { lappend nets $p
+        } else { puts stderr "cdl: $inst.$p unconnected"; exit 1 }
+    }
+    lappend lines "X$inst $nets $cell"
+    incr n
+}
+if {!$n} { puts stderr "cdl: no instances in $topname"; exit 1 }
+lappend lines ".ENDS"
+set f [open $out w]; puts $f [join $lines \n]; close $f

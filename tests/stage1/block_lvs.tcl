@@ -1,0 +1,57 @@
+# LVS of the routed block (Magic extraction of the merged GDS, flattened; netgen through
+# scripts/lvs.tcl) against its source netlist tests/cases/vl_chain.v with the cells' CDL.
+# The check must be able to fail: the same layout against a schematic with two inverter inputs
+# swapped, and against one missing an inverter, and a layout with one net's wires removed, must not pass.
+source $env(REPO)/tests/lib.tcl
+kit::require techlef lefdefmap magicrc netgen
+source $repo/tests/cases/block.tcl
+set gds [block_build]
+set cdls [glob $repo/cells/*/*.cdl]
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc extract {gds tag} {
+    file mkdir $tag
+    set here [pwd]; cd $tag
+    catch {magic $::repo/scripts/extract_block.tcl GDS $gds TOP vl_chain} out
+    spit extract.log $out
+    cd $here
+    if {![file exists $tag/vl_chain.spice]} { puts "FAIL: $tag: no extracted netlist"; exit 1 }
+    return [file normalize $tag/vl_chain.spice]
+}
+proc schematic {v tag} {
+    global repo cdls
+    exec tclsh $repo/scripts/cdl.tcl $v vl_chain $tag.cdl {*}$cdls
+    return [file normalize $tag.cdl]
+}
+# a copy of the source netlist with one change; the change must apply
+proc damaged_v {tag pattern replacement} {
+    global repo
+    set t [slurp $repo/tests/cases/vl_chain.v]
+    if {![regsub -line $pattern $t $replacement t]} { puts "FAIL: damage $tag does not apply"; exit 1 }
+    spit $tag.v $t
+    return $tag.v
+}
+set spice [extract $gds good]
+set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v good] vl_chain good]
+check {$v eq "PASS"} "block LVS: $v"
+puts "block LVS: $v"
+
+# damaged schematics: inputs of u5 and u6 swapped; u7 left out
+set sw [damaged_v swap {^(\s*vl_inv_1 u5 \(\.A\()n5(\).*)\n(\s*vl_inv_1 u6 \(\.A\()n6(\).*)$} {\1n6\2\n\3n5\4}]
+set ms [damaged_v missing {^\s*vl_inv_1 u7 .*\n} {}]
+foreach {tag vf} [list swap $sw missing $ms] {
+    set v [lvs $spice flat_vl_chain [schematic $vf $tag] vl_chain $tag]
+    check {$v ne "PASS"} "LVS against the damaged schematic ($tag) passed"
+    puts "damaged schematic ($tag): $v"
+}
+
+# damaged layout: net n8 loses its wires (an open), merged again from the DEF
+set d [slurp block/vl_chain.def]
+if {![regsub {(\n\s*- n8 [^\n]*)(\n\s*\+ ROUTED[^;]*);} $d {\1 ;} d]} { puts "FAIL: no routed n8 in the DEF"; exit 1 }
+spit open.def $d
+exec $py $repo/scripts/merge.py open.gds vl_chain open.def [kit::path lefdefmap] [kit::path techlef] \
+    $build/lib/vireo_link.lef -- {*}[glob $build/gds/*.gds]
+set v [lvs [extract [file normalize open.gds] open] flat_vl_chain [schematic $repo/tests/cases/vl_chain.v open] vl_chain open]
+check {$v ne "PASS"} "LVS of the layout with net n8 open passed"
+puts "damaged layout (n8 open): $v"
+finish
