@@ -83,3 +83,19 @@ proc logic_cells {} {
     }
     return $cells
 }
+# Damage tests: the damaged copy's extraction must fail LVS against the cell's CDL (a real
+# mismatch, not a tool error); returns the extraction folder for further checks.
+proc lvs_catches {cell cells what} {
+    global repo
+    set ext [extract $cell $cells]
+    set v [lvs $ext/$cell.lvs.spice ctx_$cell $repo/cells/$cell/$cell.cdl $cell lvs]
+    puts "LVS on the damaged copy: $v"
+    check {[string match "FAIL:*" $v]} "LVS passed $what"
+    return $ext
+}
+# ... and its functional simulation must differ from the Verilog function (first corner).
+proc sim_catches {cell ext what} {
+    set s [funcsim $cell $ext/$cell.pex.spice [lindex [dict keys $kit::corners] 0] sim]
+    puts "simulation: [join $s {; }]"
+    check {[lsearch -glob $s "*Verilog*"] >= 0} "simulation passed $what"
+}

@@ -4,8 +4,5 @@ source $env(REPO)/tests/lib.tcl
 kit::require netgen magicrc
 set tap ${tpl::prefix}tap
 set cells [damaged $tap {<< nsubdiffcont >>\nrect 80 992 112 1024} {}]
-set ext [extract vl_inv_1 $cells]
-set v [lvs $ext/vl_inv_1.lvs.spice ctx_vl_inv_1 $repo/cells/vl_inv_1/vl_inv_1.cdl vl_inv_1 lvs]
-puts "LVS beside the damaged tap: $v"
-check {[string match "FAIL:*" $v]} "LVS passed a cell whose taps do not reach its well"
+lvs_catches vl_inv_1 $cells "a cell whose taps do not reach its well"
 finish
