@@ -1,5 +1,6 @@
-# With the kit missing (PDK_ROOT an empty folder), every other test says `nokit`, names what is
-# missing, and exits 2 (skipped); it must neither pass nor fail.
+# With the kit missing (PDK_ROOT an empty folder), every other test that asks for the kit
+# (kit::require) says `nokit`, names what is missing, and exits 2 (skipped); it must neither pass
+# nor fail.  A test that asks nothing of the kit must pass without it.
 source $env(REPO)/tests/lib.tcl
 file mkdir empty_pdk
 set me [file tail [info script]]
@@ -12,6 +13,12 @@ foreach t [lsort [glob $repo/tests/stage*/*.tcl]] {
     set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
     set ok [expr {$code == 2 && [regexp -line {^nokit: missing \S.*} $out]}]
     puts "$name: exit $code, [lindex [split $out \n] 0]"
+    # a test that asks nothing of the kit (the harness's own) runs as ever
+    set f [open $t]; set needs [regexp {kit::require} [read $f]]; close $f
+    if {!$needs} {
+        check {$code == 0} "$name needs no kit but did not pass without it"
+        continue
+    }
     check {$ok} "$name did not report nokit with the kit missing"
 }
 finish
