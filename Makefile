@@ -1,58 +1,76 @@
 # vireo-link: the flow.  `make` builds the library views into build/, `make test` checks them.
 # Committed views live in lib/; `make update` copies regenerated views there after a deliberate change.
+# Every target names the scripts that make it (and the tables they read) as prerequisites; a failed
+# step leaves no output (.DELETE_ON_ERROR, and each script writes under another name, then renames);
+# build/.built is written last, only by a build that finished, and the test harness and
+# `make update` go by it.
 SHELL   := /bin/bash
 NPROC   := $(shell nproc)
 KIT     = $(shell tclsh scripts/kit.tcl $(1))
 MAGIC   = magic -dnull -noconsole -rcfile $(call KIT,magicrc)
 CELLS   := $(notdir $(wildcard cells/*))
-LOGIC   := $(filter-out vl_tap,$(CELLS))
+CORNERS := $(shell tclsh scripts/kit.tcl -corners)
 B       := build
+LIBS    := $(CORNERS:%=$(B)/lib/vireo_link_%.lib)
+# a Magic step: its log in a file, and on failure the log's ERROR lines (they name the file) on the terminal
+RUN     = run() { log=$$1; shift; "$$@" > $$log 2>&1 || { grep -h '^ERROR' $$log || tail -5 $$log; echo "failed: see $$log"; exit 1; }; }; run
+MAGLOAD := scripts/magic_load.tcl tech/kit.tcl
+
+.DELETE_ON_ERROR:
 
 all: gds ext lef liberty verilog
+	@touch $(B)/.built
 
 .SECONDEXPANSION:
 
 gds: $(CELLS:%=$(B)/gds/%.gds)
-$(B)/gds/%.gds: cells/$$*/$$*.mag
+$(B)/gds/%.gds: cells/$$*/$$*.mag scripts/gds.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/gds.tcl > $(B)/gds/$*.log 2>&1
+	@$(RUN) $(B)/gds/$*.log env CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/gds.tcl
 
 # extraction between two taps (scripts/extract.tcl), one folder per cell
 ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
-$(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl
+$(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	cd $(@D) && CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl) > extract.log 2>&1
+	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
 
 lef: $(B)/lib/vireo_link.lef
-$(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.tcl tech/template.tcl
+$(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl > $(B)/lib/lef.log 2>&1
+	@$(RUN) $(B)/lib/lef.log env OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl
 
 # characterization (ngspice on the extracted netlists, at most 4 runs at once) and the Liberty
 # writer (cell areas from the LEF)
 CHARJOBS := $(shell n=$(NPROC); echo $$(( n < 4 ? n : 4 )))
-liberty: ext lef
+$(B)/char/.done: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) \
+		scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl
 	tclsh scripts/characterize.tcl -jobs $(CHARJOBS) -out $(B)/char
+	@touch $@
+liberty: $(LIBS)
+$(LIBS) &: $(B)/char/.done $(B)/lib/vireo_link.lef scripts/liberty.tcl tech/kit.tcl
 	tclsh scripts/liberty.tcl -char $(B)/char -lef $(B)/lib/vireo_link.lef -out $(B)/lib
 
-verilog: liberty
-	tclsh scripts/verilog.tcl -lib $(B)/lib -out $(B)/lib/vireo_link.v
+verilog: $(B)/lib/vireo_link.v
+$(B)/lib/vireo_link.v: $(LIBS) $(foreach c,$(CELLS),cells/$(c)/$(c).v) scripts/verilog.tcl scripts/libcompare.tcl tech/kit.tcl
+	tclsh scripts/verilog.tcl -lib $(B)/lib -out $@
 
 # the routed test block (tests/cases/vl_chain.v): OpenROAD place and route, merged into one GDS
 # (the block tests build their own copy in their folders)
-block: gds lef liberty
+block: all
 	tclsh scripts/block.tcl -netlist tests/cases/vl_chain.v -top vl_chain \
 	  -lib $(B)/lib/vireo_link_typ_1p20V_25C.lib -libdir $(B)/lib -gdsdir $(B)/gds -out $(B)/block
 .PHONY: block
 
-# copy the regenerated views over the committed ones
+# copy the regenerated views over the committed ones: only from a build that finished
 update: all
+	@test -f $(B)/.built || { echo "update: the build did not finish: nothing copied"; exit 1; }
 	mkdir -p lib
-	cp $(B)/lib/vireo_link.lef $(B)/lib/vl_site12t.lef $(B)/lib/*.lib $(B)/lib/vireo_link.v lib/
+	cp $(B)/lib/vireo_link.lef $(B)/lib/vl_site12t.lef $(LIBS) $(B)/lib/vireo_link.v lib/
 
-# Builds first when the kit is there (a failed build leaves its checks to fail, so the harness
-# still reports); without the kit every test reports `nokit`.
+# Builds first when the kit is there (a failed build leaves no build/.built, and the harness then
+# fails every test); without the kit every test reports `nokit`.
 test:
+	@rm -f $(B)/.built
 	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -j$(NPROC) all || echo "BUILD FAILED"; \
 	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; fi
 	tclsh tests/run.tcl -jobs $(NPROC)

@@ -9,10 +9,11 @@ set top [file dirname [file dirname [file normalize [info script]]]]
 # CELLS_DIR: where cell folders are read from (tests point it at damaged copies)
 set cdir [expr {[info exists env(CELLS_DIR)] ? $env(CELLS_DIR) : "$top/cells"}]
 source $top/tech/template.tcl
+source $top/tech/kit.tcl
+source $top/scripts/magic_load.tcl
 set cell $env(CELL)
 set tap ${tpl::prefix}tap
-foreach c [list $tap $cell] { addpath $cdir/$c }
-proc width {c} { load $c; return [lindex [property FIXED_BBOX] 2] }   ;# microns
+proc width {c} { global cdir; vl_load $cdir $c; return [lindex [property FIXED_BBOX] 2] }   ;# microns
 set order [expr {$cell eq $tap ? [list $tap] : [list $tap $cell $tap]}]
 set widths [lmap c $order {width $c}]
 cellname create ctx
@@ -43,11 +44,21 @@ foreach line [split [read $f] \n] {
 }
 close $f
 foreach style {lvs pex} xstyle {ngspice(lvs) ngspice()} {
+    file delete -force $cell.$style.spice
     extract style $xstyle
     extract do local
     extract all
     ext2spice lvs
     if {$style eq "pex"} { ext2spice cthresh 0 }
-    ext2spice -o $cell.$style.spice
+    ext2spice -o $cell.$style.spice.part
 }
+# both netlists hold the context subcircuit with the supplies among its ports, or neither is kept
+foreach style {lvs pex} {
+    vl_written $cell.$style.spice.part
+    set f [open $cell.$style.spice.part]; set t [read $f]; close $f
+    if {![regexp -line "^\.subckt ctx_$cell (.*)\$" $t -> ports] || "VDD" ni $ports || "VSS" ni $ports} {
+        vl_die "[pwd]/$cell.$style.spice.part: no subcircuit ctx_$cell with VDD and VSS ports"
+    }
+}
+foreach style {lvs pex} { file rename -force $cell.$style.spice.part $cell.$style.spice }
 quit -noprompt

@@ -13,7 +13,7 @@ array set opt $argv
 dict for {n v} $kit::corners { if {[lindex $v 0] eq "mos_tt"} { set corner $n } }
 set T [lib::read $opt(-lib)/vireo_link_$corner.lib]
 lassign [dict get $kit::char specify] si li
-set o [open $opt(-out) w]
+set o [open $opt(-out).part w]
 puts $o "// vireo-link cells: function and timing.  Written by scripts/verilog.tcl; do not edit."
 puts $o "// specify delays (rise, fall of the output) = vireo_link_$corner.lib cell_rise/cell_fall at"
 puts $o "// input slew index $si and load index $li (0-based) of each cell's tables:"
@@ -43,4 +43,5 @@ foreach d [lsort [glob -type d $top/cells/*]] {
     puts $o "\n$v"
 }
 close $o
+file rename -force $opt(-out).part $opt(-out)
 puts "wrote $opt(-out)"
