@@ -1,6 +1,9 @@
 /* vireo-link standard cells, slow_1p08V_125C (mos_ss, 1.08 V, 125 C): NLDM tables from ngspice on the
    extracted layouts (scripts/characterize.tcl, scripts/liberty.tcl). Input slews 20-80 %, delays 50-50 %.
-   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2. */
+   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2.
+   Pin capacitance (the kit's definition): the charge into the input from the start of its edge to
+   its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges.
+   Time step at most 1/30 of the input ramp and 1/10 of a row's fastest output edge. */
 library (vireo_link_slow_1p08V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -89,11 +92,11 @@ library (vireo_link_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00428741;
-      rise_capacitance : 0.00428558;
-      rise_capacitance_range (0.00426499, 0.00434058);
-      fall_capacitance : 0.00428925;
-      fall_capacitance_range (0.00426005, 0.00432495);
+      capacitance : 0.00318132;
+      rise_capacitance : 0.00323221;
+      rise_capacitance_range (0.00287769, 0.00354085);
+      fall_capacitance : 0.00313042;
+      fall_capacitance_range (0.00285248, 0.00347313);
     }
     pin (Y) {
       direction : output;
@@ -111,13 +114,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.0304685, 0.0375389, 0.0488856, 0.0709666, 0.114469, 0.24413, 0.546135, 1.32246", \
-            "0.0396577, 0.0466033, 0.0579554, 0.0801749, 0.123873, 0.253739, 0.555852, 1.33223", \
-            "0.0554758, 0.0642219, 0.075712, 0.0978564, 0.141656, 0.271752, 0.574024, 1.35048", \
-            "0.07633, 0.0898421, 0.107563, 0.134061, 0.177769, 0.307959, 0.610426, 1.38702", \
-            "0.102505, 0.123322, 0.150948, 0.191751, 0.249581, 0.380871, 0.683402, 1.46015", \
-            "0.133723, 0.164882, 0.206108, 0.269288, 0.358283, 0.527443, 0.829964, 1.60664", \
-            "0.169135, 0.21234, 0.272896, 0.36658, 0.502869, 0.763478, 1.12414, 1.90029", \
-            "0.20543, 0.262401, 0.349523, 0.481829, 0.6787, 1.07144, 1.6163, 2.46519" \
+            "0.0396502, 0.0465976, 0.0579575, 0.0801768, 0.123877, 0.253745, 0.555857, 1.33223", \
+            "0.055493, 0.0642342, 0.0757004, 0.0978589, 0.141668, 0.27177, 0.574044, 1.3505", \
+            "0.0763631, 0.0899294, 0.10763, 0.134077, 0.177775, 0.307998, 0.610472, 1.38707", \
+            "0.10278, 0.123645, 0.151009, 0.1919, 0.249696, 0.380941, 0.683498, 1.46025", \
+            "0.134355, 0.165299, 0.206687, 0.269529, 0.358738, 0.527546, 0.830098, 1.60682", \
+            "0.170191, 0.214215, 0.27441, 0.368045, 0.504176, 0.764134, 1.12428, 1.90058", \
+            "0.205778, 0.266295, 0.350058, 0.482988, 0.681657, 1.0732, 1.61708, 2.4654" \
           );
         }
         rise_transition (delay_8x8) {
@@ -125,13 +128,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.0209529, 0.0302133, 0.0456475, 0.0765303, 0.138294, 0.323586, 0.755948, 1.86773", \
-            "0.0218147, 0.030237, 0.045665, 0.0765357, 0.1383, 0.323592, 0.755945, 1.86773", \
-            "0.0309757, 0.0368033, 0.0488229, 0.0768261, 0.138302, 0.323596, 0.75595, 1.86773", \
-            "0.0498861, 0.057459, 0.0672492, 0.0881725, 0.140878, 0.323625, 0.75597, 1.86773", \
-            "0.0797606, 0.0912442, 0.106164, 0.128927, 0.167795, 0.326565, 0.755973, 1.86776", \
-            "0.125473, 0.142841, 0.167693, 0.201538, 0.250822, 0.373162, 0.758269, 1.86788", \
-            "0.198548, 0.22502, 0.260504, 0.315909, 0.3908, 0.534644, 0.834803, 1.86806", \
-            "0.313866, 0.351892, 0.410859, 0.48505, 0.602501, 0.819584, 1.12226, 1.96063" \
+            "0.0217971, 0.0302236, 0.0456565, 0.0765344, 0.138298, 0.32359, 0.755946, 1.86773", \
+            "0.0309253, 0.0367091, 0.0487273, 0.0767792, 0.138298, 0.323594, 0.755944, 1.86773", \
+            "0.0494805, 0.0570281, 0.0669675, 0.0878566, 0.14069, 0.3236, 0.755953, 1.86773", \
+            "0.0783017, 0.0898932, 0.104932, 0.127858, 0.167373, 0.326294, 0.755966, 1.86772", \
+            "0.122583, 0.140667, 0.164537, 0.199092, 0.248634, 0.372209, 0.757715, 1.86775", \
+            "0.191154, 0.218602, 0.255401, 0.310419, 0.386428, 0.530983, 0.832256, 1.86775", \
+            "0.297789, 0.33697, 0.391259, 0.474278, 0.592557, 0.811185, 1.11657, 1.95711" \
           );
         }
         cell_fall (delay_8x8) {
@@ -139,13 +142,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.0282352, 0.0342771, 0.0439243, 0.0626704, 0.0996093, 0.209756, 0.466355, 1.12599", \
-            "0.0375884, 0.0435733, 0.053293, 0.072202, 0.109327, 0.219644, 0.476326, 1.136", \
-            "0.0531967, 0.0611661, 0.0715044, 0.090398, 0.12765, 0.23817, 0.494978, 1.15471", \
-            "0.0746422, 0.0869474, 0.103122, 0.127181, 0.164764, 0.275388, 0.532337, 1.19216", \
-            "0.103064, 0.122107, 0.14719, 0.184588, 0.237225, 0.350342, 0.607249, 1.26713", \
-            "0.139545, 0.168435, 0.206495, 0.264469, 0.345778, 0.499558, 0.757753, 1.41734", \
-            "0.186194, 0.227587, 0.283351, 0.370775, 0.495553, 0.734082, 1.06064, 1.71873", \
-            "0.241562, 0.29834, 0.378665, 0.504478, 0.688064, 1.05013, 1.54623, 2.29953" \
+            "0.0375835, 0.0435784, 0.0532944, 0.0722088, 0.109332, 0.219649, 0.476333, 1.136", \
+            "0.0532379, 0.0611909, 0.0715111, 0.0904113, 0.127665, 0.23819, 0.494999, 1.15473", \
+            "0.0747322, 0.08706, 0.103165, 0.127255, 0.164801, 0.275422, 0.532382, 1.19221", \
+            "0.103409, 0.122459, 0.14744, 0.184733, 0.237371, 0.350403, 0.607335, 1.26724", \
+            "0.140489, 0.169122, 0.207205, 0.264773, 0.346248, 0.499972, 0.757907, 1.41754", \
+            "0.187716, 0.229127, 0.285387, 0.372019, 0.497206, 0.734676, 1.06104, 1.71905", \
+            "0.244824, 0.302591, 0.38211, 0.507047, 0.691809, 1.05165, 1.54838, 2.30022" \
           );
         }
         fall_transition (delay_8x8) {
@@ -153,13 +156,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.0165155, 0.0238938, 0.0361957, 0.0608102, 0.110039, 0.257727, 0.602341, 1.48849", \
-            "0.0176223, 0.0240554, 0.0362209, 0.060819, 0.110048, 0.25773, 0.602338, 1.48849", \
-            "0.026647, 0.0309797, 0.0397763, 0.0614936, 0.110074, 0.257745, 0.602341, 1.48848", \
-            "0.0437787, 0.050148, 0.0584782, 0.0737147, 0.113586, 0.257778, 0.602358, 1.48848", \
-            "0.0716215, 0.082364, 0.0944441, 0.113463, 0.142907, 0.262745, 0.602383, 1.48852", \
-            "0.117703, 0.132352, 0.153093, 0.181353, 0.222696, 0.314381, 0.607226, 1.48857", \
-            "0.194289, 0.213395, 0.246876, 0.294343, 0.35698, 0.474179, 0.693861, 1.48974", \
-            "0.311377, 0.343999, 0.396594, 0.464343, 0.563547, 0.743799, 0.99473, 1.60663" \
+            "0.0175432, 0.0240642, 0.0361991, 0.0608177, 0.110045, 0.257725, 0.60234, 1.48849", \
+            "0.0265061, 0.0307936, 0.0397637, 0.0614059, 0.110048, 0.257735, 0.602337, 1.48849", \
+            "0.0435502, 0.0498077, 0.0581493, 0.0733517, 0.1135, 0.257739, 0.60234, 1.48848", \
+            "0.0712379, 0.0810328, 0.0935877, 0.112514, 0.14205, 0.262464, 0.602357, 1.48847", \
+            "0.114627, 0.130609, 0.150737, 0.180129, 0.220929, 0.312859, 0.607015, 1.48849", \
+            "0.183254, 0.208065, 0.240655, 0.287848, 0.352213, 0.471147, 0.691926, 1.48929", \
+            "0.290062, 0.327282, 0.376451, 0.450489, 0.552675, 0.736668, 0.986326, 1.60238" \
           );
         }
       }
@@ -171,13 +174,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.00178938, 0.0018736, 0.0019516, 0.00202182, 0.00207205, 0.00210918, 0.00212567, 0.00213219", \
-            "0.00167021, 0.00174477, 0.00183071, 0.0019269, 0.00200932, 0.00207857, 0.00211089, 0.00212596", \
-            "0.00160281, 0.00165156, 0.00172012, 0.00181652, 0.0019215, 0.00202963, 0.00208729, 0.00211524", \
-            "0.00161421, 0.00163444, 0.00165739, 0.00172098, 0.00181732, 0.00195339, 0.00204486, 0.00209492", \
-            "0.00173787, 0.00173033, 0.00172272, 0.00172347, 0.00175255, 0.00186674, 0.00198152, 0.00206058", \
-            "0.00213961, 0.00207605, 0.00199121, 0.00192603, 0.00188449, 0.00184392, 0.00192284, 0.0020137", \
-            "0.00310326, 0.00288846, 0.00280388, 0.00254618, 0.00237322, 0.00212163, 0.00197952, 0.00199555", \
-            "0.00512109, 0.00498203, 0.00457145, 0.00412611, 0.00366381, 0.00305119, 0.00246533, 0.00216925" \
+            "0.00167076, 0.00174524, 0.00183113, 0.00192731, 0.00200967, 0.00207893, 0.00211114, 0.0021262", \
+            "0.00160504, 0.00165373, 0.00172159, 0.00181772, 0.00192262, 0.00203067, 0.00208816, 0.00211662", \
+            "0.0016107, 0.00162955, 0.00166229, 0.00172544, 0.00182076, 0.00195669, 0.002048, 0.00209858", \
+            "0.00173977, 0.00172343, 0.00171489, 0.00172273, 0.00176282, 0.00187414, 0.00198887, 0.002068", \
+            "0.00212537, 0.00206046, 0.00199238, 0.00192054, 0.0018671, 0.00186297, 0.0019383, 0.00202988", \
+            "0.00306787, 0.00292651, 0.00276381, 0.00256379, 0.00235263, 0.00212045, 0.00201578, 0.00202867", \
+            "0.0051033, 0.00485453, 0.00454722, 0.00413936, 0.0036654, 0.00302843, 0.00253044, 0.00223755" \
           );
         }
         fall_power (energy_8x8) {
@@ -185,13 +188,13 @@ library (vireo_link_slow_1p08V_125C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.00181449, 0.00190259, 0.00197992, 0.00204586, 0.00209086, 0.0021232, 0.00213702, 0.00214276", \
-            "0.00167279, 0.00176084, 0.00185627, 0.00195525, 0.00203398, 0.00209646, 0.00212445, 0.00213735", \
-            "0.00157759, 0.00164048, 0.00172758, 0.00183911, 0.00194889, 0.00205171, 0.00210306, 0.0021272", \
-            "0.00156905, 0.00161298, 0.00163794, 0.00172317, 0.00183911, 0.00198035, 0.00206552, 0.00210926", \
-            "0.0016889, 0.0017058, 0.00168327, 0.00171865, 0.00175128, 0.00189342, 0.00200832, 0.00207879", \
-            "0.00212438, 0.00206646, 0.00195771, 0.00190059, 0.00191479, 0.00185751, 0.00195442, 0.00203891", \
-            "0.00307666, 0.0028889, 0.00286546, 0.00252499, 0.00241038, 0.00218198, 0.00201245, 0.00203247", \
-            "0.00523466, 0.00508837, 0.00460121, 0.00424987, 0.00372907, 0.00305961, 0.00252441, 0.00222935" \
+            "0.0016733, 0.00176119, 0.00185656, 0.00195551, 0.00203419, 0.0020967, 0.00212502, 0.00213736", \
+            "0.00158082, 0.00164396, 0.00172915, 0.00184044, 0.0019502, 0.00205302, 0.00210426, 0.00212892", \
+            "0.00157068, 0.00159871, 0.00164482, 0.00172876, 0.00184279, 0.0019839, 0.00206919, 0.00211286", \
+            "0.00170073, 0.00168775, 0.00168512, 0.00170789, 0.00176761, 0.00190198, 0.00201661, 0.0020872", \
+            "0.00210373, 0.00204105, 0.00197449, 0.00190601, 0.001863, 0.00188333, 0.00197289, 0.00205766", \
+            "0.00307833, 0.00294613, 0.00278847, 0.00258925, 0.00237538, 0.00214884, 0.0020579, 0.00207212", \
+            "0.00515826, 0.00493099, 0.00464622, 0.00425223, 0.00377717, 0.00311964, 0.00260902, 0.00231171" \
           );
         }
       }

@@ -1,6 +1,9 @@
 /* vireo-link standard cells, typ_1p20V_25C (mos_tt, 1.20 V, 25 C): NLDM tables from ngspice on the
    extracted layouts (scripts/characterize.tcl, scripts/liberty.tcl). Input slews 20-80 %, delays 50-50 %.
-   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2. */
+   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2.
+   Pin capacitance (the kit's definition): the charge into the input from the start of its edge to
+   its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges.
+   Time step at most 1/30 of the input ramp and 1/10 of a row's fastest output edge. */
 library (vireo_link_typ_1p20V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -89,11 +92,11 @@ library (vireo_link_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00448033;
-      rise_capacitance : 0.00447655;
-      rise_capacitance_range (0.00440682, 0.00453513);
-      fall_capacitance : 0.00448411;
-      fall_capacitance_range (0.00440956, 0.00455359);
+      capacitance : 0.00336616;
+      rise_capacitance : 0.00340978;
+      rise_capacitance_range (0.00305523, 0.00379277);
+      fall_capacitance : 0.00332254;
+      fall_capacitance_range (0.00304832, 0.00377648);
     }
     pin (Y) {
       direction : output;
@@ -111,13 +114,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.021836, 0.0263294, 0.0336207, 0.0478185, 0.0756948, 0.158545, 0.351321, 0.846753", \
-            "0.0304499, 0.0353025, 0.0424813, 0.0566641, 0.0846512, 0.167672, 0.360557, 0.856023", \
-            "0.0409737, 0.048593, 0.0585844, 0.0737561, 0.101696, 0.184823, 0.377843, 0.873395", \
-            "0.0541568, 0.0656108, 0.080676, 0.103566, 0.136327, 0.219409, 0.412509, 0.908176", \
-            "0.0699597, 0.0864923, 0.108787, 0.143091, 0.192607, 0.28914, 0.482155, 0.977836", \
-            "0.0888297, 0.111145, 0.142926, 0.193305, 0.267146, 0.411092, 0.621982, 1.11747", \
-            "0.106389, 0.140099, 0.18248, 0.252997, 0.360368, 0.575057, 0.88142, 1.39773", \
-            "0.122141, 0.163415, 0.225918, 0.32032, 0.46906, 0.776992, 1.22943, 1.92639" \
+            "0.030452, 0.0352995, 0.042476, 0.0566715, 0.0846558, 0.167681, 0.360565, 0.856032", \
+            "0.0410029, 0.0485969, 0.0586008, 0.073761, 0.101699, 0.18484, 0.377862, 0.873417", \
+            "0.0543013, 0.0656827, 0.0807756, 0.103597, 0.136339, 0.219434, 0.412552, 0.90822", \
+            "0.0703025, 0.0867874, 0.109086, 0.143328, 0.192746, 0.289142, 0.482198, 0.977919", \
+            "0.0888607, 0.111965, 0.143721, 0.19357, 0.267266, 0.411195, 0.622097, 1.11764", \
+            "0.108564, 0.140282, 0.184297, 0.254632, 0.361052, 0.575653, 0.881947, 1.39786", \
+            "0.125073, 0.167541, 0.227083, 0.323192, 0.471001, 0.77805, 1.23102, 1.92709" \
           );
         }
         rise_transition (delay_8x8) {
@@ -125,13 +128,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.0133979, 0.0193896, 0.0293773, 0.0493524, 0.0893137, 0.209195, 0.488935, 1.20827", \
-            "0.0174369, 0.0217816, 0.0301992, 0.0493669, 0.0893223, 0.209203, 0.488933, 1.20826", \
-            "0.0275014, 0.0322156, 0.0383278, 0.0534198, 0.0896817, 0.209205, 0.488946, 1.20826", \
-            "0.042429, 0.049485, 0.0583991, 0.0722945, 0.100621, 0.209454, 0.488968, 1.20828", \
-            "0.0655056, 0.0756653, 0.0893915, 0.110239, 0.140039, 0.227328, 0.489075, 1.20832", \
-            "0.103294, 0.116328, 0.137784, 0.167707, 0.213485, 0.301158, 0.515423, 1.20846", \
-            "0.165852, 0.185601, 0.20758, 0.259089, 0.325178, 0.454762, 0.649882, 1.23634", \
-            "0.27656, 0.301467, 0.333417, 0.389886, 0.491083, 0.685408, 0.960961, 1.4504" \
+            "0.017432, 0.0217042, 0.0301557, 0.0493579, 0.0893161, 0.2092, 0.488935, 1.20827", \
+            "0.0273033, 0.0319798, 0.0381687, 0.0533217, 0.0896188, 0.209202, 0.488932, 1.20826", \
+            "0.0419553, 0.0488517, 0.0579739, 0.0720303, 0.100315, 0.209379, 0.488942, 1.20826", \
+            "0.0640607, 0.0745101, 0.0883841, 0.109128, 0.139509, 0.226789, 0.488949, 1.20826", \
+            "0.0980663, 0.113337, 0.134011, 0.165743, 0.210868, 0.29973, 0.514583, 1.20828", \
+            "0.152615, 0.174554, 0.204163, 0.25085, 0.319178, 0.450956, 0.646858, 1.23557", \
+            "0.241019, 0.270779, 0.3122, 0.378039, 0.476903, 0.673491, 0.950384, 1.44593" \
           );
         }
         cell_fall (delay_8x8) {
@@ -139,13 +142,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.020052, 0.0236885, 0.0295179, 0.0408142, 0.0629792, 0.128894, 0.282325, 0.676677", \
-            "0.028633, 0.0330173, 0.0388425, 0.0501906, 0.0724688, 0.138521, 0.292027, 0.686416", \
-            "0.0395286, 0.0462385, 0.0549968, 0.0681493, 0.0904237, 0.156584, 0.310184, 0.704626", \
-            "0.0539731, 0.0641645, 0.0775864, 0.097685, 0.12639, 0.192927, 0.346578, 0.741076", \
-            "0.0725658, 0.0876522, 0.107808, 0.138521, 0.1823, 0.266178, 0.419625, 0.814082", \
-            "0.096536, 0.118123, 0.147228, 0.193301, 0.259319, 0.386788, 0.56659, 0.960484", \
-            "0.125707, 0.156471, 0.197639, 0.263592, 0.361398, 0.554522, 0.825739, 1.25446", \
-            "0.160291, 0.20636, 0.258637, 0.353214, 0.491697, 0.773093, 1.17954, 1.79175" \
+            "0.0286477, 0.0330221, 0.0388508, 0.0501977, 0.0724767, 0.13853, 0.292036, 0.686425", \
+            "0.0395888, 0.0462607, 0.0550177, 0.0681595, 0.0904358, 0.156601, 0.310205, 0.704649", \
+            "0.0541756, 0.0643066, 0.0776917, 0.0977977, 0.126458, 0.192957, 0.346617, 0.741124", \
+            "0.0730842, 0.0880788, 0.108219, 0.138825, 0.182516, 0.26624, 0.419705, 0.814174", \
+            "0.0973291, 0.118874, 0.148184, 0.193684, 0.259899, 0.387297, 0.566663, 0.960631", \
+            "0.128184, 0.158411, 0.199937, 0.265486, 0.363143, 0.555938, 0.826502, 1.25469", \
+            "0.165802, 0.20691, 0.263828, 0.355101, 0.493557, 0.774919, 1.18047, 1.79341" \
           );
         }
         fall_transition (delay_8x8) {
@@ -153,13 +156,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.00986607, 0.0142962, 0.021721, 0.0365567, 0.0662343, 0.155269, 0.363034, 0.897284", \
-            "0.0140046, 0.0169183, 0.0228478, 0.0365693, 0.0662461, 0.155274, 0.363029, 0.897281", \
-            "0.0229623, 0.026573, 0.0311575, 0.041415, 0.0671073, 0.155292, 0.363042, 0.897276", \
-            "0.0371739, 0.042289, 0.0495511, 0.0606117, 0.0793258, 0.156388, 0.363072, 0.897288", \
-            "0.0591464, 0.0677676, 0.0788214, 0.0953779, 0.118464, 0.177676, 0.363848, 0.897329", \
-            "0.0974369, 0.1077, 0.125835, 0.150879, 0.185513, 0.254852, 0.397806, 0.897566", \
-            "0.159769, 0.174697, 0.20061, 0.238525, 0.294378, 0.396134, 0.541211, 0.9407", \
-            "0.272312, 0.277186, 0.324362, 0.381741, 0.458115, 0.612949, 0.831936, 1.17717" \
+            "0.014, 0.0168759, 0.0228093, 0.0365625, 0.0662368, 0.15527, 0.363033, 0.897283", \
+            "0.0226747, 0.0263049, 0.0310959, 0.0413053, 0.0670905, 0.15528, 0.363029, 0.897282", \
+            "0.0364498, 0.0419643, 0.0491015, 0.0600879, 0.0791426, 0.156254, 0.363041, 0.897278", \
+            "0.0578929, 0.0664984, 0.0777346, 0.0941579, 0.117679, 0.177035, 0.36358, 0.897276", \
+            "0.0916687, 0.104801, 0.122155, 0.14797, 0.183788, 0.25258, 0.397161, 0.897305", \
+            "0.146221, 0.165866, 0.191942, 0.231455, 0.287523, 0.392013, 0.539109, 0.939777", \
+            "0.235533, 0.262947, 0.300094, 0.358457, 0.442532, 0.603207, 0.821398, 1.17189" \
           );
         }
       }
@@ -171,13 +174,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.00208647, 0.00219302, 0.00230883, 0.00242989, 0.00252703, 0.00260468, 0.00263993, 0.00265659", \
-            "0.00197829, 0.00204931, 0.0021456, 0.00227632, 0.00241124, 0.00254297, 0.00261082, 0.0026401", \
-            "0.00198617, 0.00201071, 0.00205475, 0.00214743, 0.00227867, 0.00245216, 0.00256198, 0.00261773", \
-            "0.00214504, 0.00212776, 0.00212695, 0.00212635, 0.00218909, 0.00234422, 0.00248869, 0.00257976", \
-            "0.00264262, 0.00254629, 0.00246721, 0.00238463, 0.00230958, 0.00230996, 0.00241781, 0.0025289", \
-            "0.00380193, 0.00358298, 0.00346576, 0.00316104, 0.00292831, 0.00260283, 0.00248688, 0.00251302", \
-            "0.00651129, 0.00616098, 0.00563354, 0.00532036, 0.00459639, 0.00384363, 0.00314479, 0.00275496", \
-            "0.0115635, 0.0111316, 0.0107697, 0.00995459, 0.00861176, 0.00693044, 0.00551656, 0.00385107" \
+            "0.00198041, 0.00205088, 0.00214686, 0.00227744, 0.00241231, 0.00254401, 0.00261197, 0.00264124", \
+            "0.00198155, 0.0020092, 0.00205832, 0.00215007, 0.00228099, 0.00245446, 0.00256417, 0.00262049", \
+            "0.00214163, 0.00212311, 0.00211596, 0.00213214, 0.00219637, 0.00235046, 0.00249504, 0.00258697", \
+            "0.00262113, 0.00254169, 0.00245842, 0.00237185, 0.00231059, 0.00232436, 0.00243091, 0.00254306", \
+            "0.00378285, 0.00361337, 0.00341595, 0.00317028, 0.0029095, 0.00262699, 0.00251604, 0.00254238", \
+            "0.00637387, 0.00608161, 0.00571338, 0.00521286, 0.00461954, 0.00380789, 0.00317207, 0.00280785", \
+            "0.0116522, 0.0112155, 0.0106309, 0.00977051, 0.00865251, 0.006947, 0.0053303, 0.00399145" \
           );
         }
         fall_power (energy_8x8) {
@@ -185,13 +188,13 @@ library (vireo_link_typ_1p20V_25C) {
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
             "0.00208629, 0.00220807, 0.00232971, 0.00244566, 0.00253141, 0.00259609, 0.00262444, 0.00263738", \
-            "0.00192913, 0.00202726, 0.00214793, 0.00229373, 0.00242684, 0.00254383, 0.00260013, 0.00262618", \
-            "0.00190264, 0.00195073, 0.00200797, 0.0021392, 0.00229256, 0.00246322, 0.00255875, 0.00260702", \
-            "0.0020225, 0.00202598, 0.00204363, 0.0020735, 0.00216971, 0.00235691, 0.00249459, 0.00257384", \
-            "0.00251301, 0.00240996, 0.00233477, 0.00225345, 0.00226404, 0.00229247, 0.00242607, 0.00252938", \
-            "0.00361781, 0.0033816, 0.00334079, 0.00294959, 0.00277843, 0.00253321, 0.00246472, 0.00251347", \
-            "0.00630243, 0.00607414, 0.005429, 0.00505331, 0.00430811, 0.00360425, 0.00293282, 0.00271334", \
-            "0.0113412, 0.0109661, 0.0106888, 0.00962988, 0.00827014, 0.00644318, 0.00531624, 0.00358362" \
+            "0.00193349, 0.00202911, 0.00214903, 0.00229468, 0.00242784, 0.00254478, 0.00260137, 0.0026274", \
+            "0.00189556, 0.00194386, 0.00201777, 0.00214338, 0.0022958, 0.00246646, 0.00256227, 0.00261046", \
+            "0.00202346, 0.00201697, 0.00202846, 0.00207732, 0.00218097, 0.00236455, 0.00250231, 0.00258229", \
+            "0.00247719, 0.00240336, 0.00233005, 0.00226402, 0.00224168, 0.00231324, 0.00244344, 0.00254767", \
+            "0.00361478, 0.00344543, 0.00324952, 0.00301182, 0.00277306, 0.00255223, 0.002504, 0.00255121", \
+            "0.00618725, 0.00588793, 0.00551285, 0.0050032, 0.00440945, 0.00363419, 0.0030803, 0.00279282", \
+            "0.0114531, 0.0110017, 0.0104016, 0.00951557, 0.00836606, 0.00664441, 0.00508814, 0.0038759" \
           );
         }
       }

@@ -2,17 +2,19 @@
 # Characterization: ngspice on each logic cell's EXTRACTED netlist (build/ext/<c>/<c>.pex.spice, the
 # cell between two taps) at every corner of tech/kit.tcl, over the slew x load grid of kit::char.
 # Writes <out>/<corner>/<cell>.tcl, a Tcl dict (Liberty units: ns, pF, pJ, pW; see char::assemble).
-#   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}]
+#   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}] [-stepscale 1.0]
 # One deck per table row (arc x input slew): every load of the row is its own copy of the cell with its
 # own input and supply source, so one transient (input rise, then fall) gives the whole row.
 # Sourced by tests (char::* procs) without running the flow: the main part runs only as a script.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
+source $top/scripts/jobs.tcl
 
 namespace eval char {
     variable top $::top
-    variable tries 4       ;# a row whose output has not settled is rerun with twice the window, this often
+    variable tries 6       ;# runs of a row at most (retry: a longer window, a finer step)
     variable settle 0.002  ;# settled: output within this fraction of VDD of its rail at the window's end
+    variable stepscale 1.0 ;# scales the largest time step (first, rowresult); the convergence test halves it
 
     # --- the cell's function: combinational `assign` statements only, from cells/<c>/<c>.v ---------
     # Returns {inputs {..} outputs {..} assign {OUT expr ...}}; a cell without outputs has no logic.
@@ -124,8 +126,8 @@ namespace eval char {
         return "X$k [join $nodes] ctx_$cell"
     }
     # The row deck: arc (dict from to sense side), one input slew, a list of loads; window w (ns)
-    # measured from each input edge's start.  Returns the deck text.
-    proc rowdeck {cell corner arc slew loads w} {
+    # measured from each input edge's start, largest time step tmax (ns).  Returns the deck text.
+    proc rowdeck {cell corner arc slew loads w tmax} {
         lassign [dict get $kit::corners $corner] model vdd
         set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]
@@ -159,13 +161,13 @@ namespace eval char {
                     ".meas tran qs${e}$k integ i(vdd$k) from=${ts}n to=${te}n" \
                     ".meas tran qg${e}$k integ i(vss$k) from=${ts}n to=${te}n" \
                     ".meas tran qi${e}$k integ i(vin$k) from=${ts}n to=${te}n" \
+                    ".meas tran qc${e}$k integ i(vin$k) from=${ts}n to=[fmt [expr {$ts + $ramp / 2.0}]]n" \
                     ".meas tran vs${e}$k find v($y$k) at=${ts}n" \
                     ".meas tran ve${e}$k find v($y$k) at=${te}n"
             }
         }
-        # the run is bounded by steps (at least 30 per input ramp) and by the retry count, never by a
-        # wall-clock timeout
-        set tmax [fmt [expr {$ramp / 30.0}]]
+        # the run is bounded by steps and by the retry count, never by a wall-clock timeout
+        set tmax [fmt $tmax]
         lappend L ".tran ${tmax}n [fmt [expr {$t3 + $g}]]n 0 ${tmax}n"
         return [join [concat $L [tail run]] \n]
     }
@@ -200,18 +202,18 @@ namespace eval char {
         set f [open $dir/deck.sp w]; puts $f $deck; close $f
     }
     proc command {dir} {
-        return [list sh -c {cd "$1" && env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > log 2>&1; echo $? > rc} sh $dir]
+        return [list sh -c {cd "$1" && exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > log 2>&1} sh $dir]
     }
     proc run {dir deck} {
         prepare $dir $deck
-        exec {*}[command $dir]
-        return [readlog $dir]
+        set rc [catch {exec {*}[command $dir]}]
+        return [readlog $dir $rc]
     }
-    # .meas results (name = value) and printed values from a log; a failed measure raises an error.
-    proc readlog {dir} {
-        set f [open $dir/rc]; set rc [string trim [read $f]]; close $f
+    # .meas results (name = value) and printed values from a log, given ngspice's exit status; a failed
+    # measure raises an error.
+    proc readlog {dir rc} {
         set f [open $dir/log]; set t [read $f]; close $f
-        if {$rc ne "0"} { error "ngspice failed in $dir (rc $rc)" }
+        if {$rc != 0} { error "ngspice failed in $dir (exit $rc)" }
         if {[regexp -line {^\s*(\S+)\s*=?\s*failed} $t -> m]} { error "measure $m failed in $dir" }
         if {[regexp -nocase -line {^.*(error|singular|timestep too small).*$} $t line]} { error "ngspice in $dir: $line" }
         set r {}
@@ -222,10 +224,14 @@ namespace eval char {
     # and input charge over the window (C, as delivered), output voltage at the window's start and end.
     # Static currents are taken from the leakage run (assemble): read at the window's end they carry the
     # integrator's ringing, which averages out of the integrals but not out of a single sample.
-    proc rowresult {m corner loads w} {
+    # A row whose output has not settled by the window's end, or whose time step was coarser than
+    # its fastest output edge allows (kit::char steps), raises an error coded CHAR UNSETTLED or
+    # CHAR COARSE <step needed>: the row is rerun (retry).
+    proc rowresult {m corner loads w tmax} {
         lassign [dict get $kit::corners $corner] - vdd
-        variable settle
+        variable settle; variable stepscale
         set res {}
+        set fastest {}
         foreach c $loads k [lsearch -all $loads *] {
             foreach e {r f} {
                 set ve [dict get $m ve$e$k]; set vs [dict get $m vs$e$k]
@@ -235,10 +241,14 @@ namespace eval char {
                 dict set res $k $e [dict create delay [expr {[dict get $m d$e$k] * 1e9}] \
                     trans [expr {[dict get $m t$e$k] * 1e9}] qsup [expr {-[dict get $m qs$e$k]}] \
                     qgnd [expr {[dict get $m qg$e$k]}] \
-                    qin [expr {-[dict get $m qi$e$k]}] vs $vs ve $ve w $w load $c \
+                    qin [expr {-[dict get $m qi$e$k]}] qcap [expr {-[dict get $m qc$e$k]}] vs $vs ve $ve w $w load $c \
                     out [expr {$ve > $vs ? "rise" : "fall"}]]
+                set fastest [expr {$fastest eq "" ? [dict get $res $k $e trans] : min($fastest, [dict get $res $k $e trans])}]
             }
         }
+        # (10 % slack: the rerun's finer step itself moves the edge a little)
+        set need [expr {$stepscale * $fastest / [dict get $kit::char edge_steps]}]
+        if {$tmax > 1.1 * $need} { return -code error -errorcode [list CHAR COARSE $need] "time step coarser than the output edge" }
         return $res
     }
     # Internal energy (pJ) of one edge, the usual split: the mean of the charge VDD delivers and the charge
@@ -251,56 +261,62 @@ namespace eval char {
         set dv [expr {abs([dict get $x ve] - [dict get $x vs])}]
         return [expr {($vdd * $q - 0.5 * $vdd * [dict get $x load] * 1e-12 * $dv) * 1e12}]
     }
-    # One row run at once, in folder dir (tests: points off the grid), with the same window rule.
+    # One row run at once, in folder dir (tests: points off the grid), with the same rules.
     proc row {dir cell corner arc slew loads} {
-        variable tries
-        set w [window $slew]
-        for {set t 0} {$t < $tries} {incr t} {
-            set m [run $dir [rowdeck $cell $corner $arc $slew $loads $w]]
-            if {![catch {rowresult $m $corner $loads $w} r opt]} { return $r }
-            if {[dict get $opt -errorcode] ne {CHAR UNSETTLED}} { return -code error $r }
-            set w [expr {2 * $w}]
+        set p [first $slew]
+        while 1 {
+            set m [run $dir [rowdeck $cell $corner $arc $slew $loads {*}[lrange $p 0 1]]]
+            if {![catch {rowresult $m $corner $loads {*}[lrange $p 0 1]} r opt]} { return $r }
+            set p [retry $dir $p $r $opt]
         }
-        error "$dir: output not settled after $tries windows"
     }
-    # First window guess: the ramp plus about 4 ns for drive 1 at the largest load (the loads scale with
-    # the drive, and so does the current); doubled while the output has not settled.
-    proc window {slew} {
+    # A row's run parameters {window tmax try}.  First window guess: the ramp plus about 4 ns for drive 1
+    # at the largest load (the loads scale with the drive, and so does the current).  First step: 1/steps
+    # of the input ramp (ramp/30 alone put slow-ramp transitions 16 % high: their output edge is far
+    # shorter than the ramp, so the step follows the output edge on a retry).
+    proc first {slew} {
+        variable stepscale
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]; set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
-        return [fmt [expr {$slew / ($hi - $lo) + 4.0 * [lindex [dict get $kit::char loads] end] / 0.3}]]
+        set ramp [expr {$slew / ($hi - $lo)}]
+        return [list [fmt [expr {$ramp + 4.0 * [lindex [dict get $kit::char loads] end] / 0.3}]] \
+            [fmt [expr {$stepscale * $ramp / [dict get $kit::char ramp_steps]}]] 0]
+    }
+    # The next parameters after a failed row: the window doubled (unsettled) or the step the output
+    # edge needs (coarse), at most `tries' runs in all; other errors propagate.
+    proc retry {dir p msg opt} {
+        variable tries
+        lassign $p w tmax t
+        set ec [dict get $opt -errorcode]
+        if {[lrange $ec 0 1] ni {{CHAR UNSETTLED} {CHAR COARSE}}} { return -code error $msg }
+        if {[incr t] >= $tries} { error "$dir: $msg after $tries runs" }
+        if {[lindex $ec 1] eq "UNSETTLED"} { set w [fmt [expr {2 * $w}]] } else { set tmax [fmt [lindex $ec 2]] }
+        return [list $w $tmax $t]
     }
 
     # --- the whole characterization ----------------------------------------------------------------
-    # jobs: dicts {key dir deck kind ...}; runs up to n at once; returns key -> result.
+    # jobs: dicts {key dir deck kind ...}; runs up to n at once (scripts/jobs.tcl: a job is done when
+    # its process has ended); returns key -> result.
     proc schedule {jobs n} {
-        variable tries
-        set queue $jobs; set running {}; set done {}
-        while {[llength $queue] || [dict size $running]} {
-            while {[llength $queue] && [dict size $running] < $n} {
-                set queue [lassign $queue j]
-                set dir [dict get $j dir]
-                prepare $dir [dict get $j deck]
-                exec {*}[command $dir] &
-                dict set running $dir $j
-            }
-            after 50
-            dict for {dir j} $running {
-                if {![file exists $dir/rc]} continue
-                dict unset running $dir
-                set m [readlog $dir]
-                if {[dict get $j kind] eq "leak"} { dict set done [dict get $j key] $m; continue }
-                set code [catch {rowresult $m [dict get $j corner] [dict get $j loads] [dict get $j w]} r opt]
-                if {$code == 0} { dict set done [dict get $j key] $r; continue }
-                if {[dict get $opt -errorcode] ne {CHAR UNSETTLED}} { return -code error $r }
-                # unsettled: rerun with a doubled window (a bounded number of times)
-                dict incr j try
-                if {[dict get $j try] >= $tries} { error "$dir: output not settled after $tries windows" }
-                dict set j w [expr {2 * [dict get $j w]}]
-                dict set j deck [rowdeck {*}[dict get $j args] [dict get $j w]]
-                lappend queue $j
-            }
-        }
+        variable done {}
+        jobs::run [lmap j $jobs {start $j}] $n char::finished
         return $done
+    }
+    # the job's run folder is laid out now; ngspice runs from it
+    proc start {j} {
+        set dir [dict get $j dir]
+        prepare $dir [dict get $j deck]
+        return [list [command $dir] $j]
+    }
+    proc finished {j code output secs} {
+        variable done; variable tries
+        set m [readlog [dict get $j dir] $code]
+        if {[dict get $j kind] eq "leak"} { dict set done [dict get $j key] $m; return {} }
+        set p [dict get $j p]
+        set c [catch {rowresult $m [dict get $j corner] [dict get $j loads] {*}[lrange $p 0 1]} r opt]
+        if {$c == 0} { dict set done [dict get $j key] $r; return {} }
+        dict set j p [set p [retry [dict get $j dir] $p $r $opt]]
+        dict set j deck [rowdeck {*}[dict get $j args] {*}[lrange $p 0 1]]
+        return [list [start $j]]
     }
     proc jobs {cell corner out} {
         set fn [func $cell]
@@ -308,11 +324,11 @@ namespace eval char {
         set J {}
         foreach arc [arcs $fn] {
             foreach s $slews i [lsearch -all $slews *] {
-                set w [window $s]
+                set p [first $s]
                 set a [list $cell $corner $arc $s $loads]
                 lappend J [dict create key [list $cell $corner [dict get $arc from] [dict get $arc to] $i] \
                     dir $out/runs/$corner/$cell/[dict get $arc from]-[dict get $arc to]-s$i kind row corner $corner \
-                    loads $loads w $w args $a deck [rowdeck {*}$a $w] try 0]
+                    loads $loads p $p args $a deck [rowdeck {*}$a {*}[lrange $p 0 1]]]
             }
         }
         lappend J [dict create key [list $cell $corner leak] dir $out/runs/$corner/$cell/leak kind leak \
@@ -358,8 +374,9 @@ namespace eval char {
                         set st {}; foreach q [dict get $fn inputs] { lappend st $q [dict get $fin $q] }
                         set ist [dict get $istat [when $st]]
                         dict lappend T ${oe}_power.$i [fmt [energy $x $vdd $ist]]
-                        # input capacitance: the input's charge over VDD (gate leakage, pA, is left in)
-                        dict lappend cin $from.[expr {$e eq "r" ? "rise" : "fall"}] [expr {abs([dict get $x qin]) / $vdd * 1e12}]
+                        # input capacitance, the kit's definition: the charge into the input from the
+                        # start of its edge to its 50 % crossing, over VDD/2
+                        dict lappend cin $from.[expr {$e eq "r" ? "rise" : "fall"}] [expr {abs([dict get $x qcap]) / ($vdd / 2.0) * 1e12}]
                     }
                 }
             }
@@ -370,7 +387,7 @@ namespace eval char {
             lappend arcs $a
         }
         dict set d arcs $arcs
-        # input capacitance: input charge over VDD, averaged over the table (range kept), per edge
+        # input capacitance per input edge: averaged over the table, its range kept
         set pins {}
         foreach p [dict get $fn inputs] {
             foreach e {rise fall} {
@@ -386,8 +403,9 @@ namespace eval char {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    array set opt [list -jobs 4 -out $top/build/char -cells {}]
+    array set opt [list -jobs 4 -out $top/build/char -cells {} -stepscale 1.0]
     array set opt $argv
+    set char::stepscale $opt(-stepscale)
     kit::require mosmodels spiceinit
     set out [file normalize $opt(-out)]
     set t0 [clock milliseconds]

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Liberty writer: one file per corner of tech/kit.tcl, vireo_link_<corner>.lib, from the
 # characterization results (<char>/<corner>/<cell>.tcl, scripts/characterize.tcl) and the LEF (cell area).
-# Cells with logic get NLDM delay/transition/energy tables; cells without (the tap) go in as physical
-# cells: area, pg_pins, dont_touch/dont_use, no timing.  No dates in the output: a rerun gives the same file.
+# Cells with logic (an output in cells/<c>/<c>.v) get NLDM delay/transition/energy tables and must have
+# been characterized; cells without (tap, filler) go in as physical cells: area, pg_pins,
+# dont_touch/dont_use, no timing.  No dates in the output: a rerun gives the same file.  Each file is
+# written under another name and renamed when whole.
 #   tclsh scripts/liberty.tcl [-char DIR] [-lef FILE] [-out DIR]
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
@@ -16,8 +18,15 @@ foreach line [split $lef \n] {
     if {[regexp {^\s*MACRO\s+(\S+)} $line -> c]} continue
     if {[regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { dict set area $c [format %.4f [expr {$w * $h}]] }
 }
-if {![dict size $area]} { puts stderr "no MACRO in $opt(-lef)"; exit 1 }
+if {![dict size $area]} { puts stderr "ERROR: no MACRO in $opt(-lef)"; exit 1 }
+set written {}
 
+# a cell with logic: its function module has an output
+proc logic {c} {
+    global top
+    set f [open $top/cells/$c/$c.v]; set v [read $f]; close $f
+    return [regexp {\moutput\M} $v]
+}
 proc readchar {file} {
     set f [open $file]; set t [read $f]; close $f
     return [join [lsearch -all -inline -not -regexp [split $t \n] {^\s*#}] \n]
@@ -46,10 +55,13 @@ file mkdir $opt(-out)
 dict for {corner cv} $kit::corners {
     lassign $cv model vdd temp
     set lib vireo_link_$corner
-    set o [open $opt(-out)/$lib.lib w]
+    set o [open $opt(-out)/$lib.lib.part w]
     puts $o "/* vireo-link standard cells, $corner ($model, $vdd V, $temp C): NLDM tables from ngspice on the"
     puts $o "   extracted layouts (scripts/characterize.tcl, scripts/liberty.tcl). Input slews 20-80 %, delays 50-50 %."
-    puts $o "   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2. */"
+    puts $o "   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2."
+    puts $o "   Pin capacitance (the kit's definition): the charge into the input from the start of its edge to"
+    puts $o "   its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges."
+    puts $o "   Time step at most 1/[dict get $kit::char ramp_steps] of the input ramp and 1/[dict get $kit::char edge_steps] of a row's fastest output edge. */"
     puts $o "library ($lib) \{"
     puts $o "  technology (cmos);"
     puts $o "  delay_model : table_lookup;"
@@ -102,7 +114,8 @@ dict for {corner cv} $kit::corners {
         puts $o "  cell ($c) \{"
         puts $o "    area : [dict get $area $c];"
         set cf $opt(-char)/$corner/$c.tcl
-        if {![file exists $cf]} {
+        if {[logic $c] && ![file exists $cf]} { puts stderr "ERROR: $c has an output but no characterization ($cf)"; exit 1 }
+        if {![logic $c]} {
             # physical only (no function): the tap
             puts $o "    dont_touch : true;"
             puts $o "    dont_use : true;"
@@ -170,5 +183,6 @@ dict for {corner cv} $kit::corners {
     }
     puts $o "\}"
     close $o
-    puts "wrote $opt(-out)/$lib.lib"
+    lappend written $opt(-out)/$lib
 }
+foreach f $written { file rename -force $f.lib.part $f.lib; puts "wrote $f.lib" }

@@ -27,6 +27,9 @@ namespace eval kit {
     # interpolation erred up to 12 % at working loads of inv_1.
     # specify: the table point (0-based slew index, load index) whose delays go into the Verilog:
     # 0.08 ns, 0.02 pF x drive, near an FO4 stage of vl_inv_1 (62-82 ps slews, 18 fF).
+    # ramp_steps, edge_steps: the characterizer's time step is at most 1/ramp_steps of the input ramp
+    # and 1/edge_steps of the row's fastest output edge (20-80 %), so that halving it moves no table
+    # entry by 0.5 % (the convergence test); ramp/30 alone put slow-ramp transitions 16 % high.
     variable char {
         slews    {0.0186 0.04 0.08 0.16 0.32 0.64 1.28 2.5074}
         loads    {0.001 0.0025 0.005 0.01 0.02 0.05 0.12 0.3}
@@ -34,6 +37,8 @@ namespace eval kit {
         slew_hi  80
         delay_th 50
         specify  {2 4}
+        ramp_steps 30
+        edge_steps 10
     }
     proc root {} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }
