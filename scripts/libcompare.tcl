@@ -66,6 +66,14 @@ namespace eval lib {
         foreach s $x { foreach w [split $s ", "] { if {$w ne ""} { lappend n $w } } }
         return $n
     }
+    # A table's interpolation between grid points against a simulation there (liberty_offgrid):
+    # within 5 % of the simulated time or 2 ps, whichever is larger.
+    variable offgrid_rel 0.05
+    variable offgrid_abs 0.002
+    proc offgrid_ok {tab sim} {
+        variable offgrid_rel; variable offgrid_abs
+        return [expr {abs($tab - $sim) <= max($offgrid_rel * abs($sim), $offgrid_abs)}]
+    }
     proc close_enough {a b time} {
         variable rel; variable abs_time
         set tol [expr {$rel * max(abs($a), abs($b))}]

@@ -28,7 +28,10 @@ proc magic {script args} {
 # The flow's DRC on one GDS: returns {} when clean, else the violation lines.
 proc drc {gds cell dir} {
     global repo
-    if {[catch {exec tclsh $repo/scripts/drc.tcl $gds $cell $dir} out]} { return [split $out \n] }
+    if {[catch {exec tclsh $repo/scripts/drc.tcl $gds $cell $dir} out]} {
+        regsub {\nchild process exited abnormally$} $out {} out
+        return [split $out \n]
+    }
     return {}
 }
 # netgen LVS through scripts/lvs.tcl: returns PASS or FAIL: <why>

@@ -1,6 +1,7 @@
-# The LEF check must catch a signal pin moved off its shape: a copy of the LEF with vl_inv_1 pin A
-# shifted 0.5 um right goes through the same script (scripts/lef_pins.py) as lef_pins.tcl.
-# Passes only if the moved pin is reported and the undamaged pin A is not.
+# The LEF check must catch a signal pin moved off its shape: copies of the LEF with vl_inv_1 pin A
+# shifted right by 0.5 um, by one Magic grid step (0.005 um) and by one database unit (0.001 um) go
+# through the same script (scripts/lef_pins.py) as lef_pins.tcl.  Each must be reported (for pin A
+# alone), and the undamaged LEF must not report pin A.
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc
 set lef [built lib/vireo_link.lef]
@@ -8,20 +9,25 @@ built gds
 set f [open $lef]; set t [read $f]; close $f
 # the RECT lines of PIN A inside MACRO vl_inv_1 only
 if {![regexp {(MACRO vl_inv_1\n.*?  PIN A\n.*?)(  END A\n)} $t -> pin]} { puts "FAIL: no vl_inv_1 pin A in $lef"; exit 1 }
-set moved [join [lmap l [split $pin \n] {
-    if {[regexp {^(\s*RECT) (\S+) (\S+) (\S+) (\S+) ;$} $l -> k x1 y1 x2 y2]} {
-        set l [format "%s %.3f %s %.3f %s ;" $k [expr {$x1 + 0.5}] $y1 [expr {$x2 + 0.5}] $y2]
-    }
-    set l
-}] \n]
-check {$moved ne $pin} "damage did not change pin A"
-set f [open damaged.lef w]; puts -nonewline $f [string map [list $pin $moved] $t]; close $f
-foreach {tag l} [list clean $lef damaged [pwd]/damaged.lef] {
-    set rc($tag) [catch {exec $py $repo/scripts/lef_pins.py $l $build/gds 2>@1} out($tag)]
-    regsub {\nchild process exited abnormally$} $out($tag) {} out($tag)
-    set hitA($tag) [regexp -line {^vl_inv_1 A: } $out($tag)]
-    puts "$tag: exit $rc($tag)\n$out($tag)"
+proc pins {tag l} {
+    global py repo build
+    set rc [catch {exec $py $repo/scripts/lef_pins.py $l $build/gds 2>@1} out]
+    regsub {\nchild process exited abnormally$} $out {} out
+    puts "$tag: exit $rc\n$out"
+    return [list $rc [regexp -line {^vl_inv_1 A: } $out] [regexp -line {^vl_inv_1 [^A]} $out]]
 }
-check {!$hitA(clean)} "undamaged LEF already reports pin A: the damage proves nothing"
-check {$hitA(damaged) && $rc(damaged) == 1} "pin A moved 0.5 um was not caught by scripts/lef_pins.py"
+lassign [pins clean $lef] rc hitA other
+check {!$hitA && $rc == 0} "undamaged LEF already reports pin A: the damage proves nothing"
+foreach dx {0.5 0.005 0.001} {
+    set moved [join [lmap l [split $pin \n] {
+        if {[regexp {^(\s*RECT) (\S+) (\S+) (\S+) (\S+) ;$} $l -> k x1 y1 x2 y2]} {
+            set l [format "%s %.3f %s %.3f %s ;" $k [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+        }
+        set l
+    }] \n]
+    check {$moved ne $pin} "damage by $dx um did not change pin A"
+    set f [open damaged_$dx.lef w]; puts -nonewline $f [string map [list $pin $moved] $t]; close $f
+    lassign [pins "shifted $dx um" [pwd]/damaged_$dx.lef] rc hitA other
+    check {$hitA && !$other && $rc == 1} "pin A moved $dx um was not caught (alone) by scripts/lef_pins.py"
+}
 finish

@@ -1,8 +1,8 @@
 # Between the grid points the table must still hold: re-simulate vl_inv_1 A->Y (both edges, typical
 # corner, extracted netlist, the characterization's own deck) at slews and loads midway between grid
 # points and compare with the committed table's bilinear interpolation: within 5 % or 2 ps, whichever
-# is larger.  Two points: near an FO4 stage (slew 1-2, load 3-4), and the grid cell where a sweep of
-# all midpoints found bilinear interpolation worst (slew 4-5, load 4-5: about -4 %).
+# is larger (lib::offgrid_ok, tried just past and just inside its limits below).  Two points: near an
+# FO4 stage (slew 1-2, load 3-4), and the grid cell where a sweep of all midpoints found bilinear interpolation worst (slew 4-5, load 4-5: about -4 %).
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/scripts/characterize.tcl
@@ -23,9 +23,18 @@ foreach {i j} {1 3 4 4} {
         set t cell_[dict get $x out]
         set sim [dict get $x delay]
         set tab [lib::interp [dict get $a $t] $s $l]
-        set tol [expr {max(0.05 * $sim, 0.002)}]
         puts [format "%s at slew %.4f ns, load %.4f pF: simulated %.4f, table %.4f ns (%+.1f %%)" $t $s $l $sim $tab [expr {100 * ($tab - $sim) / $sim}]]
-        check {abs($tab - $sim) <= $tol} "$t off the grid: table $tab against simulated $sim ns"
+        check {[lib::offgrid_ok $tab $sim]} "$t off the grid: table $tab against simulated $sim ns"
     }
+}
+# the tolerance at its limits: 5 % where that is more than 2 ps (a 0.2 ns delay), 2 ps where 5 % is
+# less (a 0.02 ns delay); just past each must fail, just inside must pass, on both sides
+foreach {sim tab want} {
+    0.2 0.211 0  0.2 0.189 0  0.2 0.209 1  0.2 0.191 1
+    0.02 0.0221 0  0.02 0.0179 0  0.02 0.0219 1  0.02 0.0181 1
+} {
+    set ok [lib::offgrid_ok $tab $sim]
+    puts "tolerance case: table $tab against simulated $sim: [expr {$ok ? {within} : {outside}}]"
+    check {$ok == $want} "tolerance case table $tab, simulated $sim: [expr {$ok ? {within} : {outside}}], expected the other"
 }
 finish

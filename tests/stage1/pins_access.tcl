@@ -1,6 +1,7 @@
 # Every signal pin reachable from a Metal2 track through a Via1 on a Metal1 track
 # (scripts/pin_access.tcl).  Damage: the same script on LEF copies where vl_inv_1 pin A is
-# narrowed to 0.18 um (no landing fits either way) or shifted 0.1 um off the Metal2 track.
+# narrowed to 0.18 um (no landing fits either way) or shifted 0.1 um off the Metal2 track, and
+# cut 1 nm short of the landing on either side (caught) or to its exact edge (passes).
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc
 set lef [built lib/vireo_link.lef]
@@ -21,10 +22,20 @@ if {![regexp {MACRO vl_inv_1\n.*?  PIN A\n.*?(RECT [^\n]*;)\n.*?  END A\n} $t ->
     # the damage is sized for this rect: if pin A changed, the damage must be redesigned
     puts "FAIL: vl_inv_1 pin A is '$r', damage was made for '$orig'"; exit 1
 }
-foreach {tag new} {narrowed {RECT 0.120 1.600 0.300 3.000 ;} shifted {RECT 0.220 1.600 0.460 3.000 ;}} {
+# and at the landing's edges: the 0.21 landing on the track at x = 0.24 spans 0.135 to 0.345, so a pin
+# ending 1 nm short of either end must fail, and one ending exactly there must pass
+foreach {tag new want} {
+    narrowed {RECT 0.120 1.600 0.300 3.000 ;} 1  shifted {RECT 0.220 1.600 0.460 3.000 ;} 1
+    right-1nm {RECT 0.120 1.600 0.344 3.000 ;} 1  right-at {RECT 0.120 1.600 0.345 3.000 ;} 0
+    left-1nm {RECT 0.136 1.600 0.360 3.000 ;} 1   left-at {RECT 0.135 1.600 0.360 3.000 ;} 0
+} {
     set f [open $tag.lef w]; puts -nonewline $f [string map [list $orig $new] $t]; close $f
     lassign [access [pwd]/$tag.lef] rc out
     puts "damage $tag: exit $rc\n$out"
-    check {$rc == 1 && [regexp -line {^vl_inv_1 A: no Via1 landing} $out]} "pin A $tag was not caught"
+    if {$want} {
+        check {$rc == 1 && [regexp -line {^vl_inv_1 A: no Via1 landing} $out]} "pin A $tag was not caught"
+    } else {
+        check {$rc == 0 && [regexp -line {^vl_inv_1 A: ok} $out]} "pin A $tag (the landing fits exactly) was refused"
+    }
 }
 finish
