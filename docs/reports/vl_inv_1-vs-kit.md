@@ -1,20 +1,25 @@
 # vl_inv_1 next to sg13g2_inv_1 (typical, 1.20 V, 25 C)
 
 From `tclsh scripts/kitcompare.tcl` on our extracted-layout Liberty and the kit's typical Liberty.
+Both input capacitances are by the kit's definition: the charge into the input from the start of
+its edge to its 50 % crossing, over VDD/2 (our characterizer uses it since issue 5; applied to the
+kit's schematic inverter it gives the kit's 2.87 fF within 3.5 %).
 
-FO4 load 17.9 fF (4 x vl_inv_1 input), input slews 62.0 ps (falling, for the rising output) and 81.6 ps (rising)
+FO4 load 13.5 fF (4 x vl_inv_1 input), input slews 48.9 ps (falling, for the rising output) and 63.8 ps (rising)
 
 | figure | vl_inv_1 | sg13g2_inv_1 |
 |---|---|---|
 | area (um2) | 7.2576 | 5.4432 |
-| input capacitance (fF) | 4.5 | 2.9 |
-| FO4 delay rise / fall (ps) | 88.2 / 86.5 | 89.7 / 91.2 |
-| output transition rise / fall (ps) | 81.6 / 62.0 | 85.5 / 70.6 |
+| input capacitance (fF) | 3.4 | 2.9 |
+| FO4 delay rise / fall (ps) | 70.2 / 68.6 | 68.9 / 68.8 |
+| output transition rise / fall (ps) | 63.8 / 48.9 | 66.6 / 54.6 |
 | leakage (pW) | 60.1 | 63.0 |
 
 Notes. Our area is the 12-track row (5.04 um) against the kit's 3.78 um, and it holds no taps: a
-0.96 um vl_tap serves up to about 18 um of row. Our input capacitance is the whole input charge over
-a transition divided by VDD (Miller charge included); the kit's figure comes from a method we could not
-reproduce (the same method on the kit's schematic inverter gives 3.74 fF against its 2.87 fF), so the
-FO4 row compares both cells at one slew and load, ours. A chain of extracted inverters, each driving
-four, simulated directly gave 92.2 / 97.0 ps: the table with a plain capacitor load reads 5-11 % fast.
+0.96 um vl_tap serves up to about 18 um of row. Our input is 0.5 fF above the kit's for the same
+device sizes: the extracted layout adds the poly route to the contact and the Metal1 pin, and the
+Miller charge through the gate-drain overlap counts up to the 50 % crossing. The FO4 row reads both
+cells at one slew and load, ours; the earlier report (whole-edge charge over VDD, 4.5 fF) put the FO4
+load at 17.9 fF and the delays at 88.2 / 86.5 ps. The transition tables were also corrected in
+issue 5 (time step bounded by the output edge): at slews of 0.64 ns and more and small loads they
+were up to 16 % high.
