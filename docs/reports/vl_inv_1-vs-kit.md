@@ -17,8 +17,9 @@ FO4 load 13.5 fF (4 x vl_inv_1 input), input slews 48.9 ps (falling, for the ris
 
 Notes. Our area is the 12-track row (5.04 um) against the kit's 3.78 um, and it holds no taps: a
 0.96 um vl_tap serves up to about 18 um of row. Our input is 0.5 fF above the kit's for the same
-device sizes: the extracted layout adds the poly route to the contact and the Metal1 pin, and the
-Miller charge through the gate-drain overlap counts up to the 50 % crossing. The FO4 row reads both
+devices (W 0.74 / 1.12, L 0.13): ours is simulated on the extracted layout, with its parasitics; how
+the kit's figure was made (schematic or layout, which slews and loads) is not stated in its Liberty.
+The FO4 row reads both
 cells at one slew and load, ours; the earlier report (whole-edge charge over VDD, 4.5 fF) put the FO4
 load at 17.9 fF and the delays at 88.2 / 86.5 ps. The transition tables were also corrected in
 issue 5 (time step bounded by the output edge): at slews of 0.64 ns and more and small loads they
