@@ -2,7 +2,8 @@
 # times 1 % or 0.5 ps, whichever is larger; every other figure 1 %.  On copies of the committed
 # typical Liberty with one figure moved, a move just past the limit must be caught on either side
 # and one just inside must not:
-# - a delay of about 0.1 ns (1 % = 1 ps rules): x 1.011 and x 0.989 caught, x 1.009 and x 0.991 not;
+# - a delay of about 0.1 ns (1 % = 1 ps rules): x 1.011 and x 0.989 caught, x 1.009 and x 0.991 not,
+#   and halved, caught;
 # - the smallest delay, about 0.02 ns (0.5 ps rules): +-0.55 ps caught, +-0.45 ps not;
 # - a pin capacitance (1 %): x 1.011 and x 0.989 caught, x 1.009 and x 0.991 not.
 source $env(REPO)/tests/lib.tcl
@@ -12,6 +13,8 @@ set typ [lindex [dict keys $kit::corners] 0]
 set src $repo/lib/vireo_link_$typ.lib
 if {![file exists $src]} { fail "lib/vireo_link_$typ.lib not committed"; finish }
 set f [open $src]; set text [read $f]; close $f
+set same [lib::compare $src $src]
+check {![llength $same] && $lib::counted > 0} "the committed file differs from itself, or nothing was compared: $same"
 # the first cell_rise table's rows
 if {![regexp {cell_rise \(delay_\S+\) \{\s*index_1 \([^)]*\);\s*index_2 \([^)]*\);\s*values \((.*?)\);} $text -> rows]} {
     fail "no cell_rise table in $src"; finish
@@ -33,7 +36,7 @@ proc moved {what old new} {
     return [expr {[llength $d] ? "caught" : "passed"}]
 }
 set cases {}
-foreach k {1.011 0.989 1.009 0.991} { lappend cases delay $mid [format %.6g [expr {$mid * $k}]] [expr {abs($k - 1) > 0.01 ? "caught" : "passed"}] }
+foreach k {1.011 0.989 1.009 0.991 0.5} { lappend cases delay $mid [format %.6g [expr {$mid * $k}]] [expr {abs($k - 1) > 0.01 ? "caught" : "passed"}] }
 foreach d {0.00055 -0.00055 0.00045 -0.00045} { lappend cases "small delay" $small [format %.6g [expr {$small + $d}]] [expr {abs($d) > 0.0005 ? "caught" : "passed"}] }
 foreach k {1.011 0.989 1.009 0.991} { lappend cases capacitance "rise_capacitance : $cap;" "rise_capacitance : [format %.6g [expr {$cap * $k}]];" [expr {abs($k - 1) > 0.01 ? "caught" : "passed"}] }
 foreach {what old new want} $cases {
