@@ -10,8 +10,11 @@ kit's DRC), openroad, sta, iverilog, tclsh.
     make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
     make test       # build, then run every check; ends with `N passed, N failed, N skipped`
 
-`make update` copies regenerated views over the committed ones in `lib/`. CI runs `.ci/run`
-(`make test` on a clean clone).
+`make update` copies regenerated views over the committed ones in `lib/` (only from a build that
+finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
+kit against `docs/tools.md` (`tclsh scripts/versions.tcl`), then runs `make test` on a clean clone.
+A failed step names the file it could not use and leaves no output behind; the harness passes no
+test on a build that did not finish.
 
 - `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`).
 - `tech/template.tcl`: the row template (documented in `docs/template.md`); `tech/kit.tcl`: kit paths and corners.
@@ -19,3 +22,4 @@ kit's DRC), openroad, sta, iverilog, tclsh.
 - `lib/`: committed views (LEF, site LEF, Liberty, Verilog).
 - `tests/stage<N>/`: checks, run stage by stage; `tests/cases/`: inputs we wrote.
 - `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.
+- `docs/tools.md`: the tool versions and kit files the committed views were made with.
