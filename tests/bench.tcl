@@ -1,0 +1,656 @@
+# The Liberty bench: an independent check of the committed Liberty files against our own ngspice runs on
+# the EXTRACTED netlists (build/ext/<c>/<c>.pex.spice, subckt ctx_<c>: the cell between two taps).
+# Written apart from scripts/characterize.tcl and sharing no code with it: its own decks, waveforms
+# written by ngspice `wrdata' at a fixed 1 ps step, crossings, charges and energies found here in Tcl.
+#   bench::measure CELL CORNER DIR       -> dict of simulated figures (runs ngspice, one folder per deck)
+#   bench::check LIBFILE CELL CORNER M   -> list of failure strings "<key>: table .. sim .. (tolerance ..)"
+# A key is "<cell> <where> <entry> [at ...]" (the entry is its third word); bench::check also leaves one
+# line per comparison in bench::lines and their count in bench::compared.
+# Inputs, outputs and the function come from the Liberty (the committed file, at measure time); only
+# lib::read and its lookups (scripts/libcompare.tcl) are shared with the flow.
+set bench_repo [file dirname [file dirname [file normalize [info script]]]]
+if {![namespace exists ::kit]} { source $bench_repo/tech/kit.tcl }
+if {![namespace exists ::lib]} { source $bench_repo/scripts/libcompare.tcl }
+
+namespace eval bench {
+    variable repo $::bench_repo
+    # Every transient runs at a fixed step tstep = tmax = 1 ps.  The fastest edge checked is the output's
+    # 20-80 % fall at the smallest slew and load (about 10 ps): 1 ps puts some 10 samples across it
+    # and a linearly interpolated crossing errs far below 0.1 ps; the fastest input ramp (31 ps) gets 31.
+    # The same step serves the slow edges: the committed tables' trouble at slews >= 0.64 ns came from a
+    # step of ramp/30 (up to 140 ps), so the bench does not coarsen there.
+    variable step_ps 1
+    # settled: a window's end finds the output within this fraction of VDD of a rail (0.12 mV: at
+    # 0.3 pF the load's charge left over is then 0.04 fJ, 0.5 % of the smallest energy per cycle there),
+    # else rerun with a doubled window (at most `tries' runs)
+    variable settle 0.0001
+    variable tries 3
+    # Timing points, as fractional indices {slew load} into the table's grid (x.5 = midway between two
+    # grid points; e = the last index).  On the grid: the four corners (both ends of both axes), and
+    # two in the region slew >= 0.64 ns, load <= 0.02 pF where today's transition tables run high.
+    # Off the grid: near all four corners, near an FO4 stage (2.5, 3.5), and in that same region.
+    # Rise and fall figures differ most at the large-load corners (delays, transitions: 15-25 %) and
+    # at (e-2, e-3) and (e, e) (energies: 3-5 %); bench::check asserts that the points tell them apart.
+    variable points {
+        {0 0} {0 e} {e 0} {e e} {e-2 e-3} {e-1 1}
+        {0.5 0.5} {e-0.5 e-0.5} {0.5 e-0.5} {e-0.5 0.5} {2.5 3.5} {e-1.5 1.5}
+    }
+
+    # --- tolerances, each with its reason (a spec is {relative absolute}: the larger applies) -------
+    # Delays and transitions ON the grid: the table point was simulated on this very netlist, only
+    # the characterizer's time step and measurement differ (the bench's own figures move < 0.1 %
+    # between 1 and 0.25 ps steps): 2 %, or 0.5 ps at the fastest points (20 ps); a factor 2 and the
+    # rise/fall swaps (15-25 % apart at the chosen points) are far outside.
+    variable tol_time_on  {0.02 0.0005}
+    # OFF the grid the bilinear interpolation's own error adds: up to 4.3 % for delays and
+    # transitions over all 49 midpoints of this grid (simulated both corners), so 7 % or 2 ps.
+    variable tol_time_off {0.07 0.002}
+    # Internal energy ON the grid: same definition, same netlist, charges integrated exactly
+    # (trapezoids on ngspice's own trapezoidal steps); the bench's figures move < 0.05 % between 1 and
+    # 0.25 ps steps and between windows of 1x and 3x: 1 %, which still tells rise_power from
+    # fall_power (an inverter's differ by 3-6 % at best).  The 0.01 fJ floor is far below every value.
+    variable tol_energy_on  {0.01 0.00001}
+    # OFF the grid the interpolation errs up to 6.8 % for energies (midpoint sweep, (6.5, 6.5)): 8 %.
+    variable tol_energy_off {0.08 0.00001}
+    # Pin capacitance (kit definition) on the same netlist: 2 % (the charge up to the 50 % crossing
+    # on 1 ps steps; step and window rules move it well under 1 %); the range's ends are 20 % apart.
+    variable tol_cap 0.02
+    # Leakage: the same DC operating point on the same netlist: 2 % (solver tolerances, gmin).
+    variable tol_leak 0.02
+    # A rail is a logic level when the output is within this fraction of VDD of it at DC.
+    variable level 0.1
+    # A rise/fall (or min/max) pair is told apart when the two simulated values differ by more than
+    # this many tolerances at some point: a swap then fails there whichever way the table errs.
+    variable discern 2.0
+
+    variable lines {}
+    variable compared 0
+
+    # --- the Liberty function: ! ' ^ & * space | + ( ) 0 1, precedence NOT, XOR, AND, OR -------------
+    proc fval {e vals} {
+        set t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]} $e]
+        if {[join $t ""] ne [regsub -all {\s} $e ""]} { error "function `$e': cannot read" }
+        set i 0
+        set v [f_or $t i $vals]
+        if {$i != [llength $t]} { error "function `$e': unexpected `[lindex $t $i]'" }
+        return $v
+    }
+    proc f_or {t iv vals} {
+        upvar 1 $iv i
+        set v [f_and $t i $vals]
+        while {[lindex $t $i] in {| +}} { incr i; set v [expr {$v | [f_and $t i $vals]}] }
+        return $v
+    }
+    proc f_and {t iv vals} {
+        upvar 1 $iv i
+        set v [f_xor $t i $vals]
+        while 1 {
+            set k [lindex $t $i]
+            if {$k in {& *}} { incr i } elseif {!($k eq "(" || $k eq "!" || [regexp {^[A-Za-z_01]} $k])} break
+            set v [expr {$v & [f_xor $t i $vals]}]   ;# `&', `*' or two operands side by side
+        }
+        return $v
+    }
+    proc f_xor {t iv vals} {
+        upvar 1 $iv i
+        set v [f_not $t i $vals]
+        while {[lindex $t $i] eq "^"} { incr i; set v [expr {$v ^ [f_not $t i $vals]}] }
+        return $v
+    }
+    proc f_not {t iv vals} {
+        upvar 1 $iv i
+        set k [lindex $t $i]; incr i
+        if {$k eq "!"} { return [expr {![f_not $t i $vals]}] }
+        if {$k eq "("} {
+            set v [f_or $t i $vals]
+            if {[lindex $t $i] ne ")"} { error "function: no `)'" }
+            incr i
+        } elseif {$k in {0 1}} { set v $k } elseif {[dict exists $vals $k]} { set v [dict get $vals $k] } else {
+            error "function: unknown pin `$k'"
+        }
+        while {[lindex $t $i] eq "'"} { incr i; set v [expr {!$v}] }
+        return $v
+    }
+
+    # --- what the Liberty says about a cell -------------------------------------------------------
+    # dict inputs {..} outputs {..} func {OUT expr ..} (pins in the file's order)
+    proc cellinfo {tree cell} {
+        set in {}; set out {}; set func {}
+        foreach p [lib::groups [lib::cell $tree $cell] pin] {
+            set name [lindex $p 2]; set ch [lindex $p 3]
+            switch [lib::attr $ch direction] {
+                input  { lappend in $name }
+                output { lappend out $name; dict set func $name [lib::attr $ch function] }
+            }
+        }
+        return [dict create inputs $in outputs $out func $func]
+    }
+    # input states in counting order, the first input the most significant: list of dicts pin -> 0/1
+    proc states {inputs} {
+        set n [llength $inputs]
+        set S {}
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set s {}
+            foreach p $inputs i [lsearch -all $inputs *] { dict set s $p [expr {($k >> ($n - 1 - $i)) & 1}] }
+            lappend S $s
+        }
+        return $S
+    }
+    proc statename {s} { return [join [lmap {p v} $s {expr {$v ? $p : "!$p"}}] &] }
+    # Arcs from the function: for each output and each input it depends on, the side inputs: the first
+    # sensitizing state of the other inputs in counting order, the first other input changing fastest.
+    # (A cell with several sensitizing states needs `when' in its Liberty to say which one a table is.)
+    proc arcs {info} {
+        set A {}
+        foreach o [dict get $info outputs] {
+            set e [dict get $info func $o]
+            foreach p [dict get $info inputs] {
+                set others [lsearch -all -inline -not -exact [dict get $info inputs] $p]
+                for {set k 0} {$k < (1 << [llength $others])} {incr k} {
+                    set side {}
+                    foreach q $others i [lsearch -all $others *] { dict set side $q [expr {($k >> $i) & 1}] }
+                    if {[fval $e [dict merge $side [list $p 0]]] != [fval $e [dict merge $side [list $p 1]]]} {
+                        lappend A [dict create from $p to $o side $side]
+                        break
+                    }
+                }
+            }
+        }
+        return $A
+    }
+    proc libattr {tree name} { return [lib::attr [lib::library $tree] $name] }
+    # thresholds (fractions): delay th. of inputs/outputs, slew lo/hi, per edge (rise, fall)
+    proc thresholds {tree} {
+        set th {}
+        foreach e {rise fall} {
+            foreach {k a} [list in input_threshold_pct_$e out output_threshold_pct_$e \
+                               lo slew_lower_threshold_pct_$e hi slew_upper_threshold_pct_$e] {
+                dict set th $k$e [expr {[libattr $tree $a] / 100.0}]
+            }
+        }
+        if {![catch {libattr $tree slew_derate_from_library} d] && $d != 1} { error "slew_derate_from_library $d: only 1 is supported" }
+        return $th
+    }
+    # the grid of the first timing table of a cell: {slews loads}
+    proc grid {tree cell info} {
+        foreach a [arcs $info] {
+            set t [lib::arc $tree $cell [dict get $a to] [dict get $a from]]
+            return [lrange [dict get $t cell_rise] 0 1]
+        }
+        error "$cell: no arcs"
+    }
+    # value at fractional index x (`e' = last) of an axis
+    proc at {axis x} {
+        set e [expr {[llength $axis] - 1}]
+        set x [expr [string map [list e $e] $x]]
+        set i [expr {int(floor($x))}]
+        if {$i == $x} { return [lindex $axis $i] }
+        return [expr {([lindex $axis $i] + [lindex $axis $i+1]) / 2.0}]
+    }
+
+    # --- decks and runs ---------------------------------------------------------------------------
+    # A netlist to simulate: dict file, name (subckt), ports.  Ours: the extracted cell between taps.
+    proc extnet {cell} {
+        variable repo
+        set p $repo/build/ext/$cell/$cell.pex.spice
+        if {![file exists $p]} { error "$p missing (make ext)" }
+        set f [open $p]; set t [read $f]; close $f
+        if {![regexp -line "^\\.subckt\\s+(ctx_$cell)\\s+(.*)$" $t -> name ports]} { error "$p: no .subckt ctx_$cell" }
+        return [dict create file $p name $name ports $ports]
+    }
+    # one copy k of the cell: its own supply p<k> (source Vp<k>) and ground g<k> (source Vg<k>, 0 V, so
+    # the charge returned to ground is seen); pins on nodes n<k>_<pin>; `tie' pins (side inputs) at a
+    # rail of the copy, as a driving cell's on transistor would hold them
+    proc copy {net k vdd tie} {
+        set nodes {}
+        foreach p [dict get $net ports] {
+            if {$p eq "VDD"} { lappend nodes p$k } elseif {$p eq "VSS"} { lappend nodes g$k } elseif {[dict exists $tie $p]} {
+                lappend nodes [expr {[dict get $tie $p] ? "p$k" : "g$k"}]
+            } else { lappend nodes [node $k $p] }
+        }
+        return [list "X$k [join $nodes] [dict get $net name]" "Vp$k p$k 0 $vdd" "Vg$k g$k 0 0"]
+    }
+    proc node {k pin} { return n${k}_[string tolower $pin] }
+    proc deck {net corner what body control} {
+        lassign [dict get $kit::corners $corner] model vdd temp
+        return [join [list "* vireo-link Liberty bench: [dict get $net name] at $corner, $what" \
+            ".lib [kit::path mosmodels] $model" ".include [dict get $net file]" ".temp $temp" ".options seed=1" "" \
+            {*}$body "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
+            {*}$control "quit" ".endc" ".end"] \n]
+    }
+    # a run folder of its own: the deck, the kit's .spiceinit, ngspice's log; ngspice runs to its end
+    proc run {dir text} {
+        file delete -force $dir; file mkdir $dir
+        file copy [kit::path spiceinit] $dir/.spiceinit
+        set f [open $dir/deck.sp w]; puts $f $text; close $f
+        if {[catch {exec sh -c {cd "$1" && exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > log 2>&1} sh $dir} err]} {
+            error "ngspice failed in $dir: $err"
+        }
+        set f [open $dir/log]; set log [read $f]; close $f
+        if {[regexp -nocase -line {^.*(error|singular|timestep too small|not found).*$} $log line]} { error "ngspice in $dir: $line" }
+    }
+    # columns of a wrdata file (one scale column first): list of lists
+    proc readdata {file} {
+        set f [open $file]; set head [gets $f]; set data [read $f]; close $f
+        set vars {}
+        for {set i 0} {$i < [llength $head]} {incr i} { lappend vars c$i; set c$i {} }
+        foreach $vars $data { foreach v $vars { lappend C$v [set $v] } }
+        return [lmap v $vars {set C$v}]
+    }
+    proc ps {t} { return [format %.6g [expr {$t * 1e3}]]p }   ;# ns -> spice ps text
+
+    # --- waveform figures -------------------------------------------------------------------------
+    # first crossing of level v by y in direction dir (+1 up, -1 down) after index i0: {time index}
+    proc cross {t y v dir i0} {
+        set i0 [expr {max($i0, 1)}]
+        set i $i0
+        set yp [expr {([lindex $y $i0-1] - $v) * $dir}]; set tp [lindex $t $i0-1]
+        foreach tk [lrange $t $i0 end] yk [lrange $y $i0 end] {
+            set b [expr {($yk - $v) * $dir}]
+            if {$yp < 0 && $b >= 0} { return [list [expr {$tp + ($tk - $tp) * $yp / ($yp - $b)}] $i] }
+            set yp $b; set tp $tk; incr i
+        }
+        error "no crossing of $v"
+    }
+    # last crossing of v in direction dir at or before index i1
+    proc crossback {t y v dir i1} {
+        for {set i $i1} {$i >= 1} {incr i -1} {
+            set a [expr {([lindex $y $i-1] - $v) * $dir}]; set b [expr {([lindex $y $i] - $v) * $dir}]
+            if {$a < 0 && $b >= 0} {
+                set ta [lindex $t $i-1]; set tb [lindex $t $i]
+                return [expr {$ta + ($tb - $ta) * $a / ($a - $b)}]
+            }
+        }
+        error "no crossing of $v"
+    }
+    proc index {t x} {   ;# first index with t >= x
+        set lo 0; set hi [expr {[llength $t] - 1}]
+        while {$lo < $hi} { set m [expr {($lo + $hi) / 2}]; if {[lindex $t $m] < $x} { set lo [expr {$m + 1}] } else { set hi $m } }
+        return $lo
+    }
+    proc value {t y x} {
+        set i [index $t $x]
+        if {$i == 0} { return [lindex $y 0] }
+        set ta [lindex $t $i-1]; set tb [lindex $t $i]
+        return [expr {[lindex $y $i-1] + ([lindex $y $i] - [lindex $y $i-1]) * ($x - $ta) / ($tb - $ta)}]
+    }
+    # integral of y over [a, b] (trapezoids on the samples, the ends interpolated)
+    proc integ {t y a b} {
+        set i [index $t $a]; set j [index $t $b]
+        set s 0.0
+        set tp $a; set yp [value $t $y $a]
+        foreach tk [lrange $t $i $j-1] yk [lrange $y $i $j-1] {
+            if {$tk <= $a} continue
+            set s [expr {$s + ($tk - $tp) * ($yk + $yp)}]
+            set tp $tk; set yp $yk
+        }
+        set yb [value $t $y $b]
+        return [expr {($s + ($b - $tp) * ($yb + $yp)) / 2.0}]
+    }
+
+    # --- the measurement --------------------------------------------------------------------------
+    proc measure {cell corner dir} {
+        variable repo; variable points
+        lassign [dict get $kit::corners $corner] model vdd temp
+        file mkdir $dir
+        set dir [file normalize $dir]
+        set tree [lib::read $repo/lib/vireo_link_$corner.lib]
+        set info [cellinfo $tree $cell]
+        set th [thresholds $tree]
+        set arcs [arcs $info]
+        lassign [grid $tree $cell $info] S L
+        set net [extnet $cell]
+        set M [dict create cell $cell corner $corner vdd $vdd info $info grid [list $S $L]]
+        set dc [dcstates $net $corner $dir/dc $info]
+        dict set M dc $dc
+        # timing and energy: per arc and point a deck of its own
+        set R {}
+        foreach a $arcs {
+            foreach pt $points {
+                lassign $pt xs xl
+                set c [dict create arc $a slew [at $S $xs] load [at $L $xl] point $pt]
+                set tag [dict get $a from]-[dict get $a to]_[string map {. p - m} [join $pt _]]
+                lappend R [dict merge $c [timing $net $corner $dir/tran_$tag $c $th $vdd $dc]]
+            }
+        }
+        dict set M timing $R
+        # pin capacitance of every input, with the side inputs and load of its first arc
+        set caps {}
+        foreach p [dict get $info inputs] {
+            set side {}; set o [lindex [dict get $info outputs] 0]
+            foreach a $arcs { if {[dict get $a from] eq $p} { set side [dict get $a side]; set o [dict get $a to]; break } }
+            if {![llength $side]} { foreach q [dict get $info inputs] { if {$q ne $p} { dict set side $q 0 } } }
+            dict set caps $p [pincaps $net $corner $dir $p $side $o $S $L $th]
+        }
+        dict set M caps $caps
+        return $M
+    }
+    # DC operating point at every input state: dict statename -> {state out {OUT volts} istat A}, the
+    # static current VDD delivers
+    proc dcstates {net corner dir info} {
+        lassign [dict get $kit::corners $corner] model vdd
+        set st [states [dict get $info inputs]]
+        set body {}; set vecs {}
+        foreach s $st k [lsearch -all $st *] {
+            lappend body {*}[copy $net $k $vdd $s]
+            foreach o [dict get $info outputs] { lappend vecs v([node $k $o]) }
+            lappend vecs i(vp$k)
+        }
+        run $dir [deck $net $corner "DC operating point per input state" $body [list op "wrdata dc.txt $vecs"]]
+        set cols [lrange [readdata $dir/dc.txt] 1 end]
+        set dc {}
+        foreach s $st {
+            set out {}
+            foreach o [dict get $info outputs] { set cols [lassign $cols v]; dict set out $o [lindex $v 0] }
+            set cols [lassign $cols i]
+            # ngspice's source current flows into its + terminal: VDD delivers -i
+            dict set dc [statename $s] [dict create state $s out $out istat [expr {-[lindex $i 0]}]]
+        }
+        return $dc
+    }
+    # Pin capacitance, the kit's definition: per input edge, the charge delivered into the pin from the
+    # start of its edge to its 50 % crossing, over VDD/2, at every grid point (slews S, loads L on output
+    # o).  Each edge is a copy of its own that starts from its DC state; one deck per slew.
+    # Returns dict rise|fall -> {i j} -> pF.
+    proc pincaps {net corner dir p side o S L th} {
+        variable step_ps
+        lassign [dict get $kit::corners $corner] model vdd
+        set pc {}
+        set t1 0.05
+        foreach s $S i [lsearch -all $S *] {
+            set body {}; set ctl {}; set k 0; set ids {}; set tend 0
+            foreach l $L j [lsearch -all $L *] {
+                foreach e {rise fall} {
+                    set r [expr {$s / ([dict get $th hi$e] - [dict get $th lo$e])}]
+                    lassign [expr {$e eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+                    lappend body {*}[copy $net $k $vdd $side] \
+                        "Vi$k [node $k $p] 0 PWL(0 $v0 [ps $t1] $v0 [ps [expr {$t1 + $r}]] $v1)" \
+                        "Cl$k [node $k $o] 0 ${l}p"
+                    lappend ctl "wrdata c$k.txt v([node $k $p]) i(vi$k)"
+                    lappend ids [list $k $e $j]
+                    set tend [expr {max($tend, $t1 + $r / 2.0)}]
+                    incr k
+                }
+            }
+            set d $dir/cap_${p}_s$i
+            run $d [deck $net $corner "pin $p capacitance at slew $s" $body [list "tran ${step_ps}p [ps [expr {$tend + 0.01}]] 0 ${step_ps}p" {*}$ctl]]
+            set t1s [expr {$t1 * 1e-9}]
+            foreach id $ids {
+                lassign $id k e j
+                lassign [readdata $d/c$k.txt] t v ii
+                lassign [cross $t $v [expr {$vdd / 2.0}] [expr {$e eq "rise" ? 1 : -1}] [index $t $t1s]] t50
+                set q [expr {-[integ $t $ii $t1s $t50]}]           ;# delivered into the pin
+                dict set pc $e [list $i $j] [expr {abs($q) / ($vdd / 2.0) * 1e12}]
+            }
+        }
+        return $pc
+    }
+    # One timing point c (arc, slew, load) in its own deck, folder dir: the input rises at t1 and falls
+    # at t2 = t1 + w.  The window w: the ramp plus 30 ns/pF of load (some 10 output time constants of
+    # drive 1) plus 0.2 ns, doubled while the output has not settled by a window's end.
+    # Returns {res {rise {..} fall {..}} cycle E window w}: per input edge the output edge, delay,
+    # transition (ns), charges (C), internal energy (pJ).
+    proc timing {net corner dir c th vdd dc} {
+        variable tries
+        set rr [expr {[dict get $c slew] / ([dict get $th hirise] - [dict get $th lorise])}]
+        set rf [expr {[dict get $c slew] / ([dict get $th hifall] - [dict get $th lofall])}]
+        set w [expr {max($rr, $rf) + 30.0 * [dict get $c load] + 0.2}]
+        for {set try 1} {1} {incr try} {
+            set r [timing1 $net $corner $dir $c $th $vdd $dc $rr $rf $w]
+            if {$r ne "unsettled"} { return [dict merge $r [list window $w]] }
+            if {$try >= $tries} { error "$corner $dir: output not settled in a $w ns window" }
+            set w [expr {2 * $w}]
+        }
+    }
+    proc timing1 {net corner dir c th vdd dc rr rf w} {
+        variable settle; variable step_ps
+        set a [dict get $c arc]
+        set t1 0.05
+        set t2 [expr {$t1 + $w}]
+        set tend [expr {$t2 + $w}]
+        set in [node 0 [dict get $a from]]; set out [node 0 [dict get $a to]]
+        set body [copy $net 0 $vdd [dict get $a side]]
+        lappend body "Vi0 $in 0 PWL(0 0 [ps $t1] 0 [ps [expr {$t1 + $rr}]] $vdd [ps $t2] $vdd [ps [expr {$t2 + $rf}]] 0)" \
+            "Cl0 $out 0 [dict get $c load]p"
+        run $dir [deck $net $corner "timing and energy, [dict get $a from] -> [dict get $a to] at slew [dict get $c slew] load [dict get $c load]" \
+            $body [list "tran ${step_ps}p [ps $tend] 0 ${step_ps}p" "wrdata t.txt v($in) v($out) i(vp0) i(vg0)"]]
+        lassign [readdata $dir/t.txt] t vi vo ip ig
+        set r [dict create]
+        foreach ie {rise fall} ta [list $t1 $t2] tb [list $t2 $tend] {
+            set ta [expr {$ta * 1e-9}]; set tb [expr {$tb * 1e-9}]
+            set vs [value $t $vo $ta]; set ve [value $t $vo $tb]
+            set rail [expr {$ve > $vdd / 2 ? $vdd : 0.0}]
+            if {abs($ve - $rail) > $settle * $vdd} { return unsettled }
+            if {abs($ve - $vs) < $vdd / 2} { error "$corner $dir: no output edge on input $ie" }
+            set oe [expr {$ve > $vs ? "rise" : "fall"}]
+            set od [expr {$oe eq "rise" ? 1 : -1}]
+            set i0 [index $t $ta]
+            lassign [cross $t $vi [expr {[dict get $th in$ie] * $vdd}] [expr {$ie eq "rise" ? 1 : -1}] $i0] tin
+            lassign [cross $t $vo [expr {[dict get $th out$oe] * $vdd}] $od $i0] tout
+            # 20-80 %: the first crossing of the far threshold, the last of the near one before it
+            set near [expr {($oe eq "rise" ? [dict get $th lo$oe] : [dict get $th hi$oe]) * $vdd}]
+            set far  [expr {($oe eq "rise" ? [dict get $th hi$oe] : [dict get $th lo$oe]) * $vdd}]
+            lassign [cross $t $vo $far $od $i0] tfar ifar
+            set tnear [crossback $t $vo $near $od $ifar]
+            set qp [expr {-[integ $t $ip $ta $tb]}]   ;# delivered by VDD
+            set qg [integ $t $ig $ta $tb]             ;# taken back by VSS
+            # the static current of the state the edge ends in
+            set fin [dict merge [dict get $a side] [list [dict get $a from] [expr {$ie eq "rise"}]]]
+            set istat ""
+            dict for {n d} $dc { if {[dict get $d state] eq [dict merge [dict get $d state] $fin]} { set istat [dict get $d istat] } }
+            set win [expr {$tb - $ta}]
+            set cl [expr {[dict get $c load] * 1e-12}]
+            # internal energy (pJ): the mean of the charge VDD delivers and VSS takes back, times VDD, less
+            # leakage (the final state's static current over the window), less half the load's C*V*dV
+            set en [expr {($vdd * (($qp + $qg) / 2.0 - $istat * $win) - 0.5 * $cl * $vdd * abs($ve - $vs)) * 1e12}]
+            dict set r $ie [dict create out $oe delay [expr {($tout - $tin) * 1e9}] trans [expr {($tfar - $tnear) * 1e9}] \
+                energy $en qp $qp qg $qg esup [expr {$vdd * $qp * 1e12}] leak [expr {$vdd * $istat * $win * 1e12}]]
+        }
+        # per cycle: the supply's energy less the load's C*V^2 and leakage
+        set cyc [expr {[dict get $r rise esup] + [dict get $r fall esup] - [dict get $c load] * $vdd * $vdd \
+            - [dict get $r rise leak] - [dict get $r fall leak]}]
+        return [dict create res $r cycle $cyc]
+    }
+
+    # --- the check --------------------------------------------------------------------------------
+    proc tol {spec v} { lassign $spec rel abs; return [expr {max($rel * abs($v), $abs)}] }
+    # one comparison: a line in `lines', a failure string back when outside the tolerance
+    proc cmp {key tab sim tol} {
+        variable lines; variable compared
+        incr compared
+        set ok [expr {abs($tab - $sim) <= $tol}]
+        set rel [expr {$sim != 0 ? 100.0 * ($tab - $sim) / abs($sim) : 0}]
+        set txt [format "%s: table %.6g sim %.6g (%+.1f %%, tolerance %.3g)" $key $tab $sim $rel $tol]
+        lappend lines "[expr {$ok ? {ok  } : {FAIL}}] $txt"
+        return [expr {$ok ? {} : [list $txt]}]
+    }
+    proc same {key tab sim} {
+        variable lines; variable compared
+        incr compared
+        set txt "$key: table $tab sim $sim"
+        lappend lines "[expr {$tab eq $sim ? {ok  } : {FAIL}}] $txt"
+        return [expr {$tab eq $sim ? {} : [list $txt]}]
+    }
+    # a pair the bench must tell apart (rise/fall, min/max): |a-b| > discern * tolerance somewhere
+    proc discern {key pairs} {
+        variable discern; variable lines
+        set best 0; set need 0
+        foreach {a b t} $pairs {
+            set r [expr {abs($a - $b) / $t}]
+            if {$r > $best} { set best $r }
+        }
+        lappend lines [format "%s %s: best separation %.1f tolerances (needs > %.1f)" [expr {$best > $discern ? {ok  } : {FAIL}}] $key $best $discern]
+        if {$best > $discern} { return {} }
+        return [list [format "%s: the bench cannot tell them apart (best separation %.2f tolerances)" $key $best]]
+    }
+    # the table value of a Liberty table at slew s, load l, and whether (s, l) is on its grid
+    proc ongrid {tab s l} {
+        lassign $tab I1 I2
+        set a 0; set b 0
+        foreach x $I1 { if {abs($x - $s) < 1e-9} { set a 1 } }
+        foreach x $I2 { if {abs($x - $l) < 1e-9} { set b 1 } }
+        return [expr {$a && $b}]
+    }
+    # internal_power tables of pin `to' related to `from': dict rise_power/fall_power -> table
+    proc power {tree cell to from} {
+        foreach g [lib::groups [lib::pin $tree $cell $to] internal_power] {
+            set ch [lindex $g 3]
+            if {[lib::attr $ch related_pin] ne $from} continue
+            set r {}
+            foreach n $ch {
+                if {[lindex $n 0] ne "g"} continue
+                set tab [lindex $n 3]
+                dict set r [lindex $n 1] [list [lib::nums [lib::attr $tab index_1]] [lib::nums [lib::attr $tab index_2]] \
+                    [lmap row [lib::attr $tab values] {lib::nums $row}]]
+            }
+            return $r
+        }
+        error "no internal_power $from -> $to"
+    }
+    proc check {libfile cell corner M} {
+        variable lines {}; variable compared 0
+        variable tol_time_on; variable tol_time_off; variable tol_energy_on; variable tol_energy_off
+        variable tol_cap; variable tol_leak; variable level
+        set F {}
+        set vdd [dict get $M vdd]
+        if {[catch {lib::read $libfile} tree]} { return [list "$cell - file: cannot read $libfile: $tree"] }
+        if {[catch {lib::cell $tree $cell}]} { return [list "$cell - cell: missing from $libfile"] }
+        set info [dict get $M info]
+
+        # function: the output level at every input state's DC operating point
+        dict for {sn d} [dict get $M dc] {
+            foreach o [dict get $info outputs] {
+                set v [dict get $d out $o]
+                set sim [expr {$v > (1 - $level) * $vdd ? 1 : ($v < $level * $vdd ? 0 : "X")}]
+                if {[catch {fval [lib::attr [lib::pin $tree $cell $o] function] [dict get $d state]} tab]} { set tab "unreadable ($tab)" }
+                lappend F {*}[same "$cell $o function when $sn" $tab $sim]
+            }
+        }
+        # leakage: per state, and the cell's mean over the states (pW)
+        set sum 0; set n 0; set lk {}
+        dict for {sn d} [dict get $M dc] {
+            set p [expr {$vdd * [dict get $d istat] * 1e12}]
+            dict set lk $sn $p
+            set sum [expr {$sum + $p}]; incr n
+        }
+        set groups [lib::groups [lib::cell $tree $cell] leakage_power]
+        if {![llength $groups] && $n > 1} { lappend F "$cell cell leakage_power: no per-state leakage in the Liberty" }
+        foreach g $groups {
+            set ch [lindex $g 3]
+            if {[catch {lib::attr $ch when} w]} { lappend F "$cell cell leakage_power: a group without `when'"; continue }
+            # the states the condition covers (their mean)
+            set s 0; set m 0
+            dict for {sn d} [dict get $M dc] {
+                if {![catch {fval $w [dict get $d state]} x] && $x} { set s [expr {$s + [dict get $lk $sn]}]; incr m }
+            }
+            if {!$m} { lappend F "$cell cell leakage_power when $w: covers no input state"; continue }
+            set sim [expr {$s / $m}]
+            lappend F {*}[cmp "$cell cell leakage_power when $w" [lib::attr $ch value] $sim [expr {$tol_leak * $sim}]]
+        }
+        set mean [expr {$sum / $n}]
+        if {[catch {lib::attr [lib::cell $tree $cell] cell_leakage_power} v]} { lappend F "$cell cell cell_leakage_power: missing" } else {
+            lappend F {*}[cmp "$cell cell cell_leakage_power" $v $mean [expr {$tol_leak * $mean}]]
+        }
+        # per-state values must be told apart for a swap to show
+        set pairs {}
+        set sv [dict values $lk]
+        foreach a $sv { foreach b $sv { if {$a != $b} { lappend pairs $a $b [expr {$tol_leak * max($a, $b)}] } } }
+        if {[llength $pairs]} { lappend F {*}[discern "$cell cell discern leakage_power states" $pairs] }
+
+        # timing arcs
+        set byarc {}
+        foreach c [dict get $M timing] {
+            set a [dict get $c arc]
+            dict lappend byarc "[dict get $a from]->[dict get $a to]" $c
+        }
+        dict for {an cs} $byarc {
+            set from [dict get [lindex $cs 0] arc from]; set to [dict get [lindex $cs 0] arc to]
+            if {[catch {lib::arc $tree $cell $to $from} A]} { lappend F "$cell $an timing: missing ($A)"; continue }
+            # sense: input rising makes the output rise (positive) or fall (negative)
+            set outs [lsort -unique [lmap c $cs {dict get $c res rise out}]]
+            set sim [expr {$outs eq "rise" ? "positive_unate" : ($outs eq "fall" ? "negative_unate" : "non_unate")}]
+            lappend F {*}[same "$cell $an timing_sense" [dict get $A sense] $sim]
+            if {[catch {power $tree $cell $to $from} P]} { lappend F "$cell $an internal_power: missing ($P)"; set P {} }
+            set disc {}
+            foreach c $cs {
+                set s [dict get $c slew]; set l [dict get $c load]
+                set where [format "at slew %.6g load %.6g" $s $l]
+                set fig {}
+                foreach ie {rise fall} {
+                    set x [dict get $c res $ie]; set oe [dict get $x out]
+                    foreach {t q tt} [list cell_$oe delay time ${oe}_transition trans time ${oe}_power energy energy] {
+                        dict set fig $t [dict get $x $q]
+                        if {![dict exists $A $t] && ![dict exists $P $t]} {
+                            if {"$cell $an $t: no table" ni $F} { lappend F "$cell $an $t: no table" }
+                            continue
+                        }
+                        set tab [expr {[dict exists $A $t] ? [dict get $A $t] : [dict get $P $t]}]
+                        set spec [set tol_${tt}_[expr {[ongrid $tab $s $l] ? "on" : "off"}]]
+                        set sim [dict get $x $q]
+                        set tl [tol $spec $sim]
+                        dict set fig $t.tol $tl
+                        lappend F {*}[cmp "$cell $an $t $where" [lib::interp $tab $s $l] $sim $tl]
+                    }
+                }
+                # rise + fall energy against the supply's energy per cycle less C*V^2 and leakage
+                if {[dict exists $P rise_power] && [dict exists $P fall_power]} {
+                    set tab [expr {[lib::interp [dict get $P rise_power] $s $l] + [lib::interp [dict get $P fall_power] $s $l]}]
+                    set spec [set tol_energy_[expr {[ongrid [dict get $P rise_power] $s $l] ? "on" : "off"}]]
+                    lappend F {*}[cmp "$cell $an rise_power+fall_power $where" $tab [dict get $c cycle] [tol $spec [dict get $c cycle]]]
+                }
+                foreach {a b} {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    if {[dict exists $fig $a] && [dict exists $fig $b]} {
+                        dict lappend disc $a/$b [dict get $fig $a] [dict get $fig $b] [expr {max([dict get $fig $a.tol], [dict get $fig $b.tol])}]
+                    }
+                }
+            }
+            dict for {k pairs} $disc { lappend F {*}[discern "$cell $an discern $k" $pairs] }
+            # the bench's own charge bookkeeping: its two edges add up to the supply energy per cycle
+            foreach c $cs {
+                set e2 [expr {[dict get $c res rise energy] + [dict get $c res fall energy]}]
+                set cy [dict get $c cycle]
+                if {abs($e2 - $cy) > 0.01 * abs($cy) + 1e-5} {
+                    lappend F [format "%s %s bench energy-bookkeeping at slew %.6g load %.6g: edges %.6g against cycle %.6g pJ" \
+                        $cell $an [dict get $c slew] [dict get $c load] $e2 $cy]
+                }
+            }
+        }
+        # Liberty arcs the simulation does not have (an input the function does not depend on)
+        foreach o [dict get $info outputs] {
+            foreach t [lib::groups [lib::pin $tree $cell $o] timing] {
+                set rp [lib::attr [lindex $t 3] related_pin]
+                if {![dict exists $byarc "$rp->$o"]} { lappend F "$cell $rp->$o timing: in the Liberty, but $o does not depend on $rp" }
+            }
+        }
+
+        # pin capacitance, kit definition: mean over the table per edge, its range, and the pin's mean
+        dict for {p pc} [dict get $M caps] {
+            set pin [lib::pin $tree $cell $p]
+            set mean {}
+            foreach e {rise fall} {
+                set v [dict values [dict get $pc $e]]
+                set m [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+                dict set mean $e $m
+                set lo [tcl::mathfunc::min {*}$v]; set hi [tcl::mathfunc::max {*}$v]
+                if {[catch {lib::attr $pin ${e}_capacitance} tab]} { lappend F "$cell $p ${e}_capacitance: missing" } else {
+                    lappend F {*}[cmp "$cell $p ${e}_capacitance" $tab $m [expr {$tol_cap * $m}]]
+                }
+                if {[catch {lib::nums [lib::attr $pin ${e}_capacitance_range]} rg] || [llength $rg] != 2} {
+                    lappend F "$cell $p ${e}_capacitance_range: missing"
+                } else {
+                    lappend F {*}[cmp "$cell $p ${e}_capacitance_range min" [lindex $rg 0] $lo [expr {$tol_cap * $lo}]]
+                    lappend F {*}[cmp "$cell $p ${e}_capacitance_range max" [lindex $rg 1] $hi [expr {$tol_cap * $hi}]]
+                }
+                lappend F {*}[discern "$cell $p discern ${e}_capacitance_range min/max" [list $lo $hi [expr {$tol_cap * $hi}]]]
+            }
+            set m [expr {([dict get $mean rise] + [dict get $mean fall]) / 2.0}]
+            if {[catch {lib::attr $pin capacitance} tab]} { lappend F "$cell $p capacitance: missing" } else {
+                lappend F {*}[cmp "$cell $p capacitance" $tab $m [expr {$tol_cap * $m}]]
+            }
+        }
+        return $F
+    }
+    # the key of a failure string, and its entry (third word)
+    proc key {f} { return [string range $f 0 [expr {[string first ": " $f] - 1}]] }
+    proc entry {f} { return [lindex [split [key $f]] 2] }
+}
