@@ -41,6 +41,6 @@ check {$n > 0} "nothing was compared"
 puts "\n$n comparisons; disagreements by entry (count, worst deviation of the table from the simulation):"
 dict for {k v} $summary {
     if {[lindex $k end] eq "count"} continue
-    puts [format "  %-44s %3d  %+.1f %%" $k [dict get $summary "$k count"] $v]
+    puts [format "  %-50s %3d  %+.1f %%" $k [dict get $summary "$k count"] $v]
 }
 finish
