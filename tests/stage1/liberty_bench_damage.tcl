@@ -1,9 +1,7 @@
 # The bench must catch a wrong Liberty, and name the entry that is wrong.  For the first logic cell at
 # every corner: measure once, then check damaged copies of the committed Liberty, each a small text
-# edit (checked to have applied).  The copies start from a reference: the committed file with the
-# cell's pin capacitances set to the bench's own figures (today's committed ones follow an older
-# definition and fail anyway, which would hide a capacitance damage).  A damage is caught when its
-# copy fails at keys that passed on the reference, and all of those keys belong to the damaged entry.
+# edit (checked to have applied) of the committed file, which must itself pass.  A damage is caught
+# when its copy fails, and every key it fails at belongs to the damaged entry.
 # Then one value moved by 1.1 tolerances must fail at exactly its key, and by 0.9 must not fail.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
@@ -78,33 +76,15 @@ foreach corner [dict keys $kit::corners] {
     }
     set out $to
 
-    # the reference: pin capacitances (all five attributes of every input) at the bench's figures
+    # the reference: the committed file, which the bench passes whole
     set ref $orig
-    set simcap {}
-    dict for {p pc} [dict get $M caps] {
-        foreach e {rise fall} {
-            set v [dict values [dict get $pc $e]]
-            dict set simcap $p $e [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
-            dict set simcap $p $e.range [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
-        }
-        set c [expr {([dict get $simcap $p rise] + [dict get $simcap $p fall]) / 2.0}]
-        set n 0
-        foreach {re sub} [list {capacitance : [^;]+;} "capacitance : [fmt $c];" \
-                {rise_capacitance : [^;]+;} "rise_capacitance : [fmt [dict get $simcap $p rise]];" \
-                {fall_capacitance : [^;]+;} "fall_capacitance : [fmt [dict get $simcap $p fall]];" \
-                {rise_capacitance_range \([^)]*\)} "rise_capacitance_range ([join [lmap x [dict get $simcap $p rise.range] {fmt $x}] {, }])" \
-                {fall_capacitance_range \([^)]*\)} "fall_capacitance_range ([join [lmap x [dict get $simcap $p fall.range] {fmt $x}] {, }])"] {
-            lassign [edit $ref "cell ($cell)" "\\m$re" $sub "pin ($p)"] ref k
-            incr n $k
-        }
-        if {$n != 5} { fail "$corner reference: $n of 5 capacitance attributes of pin $p replaced"; finish }
-    }
-    set base [bench::check [write ref_$corner.lib $ref] $cell $corner $M]
+    set base [bench::check $src $cell $corner $M]
     set B [keys $base]
-    puts "reference: [llength $B] keys fail (today's tables at large slews), none of them a capacitance:"
-    foreach k $B { puts "  $k" }
     check {$bench::compared > 0} "$corner: nothing compared on the reference"
-    check {[lsearch -glob $B "* *capacitance*"] < 0} "$corner: the reference fails a capacitance: $B"
+    check {![llength $B]} "$corner: the committed Liberty already fails the bench at: $B"
+    # the bench's own rise capacitance of the damaged input (the mean over the table)
+    set v [dict values [dict get $M caps $from rise]]
+    set rc [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
 
     # --- damages: name, edited text, the entries it must be caught as -----------------------------
     set D {}
@@ -142,7 +122,6 @@ foreach corner [dict keys $kit::corners] {
     lassign [edit $ref "cell ($cell)" {fall_capacitance_range \(([^,]+), ([^)]+)\)} {fall_capacitance_range (\1, \1)} "pin ($from)"] t n
     if {$n != 1} { fail "$corner: range min-for-max applied $n times" } else { dict set D "fall_capacitance_range max written as min" [list $t {fall_capacitance_range}] }
     # rise_capacitance x2
-    set rc [dict get $simcap $from rise]
     lassign [edit $ref "cell ($cell)" {\mrise_capacitance : [^;]+;} "rise_capacitance : [fmt [expr {2 * $rc}]];" "pin ($from)"] t n
     if {$n != 1} { fail "$corner: rise_capacitance x2 applied $n times" } else { dict set D "rise_capacitance x2" [list $t {rise_capacitance}] }
 
