@@ -61,6 +61,17 @@ block: all
 	  -lib $(B)/lib/vireo_link_typ_1p20V_25C.lib -libdir $(B)/lib -gdsdir $(B)/gds -out $(B)/block
 .PHONY: block
 
+# the link bench (link/): the kit's repeated line on the reference wire, its report and results in
+# docs/reports/.  The kit's cells are extracted from the kit's GDS at run time.
+$(B)/link/kitcells/.done: link/kitcells.tcl tech/wire.tcl $(MAGLOAD)
+	@mkdir -p $(@D)
+	@$(RUN) $(B)/link/kitcells.log env OUTDIR=$(abspath $(@D)) $(MAGIC) link/kitcells.tcl
+	@touch $@
+link: $(B)/link/kitcells/.done
+	tclsh link/run.tcl -jobs $(NPROC) -out $(B)/link
+	cp $(B)/link/link.md $(B)/link/link-results.tsv docs/reports/
+.PHONY: link
+
 # copy the regenerated views over the committed ones: only from a build that finished
 update: all
 	@test -f $(B)/.built || { echo "update: the build did not finish: nothing copied"; exit 1; }
