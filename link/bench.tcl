@@ -29,6 +29,13 @@ namespace eval lb {
         }
         return $bits
     }
+    # rising transitions per bit of the PRBS, cyclically (the wire's own full-swing energy per bit is
+    # this x C x VDD^2)
+    proc rising {} {
+        set bits [prbs]; set up 0
+        foreach a $bits b [concat [lrange $bits 1 end] [lindex $bits 0]] { if {!$a && $b} { incr up } }
+        return [list $up [llength $bits]]
+    }
     # ports of the first subcircuit in an extracted netlist
     proc ports {file} {
         set f [open $file]; set t [read $f]; close $f
@@ -197,14 +204,18 @@ namespace eval lb {
         if {[lindex $stim 0] eq "step"} { return [step_figures $w $lk $vdd [lindex $stim 1]] }
         return [prbs_figures $w $lk $vdd [lindex $stim 1]]
     }
-    # One run at once (tests): a step is held twice as long while the output has not settled, at most
-    # three times.
+    # After a failed run (error r, options opt, the try'th): the stimulus to run next, a step held
+    # twice as long while the output has not settled (at most three times); other errors propagate.
+    proc retry {stim r opt try} {
+        if {[dict get $opt -errorcode] ne {LINK UNSETTLED} || $try >= 3} { return -code error $r }
+        return [list step [expr {2 * [lindex $stim 1]}]]
+    }
+    # One run at once (tests), with retries.
     proc simulate {dir lk corner stim args} {
         for {set try 0} {1} {incr try} {
             set code [catch {exec {*}[prepare $dir [deck $lk $corner $stim {*}$args]]}]
             if {![catch {figures $dir $lk $corner $stim $code} r opt]} { return $r }
-            if {[dict get $opt -errorcode] ne {LINK UNSETTLED} || $try >= 3} { return -code error $r }
-            set stim [list step [expr {2 * [lindex $stim 1]}]]
+            set stim [retry $stim $r $opt $try]
         }
     }
     # a re-run figure against a committed one: within link::ci_tol

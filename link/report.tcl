@@ -52,11 +52,10 @@ namespace eval report {
                 }
             }
             # the wire's own full-swing energy per bit: rising transitions per bit x C x VDD^2
-            set bits [lb::prbs]; set up 0
-            foreach a $bits b [concat [lrange $bits 1 end] [lindex $bits 0]] { if {!$a && $b} { incr up } }
+            lassign [lb::rising] up nb
             set C [expr {[wire::c] * $len * 1e-3}]
             set vs [lsort -unique -real [lmap {c v} $link::corners {lindex $v 1}]]
-            puts $o "\nThe wire's own full-swing charging energy, $up/[llength $bits] x C x VDD^2 with C = [format %.3f $C] pF: [join [lmap v $vs {format "%.3f pJ/bit at %.2f V" [expr {$up / double([llength $bits]) * $C * $v * $v}] $v}] {, }]. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).\n"
+            puts $o "\nThe wire's own full-swing charging energy, $up/$nb x C x VDD^2 with C = [format %.3f $C] pF: [join [lmap v $vs {format "%.3f pJ/bit at %.2f V" [expr {$up / double($nb) * $C * $v * $v}] $v}] {, }]. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).\n"
         }
         # the repeater of the chosen lines against the largest of the sweep
         set big [lindex [lsort -dictionary [lsearch -all -inline $link::repeaters *_inv_*]] end]

@@ -36,10 +36,9 @@ namespace eval run {
         variable runs; incr runs
         set stim [dict get $t stim]
         if {[catch {lb::figures [dict get $t dir] [dict get $t lk] [dict get $t corner] $stim $code} r opt]} {
-            if {[dict get $opt -errorcode] ne {LINK UNSETTLED} || [dict get $t try] >= 3} { error "[dict get $t dir]: $r" }
-            # a step not settled: hold twice as long (at most three times)
+            if {[catch {lb::retry $stim $r $opt [dict get $t try]} next]} { error "[dict get $t dir]: $next" }
             dict incr t try
-            dict set t stim [list step [expr {2 * [lindex $stim 1]}]]
+            dict set t stim $next
             return [list [job $t]]
         }
         file delete [dict get $t dir]/wave.txt

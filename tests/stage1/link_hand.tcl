@@ -16,12 +16,9 @@ source $repo/link/report.tcl
 source $repo/scripts/libcompare.tcl
 set res $repo/docs/reports/link-results.tsv
 if {![file exists $res]} { fail "docs/reports/link-results.tsv not committed (make link)"; finish }
-# rising transitions per bit of the PRBS, cyclically
-set bits [lb::prbs]
-set up 0
-foreach a $bits b [concat [lrange $bits 1 end] [lindex $bits 0]] { if {!$a && $b} { incr up } }
-set act [expr {double($up) / [llength $bits]}]
-puts "PRBS-7: $up rising transitions in [llength $bits] bits"
+lassign [lb::rising] up nb
+set act [expr {double($up) / $nb}]
+puts "PRBS-7: $up rising transitions in $nb bits"
 proc bound {len corner} {
     global act
     set vdd [lindex [dict get $link::corners $corner] 1]
