@@ -109,7 +109,8 @@ namespace eval lb {
                 set tmax $o(-tmax)
             }
             prbs {
-                set T [lindex $stim 1]
+                # (a whole-number bit time would make T/per_bit an integer division)
+                set T [expr {double([lindex $stim 1])}]
                 set all [prbs]; set nb [llength $all]
                 set bits [concat [lrange $all end-[expr {[lead $T] - 1}] end] $all]
                 set pwl [list 0 [expr {[lindex $bits 0] * $vdd}]]
