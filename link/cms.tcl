@@ -1,0 +1,154 @@
+# The current-mode link (issue 7), schematic level: the weak driver (after Katoch et al.) at the near
+# end of the reference wire, the receiver (shorted-inverter termination, inverter amplifier, output
+# inverters) at the far end.  Sourced after link/bench.tcl:
+#   lb::cmsline DRV.cdl RX.cdl LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?
+# returns a link dict for lb::deck / lb::simulate, like lb::kitline.  The cells are read from their
+# CDL (M cards, LVS form, kit convention: w = total width, ng = fingers) and written for simulation
+# with X cards (the kit's MOS models are subcircuits) under build/link/cms/sim/.
+#   cms::op LINK CORNER DIR     DC operating points, input low and high: near/far levels and each
+#                               cell's supply current (the terminated far end settles in ns: not read
+#                               from a transient)
+#   cms::vm RX.cdl CORNER DIR        the receiver alone: its termination's Vm (A left to itself), its
+#                               supply current there, and the amplifier's Vm (o1 = A, A forced)
+#   cms::unloaded DRV.cdl CORNER DIR C  the driver alone on a capacitor C (pF): DC levels and a transient
+namespace eval cms {
+    variable top $::top
+    variable simdir $::top/build/link/cms/sim
+    # a CDL cell as a simulation subcircuit: M cards become X cards; returns the file written
+    proc sim {cdl} {
+        variable simdir
+        file mkdir $simdir
+        set f [open $cdl]; set t [read $f]; close $f
+        set out {}
+        foreach l [split $t \n] {
+            if {[regexp -nocase {^\s*M(\S+)\s+(.*)$} $l -> n rest]} { set l "XM$n $rest" }
+            # the bench reads ports from a lower-case .subckt line
+            if {[regexp -nocase {^\s*\.(subckt|ends)\M(.*)$} $l -> k rest]} { set l ".[string tolower $k]$rest" }
+            lappend out $l
+        }
+        set name [file rootname [file tail $cdl]]
+        set p [file join $simdir $name.sp]
+        set f [open $p w]; puts $f [join $out \n]; close $f
+        return $p
+    }
+    # a CDL file's devices: list of {name d g s b model w(um) ng}
+    proc devices {cdl} {
+        set f [open $cdl]; set t [read $f]; close $f
+        set r {}
+        foreach l [split $t \n] {
+            if {![regexp -nocase {^\s*M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $l -> n d g s b m p]} continue
+            regexp -nocase {\mw=([0-9.]+)u} $p -> w
+            set ng 1; regexp -nocase {\mng=([0-9]+)} $p -> ng
+            lappend r [list $n $d $g $s $b $m $w $ng]
+        }
+        return $r
+    }
+}
+
+namespace eval lb {
+    # The current-mode link: driver drv (ports A Y VDD VSS) from lin to the near end, a length-um
+    # reference wire from near to far (r at the corner's temperature), receiver rx (A Y VDD VSS)
+    # from far to lout.  Non-inverting unless the cells say otherwise (invert: the number of
+    # inversions, read from the dict key -invert, default 0).  opts: -c, -sections as kitline;
+    # -split 1 puts each cell on a supply node of its own (vdd_drv, vdd_rx) for cms::op.
+    proc cmsline {drvfile rxfile length corner args} {
+        array set o [list -c [wire::c] -sections $wire::sections -split 0 -invert 0]
+        array set o $args
+        set o(-temp) [lindex [dict get $link::corners $corner] 2]
+        set fd [cms::sim $drvfile]; set fr [cms::sim $rxfile]
+        set sd [expr {$o(-split) ? "vdd_drv" : "vdd"}]
+        set sr [expr {$o(-split) ? "vdd_rx" : "vdd"}]
+        set L [list [wire::rc wseg $length [wire::r $o(-temp)] $o(-c) $o(-sections)]]
+        lappend L [inst drv $fd [dict create A lin Y near VDD $sd VSS 0]]
+        lappend L "Xw near far wseg"
+        lappend L [inst rx $fr [dict create A far Y lout VDD $sr VSS 0]]
+        set dn [lindex [ports $fd] 0]; set rn [lindex [ports $fr] 0]
+        return [dict create name "$dn + $rn" includes [list $fd $fr] body [join $L \n] invert $o(-invert) \
+            area 0 probe far drv $drvfile rx $rxfile length $length opts [array get o]]
+    }
+}
+
+namespace eval cms {
+    # run a deck text in dir (the kit's .spiceinit beside it); returns the log
+    proc run {dir text} {
+        set cmd [lb::prepare $dir $text]
+        catch {exec {*}$cmd}
+        set f [open $dir/log]; set log [read $f]; close $f
+        return $log
+    }
+    # values printed as `name = value' in a log
+    proc printed {log} {
+        set r {}
+        foreach {- k v} [regexp -all -inline -line {^\s*(\S+)\s+=\s+([-+0-9.eE]+)\s*$} $log] { dict set r [string tolower $k] $v }
+        return $r
+    }
+    # DC operating points of link lk (made with -split 1) with the input low and high: dict
+    # {0|1} -> {near V far V lout V idrv A irx A}, supply currents drawn (positive)
+    proc op {lk corner dir} {
+        lassign [dict get $link::corners $corner] model vdd temp
+        set res {}
+        foreach in {0 1} {
+            set L [list "* cms op [dict get $lk name] $corner in=$in" ".lib [kit::path mosmodels] $model" ".temp $temp"]
+            foreach f [dict get $lk includes] { lappend L ".include $f" }
+            lappend L [dict get $lk body] "Vsup vdd 0 $vdd" "Vdrv vdd vdd_drv 0" "Vrx vdd vdd_rx 0" \
+                "Vin lin 0 [expr {$in * $vdd}]" "Cl lout 0 1f" \
+                ".control" "set num_threads=1" "option numdgt=9" "op" \
+                "print v(near) v(far) v(lout) i(vdrv) i(vrx)" "quit" ".endc" ".end"
+            set p [printed [run $dir/op$in [join $L \n]]]
+            if {![dict exists $p i(vrx)]} { error "cms::op: no operating point in $dir/op$in" }
+            dict set res $in [dict create near [dict get $p v(near)] far [dict get $p v(far)] lout [dict get $p v(lout)] \
+                idrv [dict get $p i(vdrv)] irx [dict get $p i(vrx)]]
+        }
+        return $res
+    }
+    # the driver alone on a capacitor C pF: the DC operating point (input low, high) and the levels
+    # a transient reaches ts ns after each input edge (from the other level's operating point);
+    # dict {dc0 dc1 tr0 tr1 i0 i1}
+    proc unloaded {drvfile corner dir C {ts {2 5 20}}} {
+        lassign [dict get $link::corners $corner] model vdd temp
+        set fd [sim $drvfile]
+        set res {}
+        set head [list "* cms open-circuit [file tail $drvfile] $corner C=${C}p" ".lib [kit::path mosmodels] $model" ".temp $temp" \
+            ".include $fd" [lb::inst drv $fd [dict create A a Y y VDD vdd VSS 0]] "Cy y 0 ${C}p" "Vsup vdd 0 $vdd"]
+        foreach in {0 1} {
+            set L [concat $head [list "Vin a 0 [expr {$in * $vdd}]" ".control" "set num_threads=1" "option numdgt=9" "op" "print v(y) i(vsup)" "quit" ".endc" ".end"]]
+            set p [printed [run $dir/open$in [join $L \n]]]
+            dict set res dc$in [dict get $p v(y)]
+            dict set res i$in [expr {-[dict get $p i(vsup)]}]
+        }
+        # transient: the input low to high at 1 ns, high to low at 1 + H ns
+        set H [lindex $ts end]
+        set e $link::edge
+        set L [concat $head [list "Vin a 0 PWL(0 0 1n 0 [expr {1 + $e}]n $vdd [expr {1 + $H}]n $vdd [expr {1 + $H + $e}]n 0)" \
+            ".tran 10p [expr {1 + 2 * $H}]n" ".control" "set num_threads=1" "option numdgt=9" "run"]]
+        foreach t $ts {
+            lappend L "meas tran up$t find v(y) at=[expr {1 + $t}]n" "meas tran dn$t find v(y) at=[expr {1 + $H + $t}]n"
+        }
+        lappend L "quit" ".endc" ".end"
+        set log [run $dir/opentran [join $L \n]]
+        foreach t $ts {
+            foreach {k d} {up 1 dn 0} {
+                if {![regexp -line "^$k$t\\s+=\\s+(\[-+0-9.eE\]+)" $log -> v]} { error "cms::unloaded: no $k$t in $dir/opentran" }
+                dict set res tr$d $t $v
+            }
+        }
+        return $res
+    }
+    # the receiver alone: dict {vterm V irest A vamp V}; the amplifier's output node is o1
+    proc vm {rxfile corner dir} {
+        lassign [dict get $link::corners $corner] model vdd temp
+        set fr [sim $rxfile]
+        set head [list "* cms Vm [file tail $rxfile] $corner" ".lib [kit::path mosmodels] $model" ".temp $temp" \
+            ".include $fr" [lb::inst rx $fr [dict create A a Y y VDD vdd VSS 0]] "Vsup vdd 0 $vdd"]
+        set L [concat $head [list ".control" "set num_threads=1" "option numdgt=9" "op" "print v(a) i(vsup)" "quit" ".endc" ".end"]]
+        set p [printed [run $dir/vterm [join $L \n]]]
+        set res [dict create vterm [dict get $p v(a)] irest [expr {-[dict get $p i(vsup)]}]]
+        set lo [expr {[dict get $p v(a)] - 0.15}]; set hi [expr {[dict get $p v(a)] + 0.15}]
+        set L [concat $head [list "Vin a 0 0" ".control" "set num_threads=1" "option numdgt=9" "dc vin $lo $hi 0.0002" \
+            "let d = v(xrx.o1) - v(a)" "meas dc vamp when d=0" "print vamp" "quit" ".endc" ".end"]]
+        set p [printed [run $dir/vamp [join $L \n]]]
+        if {![dict exists $p vamp]} { error "cms::vm: no amplifier threshold in $dir/vamp" }
+        dict set res vamp [dict get $p vamp]
+        return $res
+    }
+}
