@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# The current-mode link's figures (issue 7, schematic level): link/cms/vl_wdrv_1.cdl driving the
+# reference wire into link/cms/vl_rx_1.cdl, at each length of tech/wire.tcl and each link corner, as
+# LINK-SPEC.md defines them: DC operating points (settled near/far levels, each cell's supply current,
+# input low and high), the receiver's Vm's, the driver's levels unterminated, step delays, the PRBS-7
+# period at link::rate, the maximum rate (bisection as link/run.tcl) with its eye and energy; once
+# (longest wire, typical) the same with twice the sections per mm and half the time step.
+# Writes OUT/cms-results.tsv.
+#   tclsh link/cms_run.tcl [-jobs N] [-out DIR] [-drv CDL] [-rx CDL]
+set top [file dirname [file dirname [file normalize [info script]]]]
+source $top/link/bench.tcl
+source $top/link/cms.tcl
+array set opt [list -jobs 4 -out $top/build/link/cms -drv $top/link/cms/vl_wdrv_1.cdl -rx $top/link/cms/vl_rx_1.cdl]
+array set opt $argv
+kit::require mosmodels spiceinit sclef
+set out [file normalize $opt(-out)]
+set cms::simdir $out/sim
+file mkdir $out
+set t0 [clock milliseconds]
+set R {}   ;# {length corner} -> figure -> value
+proc put {key fig v} { global R; dict set R $key $fig $v }
+
+# --- DC: operating points, Vm's, the driver unterminated (quick, one at a time) ----------------------
+foreach corner [dict keys $link::corners] {
+    set vm [cms::vm $opt(-rx) $corner $out/dc/vm/$corner]
+    dict for {k v} $vm { put [list - $corner] rx_$k $v }
+    foreach len $wire::lengths {
+        set C [expr {[wire::c] * $len * 1e-3}]
+        set u [cms::unloaded $opt(-drv) $corner $out/dc/unloaded/$len/$corner $C {2 5 20 100 1000}]
+        foreach d {0 1} {
+            put [list $len $corner] unloaded_dc$d [dict get $u dc$d]
+            put [list $len $corner] unloaded_idd$d [dict get $u i$d]
+            dict for {t v} [dict get $u tr$d] { put [list $len $corner] unloaded_${t}ns_$d $v }
+        }
+        set lk [lb::cmsline $opt(-drv) $opt(-rx) $len $corner -split 1]
+        set o [cms::op $lk $corner $out/dc/op/$len/$corner]
+        foreach d {0 1} { foreach k {near far lout idrv irx} { put [list $len $corner] op${d}_$k [dict get $o $d $k] } }
+    }
+}
+puts "DC done in [expr {([clock milliseconds] - $t0) / 1000}] s"
+
+# --- transients: step, PRBS at link::rate, bisection, convergence (jobs::run) ------------------------
+namespace eval cr {
+    variable runs 0
+    proc job {t} {
+        set dir $::out/runs/[dict get $t tag]
+        return [list [lb::prepare $dir [lb::deck [dict get $t lk] [dict get $t corner] [dict get $t stim] {*}[dict get $t opts]]] [dict set t dir $dir]]
+    }
+    proc task {lk corner stim opts tag cont} { return [dict create lk $lk corner $corner stim $stim opts $opts tag $tag cont $cont try 0] }
+    proc finished {t code output secs} {
+        variable runs; incr runs
+        set stim [dict get $t stim]
+        if {[catch {lb::figures [dict get $t dir] [dict get $t lk] [dict get $t corner] $stim $code} r opt]} {
+            if {[catch {lb::retry $stim $r $opt [dict get $t try]} next]} { error "[dict get $t dir]: $next" }
+            dict incr t try; dict set t stim $next
+            return [list [job $t]]
+        }
+        file delete [dict get $t dir]/wave.txt
+        return [lmap x [{*}[dict get $t cont] $r] {job $x}]
+    }
+    proc step {key r} {
+        dict for {e v} [dict get $r delay] { put $key delay_$e $v }
+        foreach e {rise fall} { put $key far_$e [dict get $r far $e] }
+        return {}
+    }
+    proc prbs {key r} {
+        put $key rate_ok [dict get $r ok]
+        put $key delay_prbs_median [dict get $r median]
+        put $key delay_prbs_worst [dict get $r worst]
+        put $key energy_rate [dict get $r energy]
+        put $key eye_rate [dict get $r eye]
+        if {![dict get $r ok]} { put $key why_rate [join [lrange [dict get $r why] 0 1] {; }] }
+        return {}
+    }
+    proc bisect {lk corner tag key lo hi i last} {
+        set rate [expr {$i < 0 ? $lo : ($lo + $hi) / 2.0}]
+        return [list [task $lk $corner [list prbs [expr {1.0 / $rate}]] {} $tag/rate$i [list cr::bisected $lk $corner $tag $key $lo $hi $i $rate $last]]]
+    }
+    proc bisected {lk corner tag key lo hi i rate last r} {
+        if {$i < 0} {
+            if {![dict get $r ok]} { put $key max_rate 0; return {} }
+            set last [list $rate $r]
+        } elseif {[dict get $r ok]} { set lo $rate; set last [list $rate $r] } else { set hi $rate }
+        if {[incr i] < $link::rate_steps} { return [bisect $lk $corner $tag $key $lo $hi $i $last] }
+        lassign $last rate r
+        put $key max_rate $rate
+        put $key eye_max [dict get $r eye]
+        put $key energy_max [dict get $r energy]
+        put $key delay_prbs_median_max [dict get $r median]
+        return {}
+    }
+    proc conv {key tag kind r} {
+        if {$kind eq "step"} { put $key conv_${tag}_delay [dict get $r delay mean] } else {
+            put $key conv_${tag}_energy [dict get $r energy]; put $key conv_${tag}_median [dict get $r median]
+        }
+        return {}
+    }
+}
+set T {}
+foreach len $wire::lengths {
+    foreach corner [dict keys $link::corners] {
+        set lk [lb::cmsline $opt(-drv) $opt(-rx) $len $corner]
+        set key [list $len $corner]
+        set tag $len/$corner
+        lappend T [cr::task $lk $corner [list step $link::hold] {} $tag/step [list cr::step $key]] \
+            [cr::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] {} $tag/prbs [list cr::prbs $key]] \
+            {*}[cr::bisect $lk $corner $tag $key $link::rate_lo $link::rate_hi -1 {}]
+    }
+}
+set len [lindex $wire::lengths end]; set corner [lindex [dict keys $link::corners] 0]
+foreach {tag lopts bopts} [list base {} {} fine [list -sections [expr {2 * $wire::sections}]] \
+        [list -tmax [expr {$link::tmax / 2.0}] -per_bit [expr {2 * $link::per_bit}]]] {
+    set lk [lb::cmsline $opt(-drv) $opt(-rx) $len $corner {*}$lopts]
+    lappend T [cr::task $lk $corner [list step $link::hold] $bopts converge/$tag/step [list cr::conv [list $len $corner] $tag step]] \
+        [cr::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] $bopts converge/$tag/prbs [list cr::conv [list $len $corner] $tag prbs]]
+}
+jobs::run [lmap x $T {cr::job $x}] $opt(-jobs) cr::finished
+set secs [expr {([clock milliseconds] - $t0) / 1000}]
+puts "$cr::runs transient runs on $opt(-jobs) jobs, $secs s in all"
+
+set f [open $out/cms-results.tsv w]
+puts $f "# vireo-link current-mode link (link/cms_run.tcl): [file tail $opt(-drv)] + [file tail $opt(-rx)]; V, A, ns, pJ per bit, Gb/s\nlength_um\tcorner\tfigure\tvalue"
+dict for {key figs} $R {
+    dict for {fig v} $figs { puts $f [join [list {*}$key $fig [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]] \t] }
+}
+close $f
+puts "wrote $out/cms-results.tsv"
