@@ -171,3 +171,12 @@ the least-delay lines).
   `1.0 / rate` and are not affected. Not changed here.
 - The receiver's supply with the line disconnected (69 uA at tt, every stage at Vm) is its worst static
   case; a link held idle draws 28 + 41 or 0 + 64 uA at tt.
+
+## For the layout (added after the study)
+
+The 12-track row leaves about 1.85 um for a pFET finger: from the NWell edge (2.52) plus its
+enclosure of pdiff (NW.c, 0.31) up to the Activ keep-out of tapless cells (0.36 under the top edge,
+tech/template.tcl). The 8 um pFETs therefore take 5 fingers of 1.6 um rather than 4 of 2.0. The
+nFET side (0.36 above the bottom edge up to 0.31 under the NWell edge) leaves about 1.85 um too, less
+inside the ptap guard ring the receiver's input pair needs (two ring strips with their spacing take
+about 1 um of it): the termination and amplifier nFETs will need fingers of about 0.6 um.
