@@ -91,12 +91,48 @@ rect 1366 332 1418 512
 << labels >>
 rlabel metal1 24 320 72 600 0 A
 port 1 nsew signal input
+rlabel metal1 445 104 477 364 0 Y
+port 2 nsew signal output
+rlabel metal1 445 480 477 900 0 Y
+port 2 nsew signal output
+rlabel metal1 773 104 805 364 0 Y
+port 2 nsew signal output
+rlabel metal1 773 480 805 900 0 Y
+port 2 nsew signal output
+rlabel metal1 1101 104 1133 364 0 Y
+port 2 nsew signal output
+rlabel metal1 1101 480 1133 900 0 Y
+port 2 nsew signal output
+rlabel metal1 445 332 1418 364 0 Y
+port 2 nsew signal output
+rlabel metal1 305 480 1418 512 0 Y
+port 2 nsew signal output
 rlabel metal1 1366 332 1418 512 0 Y
 port 2 nsew signal output
 rlabel metal1 0 964 1440 1052 0 VDD
 port 3 nsew power bidirectional abutment
+rlabel metal1 77 728 109 1008 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 281 638 313 1008 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 609 638 641 1008 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 937 638 969 1008 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 1265 638 1297 1008 0 VDD
+port 3 nsew power bidirectional
 rlabel metal1 0 -44 1440 44 0 VSS
 port 4 nsew ground bidirectional abutment
+rlabel metal1 77 0 109 216 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 281 0 313 296 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 609 0 641 296 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 937 0 969 296 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 1265 0 1297 296 0 VSS
+port 4 nsew ground bidirectional
 << properties >>
 string LEFclass CORE
 string LEFsite vl_site12t

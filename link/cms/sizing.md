@@ -180,3 +180,22 @@ tech/template.tcl). The 8 um pFETs therefore take 5 fingers of 1.6 um rather tha
 nFET side (0.36 above the bottom edge up to 0.31 under the NWell edge) leaves about 1.85 um too, less
 inside the ptap guard ring the receiver's input pair needs (two ring strips with their spacing take
 about 1 um of it): the termination and amplifier nFETs will need fingers of about 0.6 um.
+
+## Drafts of the two layouts (link/cms/drafts/, not yet library cells)
+
+Hand-written .mag on the 12-track template, checked by hand with the flow's own scripts (CELLS_DIR
+pointed at a copy holding vl_tap and the draft): scripts/gds.tcl, tests/cases/place.py and
+scripts/drc.tcl (tap | cell | tap, and the router-style array of every cell with every cell in both
+orientations: clean), scripts/extract.tcl and scripts/lvs.tcl against the draft's CDL (PASS),
+scripts/lef.tcl, scripts/lef_pins.py (0 faults) and scripts/pin_access.tcl (A and Y reachable).
+
+- vl_wdrv_1, 7.20 um (15 sites): the input inverter, then three units of four gate columns shared by
+  the pFET and nFET stacks (limiter, switch, switch, limiter), each stack merged in diffusion: six
+  stacks each way, pFETs 6 x 1.35 um (8.1 um), nFETs 6 x 1.0 um. The CDL lists the six stacks.
+- vl_rx_1, 9.60 um (20 sites): termination and amplifier on shared gate columns from one unit
+  finger (n 0.4 / p 0.6 um: MNT 3, MNA 5 fingers), so their Vm's track; their nFETs inside a ptap ring
+  tied to VSS (the ring's top strip carries no contact, so the risers cross it in Metal1, and its
+  pSD is joined to the row's pSD band through MASKHINTS_PSD: pSD.b); then the three inverters.
+- Extracted (Magic C-only, between taps) in the bench's 4 mm link at tt: step delay 1912 / 1779 /
+  1845 ps rise / fall / mean against 1761 / 1630 / 1695 ps for the same sizes as schematics; every
+  bit received at 0.5 Gb/s, 0.202 pJ/bit.
