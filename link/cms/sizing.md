@@ -183,11 +183,11 @@ about 1 um of it): the termination and amplifier nFETs will need fingers of abou
 
 ## Drafts of the two layouts (link/cms/drafts/, not yet library cells)
 
-Hand-written .mag on the 12-track template, checked by hand with the flow's own scripts (CELLS_DIR
-pointed at a copy holding vl_tap and the draft): scripts/gds.tcl, tests/cases/place.py and
-scripts/drc.tcl (tap | cell | tap, and the router-style array of every cell with every cell in both
-orientations: clean), scripts/extract.tcl and scripts/lvs.tcl against the draft's CDL (PASS),
-scripts/lef.tcl, scripts/lef_pins.py (0 faults) and scripts/pin_access.tcl (A and Y reachable).
+Hand-written .mag on the 12-track template. CI keeps each clean in the kit's DRC between two taps and
+LVS-clean against its CDL (tests/stage1/drafts.tcl). Checked once by hand with the flow's own scripts
+(CELLS_DIR pointed at a copy of the library with the drafts): the router-style array of every cell with
+every cell in both orientations (clean), scripts/lef.tcl with scripts/lef_pins.py (0 faults) and
+scripts/pin_access.tcl (A and Y reachable).
 
 - vl_wdrv_1, 7.20 um (15 sites): the input inverter, then three units of four gate columns shared by
   the pFET and nFET stacks (limiter, switch, switch, limiter), each stack merged in diffusion: six
