@@ -316,4 +316,53 @@ namespace eval lb {
         dict set r why [lrange $why 0 4]
         return $r
     }
+
+    # --- running many: a task is a link, a corner, a stimulus, bench options, a run-folder tag (under
+    # rundir) and a continuation called with the figures, which returns further tasks ------------------
+    variable rundir ""
+    variable runs 0
+    proc task {lk corner stim opts tag cont} {
+        return [dict create lk $lk corner $corner stim $stim opts $opts tag $tag cont $cont try 0]
+    }
+    proc job {t} {
+        variable rundir
+        set dir $rundir/[dict get $t tag]
+        return [list [prepare $dir [deck [dict get $t lk] [dict get $t corner] [dict get $t stim] {*}[dict get $t opts]]] [dict set t dir $dir]]
+    }
+    proc finished {t code output secs} {
+        variable runs; incr runs
+        set stim [dict get $t stim]
+        if {[catch {figures [dict get $t dir] [dict get $t lk] [dict get $t corner] $stim $code} r opt]} {
+            if {[catch {retry $stim $r $opt [dict get $t try]} next]} { error "[dict get $t dir]: $next" }
+            dict incr t try
+            dict set t stim $next
+            return [list [job $t]]
+        }
+        file delete [dict get $t dir]/wave.txt
+        return [lmap x [{*}[dict get $t cont] $r] {job $x}]
+    }
+    # run tasks (and the tasks they give) n at a time
+    proc runall {tasks n} { jobs::run [lmap x $tasks {job $x}] $n lb::finished }
+    # The maximum rate (LINK-SPEC): the range's low end must pass; then link::rate_steps bisections
+    # between the highest passing and the lowest failing rate (the high end taken as failing).  i counts
+    # steps (-1: the low end's run); the figures go to {*}put key figure value: max_rate (0 when the low
+    # end fails), and at that rate eye, energy_max and delay_prbs_median_max.
+    proc bisect {lk corner tag put key {lo ""} {hi ""} {i -1} {last {}}} {
+        if {$lo eq ""} { set lo $link::rate_lo; set hi $link::rate_hi }
+        set rate [expr {$i < 0 ? $lo : ($lo + $hi) / 2.0}]
+        return [list [task $lk $corner [list prbs [expr {1.0 / $rate}]] {} $tag/rate$i [list lb::bisected $lk $corner $tag $put $key $lo $hi $i $rate $last]]]
+    }
+    proc bisected {lk corner tag put key lo hi i rate last r} {
+        if {$i < 0} {
+            if {![dict get $r ok]} { {*}$put $key max_rate 0; return {} }
+            set last [list $rate $r]
+        } elseif {[dict get $r ok]} { set lo $rate; set last [list $rate $r] } else { set hi $rate }
+        if {[incr i] < $link::rate_steps} { return [bisect $lk $corner $tag $put $key $lo $hi $i $last] }
+        lassign $last rate r
+        {*}$put $key max_rate $rate
+        {*}$put $key eye [dict get $r eye]
+        {*}$put $key energy_max [dict get $r energy]
+        {*}$put $key delay_prbs_median_max [dict get $r median]
+        return {}
+    }
 }

@@ -41,23 +41,6 @@ puts "DC done in [expr {([clock milliseconds] - $t0) / 1000}] s"
 
 # --- transients: step, PRBS at link::rate, bisection, convergence (jobs::run) ------------------------
 namespace eval cr {
-    variable runs 0
-    proc job {t} {
-        set dir $::out/runs/[dict get $t tag]
-        return [list [lb::prepare $dir [lb::deck [dict get $t lk] [dict get $t corner] [dict get $t stim] {*}[dict get $t opts]]] [dict set t dir $dir]]
-    }
-    proc task {lk corner stim opts tag cont} { return [dict create lk $lk corner $corner stim $stim opts $opts tag $tag cont $cont try 0] }
-    proc finished {t code output secs} {
-        variable runs; incr runs
-        set stim [dict get $t stim]
-        if {[catch {lb::figures [dict get $t dir] [dict get $t lk] [dict get $t corner] $stim $code} r opt]} {
-            if {[catch {lb::retry $stim $r $opt [dict get $t try]} next]} { error "[dict get $t dir]: $next" }
-            dict incr t try; dict set t stim $next
-            return [list [job $t]]
-        }
-        file delete [dict get $t dir]/wave.txt
-        return [lmap x [{*}[dict get $t cont] $r] {job $x}]
-    }
     proc step {key r} {
         dict for {e v} [dict get $r delay] { put $key delay_$e $v }
         foreach e {rise fall} { put $key far_$e [dict get $r far $e] }
@@ -70,23 +53,6 @@ namespace eval cr {
         put $key energy_rate [dict get $r energy]
         put $key eye_rate [dict get $r eye]
         if {![dict get $r ok]} { put $key why_rate [join [lrange [dict get $r why] 0 1] {; }] }
-        return {}
-    }
-    proc bisect {lk corner tag key lo hi i last} {
-        set rate [expr {$i < 0 ? $lo : ($lo + $hi) / 2.0}]
-        return [list [task $lk $corner [list prbs [expr {1.0 / $rate}]] {} $tag/rate$i [list cr::bisected $lk $corner $tag $key $lo $hi $i $rate $last]]]
-    }
-    proc bisected {lk corner tag key lo hi i rate last r} {
-        if {$i < 0} {
-            if {![dict get $r ok]} { put $key max_rate 0; return {} }
-            set last [list $rate $r]
-        } elseif {[dict get $r ok]} { set lo $rate; set last [list $rate $r] } else { set hi $rate }
-        if {[incr i] < $link::rate_steps} { return [bisect $lk $corner $tag $key $lo $hi $i $last] }
-        lassign $last rate r
-        put $key max_rate $rate
-        put $key eye_max [dict get $r eye]
-        put $key energy_max [dict get $r energy]
-        put $key delay_prbs_median_max [dict get $r median]
         return {}
     }
     proc conv {key tag kind r} {
@@ -102,21 +68,22 @@ foreach len $wire::lengths {
         set lk [lb::cmsline $opt(-drv) $opt(-rx) $len $corner]
         set key [list $len $corner]
         set tag $len/$corner
-        lappend T [cr::task $lk $corner [list step $link::hold] {} $tag/step [list cr::step $key]] \
-            [cr::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] {} $tag/prbs [list cr::prbs $key]] \
-            {*}[cr::bisect $lk $corner $tag $key $link::rate_lo $link::rate_hi -1 {}]
+        lappend T [lb::task $lk $corner [list step $link::hold] {} $tag/step [list cr::step $key]] \
+            [lb::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] {} $tag/prbs [list cr::prbs $key]] \
+            {*}[lb::bisect $lk $corner $tag put $key]
     }
 }
 set len [lindex $wire::lengths end]; set corner [lindex [dict keys $link::corners] 0]
 foreach {tag lopts bopts} [list base {} {} fine [list -sections [expr {2 * $wire::sections}]] \
         [list -tmax [expr {$link::tmax / 2.0}] -per_bit [expr {2 * $link::per_bit}]]] {
     set lk [lb::cmsline $opt(-drv) $opt(-rx) $len $corner {*}$lopts]
-    lappend T [cr::task $lk $corner [list step $link::hold] $bopts converge/$tag/step [list cr::conv [list $len $corner] $tag step]] \
-        [cr::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] $bopts converge/$tag/prbs [list cr::conv [list $len $corner] $tag prbs]]
+    lappend T [lb::task $lk $corner [list step $link::hold] $bopts converge/$tag/step [list cr::conv [list $len $corner] $tag step]] \
+        [lb::task $lk $corner [list prbs [expr {1.0 / $link::rate}]] $bopts converge/$tag/prbs [list cr::conv [list $len $corner] $tag prbs]]
 }
-jobs::run [lmap x $T {cr::job $x}] $opt(-jobs) cr::finished
+set lb::rundir $out/runs
+lb::runall $T $opt(-jobs)
 set secs [expr {([clock milliseconds] - $t0) / 1000}]
-puts "$cr::runs transient runs on $opt(-jobs) jobs, $secs s in all"
+puts "$lb::runs transient runs on $opt(-jobs) jobs, $secs s in all"
 
 set f [open $out/cms-results.tsv w]
 puts $f "# vireo-link current-mode link (link/cms_run.tcl): [file tail $opt(-drv)] + [file tail $opt(-rx)]; V, A, ns, pJ per bit, Gb/s\nlength_um\tcorner\tfigure\tvalue"

@@ -18,33 +18,11 @@ set out [file normalize $opt(-out)]
 set t0 [clock milliseconds]
 
 namespace eval run {
-    variable out $::out
     variable results {}   ;# {role link length corner} -> figures dict
     variable sweep {}     ;# {cell k length} -> {delay energy}
-    variable runs 0
-    # a task: a link, a corner, a stimulus, bench options, a run-folder tag, and the continuation
-    # called with the figures (it returns further tasks)
-    proc task {lk corner stim opts tag cont} {
-        return [dict create lk $lk corner $corner stim $stim opts $opts tag $tag cont $cont try 0]
-    }
-    proc job {t} {
-        variable out
-        set dir $out/runs/[dict get $t tag]
-        return [list [lb::prepare $dir [lb::deck [dict get $t lk] [dict get $t corner] [dict get $t stim] {*}[dict get $t opts]]] [dict set t dir $dir]]
-    }
-    proc finished {t code output secs} {
-        variable runs; incr runs
-        set stim [dict get $t stim]
-        if {[catch {lb::figures [dict get $t dir] [dict get $t lk] [dict get $t corner] $stim $code} r opt]} {
-            if {[catch {lb::retry $stim $r $opt [dict get $t try]} next]} { error "[dict get $t dir]: $next" }
-            dict incr t try
-            dict set t stim $next
-            return [list [job $t]]
-        }
-        file delete [dict get $t dir]/wave.txt
-        return [lmap x [{*}[dict get $t cont] $r] {job $x}]
-    }
-    proc go {tasks} { jobs::run [lmap x $tasks {job $x}] $::opt(-jobs) run::finished }
+    proc put {key fig v} { variable results; dict set results $key $fig $v }
+    proc go {tasks} { lb::runall $tasks $::opt(-jobs) }
+    proc task {args} { return [lb::task {*}$args] }
 
     # --- 1. the sweep ---------------------------------------------------------------------------
     proc sweep_tasks {} {
@@ -96,7 +74,7 @@ namespace eval run {
         dict set results $key area [dict get $lk area]
         return [list [task $lk $corner [list step $link::hold] {} $tag/step [list run::fig_step $key]] \
             [task $lk $corner [list prbs [expr {1.0 / $link::rate}]] {} $tag/prbs [list run::fig_prbs $key]] \
-            {*}[bisect $lk $corner $tag $key $link::rate_lo $link::rate_hi -1 {}]]
+            {*}[lb::bisect $lk $corner $tag run::put $key]]
     }
     proc fig_step {key r} {
         variable results
@@ -112,31 +90,6 @@ namespace eval run {
         dict set results $key energy_rate [dict get $r energy]
         return {}
     }
-    # maximum rate: first the range's low end must pass; then `rate_steps' bisections between the
-    # highest passing and the lowest failing rate (the high end taken as failing); i counts steps
-    # (-1: the low end's run)
-    proc bisect {lk corner tag key lo hi i last} {
-        set rate [expr {$i < 0 ? $lo : ($lo + $hi) / 2.0}]
-        return [list [task $lk $corner [list prbs [expr {1.0 / $rate}]] {} $tag/rate$i [list run::bisected $lk $corner $tag $key $lo $hi $i $rate $last]]]
-    }
-    proc bisected {lk corner tag key lo hi i rate last r} {
-        variable results
-        if {$i < 0} {
-            # failing at the low end: the maximum rate is below the range, reported as 0
-            if {![dict get $r ok]} {
-                dict set results $key max_rate 0
-                return {}
-            }
-            set last [list $rate $r]
-        } elseif {[dict get $r ok]} { set lo $rate; set last [list $rate $r] } else { set hi $rate }
-        if {[incr i] < $link::rate_steps} { return [bisect $lk $corner $tag $key $lo $hi $i $last] }
-        lassign $last rate r
-        dict set results $key max_rate $rate
-        dict set results $key eye [dict get $r eye]
-        dict set results $key energy_max [dict get $r energy]
-        return {}
-    }
-
     # --- 4. convergence: sections per mm x2, time step / 2 ---------------------------------------
     proc converge_tasks {cell k len} {
         set corner [lindex [dict keys $link::corners] 0]
@@ -160,6 +113,7 @@ namespace eval run {
 }
 
 file mkdir $out
+set lb::rundir $out/runs
 run::go [run::sweep_tasks]
 set chosen [run::choose]
 puts "sweep: [dict size $run::sweep] configurations in [expr {([clock milliseconds] - $t0) / 1000}] s; chosen: $chosen"
@@ -172,7 +126,7 @@ set ld [dict get $chosen [list least_delay [lindex $wire::lengths end]]]
 lappend T {*}[run::converge_tasks {*}$ld [lindex $wire::lengths end]]
 run::go $T
 set secs [expr {([clock milliseconds] - $t0) / 1000}]
-puts "[set run::runs] ngspice runs on $opt(-jobs) jobs in $secs s"
+puts "[set lb::runs] ngspice runs on $opt(-jobs) jobs in $secs s"
 
 # --- results.tsv and link.md ---------------------------------------------------------------------
 set f [open $out/link-results.tsv w]
@@ -189,5 +143,5 @@ dict for {tag v} $run::conv {
 }
 close $f
 source $top/link/report.tcl
-report::write $out/link-results.tsv $out/link.md [dict create seconds $secs jobs $opt(-jobs) runs $run::runs]
+report::write $out/link-results.tsv $out/link.md [dict create seconds $secs jobs $opt(-jobs) runs $lb::runs]
 puts "wrote $out/link-results.tsv, $out/link.md"
