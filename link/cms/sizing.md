@@ -166,9 +166,9 @@ the least-delay lines).
 - Pass/fail over rate is not quite monotonic near the limit: in exploration (6-step bisection, 6-finger
   devices) the same sizing passed 0.896 Gb/s; the final 9-step bisection found 0.864 failing and 0.834
   passing at 4 mm tt. Read the max rates as +-5 %.
-- The bench's `lb::deck` with an integer bit time (`{prbs 1}`) makes the time step 0 (`$T / $per_bit`
-  is integer division in Tcl) and ngspice refuses the deck; link/run.tcl and link/cms_run.tcl pass
-  `1.0 / rate` and are not affected. Not changed here.
+- The bench's `lb::deck` with an integer bit time (`{prbs 1}`) made the time step 0 (`$T / $per_bit`
+  was integer division in Tcl); fixed since in link/bench.tcl. link/run.tcl and link/cms_run.tcl pass
+  `1.0 / rate` and were not affected.
 - The receiver's supply with the line disconnected (69 uA at tt, every stage at Vm) is its worst static
   case; a link held idle draws 28 + 41 or 0 + 64 uA at tt.
 
