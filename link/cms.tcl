@@ -1,7 +1,7 @@
 # The current-mode link (issue 7), schematic level: the weak driver (after Katoch et al.) at the near
 # end of the reference wire, the receiver (shorted-inverter termination, inverter amplifier, output
 # inverters) at the far end.  Sourced after link/bench.tcl:
-#   lb::cmsline DRV.cdl RX.cdl LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?
+#   lb::cmsline DRV RX LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?    (DRV, RX: .cdl or extracted .spice)
 # returns a link dict for lb::deck / lb::simulate, like lb::kitline.  The cells are read from their
 # CDL (M cards, LVS form, kit convention: w = total width, ng = fingers) and written for simulation
 # with X cards (the kit's MOS models are subcircuits) under build/link/cms/sim/.
@@ -31,6 +31,12 @@ namespace eval cms {
         set f [open $p w]; puts $f [join $out \n]; close $f
         return $p
     }
+    # a cell's netlist for simulation: an extracted one (.spice, X cards already) as it is, a CDL one
+    # converted by sim
+    proc netlist {file} {
+        if {[string match *.spice $file]} { return $file }
+        return [sim $file]
+    }
     # a CDL file's devices: list of {name d g s b model w(um) ng}
     proc devices {cdl} {
         set f [open $cdl]; set t [read $f]; close $f
@@ -55,7 +61,7 @@ namespace eval lb {
         array set o [list -c [wire::c] -sections $wire::sections -split 0 -invert 0]
         array set o $args
         set o(-temp) [lindex [dict get $link::corners $corner] 2]
-        set fd [cms::sim $drvfile]; set fr [cms::sim $rxfile]
+        set fd [cms::netlist $drvfile]; set fr [cms::netlist $rxfile]
         set sd [expr {$o(-split) ? "vdd_drv" : "vdd"}]
         set sr [expr {$o(-split) ? "vdd_rx" : "vdd"}]
         set L [list [wire::rc wseg $length [wire::r $o(-temp)] $o(-c) $o(-sections)]]
@@ -106,7 +112,7 @@ namespace eval cms {
     # dict {dc0 dc1 tr0 tr1 i0 i1}
     proc unloaded {drvfile corner dir C {ts {2 5 20}}} {
         lassign [dict get $link::corners $corner] model vdd temp
-        set fd [sim $drvfile]
+        set fd [netlist $drvfile]
         set res {}
         set head [list "* cms open-circuit [file tail $drvfile] $corner C=${C}p" ".lib [kit::path mosmodels] $model" ".temp $temp" \
             ".include $fd" [lb::inst drv $fd [dict create A a Y y VDD vdd VSS 0]] "Cy y 0 ${C}p" "Vsup vdd 0 $vdd"]
@@ -134,15 +140,17 @@ namespace eval cms {
         }
         return $res
     }
-    # the receiver alone: dict {vterm V irest A vamp V}; the amplifier's output node is o1
-    proc vm {rxfile corner dir} {
+    # the receiver alone: dict {vterm V irest A vamp V}; the amplifier's output node is o1 (amp 0: vterm
+    # and irest only, for an extracted netlist whose inner nodes have no names)
+    proc vm {rxfile corner dir {amp 1}} {
         lassign [dict get $link::corners $corner] model vdd temp
-        set fr [sim $rxfile]
+        set fr [netlist $rxfile]
         set head [list "* cms Vm [file tail $rxfile] $corner" ".lib [kit::path mosmodels] $model" ".temp $temp" \
             ".include $fr" [lb::inst rx $fr [dict create A a Y y VDD vdd VSS 0]] "Vsup vdd 0 $vdd"]
         set L [concat $head [list ".control" "set num_threads=1" "option numdgt=9" "op" "print v(a) i(vsup)" "quit" ".endc" ".end"]]
         set p [printed [run $dir/vterm [join $L \n]]]
         set res [dict create vterm [dict get $p v(a)] irest [expr {-[dict get $p i(vsup)]}]]
+        if {!$amp} { return $res }
         set lo [expr {[dict get $p v(a)] - 0.15}]; set hi [expr {[dict get $p v(a)] + 0.15}]
         set L [concat $head [list "Vin a 0 0" ".control" "set num_threads=1" "option numdgt=9" "dc vin $lo $hi 0.0002" \
             "let d = v(xrx.o1) - v(a)" "meas dc vamp when d=0" "print vamp" "quit" ".endc" ".end"]]
@@ -150,5 +158,29 @@ namespace eval cms {
         if {![dict exists $p vamp]} { error "cms::vm: no amplifier threshold in $dir/vamp" }
         dict set res vamp [dict get $p vamp]
         return $res
+    }
+}
+
+namespace eval cms {
+    # The windows a current-mode cell states (its <cell>.cms.tcl beside the layout), as checks; each
+    # returns {} or why not.
+    # The far end of a terminated line, settled: lo and hi (V) against the receiver's own termination
+    # voltage vterm: swing hi - lo within pp {min max}, its centre within centre (V) of vterm.
+    proc swing_ok {lo hi vterm pp centre} {
+        set why {}
+        set s [expr {$hi - $lo}]
+        if {$s < [lindex $pp 0] || $s > [lindex $pp 1]} { lappend why [format "swing %.1f mV outside %g-%g mV" [expr {1e3 * $s}] [expr {1e3 * [lindex $pp 0]}] [expr {1e3 * [lindex $pp 1]}]] }
+        set c [expr {($hi + $lo) / 2.0 - $vterm}]
+        if {abs($c) > $centre} { lappend why [format "centre %+.1f mV from the termination's %.4f V" [expr {1e3 * $c}] $vterm] }
+        return $why
+    }
+    # The weak driver unterminated, t ns after its input's edge: the high level within hi_below {min max}
+    # under VDD (about |VTp|), the low level within lo {min max} (about VTn).
+    proc levels_ok {lo hi vdd hi_below lo_win} {
+        set why {}
+        set d [expr {$vdd - $hi}]
+        if {$d < [lindex $hi_below 0] || $d > [lindex $hi_below 1]} { lappend why [format "high level %.3f V, %.0f mV under VDD, outside %g-%g mV" $hi [expr {1e3 * $d}] [expr {1e3 * [lindex $hi_below 0]}] [expr {1e3 * [lindex $hi_below 1]}]] }
+        if {$lo < [lindex $lo_win 0] || $lo > [lindex $lo_win 1]} { lappend why [format "low level %.3f V outside %g-%g V" $lo {*}$lo_win] }
+        return $why
     }
 }

@@ -183,8 +183,14 @@ about 1 um of it): the termination and amplifier nFETs will need fingers of abou
 
 ## Drafts of the two layouts (link/cms/drafts/, not yet library cells)
 
-Hand-written .mag on the 12-track template. CI keeps each clean in the kit's DRC between two taps and
-LVS-clean against its CDL (tests/stage1/drafts.tcl). Checked once by hand with the flow's own scripts
+Hand-written .mag on the 12-track template, each with its stated windows in <cell>.cms.tcl. CI keeps
+each clean in the kit's DRC between two taps and LVS-clean against its CDL, and checks on the
+extracted pair (DC operating points, 4 and 6 mm, every link corner) the far end's swing (106-128 mV,
+centred within 5 mV of the termination's 0.606 / 0.548 / 0.606 V) and the driver's unterminated levels
+at 20 ns on the 4 mm wire's C (high 0.818 / 0.705 / 0.825 V, low 0.390 / 0.379 / 0.380 V), with
+each window tried 1 mV past and inside both ends, and two planted faults: one pull-up limiter shorted
+(high level at VDD: caught by the level check) and the termination cut from the line (1.04 V swing:
+caught by the swing check) (tests/stage1/drafts.tcl). Checked once by hand with the flow's own scripts
 (CELLS_DIR pointed at a copy of the library with the drafts): the router-style array of every cell with
 every cell in both orientations (clean), scripts/lef.tcl with scripts/lef_pins.py (0 faults) and
 scripts/pin_access.tcl (A and Y reachable).
