@@ -27,7 +27,8 @@ namespace eval bench {
     variable tries 3
     # Timing points, as fractional indices {slew load} into the table's grid (x.5 = midway between two
     # grid points; e = the last index).  On the grid: the four corners (both ends of both axes), and
-    # two in the region slew >= 0.64 ns, load <= 0.02 pF where today's transition tables run high.
+    # two in the region slew >= 0.64 ns, load <= 0.02 pF, where a characterizer step of ramp/30 once put
+    # the transition tables up to 16 % high.
     # Off the grid: near all four corners, near an FO4 stage (2.5, 3.5), and in that same region.
     # Rise and fall figures differ most at the large-load corners (delays, transitions: 15-25 %) and
     # at (e-2, e-3) and (e, e) (energies: 3-5 %); bench::check asserts that the points tell them apart.

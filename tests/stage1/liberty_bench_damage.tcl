@@ -141,7 +141,7 @@ foreach corner [dict keys $kit::corners] {
     lassign [dict get $M grid] S L
     set e [expr {[llength $S] - 1}]; set el [expr {[llength $L] - 1}]
     set cases {}
-    # a delay on the grid (smallest slew, largest load: passes today), an energy on the grid (both
+    # a delay on the grid (smallest slew, largest load), an energy on the grid (both
     # smallest), a delay off the grid (2.5, 3.5: its four grid neighbours move together)
     foreach {t pt ij spec} [list cell_rise [list 0 e] [list [list 0 $el]] tol_time_on \
                                  rise_power {0 0} {{0 0}} tol_energy_on \

@@ -5,7 +5,7 @@
 # comes from the kit's CDL (M cards as X: the kit's devices are subcircuits); the grid and thresholds
 # from the kit's Liberty.  5 %: the kit characterized its own netlist with its own tool, the bare
 # schematic here reads 2-4 % low; a factor 2, swapped range ends (20 % apart) or the whole-edge
-# definition of today's committed files (a third higher on vl_inv_1) are far outside.
+# definition the library used before (a third higher on vl_inv_1) are far outside.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit sclib_typ sccdl
 source $repo/tests/bench.tcl
