@@ -160,7 +160,6 @@ namespace eval char {
                     ".meas tran t${e}$k trig v($y$k) val=[fmt [expr {$a * $vdd}]] td=${ts}n $oe=1 targ v($y$k) val=[fmt [expr {$b * $vdd}]] td=${ts}n $oe=1" \
                     ".meas tran qs${e}$k integ i(vdd$k) from=${ts}n to=${te}n" \
                     ".meas tran qg${e}$k integ i(vss$k) from=${ts}n to=${te}n" \
-                    ".meas tran qi${e}$k integ i(vin$k) from=${ts}n to=${te}n" \
                     ".meas tran qc${e}$k integ i(vin$k) from=${ts}n to=[fmt [expr {$ts + $ramp / 2.0}]]n" \
                     ".meas tran vs${e}$k find v($y$k) at=${ts}n" \
                     ".meas tran ve${e}$k find v($y$k) at=${te}n"
@@ -221,11 +220,12 @@ namespace eval char {
         return $r
     }
     # One row's figures from its measures: per load k and input edge e -> delay, transition (ns), supply
-    # and input charge over the window (C, as delivered), output voltage at the window's start and end.
+    # charge over the window and input charge to the input's 50 % crossing (C, as delivered), output
+    # voltage at the window's start and end.
     # Static currents are taken from the leakage run (assemble): read at the window's end they carry the
     # integrator's ringing, which averages out of the integrals but not out of a single sample.
     # A row whose output has not settled by the window's end, or whose time step was coarser than
-    # its fastest output edge allows (kit::char steps), raises an error coded CHAR UNSETTLED or
+    # its fastest output edge allows (kit::char edge_steps), raises an error coded CHAR UNSETTLED or
     # CHAR COARSE <step needed>: the row is rerun (retry).
     proc rowresult {m corner loads w tmax} {
         lassign [dict get $kit::corners $corner] - vdd
@@ -241,7 +241,7 @@ namespace eval char {
                 dict set res $k $e [dict create delay [expr {[dict get $m d$e$k] * 1e9}] \
                     trans [expr {[dict get $m t$e$k] * 1e9}] qsup [expr {-[dict get $m qs$e$k]}] \
                     qgnd [expr {[dict get $m qg$e$k]}] \
-                    qin [expr {-[dict get $m qi$e$k]}] qcap [expr {-[dict get $m qc$e$k]}] vs $vs ve $ve w $w load $c \
+                    qcap [expr {-[dict get $m qc$e$k]}] vs $vs ve $ve w $w load $c \
                     out [expr {$ve > $vs ? "rise" : "fall"}]]
                 set fastest [expr {$fastest eq "" ? [dict get $res $k $e trans] : min($fastest, [dict get $res $k $e trans])}]
             }
@@ -271,9 +271,9 @@ namespace eval char {
         }
     }
     # A row's run parameters {window tmax try}.  First window guess: the ramp plus about 4 ns for drive 1
-    # at the largest load (the loads scale with the drive, and so does the current).  First step: 1/steps
-    # of the input ramp (ramp/30 alone put slow-ramp transitions 16 % high: their output edge is far
-    # shorter than the ramp, so the step follows the output edge on a retry).
+    # at the largest load (the loads scale with the drive, and so does the current).  First step:
+    # 1/ramp_steps of the input ramp (ramp/30 alone put slow-ramp transitions 16 % high: their output
+    # edge is far shorter than the ramp, so the step follows the output edge on a retry).
     proc first {slew} {
         variable stepscale
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]; set lo [expr {[dict get $kit::char slew_lo] / 100.0}]

@@ -1,4 +1,5 @@
-# Running commands in parallel, the one place for it: scripts/characterize.tcl and tests/run.tcl.
+# Running commands in parallel, the one place for it: scripts/characterize.tcl, tests/run.tcl and the
+# link bench (link/bench.tcl).
 # A job is done when its process has ended, known from the end of its output pipe and the exit
 # status that closing the pipe returns: no status file is read, so none can be read half-written.
 #   jobs::run JOBS N DONE

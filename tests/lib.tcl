@@ -46,10 +46,15 @@ proc lvs {layout lcell schem scell tag} {
 }
 # A copy of the cell folders with one cell's .mag changed by a regsub (whole lines: the pattern
 # may span lines with \n; an empty replacement drops the lines); returns the copy's path.
-proc damaged {cell pattern replacement} {
+# A copy of the cell folders (and of any extra cell folders given) in folder dir; returns its path.
+proc cellcopy {dir {extra {}}} {
     global repo
-    file mkdir cells
-    foreach d [glob -type d $repo/cells/*] { file copy -force $d cells/ }
+    file mkdir $dir
+    foreach d [concat [glob -type d $repo/cells/*] $extra] { file copy -force $d $dir/ }
+    return [file normalize $dir]
+}
+proc damaged {cell pattern replacement} {
+    cellcopy cells
     set p cells/$cell/$cell.mag
     set f [open $p]; set t [read $f]; close $f
     if {![regsub "(?n)^$pattern\n" $t [expr {$replacement eq "" ? "" : "$replacement\n"}] t]} { puts "FAIL: damage pattern not found: $pattern"; exit 1 }

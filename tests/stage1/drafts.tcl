@@ -21,8 +21,7 @@ proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 # pairs, each must apply); returns the folder
 proc cellsdir {dir {cell ""} {edits {}}} {
     global repo
-    file mkdir $dir
-    foreach d [concat [glob -type d $repo/cells/*] [glob -type d $repo/link/cms/drafts/*]] { file copy $d $dir/ }
+    cellcopy $dir [glob -type d $repo/link/cms/drafts/*]
     if {$cell ne ""} {
         set t [slurp $dir/$cell/$cell.mag]
         foreach {a b} $edits {

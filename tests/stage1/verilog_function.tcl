@@ -1,11 +1,14 @@
 # Every Verilog view compiles in Icarus (with its specify blocks: -gspecify), and each logic cell's
 # module, simulated over every input vector, gives the truth table of the committed typical Liberty's
-# `function' (worked out here in Tcl, apart from the Verilog): lib/vireo_link.v (committed),
-# build/lib/vireo_link.v (regenerated), and each cells/<c>/<c>.v.  Damage, on copies of the committed
-# view: a semicolon dropped must fail to compile; an inverted function (~A to A) must fail the table.
+# `function' (evaluated by the bench's Liberty reader, tests/bench.tcl, apart from the Verilog):
+# lib/vireo_link.v (committed), build/lib/vireo_link.v (regenerated), and each cells/<c>/<c>.v.  Damage,
+# on copies of the committed view: a semicolon dropped must fail to compile; an inverted function (~A
+# to A) must fail the table.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/scripts/libcompare.tcl
+# the Liberty function's value: the bench's reader of Liberty expressions
+source $repo/tests/bench.tcl
 if {[catch {exec which iverilog}]} { fail "iverilog not found"; finish }
 set T [lib::read $repo/lib/vireo_link_[lindex [dict keys $kit::corners] 0].lib]
 # cell -> {inputs outputs {out function ...}} for cells with a function
@@ -21,11 +24,6 @@ foreach c [lib::cells $T] {
     if {[llength $out]} { dict set cells $c [list $in $out $fn] }
 }
 check {[dict size $cells] > 0} "no cell with a function in the Liberty"
-# value of a Liberty function (! & | ^ and parentheses) at a dict of input values
-proc libeval {f vals} {
-    dict for {n v} $vals { regsub -all "\\m$n\\M" $f $v f }
-    return [expr "($f) & 1"]
-}
 # compile one Verilog file with a testbench over every cell's vectors; returns {rc messages}
 proc simulate {vfile tag} {
     global cells
@@ -55,7 +53,7 @@ proc simulate {vfile tag} {
             set vals {}
             foreach p $in i [lsearch -all $in *] { dict set vals $p [expr {($k >> $i) & 1}] }
             foreach p $out {
-                set want [libeval [dict get $fn $p] $vals]
+                set want [bench::fval [dict get $fn $p] $vals]
                 if {![regexp -line "^$c $k $p (\\S+)\$" $got -> v]} { lappend bad "$c: no output $p at vector $k"; continue }
                 if {$v ne $want} { lappend bad "$c $p at [join [lmap {n x} $vals {string cat $n=$x}] { }]: Verilog $v, Liberty `[dict get $fn $p]' $want" }
             }
