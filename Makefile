@@ -42,8 +42,9 @@ $(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.t
 # characterization (ngspice on the extracted netlists, at most 4 runs at once) and the Liberty
 # writer (cell areas from the LEF)
 CHARJOBS := $(shell n=$(NPROC); echo $$(( n < 4 ? n : 4 )))
-$(B)/char/.done: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) \
-		scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl
+# (a current-mode cell's .cms.tcl states its line; its driver's loads are the wire's C: link/wire.tcl)
+$(B)/char/.done: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
+		scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
 	tclsh scripts/characterize.tcl -jobs $(CHARJOBS) -out $(B)/char
 	@touch $@
 liberty: $(LIBS)
@@ -61,16 +62,25 @@ block: all
 	  -lib $(B)/lib/vireo_link_typ_1p20V_25C.lib -libdir $(B)/lib -gdsdir $(B)/gds -out $(B)/block
 .PHONY: block
 
-# the link bench (link/): the kit's repeated line on the reference wire, its report and results in
-# docs/reports/.  The kit's cells are extracted from the kit's GDS at run time.
+# the link bench (link/): the kit's repeated line and the current-mode link (vl_wdrv_1 -> vl_rx_1,
+# extracted) on the reference wire, their results in docs/reports/ and the report written from them
+# (link/report.tcl).  `make link-cms` re-runs the current-mode link alone (the kit's line's sweep is
+# the long part of `make link`).  The kit's cells are extracted from the kit's GDS at run time.
 $(B)/link/kitcells/.done: link/kitcells.tcl tech/wire.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
 	@$(RUN) $(B)/link/kitcells.log env OUTDIR=$(abspath $(@D)) $(MAGIC) link/kitcells.tcl
 	@touch $@
-link: $(B)/link/kitcells/.done
+CMSPAIR := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/ext/vl_rx_1/vl_rx_1.pex.spice
+LINKCMS = tclsh link/cms_run.tcl -jobs $(NPROC) -out $(B)/link-cms -kitdir $(B)/link/kitcells \
+	  -drv $(word 1,$(CMSPAIR)) -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef && \
+	cp $(B)/link-cms/cms-results.tsv docs/reports/link-cms-results.tsv && tclsh link/report.tcl
+link: $(B)/link/kitcells/.done $(CMSPAIR) $(B)/lib/vireo_link.lef
 	tclsh link/run.tcl -jobs $(NPROC) -out $(B)/link
-	cp $(B)/link/link.md $(B)/link/link-results.tsv docs/reports/
-.PHONY: link
+	cp $(B)/link/link-results.tsv docs/reports/
+	$(LINKCMS)
+link-cms: $(B)/link/kitcells/.done $(CMSPAIR) $(B)/lib/vireo_link.lef
+	$(LINKCMS)
+.PHONY: link link-cms
 
 # copy the regenerated views over the committed ones: only from a build that finished
 update: all

@@ -16,6 +16,25 @@ module vl_inv_1 (input A, output Y);
   endspecify
 endmodule
 
+// vl_rx_1: current-mode line receiver (function).  A is the low-swing line it terminates (holding it at
+// its own Vm, about VDD/2: link/cms/sizing.md); Y is full CMOS and follows A's logic level.
+module vl_rx_1 (input A, output Y);
+  assign Y = A;
+  specify
+    (A => Y) = (0.345, 0.342);
+  endspecify
+endmodule
+
 // vl_tap: well tap, no logic.
 module vl_tap ();
+endmodule
+
+// vl_wdrv_1: weak current-mode line driver (function).  Y is a low-swing line: on the reference wire
+// terminated by vl_rx_1 it sits about 50-60 mV either side of the receiver's Vm (link/cms/sizing.md);
+// logically Y follows A.
+module vl_wdrv_1 (input A, output Y);
+  assign Y = A;
+  specify
+    (A => Y) = (0.532, 0.466);
+  endspecify
 endmodule

@@ -51,12 +51,17 @@ namespace eval lb {
         }]
         return "X$iname [join $nodes] $sub"
     }
-    # LEF area of a kit cell (um2)
-    proc kitarea {cell} {
-        set f [open [kit::path sclef]]; set t [read $f]; close $f
-        if {![regexp "MACRO $cell\\M.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+)" $t -> w h]} { error "no SIZE for $cell in the kit LEF" }
-        return [expr {$w * $h}]
+    # a cell's SIZE in a LEF file: {w h} (um).  (In one expression `MACRO c.*?SIZE ...' Tcl makes every
+    # quantifier non-greedy, and the height read 5.04 as 5: the macro is found first, then its SIZE.)
+    proc lefsize {lef cell} {
+        set f [open $lef]; set t [read $f]; close $f
+        if {![regexp -indices "MACRO $cell\\M" $t at] || ![regexp -start [lindex $at 0] {SIZE ([0-9.]+) BY ([0-9.]+)} $t -> w h]} {
+            error "no SIZE for $cell in $lef"
+        }
+        return [list $w $h]
     }
+    # LEF area of a kit cell (um2)
+    proc kitarea {cell} { lassign [lefsize [kit::path sclef] $cell] w h; return [expr {$w * $h}] }
 
     # The kit's repeated line: k equal segments of a length-um reference wire, a repeater (a kit
     # inverter or buffer) before each, the receiving inverter at the far end; r at the corner's

@@ -75,8 +75,10 @@ namespace eval lb {
 }
 
 namespace eval cms {
+    variable runs 0
     # run a deck text in dir (the kit's .spiceinit beside it); returns the log
     proc run {dir text} {
+        variable runs; incr runs
         set cmd [lb::prepare $dir $text]
         catch {exec {*}$cmd}
         set f [open $dir/log]; set log [read $f]; close $f

@@ -1,28 +1,53 @@
 #!/usr/bin/env tclsh
-# The current-mode link's figures (issue 7, schematic level): link/cms/vl_wdrv_1.cdl driving the
-# reference wire into link/cms/vl_rx_1.cdl, at each length of tech/wire.tcl and each link corner, as
-# LINK-SPEC.md defines them: DC operating points (settled near/far levels, each cell's supply current,
-# input low and high), the receiver's Vm's, the driver's levels unterminated, step delays, the PRBS-7
-# period at link::rate, the maximum rate (bisection as link/run.tcl) with its eye and energy; once
-# (longest wire, typical) the same with twice the sections per mm and half the time step.
+# The current-mode link's figures (issue 7): the weak driver vl_wdrv_1 driving the reference wire into
+# the receiver vl_rx_1, at each length of tech/wire.tcl and each link corner, as LINK-SPEC.md defines
+# them: DC operating points (settled near/far levels, each cell's supply current, input low and high),
+# the receiver's Vm's, the driver's levels unterminated, step delays, the PRBS-7 period at link::rate,
+# the maximum rate (bisection as link/run.tcl) with its eye and energy; once (longest wire, typical)
+# the same with twice the sections per mm and half the time step; the cells' area (LEF, taps at one
+# per link::tap_pitch of row).  The cells are the schematic study's CDL (link/cms/, the default) or,
+# with -drv/-rx naming extracted netlists (build/ext: `make link-cms`), the library's layout.
 # Writes OUT/cms-results.tsv.
-#   tclsh link/cms_run.tcl [-jobs N] [-out DIR] [-drv CDL] [-rx CDL]
+#   tclsh link/cms_run.tcl [-jobs N] [-out DIR] [-drv FILE] [-rx FILE] [-kitdir DIR] [-lef FILE]
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/link/bench.tcl
 source $top/link/cms.tcl
-array set opt [list -jobs 4 -out $top/build/link/cms -drv $top/link/cms/vl_wdrv_1.cdl -rx $top/link/cms/vl_rx_1.cdl]
+source $top/tech/template.tcl
+array set opt [list -jobs 4 -out $top/build/link/cms -drv $top/link/cms/vl_wdrv_1.cdl -rx $top/link/cms/vl_rx_1.cdl \
+    -kitdir $lb::kitdir -lef $top/build/lib/vireo_link.lef]
 array set opt $argv
 kit::require mosmodels spiceinit sclef
-set out [file normalize $opt(-out)]
+foreach k {-out -drv -rx -kitdir -lef} { set opt($k) [file normalize $opt($k)] }
+set out $opt(-out)
 set cms::simdir $out/sim
+set lb::kitdir $opt(-kitdir)
+foreach f [list $opt(-drv) $opt(-rx) $opt(-lef) $lb::kitdir/$link::latch.pex.spice] {
+    if {![file exists $f]} { puts stderr "cms_run: $f missing"; exit 1 }
+}
 file mkdir $out
 set t0 [clock milliseconds]
 set R {}   ;# {length corner} -> figure -> value
 proc put {key fig v} { global R; dict set R $key $fig $v }
+# a cell's name from its file (vl_rx_1.cdl, vl_rx_1.pex.spice)
+proc cellof {file} { return [lindex [split [file tail $file] .] 0] }
 
-# --- DC: operating points, Vm's, the driver unterminated (quick, one at a time) ----------------------
+# --- area: the two cells and their share of taps (LINK-SPEC) ------------------------------------------
+set tap [lb::lefsize $opt(-lef) ${tpl::prefix}tap]
+set row 0.0; set cells 0.0
+foreach f [list $opt(-drv) $opt(-rx)] {
+    lassign [lb::lefsize $opt(-lef) [cellof $f]] w h
+    put {- -} area_[cellof $f] [expr {$w * $h}]
+    set row [expr {$row + $w}]; set cells [expr {$cells + $w * $h}]
+}
+set taps [expr {$row / $link::tap_pitch * [lindex $tap 0] * [lindex $tap 1]}]
+put {- -} area_taps $taps
+put {- -} area [expr {$cells + $taps}]
+
+# --- DC: operating points, Vm's, the driver unterminated (one at a time; the unterminated driver's
+# microsecond transients take most of this part) -----------------------------------------------------
 foreach corner [dict keys $link::corners] {
-    set vm [cms::vm $opt(-rx) $corner $out/dc/vm/$corner]
+    # (an extracted receiver's inner nodes have no names: no amplifier Vm)
+    set vm [cms::vm $opt(-rx) $corner $out/dc/vm/$corner [expr {![string match *.spice $opt(-rx)]}]]
     dict for {k v} $vm { put [list - $corner] rx_$k $v }
     foreach len $wire::lengths {
         set C [expr {[wire::c] * $len * 1e-3}]
@@ -37,7 +62,8 @@ foreach corner [dict keys $link::corners] {
         foreach d {0 1} { foreach k {near far lout idrv irx} { put [list $len $corner] op${d}_$k [dict get $o $d $k] } }
     }
 }
-puts "DC done in [expr {([clock milliseconds] - $t0) / 1000}] s"
+set dcsecs [expr {([clock milliseconds] - $t0) / 1000}]
+puts "$cms::runs DC runs in $dcsecs s"
 
 # --- transients: step, PRBS at link::rate, bisection, convergence (jobs::run) ------------------------
 namespace eval cr {
@@ -85,8 +111,13 @@ lb::runall $T $opt(-jobs)
 set secs [expr {([clock milliseconds] - $t0) / 1000}]
 puts "$lb::runs transient runs on $opt(-jobs) jobs, $secs s in all"
 
+# the header: what was run (paths under the repository relative), how long it took
+proc rel {f} { global top; return [expr {[string first $top/ $f] == 0 ? [string range $f [string length $top/] end] : $f}] }
 set f [open $out/cms-results.tsv w]
-puts $f "# vireo-link current-mode link (link/cms_run.tcl): [file tail $opt(-drv)] + [file tail $opt(-rx)]; V, A, ns, pJ per bit, Gb/s\nlength_um\tcorner\tfigure\tvalue"
+puts $f "# vireo-link current-mode link (link/cms_run.tcl); V, A, ns, pJ per bit, Gb/s, um2"
+puts $f "# driver: [rel $opt(-drv)]\n# receiver: [rel $opt(-rx)]\n# latch: $link::latch ([rel $lb::kitdir/$link::latch.pex.spice])\n# area: [rel $opt(-lef)]"
+puts $f "# run: $cms::runs DC runs one at a time in $dcsecs s, then $lb::runs transient runs on $opt(-jobs) jobs, $secs s in all"
+puts $f "length_um\tcorner\tfigure\tvalue"
 dict for {key figs} $R {
     dict for {fig v} $figs { puts $f [join [list {*}$key $fig [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]] \t] }
 }

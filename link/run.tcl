@@ -7,7 +7,8 @@
 #     link::rate, the maximum rate (bisection) with its eye width and energy per bit there;
 #  4. once (least delay, longest wire, typical): the same step and PRBS run with twice the sections
 #     per mm and half the time step, to show both move delay and energy by less than 1 %.
-# Writes OUT/link-results.tsv and OUT/link.md (`make link` copies them to docs/reports/).
+# Writes OUT/link-results.tsv and OUT/link.md, the kit's line alone (`make link` copies the results to
+# docs/reports/ and writes docs/reports/link.md with the current-mode link's: link/report.tcl).
 #   tclsh link/run.tcl [-jobs N] [-out DIR]
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/link/bench.tcl
@@ -130,7 +131,7 @@ puts "[set lb::runs] ngspice runs on $opt(-jobs) jobs in $secs s"
 
 # --- results.tsv and link.md ---------------------------------------------------------------------
 set f [open $out/link-results.tsv w]
-puts $f "# vireo-link link bench results (link/run.tcl): ns, pJ per bit, Gb/s, um2\nrole\tlink\tlength_um\tcorner\tfigure\tvalue"
+puts $f "# vireo-link link bench results (link/run.tcl): ns, pJ per bit, Gb/s, um2\n# run: $lb::runs ngspice runs in $secs s on $opt(-jobs) jobs\nrole\tlink\tlength_um\tcorner\tfigure\tvalue"
 dict for {key figs} $run::results {
     dict for {fig v} $figs { puts $f [join [concat $key $fig [format %.6g $v]] \t] }
 }
@@ -143,5 +144,5 @@ dict for {tag v} $run::conv {
 }
 close $f
 source $top/link/report.tcl
-report::write $out/link-results.tsv $out/link.md [dict create seconds $secs jobs $opt(-jobs) runs $lb::runs]
+report::write $out/link-results.tsv "" $out/link.md
 puts "wrote $out/link-results.tsv, $out/link.md"

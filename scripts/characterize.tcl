@@ -5,10 +5,14 @@
 #   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}] [-stepscale 1.0]
 # One deck per table row (arc x input slew): every load of the row is its own copy of the cell with its
 # own input and supply source, so one transient (input rise, then fall) gives the whole row.
+# Current-mode cells (a cells/<c>/<c>.cms.tcl) follow docs/cms-liberty.md: a line pin's delay point is
+# the receiver's Vm, its slew is 20-80 % of the line swing S about Vm; a driver's load is the line's C
+# with its receiver across it.
 # Sourced by tests (char::* procs) without running the flow: the main part runs only as a script.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
 source $top/scripts/jobs.tcl
+source $top/link/wire.tcl
 
 namespace eval char {
     variable top $::top
@@ -86,8 +90,27 @@ namespace eval char {
         return $arcs
     }
     proc drive {cell} { return [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}] }
+    # A current-mode cell's statement (cells/<c>/<c>.cms.tcl): {} for a CMOS cell, else dict role
+    # (driver|receiver), line (its line pin), rx (the receiver terminating the line: itself or the one
+    # it names), S (the line swing: the receiver's smallest stated far-end swing, V).
+    proc cms {cell} {
+        variable top
+        set p $top/cells/$cell/$cell.cms.tcl
+        if {![file exists $p]} { return {} }
+        set f [open $p]; set d [regsub -all -line {^\s*#.*$} [read $f] ""]; close $f
+        set rx [expr {[dict get $d role] eq "driver" ? [dict get $d receiver] : $cell}]
+        if {$rx ne $cell} {
+            set f [open $top/cells/$rx/$rx.cms.tcl]; set r [regsub -all -line {^\s*#.*$} [read $f] ""]; close $f
+        } else { set r $d }
+        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S [lindex [dict get $r swing pp] 0]]
+    }
+    # the table's slews and loads; a line driver's loads are the reference wire's C at line_mm
     proc grid {cell} {
         set d [drive $cell]
+        set m [cms $cell]
+        if {[llength $m] && [dict get $m role] eq "driver"} {
+            return [list [dict get $kit::char slews] [lmap l [dict get $kit::char line_mm] {fmt [expr {[wire::c] * $l * $d}]}]]
+        }
         return [list [dict get $kit::char slews] [lmap l [dict get $kit::char loads] {expr {$l * $d}}]]
     }
     # subcircuit ports of the extracted cell, in order
@@ -103,11 +126,20 @@ namespace eval char {
 
     # --- decks ------------------------------------------------------------------------------------
     # Common head: kit models at the corner, the extracted cell, one thread, fixed seed.
+    # A current-mode cell's deck also holds its line's receiver: once with A left to itself (node vm:
+    # its Vm; m, a buffered copy, is what line sources and probes refer to) and, for a driver, once
+    # per copy as the line's termination.
     proc head {cell corner} {
         lassign [dict get $kit::corners $corner] model vdd temp
         lassign [subckt $cell] pex
-        return [list "* vireo-link characterization: $cell at $corner" \
-            ".lib [kit::path mosmodels] $model" ".include $pex" ".temp $temp" ""]
+        set L [list "* vireo-link characterization: $cell at $corner" ".lib [kit::path mosmodels] $model" ".include $pex"]
+        set m [cms $cell]
+        if {[llength $m]} {
+            set rx [dict get $m rx]
+            if {$rx ne $cell} { lappend L ".include [lindex [subckt $rx] 0]" }
+            lappend L [inst $rx m [dict create A vm Y vmy]] "Vddm vddm 0 $vdd" "Vssm vssm 0 0" "Evm m 0 vm 0 1"
+        }
+        return [concat $L [list ".temp $temp" ""]]
     }
     proc tail {analysis} {
         return [list "" ".control" "set num_threads=1" "set rndseed=1" $analysis "quit" ".endc" ".end"]
@@ -125,8 +157,27 @@ namespace eval char {
         }
         return "X$k [join $nodes] ctx_$cell"
     }
+    # copy k's line termination (a driver's): its receiver on the output node, supplied apart (not counted)
+    proc term {cell k node vdd} {
+        set rx [dict get [cms $cell] rx]
+        return [list [inst $rx t$k [dict create A $node Y ty$k]] "Vddt$k vddt$k 0 $vdd" "Vsst$k vsst$k 0 0"]
+    }
+    # PWL points of a linear ramp from v0 at t (ns) over r ns to v1, a vertex every r/ramp_steps (scaled
+    # by stepscale): ngspice stops at every vertex, so the time step is at most that while the input
+    # ramps, whatever the largest step elsewhere.
+    proc ramp {t r v0 v1} {
+        variable stepscale
+        set n [expr {int(ceil([dict get $kit::char ramp_steps] / $stepscale))}]
+        set P {}
+        for {set i 0} {$i <= $n} {incr i} {
+            lappend P [fmt [expr {$t + $r * $i / $n}]]n [fmt [expr {$v0 + ($v1 - $v0) * double($i) / $n}]]
+        }
+        return [join $P]
+    }
     # The row deck: arc (dict from to sense side), one input slew, a list of loads; window w (ns)
     # measured from each input edge's start, largest time step tmax (ns).  Returns the deck text.
+    # A line output (driver) is probed as d<k> = v(y<k>) - Vm: delay at 0, slew from -0.3 S to +0.3 S;
+    # a line input (receiver) swings from Vm - S/2 to Vm + S/2 (its 20-80 % is the slew).
     proc rowdeck {cell corner arc slew loads w tmax} {
         lassign [dict get $kit::corners $corner] model vdd
         set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
@@ -141,27 +192,40 @@ namespace eval char {
         set t3 [fmt [expr {$t2 + $w}]]
         set from [dict get $arc from]; set to [dict get $arc to]
         set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+        set m [cms $cell]
+        set lin [expr {[llength $m] && [dict get $m line] eq $from}]
+        set lout [expr {[llength $m] && [dict get $m line] eq $to}]
+        # input levels: the rails, or a line's Vm -/+ S/2 (a source in series with the buffered Vm)
+        lassign [expr {$lin ? [list [expr {-[dict get $m S] / 2.0}] [expr {[dict get $m S] / 2.0}] m] : [list 0 $vdd 0]}] v0 v1 ref
         set L [head $cell $corner]
-        set pwl [format "PWL(0 0 %sn 0 %sn %s %sn %s %sn 0)" $t1 [fmt [expr {$t1 + $ramp}]] $vdd $t2 $vdd [fmt [expr {$t2 + $ramp}]]]
+        set pwl "PWL(0 $v0 [ramp $t1 $ramp $v0 $v1] [ramp $t2 $ramp $v1 $v0])"
+        set y [string tolower $to]
         foreach c $loads k [lsearch -all $loads *] {
             set conn [dict create $from in$k]
             dict for {q v} [dict get $arc side] { dict set conn $q [expr {$v ? "vdd$k" : "vss$k"}] }
-            lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0" "Vin$k in$k 0 $pwl" \
-                "Cl$k [string tolower $to]$k 0 [fmt $c]p"
+            lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0" "Vin$k in$k $ref $pwl" \
+                "Cl$k $y$k 0 [fmt $c]p"
+            if {$lin} { lappend L "Edi$k di$k 0 in$k m 1" }
+            if {$lout} { lappend L {*}[term $cell $k $y$k $vdd] "Edo$k do$k 0 $y$k m 1" }
         }
         lappend L ""
-        set y [string tolower $to]
+        set S [expr {[llength $m] ? [dict get $m S] : 0}]
         foreach k [lsearch -all $loads *] {
+            # what the measures read: the input and its delay point; the output, its delay point and slew points
+            lassign [expr {$lin ? [list di$k 0] : [list in$k [fmt $th]]}] iv ith
+            lassign [expr {$lout ? [list do$k 0 [fmt [expr {-0.3 * $S}]] [fmt [expr {0.3 * $S}]]] : \
+                [list $y$k [fmt $th] [fmt [expr {$lo * $vdd}]] [fmt [expr {$hi * $vdd}]]]}] ov oth olo ohi
             foreach e {r f} ts [list $t1 $t2] te [list [fmt [expr {$t1 + $w}]] $t3] {
                 set ie [expr {$e eq "r" ? "rise" : "fall"}]
                 set oe [expr {($e eq "r") == $pos ? "rise" : "fall"}]
-                set a [expr {$oe eq "rise" ? $lo : $hi}]; set b [expr {$oe eq "rise" ? $hi : $lo}]
-                lappend L ".meas tran d${e}$k trig v(in$k) val=[fmt $th] td=${ts}n $ie=1 targ v($y$k) val=[fmt $th] td=${ts}n $oe=1" \
-                    ".meas tran t${e}$k trig v($y$k) val=[fmt [expr {$a * $vdd}]] td=${ts}n $oe=1 targ v($y$k) val=[fmt [expr {$b * $vdd}]] td=${ts}n $oe=1" \
+                set a [expr {$oe eq "rise" ? $olo : $ohi}]; set b [expr {$oe eq "rise" ? $ohi : $olo}]
+                lappend L ".meas tran d${e}$k trig v($iv) val=$ith td=${ts}n $ie=1 targ v($ov) val=$oth td=${ts}n $oe=1" \
+                    ".meas tran t${e}$k trig v($ov) val=$a td=${ts}n $oe=1 targ v($ov) val=$b td=${ts}n $oe=1" \
                     ".meas tran qs${e}$k integ i(vdd$k) from=${ts}n to=${te}n" \
                     ".meas tran qg${e}$k integ i(vss$k) from=${ts}n to=${te}n" \
                     ".meas tran qc${e}$k integ i(vin$k) from=${ts}n to=[fmt [expr {$ts + $ramp / 2.0}]]n" \
                     ".meas tran vs${e}$k find v($y$k) at=${ts}n" \
+                    ".meas tran vq${e}$k find v($y$k) at=[fmt [expr {$te - $w / 4.0}]]n" \
                     ".meas tran ve${e}$k find v($y$k) at=${te}n"
             }
         }
@@ -170,17 +234,38 @@ namespace eval char {
         lappend L ".tran ${tmax}n [fmt [expr {$t3 + $g}]]n 0 ${tmax}n"
         return [join [concat $L [tail run]] \n]
     }
-    # Leakage: one copy per input state, DC operating point.
+    # Leakage: one copy per input state, DC operating point: each copy's supply and ground currents.
+    # A current-mode cell's copies: a driver's line terminated, a receiver's line held at Vm -/+ S/2;
+    # and Vm printed.  A receiver's line pin capacitance: one more copy, its line at Vm with a 1 V AC
+    # source in series, the current's imaginary part at capfreq: half the link's rate (tech/wire.tcl),
+    # a 1010 pattern's fundamental (the input's capacitance falls with frequency as the amplifier's
+    # Miller part rolls off: 64 fF at 10 MHz, 30 fF at 1 GHz).
+    variable capfreq [expr {$link::rate * 1e9 / 2.0}]
     proc leakdeck {cell corner states} {
+        variable capfreq
         lassign [dict get $kit::corners $corner] model vdd
+        set m [cms $cell]
         set L [head $cell $corner]
+        set pr {}
         foreach s $states k [lsearch -all $states *] {
             set conn {}
-            dict for {q v} $s { dict set conn $q [expr {$v ? "vdd$k" : "vss$k"}] }
+            dict for {q v} $s {
+                if {[llength $m] && $q eq [dict get $m line]} {
+                    dict set conn $q a$k
+                    lappend L "Va$k a$k m [expr {($v ? 0.5 : -0.5) * [dict get $m S]}]"
+                } else { dict set conn $q [expr {$v ? "vdd$k" : "vss$k"}] }
+            }
             lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0"
+            if {[llength $m] && [dict get $m role] eq "driver"} { lappend L {*}[term $cell $k [string tolower [dict get $m line]]$k $vdd] }
+            lappend pr i(vdd$k) i(vss$k)
         }
-        set pr [join [lmap k [lsearch -all $states *] {string cat "i(vdd$k)"}]]
-        return [join [concat $L [tail "op\nprint $pr"]] \n]
+        set an "op\nprint [join $pr]"
+        if {[llength $m]} { append an "\nprint v(vm)" }
+        if {[llength $m] && [dict get $m role] eq "receiver"} {
+            lappend L [inst $cell c [dict create [dict get $m line] ac]] "Vddc vddc 0 $vdd" "Vssc vssc 0 0" "Vc ac m DC 0 AC 1"
+            append an "\nac lin 1 $capfreq $capfreq\nprint imag(i(vc))"
+        }
+        return [join [concat $L [tail $an]] \n]
     }
     proc states {fn} {
         set in [dict get $fn inputs]
@@ -227,7 +312,10 @@ namespace eval char {
     # A row whose output has not settled by the window's end, or whose time step was coarser than
     # its fastest output edge allows (kit::char edge_steps), raises an error coded CHAR UNSETTLED or
     # CHAR COARSE <step needed>: the row is rerun (retry).
-    proc rowresult {m corner loads w tmax} {
+    # A line output settles to no rail: it has settled when it moved less than settle x its own swing
+    # over the window's last quarter (as a CMOS output's settle x VDD; a line's tail is exponential).
+    # line: 0, or the line swing S of a line output
+    proc rowresult {m corner loads w tmax {line 0}} {
         lassign [dict get $kit::corners $corner] - vdd
         variable settle; variable stepscale
         set res {}
@@ -235,8 +323,8 @@ namespace eval char {
         foreach c $loads k [lsearch -all $loads *] {
             foreach e {r f} {
                 set ve [dict get $m ve$e$k]; set vs [dict get $m vs$e$k]
-                set rail [expr {$ve > $vdd / 2 ? $vdd : 0}]
-                if {abs($ve - $rail) > $settle * $vdd} { return -code error -errorcode {CHAR UNSETTLED} "output not settled" }
+                set rail [expr {$line ? [dict get $m vq$e$k] : ($ve > $vdd / 2 ? $vdd : 0)}]
+                if {abs($ve - $rail) > $settle * ($line ? abs($ve - $vs) : $vdd)} { return -code error -errorcode {CHAR UNSETTLED} "output not settled" }
                 # ngspice's source current is positive into the + terminal: delivered = -i
                 dict set res $k $e [dict create delay [expr {[dict get $m d$e$k] * 1e9}] \
                     trans [expr {[dict get $m t$e$k] * 1e9}] qsup [expr {-[dict get $m qs$e$k]}] \
@@ -256,30 +344,41 @@ namespace eval char {
     # half the load's C*V*dV (what the load's own switching power accounts for on each edge).  So each edge
     # carries its short-circuit energy and half the cell's own capacitances; rise + fall = supply energy
     # per cycle less the load's C*V^2.
+    # istatic: {supply ground} static currents of the final state (equal but for a current-mode cell,
+    # whose line current enters through one and leaves through the other cell).
     proc energy {x vdd istatic} {
-        set q [expr {([dict get $x qsup] + [dict get $x qgnd]) / 2.0 - $istatic * [dict get $x w] * 1e-9}]
+        lassign $istatic is ig
+        set q [expr {([dict get $x qsup] - $is * [dict get $x w] * 1e-9 + [dict get $x qgnd] - $ig * [dict get $x w] * 1e-9) / 2.0}]
         set dv [expr {abs([dict get $x ve] - [dict get $x vs])}]
         return [expr {($vdd * $q - 0.5 * $vdd * [dict get $x load] * 1e-12 * $dv) * 1e12}]
     }
     # One row run at once, in folder dir (tests: points off the grid), with the same rules.
     proc row {dir cell corner arc slew loads} {
-        set p [first $slew]
+        set p [first $slew $loads [lineout $cell $arc]]
         while 1 {
             set m [run $dir [rowdeck $cell $corner $arc $slew $loads {*}[lrange $p 0 1]]]
-            if {![catch {rowresult $m $corner $loads {*}[lrange $p 0 1]} r opt]} { return $r }
+            if {![catch {rowresult $m $corner $loads {*}[lrange $p 0 1] [lineout $cell $arc]} r opt]} { return $r }
             set p [retry $dir $p $r $opt]
         }
     }
-    # A row's run parameters {window tmax try}.  First window guess: the ramp plus about 4 ns for drive 1
-    # at the largest load (the loads scale with the drive, and so does the current).  First step:
-    # 1/ramp_steps of the input ramp (ramp/30 alone put slow-ramp transitions 16 % high: their output
-    # edge is far shorter than the ramp, so the step follows the output edge on a retry).
-    proc first {slew} {
+    # 0, or the line swing S when the arc ends on a line pin
+    proc lineout {cell arc} {
+        set m [cms $cell]
+        return [expr {[llength $m] && [dict get $m line] eq [dict get $arc to] ? [dict get $m S] : 0}]
+    }
+    # A row's run parameters {window tmax try}.  First window guess: the ramp plus about 4 ns per 0.3 pF
+    # of the row's largest load (drive 1 needs that at 0.3 pF; the loads scale with the drive, and so
+    # does the current); a terminated line's tail settles with the termination's time constant, 1-2 ns
+    # per pF (tt, ss): 12 ns per pF.  First largest step: 1/ramp_steps of the input ramp (ramp/30
+    # alone put slow-ramp transitions 16 % high: their output edge is far shorter than the ramp, so the
+    # step follows the output edge on a retry), or 1/4000 of the window if that is more (a line's long
+    # window; the ramp itself is stepped at ramp/30 by its vertices).
+    proc first {slew loads {line 0}} {
         variable stepscale
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]; set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
         set ramp [expr {$slew / ($hi - $lo)}]
-        return [list [fmt [expr {$ramp + 4.0 * [lindex [dict get $kit::char loads] end] / 0.3}]] \
-            [fmt [expr {$stepscale * $ramp / [dict get $kit::char ramp_steps]}]] 0]
+        set w [expr {$ramp + ($line ? 12.0 : 4.0 / 0.3) * [tcl::mathfunc::max {*}$loads]}]
+        return [list [fmt $w] [fmt [expr {$stepscale * max($ramp / [dict get $kit::char ramp_steps], $w / 4000.0)}]] 0]
     }
     # The next parameters after a failed row: the window doubled (unsettled) or the step the output
     # edge needs (coarse), at most `tries' runs in all; other errors propagate.
@@ -312,7 +411,7 @@ namespace eval char {
         set m [readlog [dict get $j dir] $code]
         if {[dict get $j kind] eq "leak"} { dict set done [dict get $j key] $m; return {} }
         set p [dict get $j p]
-        set c [catch {rowresult $m [dict get $j corner] [dict get $j loads] {*}[lrange $p 0 1]} r opt]
+        set c [catch {rowresult $m [dict get $j corner] [dict get $j loads] {*}[lrange $p 0 1] [dict get $j line]} r opt]
         if {$c == 0} { dict set done [dict get $j key] $r; return {} }
         dict set j p [set p [retry [dict get $j dir] $p $r $opt]]
         dict set j deck [rowdeck {*}[dict get $j args] {*}[lrange $p 0 1]]
@@ -324,11 +423,11 @@ namespace eval char {
         set J {}
         foreach arc [arcs $fn] {
             foreach s $slews i [lsearch -all $slews *] {
-                set p [first $s]
+                set p [first $s $loads [lineout $cell $arc]]
                 set a [list $cell $corner $arc $s $loads]
                 lappend J [dict create key [list $cell $corner [dict get $arc from] [dict get $arc to] $i] \
                     dir $out/runs/$corner/$cell/[dict get $arc from]-[dict get $arc to]-s$i kind row corner $corner \
-                    loads $loads p $p args $a deck [rowdeck {*}$a {*}[lrange $p 0 1]]]
+                    loads $loads line [lineout $cell $arc] p $p args $a deck [rowdeck {*}$a {*}[lrange $p 0 1]]]
             }
         }
         lappend J [dict create key [list $cell $corner leak] dir $out/runs/$corner/$cell/leak kind leak \
@@ -347,16 +446,19 @@ namespace eval char {
             units {time ns cap pF energy pJ leakage pW} slews $slews loads $loads \
             inputs [dict get $fn inputs] outputs [dict get $fn outputs] assign [dict get $fn assign]]
         # leakage: VDD's static current at each input state (pW), and the average over the states
+        # (a current-mode cell's is its bias current: docs/cms-liberty.md)
         set m [dict get $done [list $cell $corner leak]]
         set leak {}; set s 0; set istat {}
         foreach st [states $fn] k [lsearch -all [states $fn] *] {
             set i [expr {-[dict get $m i(vdd$k)]}]
-            dict set istat [when $st] $i
+            dict set istat [when $st] [list $i [dict get $m i(vss$k)]]
             lappend leak [when $st] [fmt [expr {$vdd * $i * 1e12}]]
             set s [expr {$s + $vdd * $i * 1e12}]
         }
         dict set d leakage $leak
         dict set d leakage_avg [fmt [expr {$s / [llength [states $fn]]}]]
+        set cm [cms $cell]
+        if {[llength $cm]} { dict set d cms [dict merge $cm [list vm [fmt [dict get $m v(vm)]]]] }
         set arcs {}; set cin {}
         foreach arc [arcs $fn] {
             set from [dict get $arc from]; set to [dict get $arc to]
@@ -387,9 +489,16 @@ namespace eval char {
             lappend arcs $a
         }
         dict set d arcs $arcs
-        # input capacitance per input edge: averaged over the table, its range kept
+        # input capacitance per input edge: averaged over the table, its range kept; a line input's:
+        # its small-signal capacitance at Vm (from the AC current: i = -j 2 pi f C for 1 V)
         set pins {}
         foreach p [dict get $fn inputs] {
+            if {[llength $cm] && [dict get $cm line] eq $p} {
+                variable capfreq
+                set c [fmt [expr {-[dict get $m imag(i(vc))] / (2 * acos(-1) * $capfreq) * 1e12}]]
+                dict set pins $p [dict create rise_cap $c fall_cap $c line 1]
+                continue
+            }
             foreach e {rise fall} {
                 set v [dict get $cin $p.$e]
                 set s 0; foreach x $v { set s [expr {$s + $x}] }

@@ -2,6 +2,10 @@
 # Functional check of an extracted netlist: ngspice drives every input vector (up, then back
 # down, so every output must both rise and fall) and the sampled outputs must equal what the
 # cell's Verilog function gives for the same vectors (Icarus).  Combinational cells.
+# A current-mode cell (cells/<c>/<c>.cms.tcl) runs with its partner's extracted netlist (-partner, by
+# default build/ext/<p>/<p>.pex.spice): a driver's line terminated by its receiver and read against
+# that receiver's Vm (a second copy, its line left to itself): 1 when more than S/2 above Vm, 0 when
+# more than S/2 below; a receiver's line driven by its driver from the CMOS input.
 # usage: tclsh scripts/funcsim.tcl -cell C -netlist N.pex.spice -corner typ_1p20V_25C -dir RUNDIR
 # Prints each mismatch; exit 0 all equal, 1 otherwise, 2 nokit.
 set top [file dirname [file dirname [file normalize [info script]]]]
@@ -38,9 +42,28 @@ set expect [lmap l [split [string trim [exec vvp -n $dir/tb.vvp]] \n] {string tr
 # measured: the extracted netlist
 set T 2e-9; set tr 20e-12
 regexp -line "^\\.subckt\\s+(\\S+)\\s+(.*)$" [exec cat $net] -> sub ports
+# an instance of an extracted subckt, its ports renamed by conn (the others keep their names)
+proc xinst {name file conn} {
+    regexp -line "^\\.subckt\\s+(\\S+)\\s+(.*)$" [exec cat $file] -> s ps
+    return "$name [join [lmap q $ps {expr {[dict exists $conn $q] ? [dict get $conn $q] : $q}}]] $s"
+}
+set cms {}
+if {[file exists $top/cells/$cell/$cell.cms.tcl]} {
+    set cms [regsub -all -line {^\s*#.*$} [exec cat $top/cells/$cell/$cell.cms.tcl] ""]
+    set partner [dict get $cms [expr {[dict get $cms role] eq "driver" ? "receiver" : "driver"}]]
+    if {![info exists a(-partner)]} { set a(-partner) $top/build/ext/$partner/$partner.pex.spice }
+    set rxcms [expr {[dict get $cms role] eq "driver" ? [regsub -all -line {^\s*#.*$} [exec cat $top/cells/$partner/$partner.cms.tcl] ""] : $cms}]
+    set S [lindex [dict get $rxcms swing pp] 0]
+    set line [dict get $cms line]
+}
 set d [open $dir/func.sp w]
 puts $d "* $cell functional check, $a(-corner)\n.lib cornerMOSlv.lib $sect\n.include $net\n.temp $temp\n.option seed=1"
+if {[llength $cms]} { puts $d ".include [file normalize $a(-partner)]" }
 puts $d "VDD VDD 0 $vdd\nVSS VSS 0 0"
+if {[llength $cms] && [dict get $cms role] eq "driver"} {
+    puts $d [xinst XT $a(-partner) [dict create A $line Y t_y]]
+    puts $d [xinst XM $a(-partner) [dict create A vm Y m_y]]
+}
 foreach p $ins {
     set bit [expr {$n - 1 - [lsearch $ins $p]}]
     # PWL: hold each vector for T, 20 ps ramps
@@ -51,7 +74,10 @@ foreach p $ins {
         set t [expr {$t + $T}]
         lappend pwl [format %.6g $t] $lv
     }
-    puts $d "V$p $p 0 PWL($pwl)"
+    if {[llength $cms] && $p eq $line} {
+        puts $d "V$p ${p}_cmos 0 PWL($pwl)"
+        puts $d [xinst XD $a(-partner) [dict create A ${p}_cmos Y $p]]
+    } else { puts $d "V$p $p 0 PWL($pwl)" }
 }
 foreach p $outs { puts $d "C$p $p 0 5f" }
 puts $d "X1 $ports $sub"
@@ -59,6 +85,7 @@ set tstop [expr {[llength $seq] * $T}]
 puts $d ".tran 5p [format %.6g $tstop]\n.control\nset num_threads=1\nrun"
 for {set i 0} {$i < [llength $seq]} {incr i} {
     foreach p $outs { puts $d "meas tran s_${p}_$i FIND v($p) AT=[format %.6g [expr {($i + 1) * $T - 0.1e-9}]]" }
+    if {[llength $cms] && [dict get $cms role] eq "driver"} { puts $d "meas tran s_vm_$i FIND v(vm) AT=[format %.6g [expr {($i + 1) * $T - 0.1e-9}]]" }
 }
 puts $d "quit\n.endc\n.end"
 close $d
@@ -72,7 +99,13 @@ for {set i 0} {$i < [llength $seq]} {incr i} {
     foreach p $outs {
         if {![regexp -nocase -line "^s_${p}_$i\\s*=\\s*(\\S+)" $log -> val]} { puts "no sample of $p at vector $i (see $dir/func.log)"; incr bad; continue }
         set bit [string index $want [expr {[llength $outs] - 1 - [lsearch $outs $p]}]]
-        set got [expr {$val > 0.8 * $vdd ? 1 : ($val < 0.2 * $vdd ? 0 : "x")}]
+        if {[llength $cms] && [dict get $cms role] eq "driver" && $p eq $line} {
+            regexp -nocase -line "^s_vm_$i\\s*=\\s*(\\S+)" $log -> vm
+            set x [expr {$val - $vm}]
+            set got [expr {$x > $S / 2 ? 1 : ($x < -$S / 2 ? 0 : "x")}]
+        } else {
+            set got [expr {$val > 0.8 * $vdd ? 1 : ($val < 0.2 * $vdd ? 0 : "x")}]
+        }
         if {$got ne $bit} { puts "$cell $a(-corner): vector [lindex $seq $i] $p = $val V ($got), Verilog $bit"; incr bad }
     }
 }

@@ -61,7 +61,27 @@ dict for {corner cv} $kit::corners {
     puts $o "   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2."
     puts $o "   Pin capacitance (the kit's definition): the charge into the input from the start of its edge to"
     puts $o "   its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges."
-    puts $o "   Time step at most 1/[dict get $kit::char ramp_steps] of the input ramp and 1/[dict get $kit::char edge_steps] of a row's fastest output edge. */"
+    puts $o "   Time step at most 1/[dict get $kit::char ramp_steps] of the input ramp and 1/[dict get $kit::char edge_steps] of a row's fastest output edge."
+    # current-mode cells: the convention's numbers at this corner (docs/cms-liberty.md)
+    set cm {}
+    foreach c [lsort [dict keys $area]] {
+        set cf $opt(-char)/$corner/$c.tcl
+        if {[file exists $cf] && [dict exists [readchar $cf] cms]} { dict set cm $c [dict get [readchar $cf] cms] }
+    }
+    if {[dict size $cm]} {
+        puts $o "   Current-mode cells (docs/cms-liberty.md): a line pin swings a little either side of its"
+        puts $o "   receiver's Vm, not rail to rail.  Its delay point is Vm, its slew the 20-80 % time of the line"
+        puts $o "   swing S about Vm (from Vm - 0.3 S to Vm + 0.3 S); a receiver's input is characterized swinging"
+        puts $o "   S, from Vm - S/2 to Vm + S/2, a driver into a lumped C (the line's) with its receiver across it."
+        puts $o "   Such slews agree only between our line pins; a line net's STA delay is not the link's"
+        puts $o "   (docs/reports/link.md).  leakage_power is the cell's static bias current times VDD (line held"
+        puts $o "   at the state's level), not leakage; internal energy is what STA must add to it (negative where"
+        puts $o "   the line current builds up over the edge).  A line input's capacitance: small-signal, at Vm."
+        dict for {c m} $cm {
+            puts $o [format "   %s: %s, line pin %s, receiver %s, S = %g V, Vm = %.4f V." $c [dict get $m role] [dict get $m line] [dict get $m rx] [dict get $m S] [dict get $m vm]]
+        }
+    }
+    puts $o "*/"
     puts $o "library ($lib) \{"
     puts $o "  technology (cmos);"
     puts $o "  delay_model : table_lookup;"
@@ -143,9 +163,9 @@ dict for {corner cv} $kit::corners {
             puts $o "      max_transition : [lindex $cs end];"
             puts $o "      capacitance : [format %.6g [expr {($rc + $fc) / 2.0}]];"
             puts $o "      rise_capacitance : $rc;"
-            puts $o "      rise_capacitance_range ([join [dict get $pc rise_range] {, }]);"
+            if {![dict exists $pc line]} { puts $o "      rise_capacitance_range ([join [dict get $pc rise_range] {, }]);" }
             puts $o "      fall_capacitance : $fc;"
-            puts $o "      fall_capacitance_range ([join [dict get $pc fall_range] {, }]);"
+            if {![dict exists $pc line]} { puts $o "      fall_capacitance_range ([join [dict get $pc fall_range] {, }]);" }
             puts $o "    \}"
         }
         foreach y [dict get $d outputs] {
@@ -155,7 +175,8 @@ dict for {corner cv} $kit::corners {
             puts $o "      related_ground_pin : VSS;"
             puts $o "      function : [q [libfunc [dict get $d assign $y]]];"
             puts $o "      max_capacitance : [lindex $cl end];"
-            puts $o "      min_capacitance : [lindex $cl 0];"
+            # (a line driver works into any shorter line: its smallest table load is no minimum)
+            if {!([dict exists $d cms] && [dict get $d cms line] eq $y)} { puts $o "      min_capacitance : [lindex $cl 0];" }
             foreach a [dict get $d arcs] {
                 if {[dict get $a to] ne $y} continue
                 puts $o "      timing () \{"

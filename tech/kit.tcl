@@ -27,6 +27,8 @@ namespace eval kit {
     # interpolation erred up to 12 % at working loads of inv_1.
     # specify: the table point (0-based slew index, load index) whose delays go into the Verilog:
     # 0.08 ns, 0.02 pF x drive, near an FO4 stage of vl_inv_1 (62-82 ps slews, 18 fF).
+    # line_mm: a current-mode driver's load axis, as lengths (mm) of the reference wire (its C from
+    # link/wire.tcl), the driver's receiver terminating it (docs/cms-liberty.md).
     # ramp_steps, edge_steps: the characterizer's time step is at most 1/ramp_steps of the input ramp
     # and 1/edge_steps of the row's fastest output edge (20-80 %), so that halving it moves no table
     # entry by 0.5 % (the convergence test); ramp/30 alone put slow-ramp transitions 16 % high.
@@ -39,6 +41,7 @@ namespace eval kit {
         specify  {2 4}
         ramp_steps 30
         edge_steps 10
+        line_mm  {0.25 0.5 1 1.5 2 3 4 6}
     }
     proc root {} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }

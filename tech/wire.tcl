@@ -47,8 +47,10 @@ namespace eval link {
     variable receiver  sg13g2_inv_1
     variable latch     sg13g2_dlhq_1
     variable tap_pitch 18      ;# um of row a tap serves (area counts one tap per this much row)
-    # CI's reduced re-run against the committed figures (delays and energy), and the unrepeated
-    # line's delay against the distributed-RC estimate
+    # CI's reduced re-run against the committed figures (delays, energy, currents; levels in volts:
+    # 1 mV is under 1 % of the current-mode link's far-end swing), and the unrepeated line's delay
+    # against the distributed-RC estimate
     variable ci_tol    0.01
+    variable ci_volts  0.001
     variable rc_tol    0.15
 }

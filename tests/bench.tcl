@@ -8,9 +8,15 @@
 # line per comparison in bench::lines and their count in bench::compared.
 # Inputs, outputs and the function come from the Liberty (the committed file, at measure time); only
 # lib::read and its lookups (scripts/libcompare.tcl) are shared with the flow.
+# A current-mode cell (docs/cms-liberty.md) is measured by what its cells/<c>/<c>.cms.tcl states (its
+# role, line pin, receiver and the line swing S) and by the bench's own Vm: the receiver's DC level
+# with its line left to itself.  A driver's line is terminated by that receiver in every deck; a
+# receiver's line is driven between Vm - S/2 and Vm + S/2; a line's delay point is Vm, its slew points
+# Vm -/+ 0.3 S.
 set bench_repo [file dirname [file dirname [file normalize [info script]]]]
 if {![namespace exists ::kit]} { source $bench_repo/tech/kit.tcl }
 if {![namespace exists ::lib]} { source $bench_repo/scripts/libcompare.tcl }
+if {![namespace exists ::link]} { source $bench_repo/tech/wire.tcl }
 
 namespace eval bench {
     variable repo $::bench_repo
@@ -24,6 +30,9 @@ namespace eval bench {
     # 0.3 pF the load's charge left over is then 0.04 fJ, 0.5 % of the smallest energy per cycle there),
     # else rerun with a doubled window (at most `tries' runs)
     variable settle 0.0001
+    # a line settles to its DC level (of the state the edge ends in), not to a rail: within this
+    # fraction of its swing (0.2 mV of 170-230 mV; the line's left-over charge is then 0.3 fJ at 1.6 pF)
+    variable settle_line 0.001
     variable tries 3
     # Timing points, as fractional indices {slew load} into the table's grid (x.5 = midway between two
     # grid points; e = the last index).  On the grid: the four corners (both ends of both axes), and
@@ -58,6 +67,17 @@ namespace eval bench {
     variable tol_cap 0.02
     # Leakage: the same DC operating point on the same netlist: 2 % (solver tolerances, gmin).
     variable tol_leak 0.02
+    # A current-mode cell's internal energy is a small difference: its supply charge over the window
+    # less its static current (tens of uA) over the window, 0.2-0.6 pJ in the bench's windows; a
+    # driver's crosses zero as the load grows.  The floor of its tolerance: this fraction of the
+    # static energy subtracted (0.1-0.3 fJ where that is large; rise and fall differ by 0.5-10 fJ).
+    variable static_floor 0.0005
+    # A line's capacitance (small-signal, at Vm): a sine of amp V about Vm at half the link's rate
+    # (tech/wire.tcl: a 1010 pattern's fundamental; the receiver's input capacitance falls from 64 to
+    # 30 fF between 10 MHz and 1 GHz, its amplifier's Miller part rolling off), its current's component
+    # in quadrature over `cycles' periods after one settling period.  Small: at 2 mV the receiver's
+    # later stages already clip and the figure falls 2.7 % (0.5 mV: within 0.1 % of the AC analysis).
+    variable sine {amp 0.0005 cycles 4}
     # A rail is a logic level when the output is within this fraction of VDD of it at DC.
     variable level 0.1
     # A rise/fall (or min/max) pair is told apart when the two simulated values differ by more than
@@ -111,6 +131,22 @@ namespace eval bench {
         }
         while {[lindex $t $i] eq "'"} { incr i; set v [expr {!$v}] }
         return $v
+    }
+
+    # --- what a current-mode cell states (cells/<c>/<c>.cms.tcl, a Tcl dict) ------------------------
+    # {} for a CMOS cell, else dict role line rx S: the receiver of its line (itself, or the one a
+    # driver names) and the line swing S (the receiver's smallest stated swing)
+    proc cmsinfo {cell} {
+        variable repo
+        set read {{c} {
+            set f [open $::bench_repo/cells/$c/$c.cms.tcl]; set t [read $f]; close $f
+            return [regsub -all -line {^\s*#.*$} $t ""]
+        }}
+        if {![file exists $repo/cells/$cell/$cell.cms.tcl]} { return {} }
+        set d [apply $read $cell]
+        set rx [expr {[dict get $d role] eq "driver" ? [dict get $d receiver] : $cell}]
+        set s [lindex [dict get [apply $read $rx] swing pp] 0]
+        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S $s]
     }
 
     # --- what the Liberty says about a cell -------------------------------------------------------
@@ -202,20 +238,33 @@ namespace eval bench {
     # one copy k of the cell: its own supply p<k> (source Vp<k>) and ground g<k> (source Vg<k>, 0 V, so
     # the charge returned to ground is seen); pins on nodes n<k>_<pin>; `tie' pins (side inputs) at a
     # rail of the copy, as a driving cell's on transistor would hold them
+    # A driver's copy (net has key term: the receiver's netlist) gets its line terminated by a receiver
+    # on supplies of its own (tp<k>, not counted); a line pin in `tie' is held at the level it names
+    # (a receiver's: Vm -/+ S/2, in volts, the key lvl of net).
     proc copy {net k vdd tie} {
-        set nodes {}
+        set nodes {}; set more {}
         foreach p [dict get $net ports] {
             if {$p eq "VDD"} { lappend nodes p$k } elseif {$p eq "VSS"} { lappend nodes g$k } elseif {[dict exists $tie $p]} {
-                lappend nodes [expr {[dict get $tie $p] ? "p$k" : "g$k"}]
+                if {[dict exists $net lvl] && $p eq [dict get $net line]} {
+                    lappend nodes [node $k $p]
+                    lappend more "Vl$k [node $k $p] 0 [lindex [dict get $net lvl] [dict get $tie $p]]"
+                } else { lappend nodes [expr {[dict get $tie $p] ? "p$k" : "g$k"}] }
             } else { lappend nodes [node $k $p] }
         }
-        return [list "X$k [join $nodes] [dict get $net name]" "Vp$k p$k 0 $vdd" "Vg$k g$k 0 0"]
+        if {[dict exists $net term]} {
+            set rx [dict get $net term]
+            set tn [lmap p [dict get $rx ports] {switch -- $p {VDD {string cat tp$k} VSS {string cat 0} A {node $k [dict get $net line]} default {string cat t${k}_$p}}}]
+            lappend more "XT$k [join $tn] [dict get $rx name]" "Vtp$k tp$k 0 $vdd"
+        }
+        return [concat [list "X$k [join $nodes] [dict get $net name]" "Vp$k p$k 0 $vdd" "Vg$k g$k 0 0"] $more]
     }
     proc node {k pin} { return n${k}_[string tolower $pin] }
     proc deck {net corner what body control} {
         lassign [dict get $kit::corners $corner] model vdd temp
+        set inc [list ".include [dict get $net file]"]
+        if {[dict exists $net term]} { lappend inc ".include [dict get $net term file]" }
         return [join [list "* vireo-link Liberty bench: [dict get $net name] at $corner, $what" \
-            ".lib [kit::path mosmodels] $model" ".include [dict get $net file]" ".temp $temp" ".options seed=1" "" \
+            ".lib [kit::path mosmodels] $model" {*}$inc ".temp $temp" ".options seed=1" "" \
             {*}$body "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
             {*}$control "quit" ".endc" ".end"] \n]
     }
@@ -302,6 +351,17 @@ namespace eval bench {
         lassign [grid $tree $cell $info] S L
         set net [extnet $cell]
         set M [dict create cell $cell corner $corner vdd $vdd info $info grid [list $S $L]]
+        set cm [cmsinfo $cell]
+        if {[llength $cm]} {
+            set rx [extnet [dict get $cm rx]]
+            set vm [vm $rx $corner $dir/vm]
+            set s [dict get $cm S]
+            dict set net line [dict get $cm line]
+            if {[dict get $cm role] eq "driver"} { dict set net term $rx } else {
+                dict set net lvl [list [expr {$vm - $s / 2.0}] [expr {$vm + $s / 2.0}]]
+            }
+            dict set M cms [dict merge $cm [list vm $vm]]
+        }
         set dc [dcstates $net $corner $dir/dc $info]
         dict set M dc $dc
         # timing and energy: per arc and point a deck of its own
@@ -310,6 +370,7 @@ namespace eval bench {
             foreach pt $points {
                 lassign $pt xs xl
                 set c [dict create arc $a slew [at $S $xs] load [at $L $xl] point $pt]
+                if {[dict exists $M cms]} { dict set c cms [dict get $M cms] }
                 set tag [dict get $a from]-[dict get $a to]_[string map {. p - m} [join $pt _]]
                 lappend R [dict merge $c [timing $net $corner $dir/tran_$tag $c $th $vdd $dc]]
             }
@@ -318,6 +379,10 @@ namespace eval bench {
         # pin capacitance of every input, with the side inputs and load of its first arc
         set caps {}
         foreach p [dict get $info inputs] {
+            if {[dict exists $net lvl] && $p eq [dict get $net line]} {
+                dict set caps $p [dict create line [linecap $net $corner $dir/cap_$p [dict get $M cms vm]]]
+                continue
+            }
             set side {}; set o [lindex [dict get $info outputs] 0]
             foreach a $arcs { if {[dict get $a from] eq $p} { set side [dict get $a side]; set o [dict get $a to]; break } }
             if {![llength $side]} { foreach q [dict get $info inputs] { if {$q ne $p} { dict set side $q 0 } } }
@@ -326,8 +391,8 @@ namespace eval bench {
         dict set M caps $caps
         return $M
     }
-    # DC operating point at every input state: dict statename -> {state out {OUT volts} istat A}, the
-    # static current VDD delivers
+    # DC operating point at every input state: dict statename -> {state out {OUT volts} istat A igstat A},
+    # the static currents VDD delivers and VSS takes back
     proc dcstates {net corner dir info} {
         lassign [dict get $kit::corners $corner] model vdd
         set st [states [dict get $info inputs]]
@@ -335,7 +400,7 @@ namespace eval bench {
         foreach s $st k [lsearch -all $st *] {
             lappend body {*}[copy $net $k $vdd $s]
             foreach o [dict get $info outputs] { lappend vecs v([node $k $o]) }
-            lappend vecs i(vp$k)
+            lappend vecs i(vp$k) i(vg$k)
         }
         run $dir [deck $net $corner "DC operating point per input state" $body [list op "wrdata dc.txt $vecs"]]
         set cols [lrange [readdata $dir/dc.txt] 1 end]
@@ -343,11 +408,37 @@ namespace eval bench {
         foreach s $st {
             set out {}
             foreach o [dict get $info outputs] { set cols [lassign $cols v]; dict set out $o [lindex $v 0] }
-            set cols [lassign $cols i]
+            set cols [lassign $cols i ig]
             # ngspice's source current flows into its + terminal: VDD delivers -i
-            dict set dc [statename $s] [dict create state $s out $out istat [expr {-[lindex $i 0]}]]
+            dict set dc [statename $s] [dict create state $s out $out istat [expr {-[lindex $i 0]}] igstat [lindex $ig 0]]
         }
         return $dc
+    }
+    # Vm: the receiver alone, its line left to itself (DC)
+    proc vm {rx corner dir} {
+        lassign [dict get $kit::corners $corner] model vdd
+        run $dir [deck $rx $corner "Vm, the line left to itself" [copy $rx 0 $vdd {}] [list op "wrdata vm.txt v([node 0 A])"]]
+        return [lindex [lindex [readdata $dir/vm.txt] 1] 0]
+    }
+    # A line input's capacitance: a sine about Vm (a source in series with Vm); the current delivered,
+    # i = g v + C dv/dt, against cos over whole periods: the integral is C a w (N T) / 2.  pF.
+    proc linecap {net corner dir vm} {
+        variable sine; variable step_ps
+        lassign [dict get $kit::corners $corner] model vdd
+        set a [dict get $sine amp]; set n [dict get $sine cycles]
+        set f [expr {$link::rate * 1e9 / 2.0}]
+        set T [expr {1.0 / $f}]
+        set pin [dict get $net line]
+        set net2 [dict remove $net lvl]
+        set body [copy $net2 0 $vdd {}]
+        lappend body "Vs [node 0 $pin] 0 DC $vm SIN($vm $a $f)"
+        set tend [expr {($n + 1) * $T}]
+        run $dir [deck $net $corner "line pin $pin capacitance" $body [list "tran ${step_ps}p [format %.6g [expr {$tend * 1e12}]]p 0 ${step_ps}p" "wrdata s.txt i(vs)"]]
+        lassign [readdata $dir/s.txt] tt ii
+        set w [expr {2 * acos(-1) * $f}]
+        set y [lmap x $tt i $ii {expr {-$i * cos($w * $x)}}]   ;# delivered into the pin: -i
+        set q [integ $tt $y $T $tend]
+        return [expr {2.0 * $q / ($a * $w * $n * $T) * 1e12}]
     }
     # Pin capacitance, the kit's definition: per input edge, the charge delivered into the pin from the
     # start of its edge to its 50 % crossing, over VDD/2, at every grid point (slews S, loads L on output
@@ -395,7 +486,8 @@ namespace eval bench {
         variable tries
         set rr [expr {[dict get $c slew] / ([dict get $th hirise] - [dict get $th lorise])}]
         set rf [expr {[dict get $c slew] / ([dict get $th hifall] - [dict get $th lofall])}]
-        set w [expr {max($rr, $rf) + 30.0 * [dict get $c load] + 0.2}]
+        # a terminated line's tail: 1-2 ns per pF of time constant (tt, ss), settled in some 8
+        set w [expr {max($rr, $rf) + ([dict exists $net term] ? 16.0 : 30.0) * [dict get $c load] + 0.2}]
         for {set try 1} {1} {incr try} {
             set r [timing1 $net $corner $dir $c $th $vdd $dc $rr $rf $w]
             if {$r ne "unsettled"} { return [dict merge $r [list window $w]] }
@@ -404,50 +496,76 @@ namespace eval bench {
         }
     }
     proc timing1 {net corner dir c th vdd dc rr rf w} {
-        variable settle; variable step_ps
+        variable settle; variable settle_line; variable step_ps
         set a [dict get $c arc]
         set t1 0.05
         set t2 [expr {$t1 + $w}]
         set tend [expr {$t2 + $w}]
         set in [node 0 [dict get $a from]]; set out [node 0 [dict get $a to]]
         set body [copy $net 0 $vdd [dict get $a side]]
-        lappend body "Vi0 $in 0 PWL(0 0 [ps $t1] 0 [ps [expr {$t1 + $rr}]] $vdd [ps $t2] $vdd [ps [expr {$t2 + $rf}]] 0)" \
+        # a line input swings between its two levels (Vm -/+ S/2), its delay point Vm; a line output's
+        # delay point is Vm, its slew points Vm -/+ 0.3 S, and it settles to its DC level of that state
+        set lin [expr {[dict exists $net lvl] && [dict get $a from] eq [dict get $net line]}]
+        set lout [expr {[dict exists $net term] && [dict get $a to] eq [dict get $net line]}]
+        lassign [expr {$lin ? [dict get $net lvl] : [list 0 $vdd]}] v0 v1
+        set vm [expr {($v0 + $v1) / 2.0}]
+        lappend body "Vi0 $in 0 PWL(0 $v0 [ps $t1] $v0 [ps [expr {$t1 + $rr}]] $v1 [ps $t2] $v1 [ps [expr {$t2 + $rf}]] $v0)" \
             "Cl0 $out 0 [dict get $c load]p"
         run $dir [deck $net $corner "timing and energy, [dict get $a from] -> [dict get $a to] at slew [dict get $c slew] load [dict get $c load]" \
             $body [list "tran ${step_ps}p [ps $tend] 0 ${step_ps}p" "wrdata t.txt v($in) v($out) i(vp0) i(vg0)"]]
         lassign [readdata $dir/t.txt] t vi vo ip ig
+        if {$lout} { set vmo [dict get $c cms vm]; set s [dict get $c cms S] }
         set r [dict create]
         foreach ie {rise fall} ta [list $t1 $t2] tb [list $t2 $tend] {
             set ta [expr {$ta * 1e-9}]; set tb [expr {$tb * 1e-9}]
             set vs [value $t $vo $ta]; set ve [value $t $vo $tb]
-            set rail [expr {$ve > $vdd / 2 ? $vdd : 0.0}]
-            if {abs($ve - $rail) > $settle * $vdd} { return unsettled }
-            if {abs($ve - $vs) < $vdd / 2} { error "$corner $dir: no output edge on input $ie" }
+            # the static currents of the state the edge ends in
+            set fin [dict merge [dict get $a side] [list [dict get $a from] [expr {$ie eq "rise"}]]]
+            set istat ""; set igstat ""; set vdc ""
+            dict for {n d} $dc {
+                if {[dict get $d state] eq [dict merge [dict get $d state] $fin]} {
+                    set istat [dict get $d istat]; set igstat [dict get $d igstat]; set vdc [dict get $d out [dict get $a to]]
+                }
+            }
+            if {$lout} {
+                if {abs($ve - $vdc) > $settle_line * abs($ve - $vs)} { return unsettled }
+                if {abs($ve - $vs) < $s / 2} { error "$corner $dir: no line edge on input $ie" }
+            } else {
+                set rail [expr {$ve > $vdd / 2 ? $vdd : 0.0}]
+                if {abs($ve - $rail) > $settle * $vdd} { return unsettled }
+                if {abs($ve - $vs) < $vdd / 2} { error "$corner $dir: no output edge on input $ie" }
+            }
             set oe [expr {$ve > $vs ? "rise" : "fall"}]
             set od [expr {$oe eq "rise" ? 1 : -1}]
             set i0 [index $t $ta]
-            lassign [cross $t $vi [expr {[dict get $th in$ie] * $vdd}] [expr {$ie eq "rise" ? 1 : -1}] $i0] tin
-            lassign [cross $t $vo [expr {[dict get $th out$oe] * $vdd}] $od $i0] tout
-            # 20-80 %: the first crossing of the far threshold, the last of the near one before it
-            set near [expr {($oe eq "rise" ? [dict get $th lo$oe] : [dict get $th hi$oe]) * $vdd}]
-            set far  [expr {($oe eq "rise" ? [dict get $th hi$oe] : [dict get $th lo$oe]) * $vdd}]
+            set vin [expr {$lin ? $vm : [dict get $th in$ie] * $vdd}]
+            lassign [cross $t $vi $vin [expr {$ie eq "rise" ? 1 : -1}] $i0] tin
+            if {$lout} {
+                set vout $vmo
+                set near [expr {$vmo - $od * 0.3 * $s}]; set far [expr {$vmo + $od * 0.3 * $s}]
+            } else {
+                set vout [expr {[dict get $th out$oe] * $vdd}]
+                # 20-80 %: the first crossing of the far threshold, the last of the near one before it
+                set near [expr {($oe eq "rise" ? [dict get $th lo$oe] : [dict get $th hi$oe]) * $vdd}]
+                set far  [expr {($oe eq "rise" ? [dict get $th hi$oe] : [dict get $th lo$oe]) * $vdd}]
+            }
+            lassign [cross $t $vo $vout $od $i0] tout
             lassign [cross $t $vo $far $od $i0] tfar ifar
             set tnear [crossback $t $vo $near $od $ifar]
             set qp [expr {-[integ $t $ip $ta $tb]}]   ;# delivered by VDD
             set qg [integ $t $ig $ta $tb]             ;# taken back by VSS
-            # the static current of the state the edge ends in
-            set fin [dict merge [dict get $a side] [list [dict get $a from] [expr {$ie eq "rise"}]]]
-            set istat ""
-            dict for {n d} $dc { if {[dict get $d state] eq [dict merge [dict get $d state] $fin]} { set istat [dict get $d istat] } }
             set win [expr {$tb - $ta}]
             set cl [expr {[dict get $c load] * 1e-12}]
-            # internal energy (pJ): the mean of the charge VDD delivers and VSS takes back, times VDD, less
-            # leakage (the final state's static current over the window), less half the load's C*V*dV
-            set en [expr {($vdd * (($qp + $qg) / 2.0 - $istat * $win) - 0.5 * $cl * $vdd * abs($ve - $vs)) * 1e12}]
+            # internal energy (pJ): the mean of the charge VDD delivers and VSS takes back, each less its
+            # static current over the window, times VDD, less half the load's C*V*dV
+            set en [expr {($vdd * (($qp - $istat * $win) + ($qg - $igstat * $win)) / 2.0 - 0.5 * $cl * $vdd * abs($ve - $vs)) * 1e12}]
             dict set r $ie [dict create out $oe delay [expr {($tout - $tin) * 1e9}] trans [expr {($tfar - $tnear) * 1e9}] \
-                energy $en qp $qp qg $qg esup [expr {$vdd * $qp * 1e12}] leak [expr {$vdd * $istat * $win * 1e12}]]
+                energy $en qp $qp qg $qg esup [expr {$vdd * $qp * 1e12}] leak [expr {$vdd * $istat * $win * 1e12}] \
+                static [expr {$vdd * ($istat + $igstat) / 2.0 * $win * 1e12}]]
         }
-        # per cycle: the supply's energy less the load's C*V^2 and leakage
+        # per cycle: the supply's energy less the load's C*V^2 and leakage (a CMOS cell: what VDD
+        # delivers in a cycle ends in VSS; not so for a line, whose current leaves through the far cell)
+        if {$lout || $lin} { return [dict create res $r cycle ""] }
         set cyc [expr {[dict get $r rise esup] + [dict get $r fall esup] - [dict get $c load] * $vdd * $vdd \
             - [dict get $r rise leak] - [dict get $r fall leak]}]
         return [dict create res $r cycle $cyc]
@@ -511,18 +629,25 @@ namespace eval bench {
     proc check {libfile cell corner M} {
         variable lines {}; variable compared 0
         variable tol_time_on; variable tol_time_off; variable tol_energy_on; variable tol_energy_off
-        variable tol_cap; variable tol_leak; variable level
+        variable tol_cap; variable tol_leak; variable level; variable static_floor
         set F {}
         set vdd [dict get $M vdd]
         if {[catch {lib::read $libfile} tree]} { return [list "$cell - file: cannot read $libfile: $tree"] }
         if {[catch {lib::cell $tree $cell}]} { return [list "$cell - cell: missing from $libfile"] }
         set info [dict get $M info]
 
-        # function: the output level at every input state's DC operating point
+        # function: the output level at every input state's DC operating point; a line is at 1 more
+        # than S/2 above Vm, at 0 more than S/2 below
+        set cm [expr {[dict exists $M cms] ? [dict get $M cms] : {}}]
         dict for {sn d} [dict get $M dc] {
             foreach o [dict get $info outputs] {
                 set v [dict get $d out $o]
-                set sim [expr {$v > (1 - $level) * $vdd ? 1 : ($v < $level * $vdd ? 0 : "X")}]
+                if {[llength $cm] && [dict get $cm role] eq "driver" && $o eq [dict get $cm line]} {
+                    set x [expr {$v - [dict get $cm vm]}]; set h [expr {[dict get $cm S] / 2.0}]
+                    set sim [expr {$x > $h ? 1 : ($x < -$h ? 0 : "X")}]
+                } else {
+                    set sim [expr {$v > (1 - $level) * $vdd ? 1 : ($v < $level * $vdd ? 0 : "X")}]
+                }
                 if {[catch {fval [lib::attr [lib::pin $tree $cell $o] function] [dict get $d state]} tab]} { set tab "unreadable ($tab)" }
                 lappend F {*}[same "$cell $o function when $sn" $tab $sim]
             }
@@ -587,14 +712,16 @@ namespace eval bench {
                         }
                         set tab [expr {[dict exists $A $t] ? [dict get $A $t] : [dict get $P $t]}]
                         set spec [set tol_${tt}_[expr {[ongrid $tab $s $l] ? "on" : "off"}]]
+                        if {$tt eq "energy" && [llength $cm]} { lset spec 1 [expr {max([lindex $spec 1], $static_floor * [dict get $x static])}] }
                         set sim [dict get $x $q]
                         set tl [tol $spec $sim]
                         dict set fig $t.tol $tl
                         lappend F {*}[cmp "$cell $an $t $where" [lib::interp $tab $s $l] $sim $tl]
                     }
                 }
-                # rise + fall energy against the supply's energy per cycle less C*V^2 and leakage
-                if {[dict exists $P rise_power] && [dict exists $P fall_power]} {
+                # rise + fall energy against the supply's energy per cycle less C*V^2 and leakage (a CMOS
+                # cell's: a line's current leaves through the far cell, so its supply's cycle is not that)
+                if {[dict exists $P rise_power] && [dict exists $P fall_power] && [dict get $c cycle] ne ""} {
                     set tab [expr {[lib::interp [dict get $P rise_power] $s $l] + [lib::interp [dict get $P fall_power] $s $l]}]
                     set spec [set tol_energy_[expr {[ongrid [dict get $P rise_power] $s $l] ? "on" : "off"}]]
                     lappend F {*}[cmp "$cell $an rise_power+fall_power $where" $tab [dict get $c cycle] [tol $spec [dict get $c cycle]]]
@@ -608,6 +735,7 @@ namespace eval bench {
             dict for {k pairs} $disc { lappend F {*}[discern "$cell $an discern $k" $pairs] }
             # the bench's own charge bookkeeping: its two edges add up to the supply energy per cycle
             foreach c $cs {
+                if {[dict get $c cycle] eq ""} continue
                 set e2 [expr {[dict get $c res rise energy] + [dict get $c res fall energy]}]
                 set cy [dict get $c cycle]
                 if {abs($e2 - $cy) > 0.01 * abs($cy) + 1e-5} {
@@ -627,6 +755,19 @@ namespace eval bench {
         # pin capacitance, kit definition: mean over the table per edge, its range, and the pin's mean
         dict for {p pc} [dict get $M caps] {
             set pin [lib::pin $tree $cell $p]
+            if {[dict exists $pc line]} {
+                # a line pin: one small-signal capacitance at Vm, rise and fall alike, no range
+                set m [dict get $pc line]
+                foreach a {capacitance rise_capacitance fall_capacitance} {
+                    if {[catch {lib::attr $pin $a} tab]} { lappend F "$cell $p $a: missing" } else {
+                        lappend F {*}[cmp "$cell $p $a" $tab $m [expr {$tol_cap * $m}]]
+                    }
+                }
+                foreach a {rise_capacitance_range fall_capacitance_range} {
+                    if {![catch {lib::attr $pin $a}]} { lappend F "$cell $p $a: a line pin's capacitance has no range" }
+                }
+                continue
+            }
             set mean {}
             foreach e {rise fall} {
                 set v [dict values [dict get $pc $e]]
@@ -654,4 +795,14 @@ namespace eval bench {
     # the key of a failure string, and its entry (third word)
     proc key {f} { return [string range $f 0 [expr {[string first ": " $f] - 1}]] }
     proc entry {f} { return [lindex [split [key $f]] 2] }
+}
+
+# As a script: measure one cell at one corner in folder DIR and write the measurement (a Tcl dict) to
+# OUT, so that a test can measure cells and corners side by side (tests/stage1/liberty_bench.tcl).
+#   tclsh tests/bench.tcl CELL CORNER DIR OUT
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv cell corner dir out
+    set M [bench::measure $cell $corner $dir]
+    set f [open $out.part w]; puts $f $M; close $f
+    file rename -force $out.part $out
 }

@@ -91,6 +91,11 @@ proc logic_cells {} {
     }
     return $cells
 }
+# Current-mode cells: those with a cells/<c>/<c>.cms.tcl (docs/cms-liberty.md).
+proc cms_cells {} {
+    global repo
+    return [lsort [lmap f [glob -nocomplain $repo/cells/*/*.cms.tcl] {file tail [file dirname $f]}]]
+}
 # Damage tests: the damaged copy's extraction must fail LVS against the cell's CDL (a real
 # mismatch, not a tool error); returns the extraction folder for further checks.
 proc lvs_catches {cell cells what} {

@@ -1,13 +1,18 @@
 # The bench must catch a wrong Liberty, and name the entry that is wrong.  For the first logic cell at
-# every corner: measure once, then check damaged copies of the committed Liberty, each a small text
-# edit (checked to have applied) of the committed file, which must itself pass.  A damage is caught
-# when its copy fails, and every key it fails at belongs to the damaged entry.
+# every corner, and each current-mode cell at the first corner: measure once, then check damaged
+# copies of the committed Liberty, each a small text edit (checked to have applied) of the committed
+# file, which must itself pass.  A damage is caught when its copy fails, and every key it fails at
+# belongs to the damaged entry.
 # Then one value moved by 1.1 tolerances must fail at exactly its key, and by 0.9 must not fail.
+# A current-mode cell is measured at the points the damages use and two more that tell rise from fall
+# (a driver's terminated line takes tens of ns a point); its line pin has no capacitance range, so a
+# range written there is the damage.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/tests/bench.tcl
-set cell [lindex [logic_cells] 0]
-built ext/$cell/$cell.pex.spice
+set first [lindex [dict keys $kit::corners] 0]
+set plan [list [lindex [logic_cells] 0] [dict keys $kit::corners] $bench::points]
+foreach c [cms_cells] { lappend plan $c [list $first] {{0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5}} }
 
 # --- text edits, inside one group of the Liberty text --------------------------------------------
 # {start end} of the group whose header (e.g. "cell (vl_inv_1)") starts at or after `from'
@@ -48,21 +53,26 @@ proc settable {text cell name rows} {
 proc write {name text} { set f [open $name w]; puts -nonewline $f $text; close $f; return [file normalize $name] }
 proc keys {F} { return [lsort -unique [lmap f $F {bench::key $f}]] }
 proc fmt {x} { return [format %.6g $x] }
-# the simulated figure of table `t' at point pt of the first arc
+# the simulated figure of table `t' at point pt of the first arc, and the floor of its tolerance (a
+# current-mode cell's energies: bench::static_floor of the static energy subtracted)
 proc simfig {M from to pt t} {
     foreach c [dict get $M timing] {
         if {[dict get $c point] ne $pt || [dict get $c arc from] ne $from || [dict get $c arc to] ne $to} continue
         foreach ie {rise fall} {
             set x [dict get $c res $ie]
             foreach {n q} [list cell_[dict get $x out] delay [dict get $x out]_power energy] {
-                if {$n eq $t} { return [list [dict get $c slew] [dict get $c load] [dict get $x $q]] }
+                set floor [expr {$q eq "energy" && [dict exists $M cms] ? $bench::static_floor * [dict get $x static] : 0}]
+                if {$n eq $t} { return [list [dict get $c slew] [dict get $c load] [dict get $x $q] $floor] }
             }
         }
     }
     error "no $t at $pt"
 }
 
-foreach corner [dict keys $kit::corners] {
+foreach {cell corners points} $plan {
+built ext/$cell/$cell.pex.spice
+set bench::points $points
+foreach corner $corners {
     puts "== $cell at $corner"
     set src $repo/lib/vireo_link_$corner.lib
     if {![file exists $src]} { fail "lib/vireo_link_$corner.lib not committed"; continue }
@@ -83,8 +93,11 @@ foreach corner [dict keys $kit::corners] {
     check {$bench::compared > 0} "$corner: nothing compared on the reference"
     check {![llength $B]} "$corner: the committed Liberty already fails the bench at: $B"
     # the bench's own rise capacitance of the damaged input (the mean over the table)
-    set v [dict values [dict get $M caps $from rise]]
-    set rc [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+    set line [dict exists $M caps $from line]
+    if {$line} { set rc [dict get $M caps $from line] } else {
+        set v [dict values [dict get $M caps $from rise]]
+        set rc [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+    }
 
     # --- damages: name, edited text, the entries it must be caught as -----------------------------
     set D {}
@@ -116,11 +129,17 @@ foreach corner [dict keys $kit::corners] {
     if {$n < 2 || [lsort -unique $vals] eq [list [lindex $vals 0]]} { fail "$corner: no distinct per-state leakage values to swap ($vals)" } else {
         dict set D "leakage values swapped ($vals -> $rot)" [list $t {leakage_power}]
     }
-    # a capacitance range with its ends swapped, another with its min where the max belongs
+    # a capacitance range with its ends swapped, another with its min where the max belongs; on a line
+    # pin, a range written
+    if {$line} {
+        lassign [edit $ref "cell ($cell)" {(\mrise_capacitance : ([^;]+);)} "\\1\n      rise_capacitance_range (\\2, \\2);" "pin ($from)"] t n
+        if {$n != 1} { fail "$corner: range added $n times" } else { dict set D "rise_capacitance_range on a line pin" [list $t {rise_capacitance_range}] }
+    } else {
     lassign [edit $ref "cell ($cell)" {rise_capacitance_range \(([^,]+), ([^)]+)\)} {rise_capacitance_range (\2, \1)} "pin ($from)"] t n
     if {$n != 1} { fail "$corner: range swap applied $n times" } else { dict set D "rise_capacitance_range ends swapped" [list $t {rise_capacitance_range}] }
     lassign [edit $ref "cell ($cell)" {fall_capacitance_range \(([^,]+), ([^)]+)\)} {fall_capacitance_range (\1, \1)} "pin ($from)"] t n
     if {$n != 1} { fail "$corner: range min-for-max applied $n times" } else { dict set D "fall_capacitance_range max written as min" [list $t {fall_capacitance_range}] }
+    }
     # rise_capacitance x2
     lassign [edit $ref "cell ($cell)" {\mrise_capacitance : [^;]+;} "rise_capacitance : [fmt [expr {2 * $rc}]];" "pin ($from)"] t n
     if {$n != 1} { fail "$corner: rise_capacitance x2 applied $n times" } else { dict set D "rise_capacitance x2" [list $t {rise_capacitance}] }
@@ -146,8 +165,8 @@ foreach corner [dict keys $kit::corners] {
     foreach {t pt ij spec} [list cell_rise [list 0 e] [list [list 0 $el]] tol_time_on \
                                  rise_power {0 0} {{0 0}} tol_energy_on \
                                  cell_fall {2.5 3.5} {{2 3} {2 4} {3 3} {3 4}} tol_time_off] {
-        lassign [simfig $M $from $to $pt $t] s l sim
-        set tl [bench::tol [set bench::$spec] $sim]
+        lassign [simfig $M $from $to $pt $t] s l sim floor
+        set tl [expr {max([bench::tol [set bench::$spec] $sim], $floor)}]
         lassign [table $ref $cell $t] - - rows
         set now [lib::interp [list $S $L $rows] $s $l]
         foreach k {1.1 -1.1 0.9 -0.9} {
@@ -173,5 +192,6 @@ foreach corner [dict keys $kit::corners] {
             check {![llength $new]} "$corner $name: should pass, new failures: $new"
         }
     }
+}
 }
 finish

@@ -16,7 +16,7 @@ set f [open $src]; set text [read $f]; close $f
 set same [lib::compare $src $src]
 check {![llength $same] && $lib::counted > 0} "the committed file differs from itself, or nothing was compared: $same"
 # the first cell_rise table's rows
-if {![regexp {cell_rise \(delay_\S+\) \{\s*index_1 \([^)]*\);\s*index_2 \([^)]*\);\s*values \((.*?)\);} $text -> rows]} {
+if {![regexp {cell_rise \(delay_\S+\) \{\s*index_1 \([^)]*\);\s*index_2 \([^)]*\);\s*values \(([^;]*)\);} $text -> rows]} {
     fail "no cell_rise table in $src"; finish
 }
 set vals [regexp -all -inline {[0-9.]+e?-?[0-9]*} $rows]

@@ -1,35 +1,31 @@
-# The issue-7 drafts (link/cms/drafts/<cell>/: .mag, .cdl, .cms.tcl) stay as link/cms/sizing.md and
-# their .cms.tcl say until they become library cells.  Each one, with the library's cells beside it,
-# through the flow's own scripts: DRC (kit deck) between two taps, LVS of its extraction against its
-# CDL.  Then, on the extracted netlists (link/cms.tcl, DC operating points, every link corner):
+# The current-mode pair (cells/vl_wdrv_1, cells/vl_rx_1) against what their .cms.tcl state, on the
+# extracted netlists of the build (build/ext, link/cms.tcl: DC operating points, every link corner):
 # - the pair on the reference wire, every length: the far end's settled swing and centre in the
 #   receiver's stated window (vl_rx_1.cms.tcl);
 # - the weak driver unterminated: its levels in its stated window (vl_wdrv_1.cms.tcl);
 # - each window tried just past and just inside both of its ends;
 # - planted faults, each a damaged copy of a .mag through extraction: one pull-up limiter of the
 #   driver shorted (its gate cut off the diffusion) must fail the level check; the receiver's
-#   termination cut from the line (the shorted inverter's drains detached) must fail the swing check.
+#   termination cut from the line (the shorted inverter's drains detached: its input no longer tied
+#   to its output) must fail the swing check.
+# (DRC, LVS, LEF and pin access of the two cells: the tests every cell goes through.)
 source $env(REPO)/tests/lib.tcl
-kit::require drc magicrc netgen mosmodels spiceinit scgds
+kit::require magicrc mosmodels spiceinit
 source $repo/link/bench.tcl
 source $repo/link/cms.tcl
 set cms::simdir [pwd]/sim
-set tap ${tpl::prefix}tap
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-# the library's cells and the drafts in folder dir, one draft's .mag edited (pattern -> replacement
-# pairs, each must apply); returns the folder
-proc cellsdir {dir {cell ""} {edits {}}} {
-    global repo
-    cellcopy $dir [glob -type d $repo/link/cms/drafts/*]
-    if {$cell ne ""} {
-        set t [slurp $dir/$cell/$cell.mag]
-        foreach {a b} $edits {
-            if {[string first $a $t] < 0} { puts "FAIL: damage pattern not found: $a"; exit 1 }
-            set t [string map [list $a $b] $t]
-        }
-        spit $dir/$cell/$cell.mag $t
+# the library's cells in folder dir, one cell's .mag edited (pattern -> replacement pairs, each must
+# apply); returns the folder
+proc cellsdir {dir cell edits} {
+    cellcopy $dir
+    set t [slurp $dir/$cell/$cell.mag]
+    foreach {a b} $edits {
+        if {[string first $a $t] < 0} { puts "FAIL: damage pattern not found: $a"; exit 1 }
+        set t [string map [list $a $b] $t]
     }
+    spit $dir/$cell/$cell.mag $t
     return [file normalize $dir]
 }
 # extract one cell from folder cells into ext_<tag>/; returns the simulation netlist
@@ -40,23 +36,12 @@ proc extracted {cells c tag} {
     cd $here
     return [file normalize ext_$tag/$c.pex.spice]
 }
-set drafts [lsort [lmap d [glob -type d $repo/link/cms/drafts/*] {file tail $d}]]
-check {$drafts eq {vl_rx_1 vl_wdrv_1}} "drafts are $drafts, not the pair this test checks"
-set cells [cellsdir lib]
-file mkdir gds
 set net {}
-foreach c $drafts {
-    foreach x [list $tap $c] { magic $repo/scripts/gds.tcl CELL $x OUT [pwd]/gds/$x.gds CELLS_DIR $cells }
-    exec $py $repo/tests/cases/place.py ctx_$c.gds ctx_$c gds "$tap,$c,$tap"
-    set v [drc [pwd]/ctx_$c.gds ctx_$c drc_$c]
-    puts "$c DRC: [expr {[llength $v] ? [join $v {, }] : {clean}}]"
-    check {![llength $v]} "$c: [join $v {, }]"
-    dict set net $c [extracted $cells $c $c]
-    set l [lvs [file rootname [file rootname [dict get $net $c]]].lvs.spice ctx_$c $repo/link/cms/drafts/$c/$c.cdl $c lvs_$c]
-    puts "$c LVS: $l"
-    check {$l eq "PASS"} "$c LVS: $l"
+foreach c {vl_wdrv_1 vl_rx_1} {
+    dict set net $c $repo/build/ext/$c/$c.pex.spice
+    check {[file exists [dict get $net $c]]} "[dict get $net $c] missing"
 }
-foreach c $drafts { set st($c) [slurp $repo/link/cms/drafts/$c/$c.cms.tcl] }
+foreach c {vl_wdrv_1 vl_rx_1} { set st($c) [slurp $repo/cells/$c/$c.cms.tcl] }
 set sw [dict get [regsub -all -line {^\s*#.*$} $st(vl_rx_1) ""] swing]
 set lv [dict get [regsub -all -line {^\s*#.*$} $st(vl_wdrv_1) ""] levels]
 
@@ -91,8 +76,8 @@ proc levels {drv tag} {
     }
     return $bad
 }
-foreach x [swing [dict get $net vl_wdrv_1] [dict get $net vl_rx_1] drafts] { fail "swing: $x" }
-foreach x [levels [dict get $net vl_wdrv_1] drafts] { fail "levels: $x" }
+foreach x [swing [dict get $net vl_wdrv_1] [dict get $net vl_rx_1] cells] { fail "swing: $x" }
+foreach x [levels [dict get $net vl_wdrv_1] cells] { fail "levels: $x" }
 
 # the windows at their ends (volts): 1 mV past fails, 1 mV inside passes
 lassign [dict get $sw pp] p0 p1; set ce [dict get $sw centre]

@@ -9,7 +9,8 @@ kit's DRC), openroad, sta, iverilog, tclsh.
 
     make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
     make test       # build, then run every check; ends with `N passed, N failed, N skipped`
-    make link       # the link bench: the kit's repeated line on the reference wire (docs/reports/link.md)
+    make link       # the link bench: the kit's repeated line and the current-mode link on the reference wire (docs/reports/link.md)
+    make link-cms   # the current-mode link alone (vl_wdrv_1 -> vl_rx_1, extracted); link.md re-written from both results
 
 `make update` copies regenerated views over the committed ones in `lib/` (only from a build that
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
@@ -22,8 +23,8 @@ test on a build that did not finish.
 - `scripts/`: one Tcl tool per flow step (the Makefile shows the flow).
 - `lib/`: committed views (LEF, site LEF, Liberty, Verilog).
 - `link/`: the link bench (LINK-SPEC.md figures): the wire from the kit's files (`wire.tcl`), decks and
-  measurements (`bench.tcl`), the sweep and corners (`run.tcl`), the report (`report.tcl`); its
-  numbers in `tech/wire.tcl`.
+  measurements (`bench.tcl`), the sweep and corners (`run.tcl`), the current-mode link (`cms.tcl`,
+  `cms_run.tcl`), the report (`report.tcl`); its numbers in `tech/wire.tcl`.
 - `tests/stage<N>/`: checks, run stage by stage; `tests/cases/`: inputs we wrote.
 - `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.
 - `docs/tools.md`: the tool versions and kit files the committed views were made with.

@@ -1,6 +1,6 @@
-# The link bench: the kit's repeated line on the reference wire
+# The link bench: the kit's repeated line and the current-mode link on the reference wire
 
-Made by `make link` (link/run.tcl, 436 ngspice runs in 1257 s on 8 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv.
+Made by `make link` (link/run.tcl, 436 ngspice runs in 1257 s on 8 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode link: `make link-cms`, link-cms-results.tsv (its section below).
 
 ## The wire
 
@@ -16,16 +16,21 @@ r is the sheet resistance over the width, with the temperature coefficient of th
 
 k equal segments, a kit repeater before each, the receiving sg13g2_inv_1 at the far end, its output on the D input of sg13g2_dlhq_1 (gate closed, its supply not counted). Input from an ideal source with 20 ps edges. Energy: the link's one supply over one PRBS-7 period, per bit. Area: the LEF areas of the repeaters and the receiver (the kit's cells hold their own taps). Swept at typ_1p20V_25C: sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_inv_16, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_16 x k = 1, 2, 3, 4, 5, 6, 8, 10, 12.
 
+With each length's lines, the current-mode link's rows (its section below: the weak driver alone; a low-swing link, it does not swing its wire fully, by design).
+
 ### 4.0 mm
 
 | configuration | corner | delay rise / fall / mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| least delay: sg13g2_inv_16 x 5 | typ_1p20V_25C | 690 / 702 / 696 | 696 | 0.553 | 3.48 | 63 | 0.503 | 141.1 |
-| least delay: sg13g2_inv_16 x 5 | slow_1p08V_125C | 1049 / 1065 / 1057 | 1057 | 0.444 | 2.25 | 153 | 0.409 | 141.1 |
-| least delay: sg13g2_inv_16 x 5 | slow_1p20V_125C | 894 / 907 / 901 | 900 | 0.55 | 2.71 | 75 | 0.5 | 141.1 |
-| least energy x delay: sg13g2_inv_16 x 1 | typ_1p20V_25C | 925 / 985 / 955 | 812 | 0.303 | 1.14 | 82 | 0.287 | 31.7 |
-| least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 31.7 |
-| least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 31.7 |
+| least delay: sg13g2_inv_16 x 5 | typ_1p20V_25C | 690 / 702 / 696 | 696 | 0.553 | 3.48 | 63 | 0.503 | 177.8 |
+| least delay: sg13g2_inv_16 x 5 | slow_1p08V_125C | 1049 / 1065 / 1057 | 1057 | 0.444 | 2.25 | 153 | 0.409 | 177.8 |
+| least delay: sg13g2_inv_16 x 5 | slow_1p20V_125C | 894 / 907 / 901 | 900 | 0.55 | 2.71 | 75 | 0.5 | 177.8 |
+| least energy x delay: sg13g2_inv_16 x 1 | typ_1p20V_25C | 925 / 985 / 955 | 812 | 0.303 | 1.14 | 82 | 0.287 | 39.9 |
+| least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 39.9 |
+| least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 39.9 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1912 / 1778 / 1845 | - (bits lost) | 0.116 (bits lost) | 0.77 | 445 | 0.145 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 2968 / 3180 | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2429 / 2198 / 2313 | - (bits lost) | 0.101 (bits lost) | 0.62 | 227 | 0.152 | 89.2 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF: 0.314 pJ/bit at 1.08 V, 0.387 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
@@ -33,12 +38,15 @@ The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF:
 
 | configuration | corner | delay rise / fall / mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| least delay: sg13g2_inv_16 x 8 | typ_1p20V_25C | 1055 / 1067 / 1061 | 1061 | 0.857 | 3.23 | 101 | 0.802 | 223.2 |
-| least delay: sg13g2_inv_16 x 8 | slow_1p08V_125C | 1606 / 1622 / 1614 | 1614 | 0.686 | 2.13 | 140 | 0.645 | 223.2 |
-| least delay: sg13g2_inv_16 x 8 | slow_1p20V_125C | 1365 / 1378 / 1371 | 1371 | 0.852 | 2.53 | 105 | 0.795 | 223.2 |
-| least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 59.0 |
-| least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 59.0 |
-| least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 59.0 |
+| least delay: sg13g2_inv_16 x 8 | typ_1p20V_25C | 1055 / 1067 / 1061 | 1061 | 0.857 | 3.23 | 101 | 0.802 | 281.2 |
+| least delay: sg13g2_inv_16 x 8 | slow_1p08V_125C | 1606 / 1622 / 1614 | 1614 | 0.686 | 2.13 | 140 | 0.645 | 281.2 |
+| least delay: sg13g2_inv_16 x 8 | slow_1p20V_125C | 1365 / 1378 / 1371 | 1371 | 0.852 | 2.53 | 105 | 0.795 | 281.2 |
+| least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 74.4 |
+| least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 74.4 |
+| least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 74.4 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2671 / 2775 | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4194 / 4600 | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3304 / 3498 | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.601 pF: 0.471 pJ/bit at 1.08 V, 0.581 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
@@ -59,4 +67,44 @@ sg13g2_inv_16 x 8 at 6.0 mm, typ_1p20V_25C: with twice the sections per mm (32) 
 | delay | 1.06071 | 1.05942 | -0.122 % |
 | median | 1.06081 | 1.05943 | -0.130 % |
 | energy | 0.856854 | 0.856145 | -0.083 % |
+
+## The current-mode link (issue 7): the weak driver alone
+
+vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the reference wire; vl_rx_1 (shorted-inverter termination, inverter amplifier, three output inverters) at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). **The transmitter is the weak driver alone; the strong transition driver comes with issue 8.** One counted supply feeds both cells (the driver with its input inverter; the receiver's termination, amplifier and output inverters), so their static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
+
+Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice` and `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
+
+Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 322 s, then 76 transient runs on 4 jobs, 550 s in all. Machine-readable: link-cms-results.tsv.
+
+**It does not reach 1.0 Gb/s** at either length or any corner (the first loss at 4.0 mm, typ_1p20V_25C: input transition at 117.010 ns: no output transition). The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 0.77 / 0.40 / 0.62; 6.0 mm 0.50 / 0.28 / 0.37 Gb/s.
+
+### Levels and static currents (DC operating points, input held low / high)
+
+| length | corner | near end low / high (V) | near swing (mV) | far end low / high (V) | far swing (mV) | far centre - termination Vm (mV) | driver I, in 0 / 1 (uA) | receiver I, in 0 / 1 (uA) |
+|---|---|---|---|---|---|---|---|---|
+| 4.0 mm | typ_1p20V_25C | 0.497 / 0.710 | 212 | 0.544 / 0.664 | 120 | -2.1 | 0.00 / 26.06 | 57.63 / 34.85 |
+| 4.0 mm | slow_1p08V_125C | 0.454 / 0.634 | 180 | 0.487 / 0.604 | 117 | -3.0 | 0.00 / 12.79 | 26.16 / 14.04 |
+| 4.0 mm | slow_1p20V_125C | 0.485 / 0.719 | 234 | 0.539 / 0.667 | 128 | -2.7 | 0.00 / 21.97 | 49.35 / 29.46 |
+| 6.0 mm | typ_1p20V_25C | 0.490 / 0.718 | 228 | 0.551 / 0.657 | 106 | -1.7 | 0.00 / 22.94 | 57.45 / 37.51 |
+| 6.0 mm | slow_1p08V_125C | 0.449 / 0.640 | 192 | 0.492 / 0.599 | 106 | -2.5 | 0.00 / 11.60 | 25.96 / 14.98 |
+| 6.0 mm | slow_1p20V_125C | 0.476 / 0.728 | 252 | 0.547 / 0.659 | 112 | -2.1 | 0.00 / 19.26 | 49.18 / 31.75 |
+
+With the input low the line current flows from the receiver's supply through its termination and the wire into the driver's pull-down, so it is counted in the receiver's current; with the input high, in the driver's. The receiver alone, its input left to itself (every stage at its Vm: its largest static current), termination Vm and current: typ_1p20V_25C 0.6060 V, 85.3 uA; slow_1p08V_125C 0.5481 V, 41.9 uA; slow_1p20V_125C 0.6055 V, 89.3 uA.
+
+### Against the repeated line
+
+Current-mode / repeated line, at the same length and corner; LD: the least-delay line, EDP: the least energy x delay line (4.0 mm: sg13g2_inv_16 x 5 and sg13g2_inv_16 x 1; 6.0 mm: sg13g2_inv_16 x 8 and sg13g2_inv_16 x 2). Delay: the step's mean. Area: vl_wdrv_1 36.29 + vl_rx_1 48.38 + taps 4.52 = 89.19 um2 (LEF; taps at one per 18 um of row), against the repeaters' and the receiver's LEF areas.
+
+| length | corner | delay / LD | delay / EDP | energy at 1.0 Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.0 mm | typ_1p20V_25C | 2.65 | 1.93 | 0.21 (c) | 0.38 (c) | 0.22 | 0.68 | 0.50 | 2.23 |
+| 4.0 mm | slow_1p08V_125C | 3.01 | 2.35 | 0.12 (c) | 0.25 (c, k) | 0.18 | 0.50 | 0.50 | 2.23 |
+| 4.0 mm | slow_1p20V_125C | 2.57 | 1.82 | 0.18 (c) | 0.38 (c, k) | 0.23 | 0.72 | 0.50 | 2.23 |
+| 6.0 mm | typ_1p20V_25C | 2.62 | 1.97 | 0.13 (c) | 0.22 (c) | 0.15 | 0.47 | 0.32 | 1.20 |
+| 6.0 mm | slow_1p08V_125C | 2.85 | 2.25 | 0.08 (c) | 0.16 (c, k) | 0.13 | 0.39 | 0.32 | 1.20 |
+| 6.0 mm | slow_1p20V_125C | 2.55 | 1.89 | 0.12 (c) | 0.22 (c, k) | 0.15 | 0.46 | 0.32 | 1.20 |
+
+Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
+
+Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.002 %, energy at the PRBS rate -0.019 %.
 

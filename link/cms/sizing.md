@@ -181,16 +181,18 @@ nFET side (0.36 above the bottom edge up to 0.31 under the NWell edge) leaves ab
 inside the ptap guard ring the receiver's input pair needs (two ring strips with their spacing take
 about 1 um of it): the termination and amplifier nFETs will need fingers of about 0.6 um.
 
-## Drafts of the two layouts (link/cms/drafts/, not yet library cells)
+## The two layouts (first drafted here; now library cells, cells/vl_wdrv_1 and cells/vl_rx_1)
 
-Hand-written .mag on the 12-track template, each with its stated windows in <cell>.cms.tcl. CI keeps
-each clean in the kit's DRC between two taps and LVS-clean against its CDL, and checks on the
+Hand-written .mag on the 12-track template, each with its stated windows in <cell>.cms.tcl. As library
+cells they go through every check vl_inv_1 does (DRC, LVS, XOR, LEF, pin access, arrays, Liberty and
+its bench: docs/cms-liberty.md). As drafts, CI kept each clean in the kit's DRC between two taps and
+LVS-clean against its CDL, and checked on the
 extracted pair (DC operating points, 4 and 6 mm, every link corner) the far end's swing (106-128 mV,
 centred within 5 mV of the termination's 0.606 / 0.548 / 0.606 V) and the driver's unterminated levels
 at 20 ns on the 4 mm wire's C (high 0.818 / 0.705 / 0.825 V, low 0.390 / 0.379 / 0.380 V), with
 each window tried 1 mV past and inside both ends, and two planted faults: one pull-up limiter shorted
 (high level at VDD: caught by the level check) and the termination cut from the line (1.04 V swing:
-caught by the swing check) (tests/stage1/drafts.tcl). Checked once by hand with the flow's own scripts
+caught by the swing check) (then tests/stage1/drafts.tcl, now tests/stage1/cms_windows.tcl). Checked once by hand with the flow's own scripts
 (CELLS_DIR pointed at a copy of the library with the drafts): the router-style array of every cell with
 every cell in both orientations (clean), scripts/lef.tcl with scripts/lef_pins.py (0 faults) and
 scripts/pin_access.tcl (A and Y reachable).
