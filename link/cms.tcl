@@ -1,7 +1,8 @@
 # The current-mode link (issue 7), schematic level: the weak driver (after Katoch et al.) at the near
 # end of the reference wire, the receiver (shorted-inverter termination, inverter amplifier, output
 # inverters) at the far end.  Sourced after link/bench.tcl:
-#   lb::cmsline DRV RX LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?    (DRV, RX: .cdl or extracted .spice)
+#   lb::cmsline DRV RX LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?    (DRV, RX: .cdl or extracted .spice;
+#                               DRV may be a list of drivers in parallel on the near end)
 # returns a link dict for lb::deck / lb::simulate, like lb::kitline.  The cells are read from their
 # CDL (M cards, LVS form, kit convention: w = total width, ng = fingers) and written for simulation
 # with X cards (the kit's MOS models are subcircuits) under build/link/cms/sim/.
@@ -61,15 +62,18 @@ namespace eval lb {
         array set o [list -c [wire::c] -sections $wire::sections -split 0 -invert 0]
         array set o $args
         set o(-temp) [lindex [dict get $link::corners $corner] 2]
-        set fd [cms::netlist $drvfile]; set fr [cms::netlist $rxfile]
+        # drvfile: one file, or a list of files: drivers in parallel on the near end (Xdrv, Xdrv2, ...)
+        set fds [lmap f [expr {[file exists $drvfile] ? [list $drvfile] : $drvfile}] {cms::netlist $f}]
+        set fr [cms::netlist $rxfile]
         set sd [expr {$o(-split) ? "vdd_drv" : "vdd"}]
         set sr [expr {$o(-split) ? "vdd_rx" : "vdd"}]
         set L [list [wire::rc wseg $length [wire::r $o(-temp)] $o(-c) $o(-sections)]]
-        lappend L [inst drv $fd [dict create A lin Y near VDD $sd VSS 0]]
+        set i 0
+        foreach fd $fds { lappend L [inst drv[expr {[incr i] > 1 ? $i : ""}] $fd [dict create A lin Y near VDD $sd VSS 0]] }
         lappend L "Xw near far wseg"
         lappend L [inst rx $fr [dict create A far Y lout VDD $sr VSS 0]]
-        set dn [lindex [ports $fd] 0]; set rn [lindex [ports $fr] 0]
-        return [dict create name "$dn + $rn" includes [list $fd $fr] body [join $L \n] invert $o(-invert) \
+        set dn [join [lmap fd $fds {lindex [ports $fd] 0}] " + "]; set rn [lindex [ports $fr] 0]
+        return [dict create name "$dn + $rn" includes [list {*}$fds $fr] body [join $L \n] invert $o(-invert) \
             area 0 probe far drv $drvfile rx $rxfile length $length opts [array get o]]
     }
 }

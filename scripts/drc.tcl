@@ -9,7 +9,10 @@ file delete -force $rundir
 file mkdir $rundir
 set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set mp [expr {[info exists env(DRC_MP)] ? "--mp=$env(DRC_MP)" : "--mp=1"}]
-catch {exec $py [kit::path drc] --path=$gds --topcell=$cell --no_density $mp --run_dir=$rundir >& $rundir/drc.log}
+# --density_thr sets the deck's `threads' (default: every CPU of the machine, whatever the affinity).
+# One thread: the harness already runs one test per core, and with 8 threads on a 2-core machine the
+# maximal deck once died of a KLayout race (signal 11 in a compound operation: no report).
+catch {exec $py [kit::path drc] --path=$gds --topcell=$cell --no_density $mp --density_thr=1 --run_dir=$rundir >& $rundir/drc.log}
 set dbs [glob -nocomplain $rundir/*_full.lyrdb]
 if {[llength $dbs] != 1} { puts "DRC gave no report (see $rundir/drc.log)"; exit 1 }
 set f [open [lindex $dbs 0]]; set db [read $f]; close $f
