@@ -18,7 +18,7 @@ MAGLOAD := scripts/magic_load.tcl tech/kit.tcl
 
 .DELETE_ON_ERROR:
 
-all: gds ext lef liberty verilog
+all: gds ext lef liberty verilog drafts
 	@touch $(B)/.built
 
 .SECONDEXPANSION:
@@ -33,6 +33,16 @@ ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
 $(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
 	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
+
+# drafts (link/cms/drafts/<d>: cells drawn, not yet in the library): each extracted between two taps
+# beside the library's cells, for the link bench and the tests
+DRAFTS  := $(notdir $(wildcard link/cms/drafts/*))
+drafts: $(foreach d,$(DRAFTS),$(B)/drafts/ext/$(d)/$(d).pex.spice)
+$(B)/drafts/ext/%.pex.spice: link/cms/drafts/$$(*F)/$$(*F).mag $(foreach c,$(CELLS),cells/$(c)/$(c).mag) \
+		scripts/extract.tcl tech/template.tcl $(MAGLOAD)
+	@rm -rf $(B)/drafts/cells/$(*F) && mkdir -p $(B)/drafts/cells $(@D)
+	@cp -r $(foreach c,$(CELLS),cells/$(c)) link/cms/drafts/$(*F) $(B)/drafts/cells/
+	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) CELLS_DIR=$(abspath $(B)/drafts/cells) $(MAGIC) $(abspath scripts/extract.tcl)
 
 lef: $(B)/lib/vireo_link.lef
 $(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.tcl tech/template.tcl $(MAGLOAD)
@@ -62,23 +72,31 @@ block: all
 	  -lib $(B)/lib/vireo_link_typ_1p20V_25C.lib -libdir $(B)/lib -gdsdir $(B)/gds -out $(B)/block
 .PHONY: block
 
-# the link bench (link/): the kit's repeated line and the current-mode link (vl_wdrv_1 -> vl_rx_1,
-# extracted) on the reference wire, their results in docs/reports/ and the report written from them
-# (link/report.tcl).  `make link-cms` re-runs the current-mode link alone (the kit's line's sweep is
-# the long part of `make link`).  The kit's cells are extracted from the kit's GDS at run time.
+# the link bench (link/): the kit's repeated line and the two current-mode links on the reference
+# wire, extracted: the weak driver alone (vl_wdrv_1 -> vl_rx_1) and the transmitter (issue 8:
+# vl_wdrv_1 and vl_sdrv_1 on one line -> vl_rx_1); their results in docs/reports/ and the report
+# written from all of them (link/report.tcl).  `make link-cms` re-runs the current-mode links alone
+# (the kit's line's sweep is the long part of `make link`).  The kit's cells are extracted from the
+# kit's GDS at run time.
 $(B)/link/kitcells/.done: link/kitcells.tcl tech/wire.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
 	@$(RUN) $(B)/link/kitcells.log env OUTDIR=$(abspath $(@D)) $(MAGIC) link/kitcells.tcl
 	@touch $@
 CMSPAIR := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/ext/vl_rx_1/vl_rx_1.pex.spice
+# the transmitter's drivers, in this order: the weak one, the strong one (a draft: its width from its .mag)
+CMSTX   := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice
+SDRVW   = $(shell awk '/FIXED_BBOX/ {print $$5 / 200}' link/cms/drafts/vl_sdrv_1/vl_sdrv_1.mag)
 LINKCMS = tclsh link/cms_run.tcl -jobs $(NPROC) -out $(B)/link-cms -kitdir $(B)/link/kitcells \
 	  -drv $(word 1,$(CMSPAIR)) -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef && \
-	cp $(B)/link-cms/cms-results.tsv docs/reports/link-cms-results.tsv && tclsh link/report.tcl
-link: $(B)/link/kitcells/.done $(CMSPAIR) $(B)/lib/vireo_link.lef
+	cp $(B)/link-cms/cms-results.tsv docs/reports/link-cms-results.tsv && \
+	tclsh link/cms_run.tcl -jobs $(NPROC) -out $(B)/link-tx -kitdir $(B)/link/kitcells \
+	  -drv "$(CMSTX)" -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef -width "vl_sdrv_1 $(SDRVW)" && \
+	cp $(B)/link-tx/cms-results.tsv docs/reports/link-tx-results.tsv && tclsh link/report.tcl
+link: $(B)/link/kitcells/.done $(CMSPAIR) $(CMSTX) $(B)/lib/vireo_link.lef
 	tclsh link/run.tcl -jobs $(NPROC) -out $(B)/link
 	cp $(B)/link/link-results.tsv docs/reports/
 	$(LINKCMS)
-link-cms: $(B)/link/kitcells/.done $(CMSPAIR) $(B)/lib/vireo_link.lef
+link-cms: $(B)/link/kitcells/.done $(CMSPAIR) $(CMSTX) $(B)/lib/vireo_link.lef
 	$(LINKCMS)
 .PHONY: link link-cms
 
@@ -99,4 +117,4 @@ test:
 clean:
 	rm -rf $(B)
 
-.PHONY: all gds ext lef liberty verilog update test clean
+.PHONY: all gds ext lef liberty verilog drafts update test clean

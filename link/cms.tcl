@@ -1,14 +1,14 @@
 # The current-mode link (issue 7), schematic level: the weak driver (after Katoch et al.) at the near
 # end of the reference wire, the receiver (shorted-inverter termination, inverter amplifier, output
 # inverters) at the far end.  Sourced after link/bench.tcl:
-#   lb::cmsline DRV RX LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1?    (DRV, RX: .cdl or extracted .spice;
+#   lb::cmsline DRV RX LENGTH CORNER ?-c fF/um? ?-sections N? ?-split 1|2?    (DRV, RX: .cdl or extracted .spice;
 #                               DRV may be a list of drivers in parallel on the near end)
 # returns a link dict for lb::deck / lb::simulate, like lb::kitline.  The cells are read from their
 # CDL (M cards, LVS form, kit convention: w = total width, ng = fingers) and written for simulation
 # with X cards (the kit's MOS models are subcircuits) under build/link/cms/sim/.
 #   cms::op LINK CORNER DIR     DC operating points, input low and high: near/far levels and each
 #                               cell's supply current (the terminated far end settles in ns: not read
-#                               from a transient)
+#                               from a transient); with -split 2, each driver's (idrv, idrv2, ...)
 #   cms::vm RX.cdl CORNER DIR        the receiver alone: its termination's Vm (A left to itself), its
 #                               supply current there, and the amplifier's Vm (o1 = A, A forced)
 #   cms::unloaded DRV.cdl CORNER DIR C  the driver alone on a capacitor C (pF): DC levels and a transient
@@ -57,7 +57,8 @@ namespace eval lb {
     # reference wire from near to far (r at the corner's temperature), receiver rx (A Y VDD VSS)
     # from far to lout.  Non-inverting unless the cells say otherwise (invert: the number of
     # inversions, read from the dict key -invert, default 0).  opts: -c, -sections as kitline;
-    # -split 1 puts each cell on a supply node of its own (vdd_drv, vdd_rx) for cms::op.
+    # -split 1 puts the drivers and the receiver on supply nodes of their own (vdd_drv, vdd_rx) for
+    # cms::op; -split 2 each driver on its own as well (vdd_drv, vdd_drv2, ...: one current per cell).
     proc cmsline {drvfile rxfile length corner args} {
         array set o [list -c [wire::c] -sections $wire::sections -split 0 -invert 0]
         array set o $args
@@ -69,7 +70,10 @@ namespace eval lb {
         set sr [expr {$o(-split) ? "vdd_rx" : "vdd"}]
         set L [list [wire::rc wseg $length [wire::r $o(-temp)] $o(-c) $o(-sections)]]
         set i 0
-        foreach fd $fds { lappend L [inst drv[expr {[incr i] > 1 ? $i : ""}] $fd [dict create A lin Y near VDD $sd VSS 0]] }
+        foreach fd $fds {
+            set n [expr {[incr i] > 1 ? $i : ""}]
+            lappend L [inst drv$n $fd [dict create A lin Y near VDD [expr {$o(-split) == 2 ? "$sd$n" : $sd}] VSS 0]]
+        }
         lappend L "Xw near far wseg"
         lappend L [inst rx $fr [dict create A far Y lout VDD $sr VSS 0]]
         set dn [join [lmap fd $fds {lindex [ports $fd] 0}] " + "]; set rn [lindex [ports $fr] 0]
@@ -95,21 +99,29 @@ namespace eval cms {
         return $r
     }
     # DC operating points of link lk (made with -split 1) with the input low and high: dict
-    # {0|1} -> {near V far V lout V idrv A irx A}, supply currents drawn (positive)
+    # {0|1} -> {near V far V lout V idrv A irx A}, supply currents drawn (positive); lk made with
+    # -split 2: idrv the first driver's, idrv2, idrv3, ... the others'
     proc op {lk corner dir} {
         lassign [dict get $link::corners $corner] model vdd temp
+        # the further drivers' own supply nodes (-split 2)
+        set more [lsort -unique -integer [lmap {- n} [regexp -all -inline {\mvdd_drv(\d+)\M} [dict get $lk body]] {set n}]]
         set res {}
         foreach in {0 1} {
             set L [list "* cms op [dict get $lk name] $corner in=$in" ".lib [kit::path mosmodels] $model" ".temp $temp"]
             foreach f [dict get $lk includes] { lappend L ".include $f" }
-            lappend L [dict get $lk body] "Vsup vdd 0 $vdd" "Vdrv vdd vdd_drv 0" "Vrx vdd vdd_rx 0" \
-                "Vin lin 0 [expr {$in * $vdd}]" "Cl lout 0 1f" \
+            lappend L [dict get $lk body] "Vsup vdd 0 $vdd" "Vdrv vdd vdd_drv 0" "Vrx vdd vdd_rx 0"
+            foreach n $more { lappend L "Vdrv$n vdd vdd_drv$n 0" }
+            lappend L "Vin lin 0 [expr {$in * $vdd}]" "Cl lout 0 1f" \
                 ".control" "set num_threads=1" "option numdgt=9" "op" \
-                "print v(near) v(far) v(lout) i(vdrv) i(vrx)" "quit" ".endc" ".end"
+                "print v(near) v(far) v(lout) i(vdrv) i(vrx)[join [lmap n $more {string cat " i(vdrv$n)"}] {}]" "quit" ".endc" ".end"
             set p [printed [run $dir/op$in [join $L \n]]]
             if {![dict exists $p i(vrx)]} { error "cms::op: no operating point in $dir/op$in" }
             dict set res $in [dict create near [dict get $p v(near)] far [dict get $p v(far)] lout [dict get $p v(lout)] \
                 idrv [dict get $p i(vdrv)] irx [dict get $p i(vrx)]]
+            foreach n $more {
+                if {![dict exists $p i(vdrv$n)]} { error "cms::op: no current of driver $n in $dir/op$in" }
+                dict set res $in idrv$n [dict get $p i(vdrv$n)]
+            }
         }
         return $res
     }

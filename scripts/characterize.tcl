@@ -92,7 +92,8 @@ namespace eval char {
     proc drive {cell} { return [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}] }
     # A current-mode cell's statement (cells/<c>/<c>.cms.tcl): {} for a CMOS cell, else dict role
     # (driver|receiver), line (its line pin), rx (the receiver terminating the line: itself or the one
-    # it names), S (the line swing: the receiver's smallest stated far-end swing, V).
+    # it names), S (the line swing: the receiver's smallest stated far-end swing, V), with (a driver
+    # that works only beside another on its line, the strong one beside the weak: that one, else {}).
     proc cms {cell} {
         variable top
         set p $top/cells/$cell/$cell.cms.tcl
@@ -102,7 +103,8 @@ namespace eval char {
         if {$rx ne $cell} {
             set f [open $top/cells/$rx/$rx.cms.tcl]; set r [regsub -all -line {^\s*#.*$} [read $f] ""]; close $f
         } else { set r $d }
-        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S [lindex [dict get $r swing pp] 0]]
+        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S [lindex [dict get $r swing pp] 0] \
+            with [expr {[dict exists $d companion] ? [dict get $d companion] : ""}]]
     }
     # the table's slews and loads; a line driver's loads are the reference wire's C at line_mm
     proc grid {cell} {
@@ -137,6 +139,7 @@ namespace eval char {
         if {[llength $m]} {
             set rx [dict get $m rx]
             if {$rx ne $cell} { lappend L ".include [lindex [subckt $rx] 0]" }
+            if {[dict get $m with] ne ""} { lappend L ".include [lindex [subckt [dict get $m with]] 0]" }
             lappend L [inst $rx m [dict create A vm Y vmy]] "Vddm vddm 0 $vdd" "Vssm vssm 0 0" "Evm m 0 vm 0 1"
         }
         return [concat $L [list ".temp $temp" ""]]
@@ -157,10 +160,16 @@ namespace eval char {
         }
         return "X$k [join $nodes] ctx_$cell"
     }
-    # copy k's line termination (a driver's): its receiver on the output node, supplied apart (not counted)
-    proc term {cell k node vdd} {
-        set rx [dict get [cms $cell] rx]
-        return [list [inst $rx t$k [dict create A $node Y ty$k]] "Vddt$k vddt$k 0 $vdd" "Vsst$k vsst$k 0 0"]
+    # copy k's line load (a driver's): its receiver on the output node, and the driver it works beside
+    # (input `in', a node or a rail level 0/1), each supplied apart (not counted)
+    proc term {cell k node vdd {in ""}} {
+        set m [cms $cell]
+        set L [list [inst [dict get $m rx] t$k [dict create A $node Y ty$k]] "Vddt$k vddt$k 0 $vdd" "Vsst$k vsst$k 0 0"]
+        if {[dict get $m with] ne ""} {
+            set a [expr {$in in {0 1} ? ($in ? "vddw$k" : "vssw$k") : $in}]
+            lappend L [inst [dict get $m with] w$k [dict create A $a Y $node]] "Vddw$k vddw$k 0 $vdd" "Vssw$k vssw$k 0 0"
+        }
+        return $L
     }
     # PWL points of a linear ramp from v0 at t (ns) over r ns to v1, a vertex every r/ramp_steps (scaled
     # by stepscale): ngspice stops at every vertex, so the time step is at most that while the input
@@ -206,7 +215,11 @@ namespace eval char {
             lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0" "Vin$k in$k $ref $pwl" \
                 "Cl$k $y$k 0 [fmt $c]p"
             if {$lin} { lappend L "Edi$k di$k 0 in$k m 1" }
-            if {$lout} { lappend L {*}[term $cell $k $y$k $vdd] "Edo$k do$k 0 $y$k m 1" }
+            if {$lout} {
+                # the driver beside this one gets the same input from a source of its own (its input charge is not this pin's)
+                if {[dict get $m with] ne ""} { lappend L "Vinw$k inw$k $ref $pwl" }
+                lappend L {*}[term $cell $k $y$k $vdd inw$k] "Edo$k do$k 0 $y$k m 1"
+            }
         }
         lappend L ""
         set S [expr {[llength $m] ? [dict get $m S] : 0}]
@@ -256,7 +269,10 @@ namespace eval char {
                 } else { dict set conn $q [expr {$v ? "vdd$k" : "vss$k"}] }
             }
             lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0"
-            if {[llength $m] && [dict get $m role] eq "driver"} { lappend L {*}[term $cell $k [string tolower [dict get $m line]]$k $vdd] }
+            if {[llength $m] && [dict get $m role] eq "driver"} {
+                set in [dict get $s [lindex [dict keys $s] 0]]
+                lappend L {*}[term $cell $k [string tolower [dict get $m line]]$k $vdd $in]
+            }
             lappend pr i(vdd$k) i(vss$k)
         }
         set an "op\nprint [join $pr]"

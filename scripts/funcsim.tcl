@@ -5,7 +5,8 @@
 # A current-mode cell (cells/<c>/<c>.cms.tcl) runs with its partner's extracted netlist (-partner, by
 # default build/ext/<p>/<p>.pex.spice): a driver's line terminated by its receiver and read against
 # that receiver's Vm (a second copy, its line left to itself): 1 when more than S/2 above Vm, 0 when
-# more than S/2 below; a receiver's line driven by its driver from the CMOS input.
+# more than S/2 below; a receiver's line driven by its driver from the CMOS input.  A driver that works
+# beside another (`companion': the strong one beside the weak) has that one on its line, same input.
 # usage: tclsh scripts/funcsim.tcl -cell C -netlist N.pex.spice -corner typ_1p20V_25C -dir RUNDIR
 # Prints each mismatch; exit 0 all equal, 1 otherwise, 2 nokit.
 set top [file dirname [file dirname [file normalize [info script]]]]
@@ -59,10 +60,16 @@ if {[file exists $top/cells/$cell/$cell.cms.tcl]} {
 set d [open $dir/func.sp w]
 puts $d "* $cell functional check, $a(-corner)\n.lib cornerMOSlv.lib $sect\n.include $net\n.temp $temp\n.option seed=1"
 if {[llength $cms]} { puts $d ".include [file normalize $a(-partner)]" }
+if {[llength $cms] && [dict exists $cms companion]} {
+    set w [dict get $cms companion]
+    set wnet $top/build/ext/$w/$w.pex.spice
+    puts $d ".include $wnet"
+}
 puts $d "VDD VDD 0 $vdd\nVSS VSS 0 0"
 if {[llength $cms] && [dict get $cms role] eq "driver"} {
     puts $d [xinst XT $a(-partner) [dict create A $line Y t_y]]
     puts $d [xinst XM $a(-partner) [dict create A vm Y m_y]]
+    if {[dict exists $cms companion]} { puts $d [xinst XW $wnet [dict create Y $line]] }
 }
 foreach p $ins {
     set bit [expr {$n - 1 - [lsearch $ins $p]}]

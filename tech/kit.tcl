@@ -30,8 +30,9 @@ namespace eval kit {
     # line_mm: a current-mode driver's load axis, as lengths (mm) of the reference wire (its C from
     # link/wire.tcl), the driver's receiver terminating it (docs/cms-liberty.md).
     # ramp_steps, edge_steps: the characterizer's time step is at most 1/ramp_steps of the input ramp
-    # and 1/edge_steps of the row's fastest output edge (20-80 %), so that halving it moves no table
-    # entry by 0.5 % (the convergence test); ramp/30 alone put slow-ramp transitions 16 % high.
+    # and, where the outputs switch, 1/edge_steps of the row's fastest output edge (20-80 %), so that
+    # halving it moves no table entry by 0.5 % (the convergence test); ramp/30 alone put slow-ramp
+    # transitions 16 % high.
     variable char {
         slews    {0.0186 0.04 0.08 0.16 0.32 0.64 1.28 2.5074}
         loads    {0.001 0.0025 0.005 0.01 0.02 0.05 0.12 0.3}

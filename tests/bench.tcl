@@ -146,7 +146,8 @@ namespace eval bench {
         set d [apply $read $cell]
         set rx [expr {[dict get $d role] eq "driver" ? [dict get $d receiver] : $cell}]
         set s [lindex [dict get [apply $read $rx] swing pp] 0]
-        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S $s]
+        return [dict create role [dict get $d role] line [dict get $d line] rx $rx S $s \
+            with [expr {[dict exists $d companion] ? [dict get $d companion] : ""}]]
     }
 
     # --- what the Liberty says about a cell -------------------------------------------------------
@@ -256,6 +257,15 @@ namespace eval bench {
             set tn [lmap p [dict get $rx ports] {switch -- $p {VDD {string cat tp$k} VSS {string cat 0} A {node $k [dict get $net line]} default {string cat t${k}_$p}}}]
             lappend more "XT$k [join $tn] [dict get $rx name]" "Vtp$k tp$k 0 $vdd"
         }
+        # the driver this one works beside: on the same line, its input a copy (a VCVS: no load) of
+        # this one's, its own supply (not counted)
+        if {[dict exists $net with]} {
+            set w [dict get $net with]
+            set in [lindex [lmap p [dict get $net ports] {expr {$p in [list VDD VSS [dict get $net line]] ? [continue] : $p}}] 0]
+            set inode [expr {[dict exists $tie $in] ? ([dict get $tie $in] ? "p$k" : "g$k") : [node $k $in]}]
+            set wn [lmap p [dict get $w ports] {switch -- $p {VDD {string cat wp$k} VSS {string cat 0} A {string cat w${k}_a} default {node $k [dict get $net line]}}}]
+            lappend more "XW$k [join $wn] [dict get $w name]" "Vwp$k wp$k 0 $vdd" "Ew$k w${k}_a 0 $inode 0 1"
+        }
         return [concat [list "X$k [join $nodes] [dict get $net name]" "Vp$k p$k 0 $vdd" "Vg$k g$k 0 0"] $more]
     }
     proc node {k pin} { return n${k}_[string tolower $pin] }
@@ -263,6 +273,7 @@ namespace eval bench {
         lassign [dict get $kit::corners $corner] model vdd temp
         set inc [list ".include [dict get $net file]"]
         if {[dict exists $net term]} { lappend inc ".include [dict get $net term file]" }
+        if {[dict exists $net with]} { lappend inc ".include [dict get $net with file]" }
         return [join [list "* vireo-link Liberty bench: [dict get $net name] at $corner, $what" \
             ".lib [kit::path mosmodels] $model" {*}$inc ".temp $temp" ".options seed=1" "" \
             {*}$body "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
@@ -357,6 +368,7 @@ namespace eval bench {
             set vm [vm $rx $corner $dir/vm]
             set s [dict get $cm S]
             dict set net line [dict get $cm line]
+            if {[dict get $cm with] ne ""} { dict set net with [extnet [dict get $cm with]] }
             if {[dict get $cm role] eq "driver"} { dict set net term $rx } else {
                 dict set net lvl [list [expr {$vm - $s / 2.0}] [expr {$vm + $s / 2.0}]]
             }

@@ -2,15 +2,20 @@
 # extracted netlists of the build (build/ext, link/cms.tcl: DC operating points, every link corner):
 # - the pair on the reference wire, every length: the far end's settled swing and centre in the
 #   receiver's stated window (vl_rx_1.cms.tcl);
+# - the transmitter (vl_wdrv_1 and vl_sdrv_1 on one line, issue 8) likewise: the strong driver lets
+#   go once the line has crossed its threshold, so the settled swing is the weak driver's;
 # - the weak driver unterminated: its levels in its stated window (vl_wdrv_1.cms.tcl);
 # - each window tried just past and just inside both of its ends;
 # - planted faults, each a damaged copy of a .mag through extraction: one pull-up limiter of the
 #   driver shorted (its gate cut off the diffusion) must fail the level check; the receiver's
 #   termination cut from the line (the shorted inverter's drains detached: its input no longer tied
 #   to its output) must fail the swing check.
-# (DRC, LVS, LEF and pin access of the two cells: the tests every cell goes through.)
+# - the strong driver vl_sdrv_1, still a draft (link/cms/drafts/, extracted by `make drafts`): its
+#   DRC (kit deck) between two taps and its LVS against its CDL, as the old drafts were checked; its
+#   feedback inverter cut from the line (a damaged copy through extraction) must fail the swing check.
+# (DRC, LVS, LEF and pin access of the library's cells: the tests every cell goes through.)
 source $env(REPO)/tests/lib.tcl
-kit::require magicrc mosmodels spiceinit
+kit::require magicrc mosmodels spiceinit drc netgen
 source $repo/link/bench.tcl
 source $repo/link/cms.tcl
 set cms::simdir [pwd]/sim
@@ -19,7 +24,8 @@ proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 # the library's cells in folder dir, one cell's .mag edited (pattern -> replacement pairs, each must
 # apply); returns the folder
 proc cellsdir {dir cell edits} {
-    cellcopy $dir
+    global repo
+    cellcopy $dir [glob -nocomplain -type d $repo/link/cms/drafts/*]
     set t [slurp $dir/$cell/$cell.mag]
     foreach {a b} $edits {
         if {[string first $a $t] < 0} { puts "FAIL: damage pattern not found: $a"; exit 1 }
@@ -41,6 +47,18 @@ foreach c {vl_wdrv_1 vl_rx_1} {
     dict set net $c $repo/build/ext/$c/$c.pex.spice
     check {[file exists [dict get $net $c]]} "[dict get $net $c] missing"
 }
+dict set net vl_sdrv_1 [built drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice]
+# the draft through DRC between two taps and LVS
+set dcells [cellsdir draft vl_sdrv_1 {}]
+file mkdir gds
+foreach x [list ${tpl::prefix}tap vl_sdrv_1] { magic $repo/scripts/gds.tcl CELL $x OUT [pwd]/gds/$x.gds CELLS_DIR $dcells }
+exec $py $repo/tests/cases/place.py ctx_vl_sdrv_1.gds ctx_vl_sdrv_1 gds "${tpl::prefix}tap,vl_sdrv_1,${tpl::prefix}tap"
+set v [drc [pwd]/ctx_vl_sdrv_1.gds ctx_vl_sdrv_1 drc_vl_sdrv_1]
+puts "vl_sdrv_1 (draft) DRC: [expr {[llength $v] ? [join $v {, }] : {clean}}]"
+check {![llength $v]} "vl_sdrv_1 (draft): [join $v {, }]"
+set l [lvs [file rootname [file rootname [extracted $dcells vl_sdrv_1 draft]]].lvs.spice ctx_vl_sdrv_1 $repo/link/cms/drafts/vl_sdrv_1/vl_sdrv_1.cdl vl_sdrv_1 lvs_vl_sdrv_1]
+puts "vl_sdrv_1 (draft) LVS: $l"
+check {$l eq "PASS"} "vl_sdrv_1 (draft) LVS: $l"
 foreach c {vl_wdrv_1 vl_rx_1} { set st($c) [slurp $repo/cells/$c/$c.cms.tcl] }
 set sw [dict get [regsub -all -line {^\s*#.*$} $st(vl_rx_1) ""] swing]
 set lv [dict get [regsub -all -line {^\s*#.*$} $st(vl_wdrv_1) ""] levels]
@@ -77,6 +95,7 @@ proc levels {drv tag} {
     return $bad
 }
 foreach x [swing [dict get $net vl_wdrv_1] [dict get $net vl_rx_1] cells] { fail "swing: $x" }
+foreach x [swing [list [dict get $net vl_wdrv_1] [dict get $net vl_sdrv_1]] [dict get $net vl_rx_1] tx] { fail "transmitter swing: $x" }
 foreach x [levels [dict get $net vl_wdrv_1] cells] { fail "levels: $x" }
 
 # the windows at their ends (volts): 1 mV past fails, 1 mV inside passes
@@ -120,4 +139,10 @@ set d [cellsdir dmg_diode vl_rx_1 $cut]
 set bad [swing [dict get $net vl_wdrv_1] [extracted $d vl_rx_1 diode] diode]
 puts "termination cut: [expr {[llength $bad] ? "caught: [lindex $bad 0]" : "NOT caught"}]"
 check {[llength $bad]} "a receiver whose termination is cut from the line passed the swing check"
+# the strong driver's feedback inverter cut from the line (the Metal1 joining its two gate pads to the
+# Y bar removed: its input floats): the pair no longer lets go, and overdrives the line to a rail
+set d [cellsdir dmg_fb vl_sdrv_1 [list "rect 103 318 135 586\n" "" "rlabel metal1 103 318 135 586 0 Y\nport 2 nsew signal output\n" ""]]
+set bad [swing [list [dict get $net vl_wdrv_1] [extracted $d vl_sdrv_1 fb]] [dict get $net vl_rx_1] fbcut]
+puts "feedback input cut: [expr {[llength $bad] ? "caught: [lindex $bad 0]" : "NOT caught"}]"
+check {[llength $bad]} "a strong driver whose feedback inverter is cut from the line passed the swing check"
 finish

@@ -9,9 +9,10 @@
 #   -mode final   the chosen variants (`chosen' below) at every length and link corner: firing levels,
 #                 DC levels and currents, the closed-loop check with the feedback threshold moved
 #                 +-30 mV (DC and a step run), step, PRBS at 1 Gb/s, maximum rate (bisection) with its
-#                 energy; the ideal rail-to-rail driver's step (the wire + receiver bound); convergence
+#                 energy; the near end forced to the far rail (the wire + receiver bound); convergence
 #                 (6 mm typical); Monte Carlo (mos_tt_mismatch, seeds 1..N): the receiver's offset and
-#                 the link's firing margins.  Writes OUT/final.tsv.
+#                 the link's firing margins.  Writes OUT/final/final.tsv and OUT/final/mc.tsv (copied
+#                 beside this script as strong-results.tsv and strong-mc.tsv; tables: table.tcl).
 #   tclsh link/cms/strong/strong_run.tcl [-mode sweep|final] [-grid 1|2] [-jobs 4] [-out DIR] [-mc 50] [-variants DICT]
 set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source $top/link/bench.tcl
@@ -39,6 +40,7 @@ proc put {key fig v} { global R; dict set R $key $fig $v }
 # the chosen drives (final mode): sizes in um, total width (fingers follow from sdrv::pfin / nfin)
 set chosen {
     vl_sdrv_1 {wp 12 wn 8 fbn 0.3 fbp 0.45 nandn 1.0 nandp 0.5 norp 1.5 norn 0.4}
+    vl_sdrv_2 {wp 12 wn 8 fbn 0.3 fbp 0.45 nandn 2.0 nandp 0.5 norp 3.0 norn 0.4}
 }
 # (-variants {name sizes ...} runs the final figures for other sizes, e.g. the candidates)
 if {[info exists opt(-variants)]} { set chosen $opt(-variants) }
@@ -73,6 +75,7 @@ namespace eval sr {
         put $key energy_rate_strong [expr {$q * [lindex [dict get $link::corners $corner] 1] * 1e12 / $link::bits}]
         return {}
     }
+    proc bound {key e r} { put $key delay_$e [dict get $r delay $e]; put $key far_$e [dict get $r far $e]; return {} }
     proc conv {key tag kind r} {
         if {$kind eq "step"} { put $key conv_${tag}_delay [dict get $r delay mean] } else {
             put $key conv_${tag}_energy [dict get $r energy]; put $key conv_${tag}_median [dict get $r median]
@@ -149,6 +152,13 @@ if {$opt(-mode) eq "sweep"} {
     set T {}
     dict for {var s} $chosen {
         set cdl [sdrv::cdl $s $out/cdl/$var.cdl $var]
+        # a committed cell (link/cms/strong/<variant>.cdl) is what is simulated; its sizes must be these
+        set ref $top/link/cms/strong/$var.cdl
+        if {[file exists $ref]} {
+            set f [open $ref]; set a [read $f]; close $f; set f [open $cdl]; set b [read $f]; close $f
+            if {$a ne $b} { puts stderr "strong_run: $ref is not the CDL of the sizes in `chosen'"; exit 1 }
+            set cdl $ref
+        }
         sizeput $var $s
         foreach corner [dict keys $link::corners] {
             dict for {k v} [sdrv::fire $cdl $corner $out/dc/$var/fire/$corner] { put [list $var - $corner] $k $v }
@@ -165,13 +175,20 @@ if {$opt(-mode) eq "sweep"} {
             }
         }
     }
-    # the wire + receiver bound: an ideal rail-to-rail driver (10 ohm from the bench's source)
-    set ideal $out/cdl/ideal.spice
-    set f [open $ideal w]; puts $f ".subckt ideal A Y VDD VSS\nR1 A Y 10\n.ends ideal"; close $f
+    # the wire + receiver bound: the near end forced (a voltage source, no resistance) from its settled
+    # level to the far rail at the input's edge: rise from the settled low level to VDD, fall from the
+    # settled high level to 0 (settled levels: the first variant's DC points, the same for every variant)
+    set v1 [lindex [dict keys $chosen] 0]
     foreach corner [dict keys $link::corners] {
+        set vdd [lindex [dict get $link::corners $corner] 1]
         foreach len $wire::lengths {
-            set lk [lb::cmsline $ideal $rx $len $corner]
-            lappend T [lb::task $lk $corner [list step $link::hold] {} ideal/$len/$corner/step [list sr::step [list ideal $len $corner]]]
+            set lo [dict get $R [list $v1 $len $corner] op0_near]; set hi [dict get $R [list $v1 $len $corner] op1_near]
+            foreach {e expr} [list rise "$lo + v(A) * [expr {($vdd - $lo) / $vdd}]" fall "v(A) * [expr {$hi / $vdd}]"] {
+                set b $out/cdl/bound_${e}_${len}_$corner.spice
+                set f [open $b w]; puts $f ".subckt bound A Y VDD VSS\nB1 Y 0 V = $expr\n.ends bound"; close $f
+                lappend T [lb::task [lb::cmsline $b $rx $len $corner] $corner [list step $link::hold] {} bound/$len/$corner/$e \
+                    [list sr::bound [list bound $len $corner] $e]]
+            }
         }
     }
     # convergence: the first variant, 6 mm, typical: twice the sections per mm, half the time step

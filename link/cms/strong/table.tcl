@@ -2,11 +2,35 @@
 # The sizing note's tables (markdown, on stdout) from strong_run.tcl's final results, with ratios to
 # the kit's least-delay repeated line (docs/reports/link-results.tsv).
 #   tclsh link/cms/strong/table.tcl [final.tsv] [link-results.tsv]
+#   tclsh link/cms/strong/table.tcl -sweep sweep.tsv [glob-pattern of variants]   a sweep's compact table
 set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lassign $argv file kit
+if {$file eq "-sweep"} {
+    lassign $argv - file pat
+    if {$pat eq ""} { set pat * }
+    set f [open $file]; set S {}
+    foreach l [split [read $f] \n] {
+        if {[string match #* $l] || $l eq "" || [string match variant\t* $l]} continue
+        lassign [split $l \t] v len c fig val
+        dict set S $v $len/$c $fig $val
+    }
+    close $f
+    puts "| variant | wp / wn | 4 mm tt: step mean (ps), energy (pJ/bit), of it strong | 6 mm tt: step mean, PRBS worst (ps), energy, of it strong | 6 mm ss 1.08 V: 1 Gb/s |"
+    puts "|---|---|---|---|---|"
+    dict for {v d} $S {
+        if {![string match $pat $v]} continue
+        set a [dict get $d 4000/typ_1p20V_25C]; set b [dict get $d 6000/typ_1p20V_25C]; set z [dict get $d -/-]
+        set w [expr {[dict get $b rate_ok] ? [format %.0f [expr {1e3 * [dict get $b delay_prbs_worst]}]] : "bits lost"}]
+        set ss [expr {[dict exists $d 6000/slow_1p08V_125C] ? ([dict get $d 6000/slow_1p08V_125C rate_ok] ? "all bits" : "bits lost") : "-"}]
+        puts [format "| %s | %s / %s | %.0f, %.3f, %.3f | %.0f, %s, %.3f, %.3f | %s |" $v [dict get $z size_wp] [dict get $z size_wn] \
+            [expr {1e3 * [dict get $a delay_mean]}] [dict get $a energy_rate] [dict get $a energy_rate_strong] \
+            [expr {1e3 * [dict get $b delay_mean]}] $w [dict get $b energy_rate] [dict get $b energy_rate_strong] $ss]
+    }
+    exit
+}
 if {$file eq ""} { set file $top/link/cms/strong/strong-results.tsv }
 if {$kit eq ""} { set kit $top/docs/reports/link-results.tsv }
-proc load {file keycols} {
+proc load {file} {
     set f [open $file]; set R {}
     foreach l [split [read $f] \n] {
         if {[string match #* $l] || $l eq "" || [string match {[a-z]*_um*} $l] || [string match variant\t* $l] || [string match role\t* $l]} continue
@@ -15,8 +39,8 @@ proc load {file keycols} {
     }
     close $f; return $R
 }
-set R [load $file 3]
-set K [load $kit 4]
+set R [load $file]
+set K [load $kit]
 proc g {key fig} { global R; return [expr {[dict exists $R $key $fig] ? [dict get $R $key $fig] : ""}] }
 proc kitv {len corner fig} {
     global K
@@ -64,22 +88,21 @@ foreach v $vars { foreach len {4000 6000} { foreach c $corners {
     puts "| $v | [expr {$len / 1000}] mm | [short $c] | [ps [g $k delay_rise]] / [ps [g $k delay_fall]] / [ps [g $k delay_mean]] | [ps [g $k far_rise]] / [ps [g $k far_fall]] | [expr {$ok ? "all bits" : "bits lost"}] | $pr | $dd | [f3 [g $k energy_rate]] | [f3 [g $k energy_rate_strong]] | [format %.2f [g $k max_rate]] | [f3 [g $k energy_max]] | [ps [g $k eye]] | [format %.2f [expr {[g $k delay_mean] / [kitv $len $c delay_mean]}]] | [format %.3f [expr {[g $k energy_rate] / [kitv $len $c energy_rate]}]] | [format %.2f [expr {[g $k max_rate] / [kitv $len $c max_rate]}]] |"
 }}}
 
-puts "\n### The ideal rail-to-rail driver (10 ohm from the bench's source) on the same wire and receiver\n"
+puts "\n### The bound: the near end forced from its settled level to the far rail at the input's edge (same wire, receiver, latch)\n"
 puts "| length | corner | step rise / fall / mean (ps) | far end rise / fall (ps) |"
 puts "|---|---|---|---|"
 foreach len {4000 6000} { foreach c $corners {
-    set k [list ideal $len $c]
-    if {[g $k delay_mean] eq ""} continue
-    puts "| [expr {$len / 1000}] mm | [short $c] | [ps [g $k delay_rise]] / [ps [g $k delay_fall]] / [ps [g $k delay_mean]] | [ps [g $k far_rise]] / [ps [g $k far_fall]] |"
+    set k [list bound $len $c]
+    if {[g $k delay_rise] eq ""} continue
+    puts "| [expr {$len / 1000}] mm | [short $c] | [ps [g $k delay_rise]] / [ps [g $k delay_fall]] / [ps [expr {([g $k delay_rise] + [g $k delay_fall]) / 2}]] | [ps [g $k far_rise]] / [ps [g $k far_fall]] |"
 }}
-
 puts "\n### Threshold moved +-30 mV, transient (step run, 10 ns holds): the strong cell's mean supply current over each hold's last 2 ns (uA)\n"
 puts "| variant | length | corner | shift | VDD, in high | VSS, in high | VDD, in low | VSS, in low | step mean (ps) |"
 puts "|---|---|---|---|---|---|---|---|---|"
 foreach v $vars { foreach len {4000 6000} { foreach c $corners { foreach sh {-0.03 0.03} {
     set k [list $v $len $c]
     if {[g $k tshift${sh}_ip_hi] eq ""} continue
-    puts "| $v | [expr {$len / 1000}] mm | [short $c] | threshold [expr {$sh < 0 ? "+30" : "-30"}] mV | [ua [g $k tshift${sh}_ip_hi]] | [ua [g $k tshift${sh}_in_hi]] | [ua [g $k tshift${sh}_ip_lo]] | [ua [g $k tshift${sh}_in_lo]] | [ps [g $k tshift${sh}_delay]] |"
+    puts "| $v | [expr {$len / 1000}] mm | [short $c] | threshold [expr {$sh < 0 ? "up" : "down"}] 30 mV | [ua [g $k tshift${sh}_ip_hi]] | [ua [g $k tshift${sh}_in_hi]] | [ua [g $k tshift${sh}_ip_lo]] | [ua [g $k tshift${sh}_in_lo]] | [ps [g $k tshift${sh}_delay]] |"
 }}}}
 
 puts "\n### Monte Carlo (typical corner, mos_tt_mismatch, seeds 1..N): mean / sigma / min / max (mV)\n"

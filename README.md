@@ -10,7 +10,7 @@ kit's DRC), openroad, sta, iverilog, tclsh.
     make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
     make test       # build, then run every check; ends with `N passed, N failed, N skipped`
     make link       # the link bench: the kit's repeated line and the current-mode link on the reference wire (docs/reports/link.md)
-    make link-cms   # the current-mode link alone (vl_wdrv_1 -> vl_rx_1, extracted); link.md re-written from both results
+    make link-cms   # the current-mode links alone (vl_wdrv_1, and vl_wdrv_1 + vl_sdrv_1, -> vl_rx_1, extracted); link.md re-written from all results
 
 `make update` copies regenerated views over the committed ones in `lib/` (only from a build that
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the

@@ -55,11 +55,22 @@ never crossed.
    energy; a line's current builds up over its edge, so at large loads the driver's value is
    negative. STA's switching power of a line net (C x VDD^2 per cycle) is VDD / dV too high: the
    link's energy per bit is the link bench's figure.
-7. **Settling.** A line settles to no rail: a row has settled when its line moved less than 0.2 % of
+7. **A driver that works only beside another (vl_sdrv_1, the strong driver).** Its `.cms.tcl` names
+   a `companion` (vl_wdrv_1): it is characterized, checked by the bench and simulated by funcsim with
+   that driver on the same line and the same input, on a supply of its own (not counted), as the
+   termination is. Its tables are then the transmitter's delay and transitions, its leakage and
+   internal energy its own (the feedback inverter's bias current; the pair's pulse). The two are two
+   cells on one net: a router connects both Y pins to the line; STA sees two drivers on one net and
+   takes the slower arc (the weak one's) unless told otherwise: the link's delay is the link bench's.
+   The strong driver's output crosses S's 20-80 % in under 10 ps at small loads; the time step follows
+   that edge only where the outputs switch (PWL vertices at that step from the input edge to 1.5 x
+   (delay + 2 transitions) past the ramp), elsewhere window/1000: the terminated line's tail runs
+   to 20-40 ns.
+8. **Settling.** A line settles to no rail: a row has settled when its line moved less than 0.2 % of
    its own swing over the window's last quarter (a CMOS output: within 0.2 % of VDD of its rail).
    The terminated line's tail has a time constant of 1-2 ns per pF (the termination's), so the
    driver's windows run to 20-40 ns.
-8. **What STA's figure means.** The driver's arc ends at its own pin (the near end); STA adds an
+9. **What STA's figure means.** The driver's arc ends at its own pin (the near end); STA adds an
    Elmore delay of the line from SPEF, which for a terminated line is not the link's delay. Users
    time the segment from the transmitter's input to the receiver's output with the link delay of the
    datasheet (docs/reports/link.md, per length and corner) as a constraint, and read the Liberty arcs
@@ -67,7 +78,6 @@ never crossed.
 
 ## Still open
 
-- The strong driver (issue 8) fires only on transitions: its arcs and internal energy per edge fit
-  choice 2; its short pulse of current is internal power, not static current.
 - The driver's table is lumped (choice 2); a table indexed by the distributed wire of that C would be
   closer to the use and slower to characterize.
+- A one-cell transmitter (weak and strong drawn together) would let STA see one driver per line.

@@ -5,4 +5,7 @@ A row is removed only with the measurement that meets it.
 
 | figure | target | measured | where |
 |---|---|---|---|
-| CMS link energy per bit vs repeated sg13g2 buffer line, 4 mm and 6 mm Metal3 | below the buffer line | repeated line and the weak driver alone measured (docs/reports/link.md): the weak driver loses bits at 1 Gb/s at both lengths and every corner; the strong driver comes with issue 8 | mission |
+| Transmitter (vl_wdrv_1 + vl_sdrv_1, extracted) energy per bit at 1 Gb/s, 6 mm Metal3, typ_1p20V_25C, against the least-delay repeated line (sg13g2_inv_16 x 8) | at most 0.155x (0.133 pJ/bit) | 0.236x (0.202 pJ/bit against 0.857 pJ/bit) | docs/reports/link.md |
+| Transmitter (vl_wdrv_1 + vl_sdrv_1, extracted) delay (step, mean of rise and fall), 6 mm Metal3, typ_1p20V_25C, against the least-delay repeated line | at most 0.6x (636 ps) | 1.126x (1194 ps against 1061 ps) | docs/reports/link.md |
+| Transmitter (vl_wdrv_1 + vl_sdrv_1, extracted) maximum rate, 6 mm Metal3, typ_1p20V_25C, against the least-delay repeated line | at least 0.9x (2.91 Gb/s) | 0.505x (1.63 Gb/s against 3.23 Gb/s) | docs/reports/link.md |
+| Transmitter + receiver area (vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 with taps), against the 6 mm least-delay line's repeaters (8 x sg13g2_inv_16) | at most 0.1x (27.6 um2) | 0.462x (127.4 um2 against 275.8 um2) | docs/reports/link.md |

@@ -1,6 +1,6 @@
-# The link bench: the kit's repeated line and the current-mode link on the reference wire
+# The link bench: the kit's repeated line and the current-mode links on the reference wire
 
-Made by `make link` (link/run.tcl, 436 ngspice runs in 1257 s on 8 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode link: `make link-cms`, link-cms-results.tsv (its section below).
+Made by `make link` (link/run.tcl, 436 ngspice runs in 1257 s on 8 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode links: `make link-cms`, link-cms-results.tsv and link-tx-results.tsv (their sections below).
 
 ## The wire
 
@@ -16,37 +16,43 @@ r is the sheet resistance over the width, with the temperature coefficient of th
 
 k equal segments, a kit repeater before each, the receiving sg13g2_inv_1 at the far end, its output on the D input of sg13g2_dlhq_1 (gate closed, its supply not counted). Input from an ideal source with 20 ps edges. Energy: the link's one supply over one PRBS-7 period, per bit. Area: the LEF areas of the repeaters and the receiver (the kit's cells hold their own taps). Swept at typ_1p20V_25C: sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_inv_16, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_16 x k = 1, 2, 3, 4, 5, 6, 8, 10, 12.
 
-With each length's lines, the current-mode link's rows (its section below: the weak driver alone; a low-swing link, it does not swing its wire fully, by design).
+With each length's lines, the current-mode links' rows (their sections below: the weak driver alone, and the transmitter, vl_wdrv_1 + vl_sdrv_1 on one line; low-swing links, they do not swing their wire fully, by design).
 
 ### 4.0 mm
 
-| configuration | corner | delay rise / fall / mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
-|---|---|---|---|---|---|---|---|---|
-| least delay: sg13g2_inv_16 x 5 | typ_1p20V_25C | 690 / 702 / 696 | 696 | 0.553 | 3.48 | 63 | 0.503 | 177.8 |
-| least delay: sg13g2_inv_16 x 5 | slow_1p08V_125C | 1049 / 1065 / 1057 | 1057 | 0.444 | 2.25 | 153 | 0.409 | 177.8 |
-| least delay: sg13g2_inv_16 x 5 | slow_1p20V_125C | 894 / 907 / 901 | 900 | 0.55 | 2.71 | 75 | 0.5 | 177.8 |
-| least energy x delay: sg13g2_inv_16 x 1 | typ_1p20V_25C | 925 / 985 / 955 | 812 | 0.303 | 1.14 | 82 | 0.287 | 39.9 |
-| least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 39.9 |
-| least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 39.9 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1912 / 1778 / 1845 | - (bits lost) | 0.116 (bits lost) | 0.77 | 445 | 0.145 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 2968 / 3180 | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2429 / 2198 / 2313 | - (bits lost) | 0.101 (bits lost) | 0.62 | 227 | 0.152 | 89.2 |
+| configuration | corner | delay rise / fall / mean (ps) | PRBS worst - step mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| least delay: sg13g2_inv_16 x 5 | typ_1p20V_25C | 690 / 702 / 696 | 6 | 696 | 0.553 | 3.48 | 63 | 0.503 | 177.8 |
+| least delay: sg13g2_inv_16 x 5 | slow_1p08V_125C | 1049 / 1065 / 1057 | 8 | 1057 | 0.444 | 2.25 | 153 | 0.409 | 177.8 |
+| least delay: sg13g2_inv_16 x 5 | slow_1p20V_125C | 894 / 907 / 901 | 6 | 900 | 0.55 | 2.71 | 75 | 0.5 | 177.8 |
+| least energy x delay: sg13g2_inv_16 x 1 | typ_1p20V_25C | 925 / 985 / 955 | 30 | 812 | 0.303 | 1.14 | 82 | 0.287 | 39.9 |
+| least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 39.9 |
+| least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 39.9 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1912 / 1778 / 1845 | - | - (bits lost) | 0.116 (bits lost) | 0.77 | 445 | 0.145 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 2968 / 3180 | - | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2429 / 2198 / 2313 | - | - (bits lost) | 0.101 (bits lost) | 0.62 | 227 | 0.152 | 89.2 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 737 / 726 / 731 | 96 | 787 | 0.197 | 2.71 | 58 | 0.167 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1121 / 1108 / 1114 | 172 | 1231 | 0.143 | 1.73 | 90 | 0.135 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 967 / 950 / 959 | 109 | 1029 | 0.188 | 2.1 | 82 | 0.167 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF: 0.314 pJ/bit at 1.08 V, 0.387 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
 ### 6.0 mm
 
-| configuration | corner | delay rise / fall / mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
-|---|---|---|---|---|---|---|---|---|
-| least delay: sg13g2_inv_16 x 8 | typ_1p20V_25C | 1055 / 1067 / 1061 | 1061 | 0.857 | 3.23 | 101 | 0.802 | 281.2 |
-| least delay: sg13g2_inv_16 x 8 | slow_1p08V_125C | 1606 / 1622 / 1614 | 1614 | 0.686 | 2.13 | 140 | 0.645 | 281.2 |
-| least delay: sg13g2_inv_16 x 8 | slow_1p20V_125C | 1365 / 1378 / 1371 | 1371 | 0.852 | 2.53 | 105 | 0.795 | 281.2 |
-| least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 74.4 |
-| least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 74.4 |
-| least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 74.4 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2671 / 2775 | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4194 / 4600 | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3304 / 3498 | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
+| configuration | corner | delay rise / fall / mean (ps) | PRBS worst - step mean (ps) | PRBS median (ps) | energy at 1.0 Gb/s (pJ/bit) | max rate (Gb/s) | eye at max (ps) | energy at max (pJ/bit) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| least delay: sg13g2_inv_16 x 8 | typ_1p20V_25C | 1055 / 1067 / 1061 | 6 | 1061 | 0.857 | 3.23 | 101 | 0.802 | 281.2 |
+| least delay: sg13g2_inv_16 x 8 | slow_1p08V_125C | 1606 / 1622 / 1614 | 8 | 1614 | 0.686 | 2.13 | 140 | 0.645 | 281.2 |
+| least delay: sg13g2_inv_16 x 8 | slow_1p20V_125C | 1365 / 1378 / 1371 | 7 | 1371 | 0.852 | 2.53 | 105 | 0.795 | 281.2 |
+| least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 15 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 74.4 |
+| least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 74.4 |
+| least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 74.4 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2671 / 2775 | - | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4194 / 4600 | - | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3304 / 3498 | - | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 1207 / 1181 / 1194 | 40 | 1200 | 0.202 | 1.63 | 172 | 0.18 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1801 / 1759 / 1780 | 192 | 1798 | 0.143 | 1.05 | 357 | 0.142 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 1623 / 1578 / 1601 | 31 | 1551 | 0.192 | 1.23 | 266 | 0.183 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.601 pF: 0.471 pJ/bit at 1.08 V, 0.581 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
@@ -70,7 +76,7 @@ sg13g2_inv_16 x 8 at 6.0 mm, typ_1p20V_25C: with twice the sections per mm (32) 
 
 ## The current-mode link (issue 7): the weak driver alone
 
-vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the reference wire; vl_rx_1 (shorted-inverter termination, inverter amplifier, three output inverters) at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). **The transmitter is the weak driver alone; the strong transition driver comes with issue 8.** One counted supply feeds both cells (the driver with its input inverter; the receiver's termination, amplifier and output inverters), so their static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
+vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the reference wire; vl_rx_1 (shorted-inverter termination, inverter amplifier, three output inverters) at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). **Here the transmitter is the weak driver alone; with the strong transition driver (issue 8) it has its own section below (vl_wdrv_1 + vl_sdrv_1 + vl_rx_1).** One counted supply feeds both cells (the driver with its input inverter; the receiver's termination, amplifier and output inverters), so their static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
 
 Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice` and `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
@@ -107,4 +113,68 @@ Current-mode / repeated line, at the same length and corner; LD: the least-delay
 Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
 
 Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.002 %, energy at the PRBS rate -0.019 %.
+
+## The transmitter (issue 8): vl_wdrv_1 + vl_sdrv_1 on one line
+
+Two cells on one net: vl_wdrv_1, the weak driver (the section above), and vl_sdrv_1, the strong (dynamic-overdrive) driver, their outputs Y together on the near end of the reference wire, their inputs A on the transmitter's input. The strong cell turns its wide pair on only while the line's logic level (its feedback inverter's) differs from A: it overdrives each transition and stops itself; the weak one sets the settled levels. vl_rx_1 at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). One counted supply feeds the 3 cells, so every static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
+
+Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
+
+Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 3 s, then 76 transient runs on 4 jobs, 343 s in all. Machine-readable: link-tx-results.tsv.
+
+It receives every bit at 1.0 Gb/s at every length and corner. The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 2.71 / 1.73 / 2.10; 6.0 mm 1.63 / 1.05 / 1.23 Gb/s.
+
+### Delay and data-dependent delay
+
+| length | corner | step rise / fall / mean (ps) | PRBS at 1.0 Gb/s: median / worst (ps) | worst - step at 1.0 Gb/s (ps) | max rate (Gb/s) | PRBS at max: median / worst (ps) | worst - step at max (ps) | energy at 1.0 Gb/s / at max (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| 4.0 mm | typ_1p20V_25C | 737 / 726 / 731 | 787 / 827 | 96 | 2.71 | 798 / 926 | 195 | 0.197 / 0.167 |
+| 4.0 mm | slow_1p08V_125C | 1121 / 1108 / 1114 | 1231 / 1286 | 172 | 1.73 | 1233 / 1440 | 326 | 0.143 / 0.135 |
+| 4.0 mm | slow_1p20V_125C | 967 / 950 / 959 | 1029 / 1068 | 109 | 2.10 | 1025 / 1187 | 229 | 0.188 / 0.167 |
+| 6.0 mm | typ_1p20V_25C | 1207 / 1181 / 1194 | 1200 / 1234 | 40 | 1.63 | 1186 / 1357 | 163 | 0.202 / 0.180 |
+| 6.0 mm | slow_1p08V_125C | 1801 / 1759 / 1780 | 1798 / 1972 | 192 | 1.05 | 1800 / 2045 | 264 | 0.143 / 0.142 |
+| 6.0 mm | slow_1p20V_125C | 1623 / 1578 / 1601 | 1551 / 1632 | 31 | 1.23 | 1541 / 1752 | 151 | 0.192 / 0.183 |
+
+worst - step: the data-dependent delay, the PRBS's worst transition delay (input 50 % to receiver output 50 %) against the step's mean delay (each input edge after a settled line); at the maximum rate, the worst of the bisection's highest passing run.
+
+### Levels and static currents (DC operating points, input held low / high)
+
+| length | corner | near end low / high (V) | near swing (mV) | far end low / high (V) | far swing (mV) | far centre - termination Vm (mV) | in vl_rx_1's window | vl_wdrv_1 I, in 0 / 1 (uA) | vl_sdrv_1 I, in 0 / 1 (uA) | vl_rx_1 I, in 0 / 1 (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 4.0 mm | typ_1p20V_25C | 0.497 / 0.710 | 212 | 0.544 / 0.664 | 120 | -2.1 | yes | 0.00 / 26.06 | 1.72 / 1.97 | 57.63 / 34.85 |
+| 4.0 mm | slow_1p08V_125C | 0.454 / 0.634 | 180 | 0.487 / 0.604 | 117 | -3.0 | yes | 0.00 / 12.79 | 0.76 / 0.90 | 26.16 / 14.04 |
+| 4.0 mm | slow_1p20V_125C | 0.485 / 0.719 | 234 | 0.539 / 0.667 | 128 | -2.7 | yes | 0.00 / 21.97 | 1.31 / 1.58 | 49.35 / 29.46 |
+| 6.0 mm | typ_1p20V_25C | 0.490 / 0.718 | 228 | 0.551 / 0.657 | 106 | -1.7 | yes | 0.00 / 22.94 | 1.53 / 1.76 | 57.45 / 37.51 |
+| 6.0 mm | slow_1p08V_125C | 0.449 / 0.640 | 192 | 0.492 / 0.599 | 106 | -2.5 | yes | 0.00 / 11.60 | 0.69 / 0.82 | 25.96 / 14.98 |
+| 6.0 mm | slow_1p20V_125C | 0.476 / 0.728 | 252 | 0.547 / 0.659 | 112 | -2.1 | yes | 0.00 / 19.26 | 1.16 / 1.40 | 49.18 / 31.75 |
+
+The swing check, as for the weak driver (tests/stage1/cms_windows.tcl), here with the whole transmitter on the line: the far end's settled swing within vl_rx_1's stated window, 80-160 mV, its centre within 20 mV of the receiver's own termination Vm (cells/vl_rx_1/vl_rx_1.cms.tcl): inside at every length and corner. Each cell's current is read on a supply node of its own; with the input low the line current flows from the receiver's supply through its termination and the wire into the drivers' pull-downs (the receiver's current), with it high from the drivers' supply (the weak driver's current: the strong cell's pair is off once the line has settled).
+
+### Against the repeated line
+
+Current-mode / repeated line, at the same length and corner; LD: the least-delay line, EDP: the least energy x delay line (4.0 mm: sg13g2_inv_16 x 5 and sg13g2_inv_16 x 1; 6.0 mm: sg13g2_inv_16 x 8 and sg13g2_inv_16 x 2). Delay: the step's mean. Area: vl_wdrv_1 36.29 + vl_sdrv_1 36.29 + vl_rx_1 48.38 + taps 6.45 = 127.41 um2 (LEF; taps at one per 18 um of row), against the repeaters' and the receiver's LEF areas.
+
+| length | corner | delay / LD | delay / EDP | energy at 1.0 Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.0 mm | typ_1p20V_25C | 1.05 | 0.77 | 0.36 | 0.65 | 0.78 | 2.37 | 0.72 | 3.19 |
+| 4.0 mm | slow_1p08V_125C | 1.05 | 0.82 | 0.32 | 0.67 (k) | 0.77 | 2.15 | 0.72 | 3.19 |
+| 4.0 mm | slow_1p20V_125C | 1.06 | 0.76 | 0.34 | 0.70 (k) | 0.77 | 2.42 | 0.72 | 3.19 |
+| 6.0 mm | typ_1p20V_25C | 1.13 | 0.85 | 0.24 | 0.39 | 0.51 | 1.56 | 0.45 | 1.71 |
+| 6.0 mm | slow_1p08V_125C | 1.10 | 0.87 | 0.21 | 0.43 (k) | 0.49 | 1.48 | 0.45 | 1.71 |
+| 6.0 mm | slow_1p20V_125C | 1.17 | 0.86 | 0.23 | 0.43 (k) | 0.49 | 1.54 | 0.45 | 1.71 |
+
+Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
+
+Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.015 %, energy at the PRBS rate -0.086 %, PRBS median -0.100 %.
+
+### Issue 8's targets (6.0 mm, typ_1p20V_25C, against the least-delay repeated line, sg13g2_inv_16 x 8)
+
+| figure | target | repeated line | transmitter | ratio | |
+|---|---|---|---|---|---|
+| energy per bit at 1.0 Gb/s | at most 0.155x (0.133 pJ/bit) | 0.857 pJ/bit | 0.202 pJ/bit | 0.236x | not met |
+| delay (the step's mean) | at most 0.6x (636 ps) | 1061 ps | 1194 ps | 1.126x | not met |
+| maximum rate | at least 0.9x (2.91 Gb/s) | 3.23 Gb/s | 1.63 Gb/s | 0.505x | not met |
+| TX + RX area | at most 0.1x (27.6 um2) | 275.8 um2 (8 x sg13g2_inv_16; the line's 281.2 with its receiving sg13g2_inv_1) | 127.4 um2 | 0.462x | not met |
+
+Not met: energy per bit at 1.0 Gb/s, delay (the step's mean), maximum rate, TX + RX area (docs/open-figures.md lists each with its measured value). Delay: the step's mean; energy: the PRBS run's at 1.0 Gb/s; maximum rate: the bisection's; area: the cells' LEF areas with their taps against the repeaters' alone (the target's "the repeaters'").
 
