@@ -62,10 +62,11 @@ never crossed.
    internal energy its own (the feedback inverter's bias current; the pair's pulse). The two are two
    cells on one net: a router connects both Y pins to the line; STA sees two drivers on one net and
    takes the slower arc (the weak one's) unless told otherwise: the link's delay is the link bench's.
-   The strong driver's output crosses S's 20-80 % in under 10 ps at small loads; the time step follows
-   that edge only where the outputs switch (PWL vertices at that step from the input edge to 1.5 x
-   (delay + 2 transitions) past the ramp), elsewhere window/1000: the terminated line's tail runs
-   to 20-40 ns.
+   vl_sdrv_1 is still a draft (link/cms/drafts): its output crosses S's 20-80 % in about 7 ps at
+   small loads, so the step rule (1/10 of the fastest edge) over a terminated tail of 20-40 ns costs
+   40-75 CPU-minutes per characterization, more than CI has room for. Forcing the fine step only where
+   the outputs switch (PWL vertices, PULSE breakpoints) does not pay in ngspice: every breakpoint
+   starts a burst of tiny steps.
 8. **Settling.** A line settles to no rail: a row has settled when its line moved less than 0.2 % of
    its own swing over the window's last quarter (a CMOS output: within 0.2 % of VDD of its rail).
    The terminated line's tail has a time constant of 1-2 ns per pF (the termination's), so the
