@@ -12,7 +12,8 @@
 #   to its output) must fail the swing check.
 # - the strong driver vl_sdrv_1, still a draft (link/cms/drafts/, extracted by `make drafts`): its
 #   DRC (kit deck) between two taps and its LVS against its CDL, as the old drafts were checked; its
-#   feedback inverter cut from the line (a damaged copy through extraction) must fail the swing check.
+#   feedback inverter cut from the line, and its NAND and NOR outputs exchanged at the pair's gates
+#   (damaged copies through extraction) must each fail the swing check.
 # (DRC, LVS, LEF and pin access of the library's cells: the tests every cell goes through.)
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc mosmodels spiceinit drc netgen
@@ -145,4 +146,15 @@ set d [cellsdir dmg_fb vl_sdrv_1 [list "rect 103 318 135 586\n" "" "rlabel metal
 set bad [swing [list [dict get $net vl_wdrv_1] [extracted $d vl_sdrv_1 fb]] [dict get $net vl_rx_1] fbcut]
 puts "feedback input cut: [expr {[llength $bad] ? "caught: [lindex $bad 0]" : "NOT caught"}]"
 check {[llength $bad]} "a strong driver whose feedback inverter is cut from the line passed the swing check"
+# the NAND and NOR outputs exchanged at the strong pair's gates: the gp strap's contact joined to the
+# NOR's output (Metal1), the gn strap's to the NAND's (a Metal2 jumper, the damaged copy need not be
+# DRC-clean): with the input steady both halves of the pair conduct, and the line sits off centre
+set d [cellsdir dmg_swap vl_sdrv_1 [list \
+    "rect 927 536 1099 568\n" "rect 927 536 1000 568\nrect 975 332 1000 568\n" \
+    "rect 927 332 1415 364\n" "rect 975 332 1415 364\nrect 927 332 969 364\n" \
+    "<< via1 >>\n" "<< via1 >>\nrect 928 328 968 368\nrect 1063 600 1103 640\n" \
+    "<< metal2 >>\n" "<< metal2 >>\nrect 920 320 976 376\nrect 928 328 968 640\nrect 928 600 1103 640\nrect 1054 592 1112 648\n"]]
+set bad [swing [list [dict get $net vl_wdrv_1] [extracted $d vl_sdrv_1 swap]] [dict get $net vl_rx_1] swap]
+puts "NAND and NOR outputs exchanged: [expr {[llength $bad] ? "caught: [lindex $bad 0]" : "NOT caught"}]"
+check {[llength $bad]} "a strong driver with its NAND and NOR outputs exchanged passed the swing check"
 finish
