@@ -103,11 +103,11 @@ library (vireo_link_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00318141;
-      rise_capacitance : 0.00323234;
-      rise_capacitance_range (0.00287889, 0.0035413);
-      fall_capacitance : 0.00313048;
-      fall_capacitance_range (0.0028527, 0.00347372);
+      capacitance : 0.00318094;
+      rise_capacitance : 0.00323345;
+      rise_capacitance_range (0.00287872, 0.00354204);
+      fall_capacitance : 0.00312842;
+      fall_capacitance_range (0.0028418, 0.00347446);
     }
     pin (Y) {
       direction : output;
@@ -124,56 +124,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0304757, 0.0375426, 0.0488888, 0.0709704, 0.114473, 0.244133, 0.546139, 1.32246", \
-            "0.0396543, 0.0466026, 0.0579617, 0.080182, 0.123882, 0.25375, 0.555863, 1.33224", \
-            "0.0554916, 0.0642316, 0.0756953, 0.0978561, 0.141664, 0.271767, 0.574041, 1.3505", \
-            "0.0763731, 0.0899477, 0.107641, 0.134074, 0.177775, 0.307999, 0.610474, 1.38707", \
-            "0.102741, 0.123621, 0.151001, 0.19189, 0.2497, 0.380933, 0.683488, 1.46024", \
-            "0.134408, 0.165294, 0.206772, 0.269557, 0.358788, 0.527574, 0.830118, 1.60684", \
-            "0.170234, 0.214321, 0.274442, 0.368094, 0.504193, 0.764098, 1.12423, 1.90054", \
-            "0.205772, 0.266309, 0.35012, 0.482935, 0.681701, 1.07317, 1.61707, 2.46538" \
+            "0.0304726, 0.0375441, 0.0488905, 0.07097, 0.114473, 0.244131, 0.546138, 1.32246", \
+            "0.039655, 0.0465996, 0.0579561, 0.0801788, 0.123879, 0.253746, 0.55586, 1.33224", \
+            "0.0554947, 0.0642352, 0.075703, 0.0978608, 0.141668, 0.271774, 0.574048, 1.35051", \
+            "0.0763776, 0.0899469, 0.10764, 0.134073, 0.177769, 0.307999, 0.610474, 1.38708", \
+            "0.10276, 0.123644, 0.15102, 0.191906, 0.249706, 0.380939, 0.683504, 1.46026", \
+            "0.134375, 0.16529, 0.206707, 0.269527, 0.358759, 0.527534, 0.830087, 1.60682", \
+            "0.170197, 0.214341, 0.274483, 0.368122, 0.504237, 0.764144, 1.12425, 1.90059", \
+            "0.205881, 0.266297, 0.350056, 0.483054, 0.681741, 1.07318, 1.6171, 2.46537" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.020947, 0.0302103, 0.0456504, 0.0765307, 0.138295, 0.323586, 0.755948, 1.86773", \
-            "0.0217756, 0.0302194, 0.045659, 0.0765292, 0.138296, 0.323589, 0.755946, 1.86773", \
-            "0.030908, 0.0366794, 0.0486997, 0.076772, 0.138303, 0.323592, 0.755944, 1.86773", \
-            "0.0493689, 0.0569058, 0.0669111, 0.0878115, 0.140655, 0.323595, 0.755951, 1.86773", \
-            "0.0782679, 0.0897494, 0.104782, 0.127759, 0.167327, 0.326329, 0.755964, 1.86772", \
-            "0.122302, 0.140744, 0.16429, 0.199058, 0.248422, 0.372098, 0.757684, 1.86774", \
-            "0.19086, 0.218524, 0.25538, 0.310193, 0.386341, 0.530832, 0.832101, 1.86777", \
-            "0.297479, 0.336669, 0.390931, 0.473886, 0.592334, 0.811086, 1.11642, 1.9571" \
+            "0.0209547, 0.0302217, 0.0456509, 0.0765345, 0.138296, 0.323582, 0.755947, 1.86773", \
+            "0.0217765, 0.0302194, 0.045657, 0.0765334, 0.138297, 0.323585, 0.755946, 1.86773", \
+            "0.0308767, 0.036665, 0.0486924, 0.0767632, 0.138296, 0.323593, 0.755944, 1.86773", \
+            "0.0493612, 0.0568924, 0.0668984, 0.0877908, 0.140638, 0.323597, 0.755947, 1.86773", \
+            "0.0782686, 0.0897268, 0.104761, 0.127717, 0.167309, 0.326307, 0.755957, 1.86772", \
+            "0.122409, 0.14067, 0.164318, 0.199026, 0.248416, 0.372142, 0.757662, 1.86774", \
+            "0.190695, 0.218461, 0.255293, 0.310269, 0.386387, 0.530737, 0.832095, 1.86777", \
+            "0.297208, 0.336978, 0.390908, 0.473938, 0.592193, 0.811046, 1.11644, 1.95707" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.028238, 0.0342799, 0.0439274, 0.0626739, 0.099613, 0.20976, 0.46636, 1.12599", \
-            "0.0375839, 0.0435798, 0.0532956, 0.0722107, 0.109334, 0.219652, 0.476336, 1.13601", \
-            "0.0532524, 0.0611947, 0.0715092, 0.0904104, 0.127665, 0.23819, 0.494999, 1.15473", \
-            "0.0747243, 0.0870694, 0.103174, 0.127251, 0.164799, 0.275424, 0.532383, 1.19221", \
-            "0.103382, 0.122445, 0.147467, 0.184742, 0.237363, 0.350398, 0.607331, 1.26723", \
-            "0.140538, 0.169129, 0.207266, 0.264805, 0.346247, 0.499989, 0.757896, 1.41753", \
-            "0.187733, 0.229154, 0.285422, 0.372073, 0.497199, 0.734679, 1.06102, 1.71904", \
-            "0.244967, 0.302701, 0.38216, 0.506961, 0.691883, 1.0517, 1.54842, 2.3002" \
+            "0.0282419, 0.0342822, 0.0439284, 0.0626746, 0.0996132, 0.209759, 0.466359, 1.12599", \
+            "0.0375863, 0.0435766, 0.0532966, 0.0722109, 0.109335, 0.219653, 0.476337, 1.13601", \
+            "0.0532538, 0.0612014, 0.0715102, 0.0904116, 0.127666, 0.238194, 0.495004, 1.15474", \
+            "0.0747238, 0.0870638, 0.103182, 0.127253, 0.164801, 0.275427, 0.532388, 1.19222", \
+            "0.103411, 0.122487, 0.147467, 0.184749, 0.237367, 0.350404, 0.607342, 1.26724", \
+            "0.140528, 0.16915, 0.207234, 0.26482, 0.346275, 0.499993, 0.757905, 1.41755", \
+            "0.187667, 0.229157, 0.285432, 0.372098, 0.497204, 0.734708, 1.06101, 1.71905", \
+            "0.244892, 0.302703, 0.382066, 0.507114, 0.691888, 1.05169, 1.54844, 2.30021" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0165155, 0.0238938, 0.0361958, 0.0608103, 0.110039, 0.257727, 0.602341, 1.48849", \
-            "0.0175369, 0.0240595, 0.0362017, 0.060819, 0.110042, 0.257725, 0.60234, 1.48849", \
-            "0.0265195, 0.030775, 0.0397566, 0.0613871, 0.110042, 0.257732, 0.602337, 1.48849", \
-            "0.0434632, 0.0497173, 0.0581004, 0.0733364, 0.113493, 0.257745, 0.602341, 1.48848", \
-            "0.0711018, 0.0809373, 0.0935073, 0.112439, 0.142053, 0.262446, 0.602357, 1.48848", \
-            "0.114505, 0.130583, 0.1508, 0.18001, 0.220802, 0.312757, 0.606986, 1.48848", \
-            "0.182974, 0.208251, 0.24045, 0.287753, 0.351915, 0.471027, 0.691926, 1.48926", \
-            "0.289977, 0.327146, 0.37636, 0.450173, 0.55257, 0.736492, 0.986151, 1.60245" \
+            "0.0165294, 0.0239038, 0.0362052, 0.0608131, 0.110042, 0.257725, 0.60234, 1.48849", \
+            "0.0175394, 0.024053, 0.0362072, 0.0608116, 0.110043, 0.257726, 0.60234, 1.48849", \
+            "0.0265014, 0.0307351, 0.0397459, 0.0613926, 0.110047, 0.257733, 0.602338, 1.48849", \
+            "0.0434327, 0.0496997, 0.0581034, 0.0733503, 0.113472, 0.25774, 0.602339, 1.48848", \
+            "0.0710297, 0.0808925, 0.0934744, 0.112406, 0.142008, 0.262443, 0.602346, 1.48848", \
+            "0.114491, 0.130533, 0.15074, 0.180034, 0.22078, 0.312748, 0.606939, 1.48848", \
+            "0.182872, 0.208105, 0.240444, 0.287792, 0.351896, 0.470974, 0.691861, 1.48924", \
+            "0.289948, 0.326882, 0.376319, 0.45028, 0.552268, 0.736376, 0.986118, 1.60238" \
           );
         }
       }
@@ -184,28 +184,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0017897, 0.00187378, 0.00195169, 0.00202189, 0.00207209, 0.00210922, 0.0021257, 0.00213222", \
-            "0.00167115, 0.00174563, 0.00183145, 0.00192757, 0.00200994, 0.00207918, 0.0021116, 0.00212666", \
-            "0.00160418, 0.00165354, 0.00172168, 0.0018179, 0.00192275, 0.00203088, 0.00208864, 0.00211656", \
-            "0.00161032, 0.00162806, 0.00166091, 0.00172522, 0.00182094, 0.00195693, 0.0020485, 0.00209854", \
-            "0.0017397, 0.00172341, 0.00171432, 0.00172035, 0.00176245, 0.00187449, 0.00198941, 0.00206852", \
-            "0.00212497, 0.00206013, 0.00199216, 0.00192017, 0.00186414, 0.00186253, 0.00193877, 0.00203034", \
-            "0.00306768, 0.00292683, 0.00276399, 0.00256381, 0.00235257, 0.00211811, 0.00201534, 0.00202823", \
-            "0.00510596, 0.00485272, 0.00454607, 0.0041388, 0.0036651, 0.00302794, 0.00252819, 0.00223641" \
+            "0.00178923, 0.00187332, 0.00195115, 0.0020213, 0.0020715, 0.00210858, 0.00212301, 0.00213229", \
+            "0.00167169, 0.00174594, 0.00183169, 0.00192778, 0.00201005, 0.0020791, 0.00210998, 0.00212496", \
+            "0.00160542, 0.0016543, 0.00172207, 0.00181816, 0.00192309, 0.00203107, 0.00208708, 0.00211625", \
+            "0.00161028, 0.00162882, 0.00166256, 0.00172602, 0.00182129, 0.00195699, 0.002047, 0.00209771", \
+            "0.00173924, 0.00172303, 0.00171424, 0.00172225, 0.00176374, 0.00187503, 0.00198893, 0.00206745", \
+            "0.00212443, 0.00205971, 0.00199179, 0.00191992, 0.00186604, 0.0018641, 0.0019388, 0.0020302", \
+            "0.00306641, 0.00292535, 0.00276297, 0.00256311, 0.00235189, 0.00211977, 0.00201719, 0.00202931", \
+            "0.00510281, 0.0048534, 0.00454617, 0.00413825, 0.00366449, 0.00302744, 0.00253118, 0.00223875" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.00181473, 0.00190278, 0.0019801, 0.00204601, 0.00209105, 0.00212345, 0.00213743, 0.00214317", \
-            "0.00167341, 0.00176138, 0.00185677, 0.00195572, 0.00203444, 0.00209701, 0.00212545, 0.0021378", \
-            "0.00157923, 0.00164381, 0.0017293, 0.00184064, 0.00195047, 0.00205334, 0.00210474, 0.00212886", \
-            "0.00157079, 0.00159743, 0.00164225, 0.00172868, 0.00184307, 0.00198437, 0.00206972, 0.00211339", \
-            "0.00170039, 0.00168765, 0.00168499, 0.0017039, 0.0017672, 0.00190248, 0.00201763, 0.00208822", \
-            "0.00210301, 0.00204063, 0.0019745, 0.00190602, 0.00186012, 0.00188319, 0.00197346, 0.00205876", \
-            "0.00307648, 0.00294629, 0.00278853, 0.0025891, 0.0023752, 0.00214485, 0.00205731, 0.00207154", \
-            "0.00515676, 0.00493366, 0.00464322, 0.00425278, 0.00377619, 0.00311941, 0.00260567, 0.0023111" \
+            "0.0018148, 0.00190286, 0.00198015, 0.00204596, 0.00209105, 0.00212342, 0.00213702, 0.00214261", \
+            "0.00167308, 0.00176145, 0.00185685, 0.00195571, 0.00203442, 0.00209698, 0.00212528, 0.00213888", \
+            "0.00158132, 0.00164483, 0.00172971, 0.00184095, 0.0019506, 0.00205339, 0.00210463, 0.0021288", \
+            "0.00157038, 0.00159756, 0.00164506, 0.00172959, 0.00184356, 0.00198465, 0.00206987, 0.002112", \
+            "0.00169971, 0.0016871, 0.00168457, 0.00170583, 0.00176912, 0.00190314, 0.00201809, 0.00208658", \
+            "0.00210226, 0.00204005, 0.00197403, 0.00190562, 0.0018614, 0.00188493, 0.00197491, 0.00205832", \
+            "0.00307798, 0.00294544, 0.00278811, 0.00258867, 0.00237481, 0.0021467, 0.00206032, 0.00207308", \
+            "0.0051567, 0.00493091, 0.00464511, 0.00425173, 0.0037764, 0.00311893, 0.00260952, 0.00231363" \
           );
         }
       }
@@ -256,56 +256,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.541473, 0.545868, 0.552187, 0.562894, 0.581359, 0.631876, 0.746562, 1.03976", \
-            "0.543389, 0.547781, 0.554098, 0.564807, 0.583274, 0.633793, 0.748471, 1.04167", \
-            "0.548478, 0.552873, 0.559191, 0.5699, 0.588367, 0.638887, 0.75356, 1.04676", \
-            "0.562776, 0.567171, 0.57349, 0.584199, 0.602665, 0.653183, 0.76786, 1.06106", \
-            "0.602277, 0.606675, 0.612995, 0.623707, 0.642177, 0.692692, 0.807368, 1.10056", \
-            "0.699461, 0.703892, 0.710261, 0.721028, 0.739529, 0.790039, 0.904703, 1.19791", \
-            "0.8575, 0.862391, 0.869324, 0.880774, 0.899813, 0.950469, 1.06501, 1.35817", \
-            "1.0419, 1.04765, 1.05574, 1.06877, 1.08935, 1.14076, 1.25511, 1.54796" \
+            "0.541404, 0.545797, 0.552113, 0.562823, 0.581291, 0.631808, 0.746487, 1.03968", \
+            "0.543288, 0.54768, 0.553998, 0.564707, 0.583173, 0.633695, 0.748373, 1.04157", \
+            "0.548382, 0.55277, 0.55909, 0.569799, 0.588267, 0.638785, 0.753462, 1.04666", \
+            "0.562682, 0.567073, 0.573393, 0.584101, 0.602569, 0.653089, 0.767766, 1.06096", \
+            "0.602191, 0.606586, 0.612905, 0.623617, 0.642084, 0.692606, 0.807282, 1.10048", \
+            "0.699406, 0.703843, 0.710209, 0.720974, 0.73948, 0.789992, 0.904657, 1.19786", \
+            "0.857444, 0.862328, 0.869263, 0.880713, 0.89975, 0.950407, 1.06496, 1.35811", \
+            "1.04184, 1.04758, 1.05567, 1.0687, 1.08928, 1.14068, 1.25504, 1.54788" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0296169, 0.0324306, 0.0370684, 0.0465723, 0.0669243, 0.133468, 0.295226, 0.714199", \
-            "0.0296799, 0.0324918, 0.0371181, 0.046604, 0.0669819, 0.133456, 0.295213, 0.714194", \
-            "0.0297451, 0.032551, 0.0371789, 0.0466211, 0.0670064, 0.133454, 0.295208, 0.714191", \
-            "0.0297575, 0.0325586, 0.0371745, 0.0466431, 0.0669919, 0.133449, 0.295202, 0.71419", \
-            "0.0297856, 0.032581, 0.0371796, 0.0466894, 0.0670212, 0.133456, 0.295206, 0.71419", \
-            "0.0302177, 0.0330005, 0.0376036, 0.0470402, 0.0672248, 0.13354, 0.295222, 0.714192", \
-            "0.0350506, 0.0377676, 0.0420983, 0.0508919, 0.0699962, 0.13462, 0.295459, 0.714207", \
-            "0.0438291, 0.0466575, 0.0509826, 0.059252, 0.0765717, 0.137658, 0.29626, 0.714287" \
+            "0.0297093, 0.0325123, 0.0371554, 0.0466403, 0.0669954, 0.133488, 0.295212, 0.714192", \
+            "0.0297148, 0.0325139, 0.0371346, 0.0466352, 0.0669784, 0.133491, 0.29521, 0.714192", \
+            "0.0297193, 0.0325147, 0.0371367, 0.0466537, 0.0669905, 0.133491, 0.295211, 0.714193", \
+            "0.0297126, 0.032521, 0.0371306, 0.046648, 0.0669777, 0.13349, 0.295208, 0.714193", \
+            "0.0297306, 0.0325403, 0.0371648, 0.0466358, 0.0669909, 0.133488, 0.295212, 0.714193", \
+            "0.0301999, 0.0330131, 0.0376115, 0.047007, 0.067239, 0.133575, 0.295228, 0.714194", \
+            "0.0350295, 0.0377458, 0.0420824, 0.0508785, 0.07, 0.134662, 0.295469, 0.714212", \
+            "0.0438279, 0.0466174, 0.0509545, 0.0592022, 0.0765288, 0.137666, 0.296301, 0.714296" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.542726, 0.546972, 0.553104, 0.563424, 0.580595, 0.624072, 0.717783, 0.955069", \
-            "0.544119, 0.548366, 0.554503, 0.564825, 0.582002, 0.625486, 0.719199, 0.956488", \
-            "0.548135, 0.552382, 0.558519, 0.568842, 0.58602, 0.629504, 0.723217, 0.960505", \
-            "0.560224, 0.564478, 0.570611, 0.580933, 0.598112, 0.641595, 0.735308, 0.972598", \
-            "0.596255, 0.600507, 0.606643, 0.616966, 0.634147, 0.677632, 0.771344, 1.00864", \
-            "0.690244, 0.694514, 0.700681, 0.71105, 0.728265, 0.771788, 0.865516, 1.10282", \
-            "0.844163, 0.848768, 0.855362, 0.866276, 0.884085, 0.928182, 1.02203, 1.2593", \
-            "1.02617, 1.03148, 1.03899, 1.05121, 1.07049, 1.1161, 1.21044, 1.44745" \
+            "0.542665, 0.546912, 0.553047, 0.563373, 0.580551, 0.624034, 0.717746, 0.955039", \
+            "0.544041, 0.548284, 0.554422, 0.564746, 0.581923, 0.625408, 0.719119, 0.956411", \
+            "0.548038, 0.552283, 0.55842, 0.568745, 0.585923, 0.629406, 0.723118, 0.960411", \
+            "0.560123, 0.564369, 0.570505, 0.58083, 0.598008, 0.641492, 0.735204, 0.972497", \
+            "0.596169, 0.600419, 0.606553, 0.61688, 0.634065, 0.677545, 0.771257, 1.00855", \
+            "0.690183, 0.694454, 0.700624, 0.71099, 0.728215, 0.771738, 0.865465, 1.10277", \
+            "0.84403, 0.848636, 0.855231, 0.866147, 0.883956, 0.928054, 1.0219, 1.25917", \
+            "1.02599, 1.03129, 1.03881, 1.05103, 1.0703, 1.11592, 1.21026, 1.44727" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0288509, 0.0314373, 0.0355595, 0.0435237, 0.0593146, 0.108415, 0.228831, 0.544834", \
-            "0.0288957, 0.0314561, 0.0355948, 0.0435596, 0.0593428, 0.108414, 0.228823, 0.54483", \
-            "0.0288856, 0.0314728, 0.0356264, 0.0435789, 0.0593664, 0.108425, 0.228813, 0.544826", \
-            "0.0289341, 0.0315029, 0.0356083, 0.0435709, 0.0593758, 0.108435, 0.228816, 0.544826", \
-            "0.0289411, 0.0314986, 0.0356369, 0.0436053, 0.059382, 0.108444, 0.228817, 0.544826", \
-            "0.0293558, 0.0319288, 0.0360079, 0.0439261, 0.0596157, 0.108556, 0.228851, 0.544829", \
-            "0.0337266, 0.0361798, 0.0400738, 0.0475688, 0.0626094, 0.110228, 0.229333, 0.544861", \
-            "0.0422183, 0.0446898, 0.0484997, 0.0556223, 0.0695757, 0.114715, 0.231089, 0.545062" \
+            "0.0288799, 0.0314784, 0.0356219, 0.0435571, 0.0593485, 0.108425, 0.22882, 0.544827", \
+            "0.0289047, 0.0315003, 0.0356148, 0.0435686, 0.0593463, 0.108435, 0.228818, 0.544828", \
+            "0.028889, 0.0314917, 0.0356209, 0.0435568, 0.0593454, 0.108429, 0.228819, 0.544827", \
+            "0.0288837, 0.0314888, 0.0356229, 0.0435562, 0.0593468, 0.108428, 0.22882, 0.544827", \
+            "0.0289358, 0.0315155, 0.0356154, 0.0435926, 0.0593733, 0.108436, 0.228817, 0.544828", \
+            "0.029331, 0.0319115, 0.0360058, 0.0439009, 0.0596184, 0.108566, 0.228848, 0.544829", \
+            "0.0336916, 0.036159, 0.040086, 0.0475785, 0.0626157, 0.110232, 0.229349, 0.544862", \
+            "0.042204, 0.0446964, 0.0484841, 0.0556033, 0.0695648, 0.114711, 0.231127, 0.545067" \
           );
         }
       }
@@ -316,28 +316,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0184477, 0.0185006, 0.0185825, 0.0187198, 0.0189293, 0.0192847, 0.0195936, 0.0197879", \
-            "0.0184213, 0.0184736, 0.0185558, 0.0186967, 0.0189062, 0.0192556, 0.0195656, 0.0197607", \
-            "0.0183895, 0.0184423, 0.0185245, 0.0186649, 0.0188753, 0.0192231, 0.0195331, 0.0197288", \
-            "0.0183771, 0.0184293, 0.0185114, 0.0186527, 0.0188622, 0.01921, 0.0195199, 0.0197154", \
-            "0.0184773, 0.01853, 0.0186123, 0.0187527, 0.0189622, 0.0193105, 0.0196205, 0.0198164", \
-            "0.0189755, 0.0190246, 0.0191035, 0.0192385, 0.0194415, 0.0197828, 0.0200949, 0.0203004", \
-            "0.0204999, 0.0205302, 0.0205847, 0.0206873, 0.0208553, 0.0211679, 0.0214936, 0.0217409", \
-            "0.0241542, 0.0241569, 0.0241785, 0.024239, 0.02436, 0.0246295, 0.0249492, 0.0252338" \
+            "0.0184438, 0.0184976, 0.0185812, 0.0187234, 0.0189349, 0.0192862, 0.0195938, 0.0197884", \
+            "0.0184154, 0.0184693, 0.0185526, 0.0186946, 0.0189059, 0.0192571, 0.0195648, 0.0197593", \
+            "0.0183854, 0.0184388, 0.0185218, 0.0186635, 0.0188745, 0.0192254, 0.019533, 0.0197278", \
+            "0.018374, 0.0184271, 0.0185098, 0.018651, 0.0188617, 0.0192123, 0.0195201, 0.0197153", \
+            "0.0184763, 0.0185291, 0.0186114, 0.0187519, 0.0189621, 0.0193115, 0.0196201, 0.0198158", \
+            "0.0189749, 0.0190246, 0.0191029, 0.0192377, 0.0194413, 0.0197865, 0.0200943, 0.0202994", \
+            "0.0205, 0.0205305, 0.0205845, 0.0206875, 0.0208558, 0.0211733, 0.0214929, 0.0217373", \
+            "0.0241556, 0.0241588, 0.0241799, 0.0242408, 0.0243605, 0.0246326, 0.0249545, 0.0252367" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0178584, 0.017921, 0.0180216, 0.0181969, 0.0184536, 0.0188499, 0.0191415, 0.0193134", \
-            "0.0178309, 0.0178936, 0.0179951, 0.018172, 0.0184321, 0.0188242, 0.0191174, 0.0192901", \
-            "0.0178047, 0.0178681, 0.017969, 0.0181458, 0.0184059, 0.0188001, 0.0190906, 0.0192628", \
-            "0.0177941, 0.0178568, 0.0179582, 0.0181345, 0.0183945, 0.0187893, 0.0190793, 0.0192512", \
-            "0.0179009, 0.0179636, 0.018065, 0.018241, 0.0185003, 0.0188955, 0.019185, 0.0193559", \
-            "0.0184736, 0.018532, 0.0186281, 0.0187971, 0.0190487, 0.0194403, 0.0197384, 0.0199166", \
-            "0.0202531, 0.0202877, 0.0203535, 0.0204826, 0.0206937, 0.0210718, 0.0214044, 0.0216258", \
-            "0.0245225, 0.0245225, 0.0245462, 0.0246218, 0.0247763, 0.0251127, 0.0254643, 0.0257327" \
+            "0.0178537, 0.0179171, 0.018019, 0.0181964, 0.0184568, 0.0188504, 0.0191421, 0.0193062", \
+            "0.0178302, 0.0178933, 0.0179951, 0.0181723, 0.0184327, 0.0188262, 0.0191177, 0.0192816", \
+            "0.0178033, 0.0178664, 0.0179681, 0.0181452, 0.0184055, 0.0187987, 0.0190907, 0.0192543", \
+            "0.0177927, 0.0178558, 0.0179573, 0.0181341, 0.0183943, 0.0187877, 0.0190793, 0.0192434", \
+            "0.0179006, 0.0179635, 0.0180646, 0.0182411, 0.0185008, 0.0188935, 0.0191853, 0.0193502", \
+            "0.0184753, 0.0185342, 0.0186302, 0.0187992, 0.0190512, 0.0194433, 0.0197402, 0.019916", \
+            "0.0202523, 0.0202869, 0.020352, 0.0204808, 0.0206928, 0.0210709, 0.0214024, 0.0216215", \
+            "0.0245232, 0.0245227, 0.0245469, 0.0246222, 0.0247772, 0.0251135, 0.0254677, 0.0257348" \
           );
         }
       }
@@ -383,11 +383,11 @@ library (vireo_link_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00267854;
-      rise_capacitance : 0.00271619;
-      rise_capacitance_range (0.00265365, 0.00281691);
-      fall_capacitance : 0.00264088;
-      fall_capacitance_range (0.00258265, 0.0027283);
+      capacitance : 0.00267496;
+      rise_capacitance : 0.00271693;
+      rise_capacitance_range (0.00265361, 0.00281733);
+      fall_capacitance : 0.00263298;
+      fall_capacitance_range (0.00257359, 0.00272867);
     }
     pin (Y) {
       direction : output;
@@ -403,56 +403,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.358312, 0.447914, 0.619203, 0.786236, 0.951396, 1.27905, 1.60491, 2.25414", \
-            "0.368189, 0.457786, 0.629085, 0.796115, 0.961273, 1.28892, 1.61478, 2.264", \
-            "0.386684, 0.476313, 0.647628, 0.814673, 0.979841, 1.3075, 1.63336, 2.28259", \
-            "0.423498, 0.513111, 0.684497, 0.85156, 1.01676, 1.34444, 1.67032, 2.31956", \
-            "0.495414, 0.584705, 0.755838, 0.922891, 1.08807, 1.41577, 1.74166, 2.39093", \
-            "0.621449, 0.707691, 0.876579, 1.0428, 1.20759, 1.53491, 1.86061, 2.50972", \
-            "0.80419, 0.888621, 1.05285, 1.21727, 1.38096, 1.70727, 2.0325, 2.68117", \
-            "1.02478, 1.1234, 1.28946, 1.45029, 1.61195, 1.93626, 2.26069, 2.90837" \
+            "0.358369, 0.448018, 0.619274, 0.786314, 0.951489, 1.27913, 1.60497, 2.2542", \
+            "0.368248, 0.457897, 0.629141, 0.796186, 0.961359, 1.289, 1.61485, 2.26407", \
+            "0.386737, 0.476375, 0.647671, 0.814707, 0.979892, 1.30754, 1.63339, 2.28261", \
+            "0.423546, 0.513172, 0.684471, 0.851559, 1.01675, 1.34443, 1.67033, 2.31956", \
+            "0.495467, 0.584732, 0.755825, 0.922872, 1.08806, 1.41577, 1.74167, 2.39094", \
+            "0.62155, 0.707744, 0.876592, 1.04283, 1.2076, 1.53495, 1.86067, 2.50977", \
+            "0.804152, 0.888558, 1.05288, 1.21726, 1.38097, 1.70726, 2.03252, 2.68118", \
+            "1.02475, 1.1234, 1.28947, 1.4503, 1.61194, 1.93623, 2.26071, 2.90838" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.154736, 0.242862, 0.417465, 0.58873, 0.757617, 1.09178, 1.4253, 2.0915", \
-            "0.154734, 0.242868, 0.417459, 0.588734, 0.757617, 1.09178, 1.4253, 2.0915", \
-            "0.154732, 0.24285, 0.417447, 0.588724, 0.757614, 1.09178, 1.4253, 2.0915", \
-            "0.154697, 0.242797, 0.41743, 0.588711, 0.757604, 1.09177, 1.42529, 2.09149", \
-            "0.154824, 0.242838, 0.417411, 0.588693, 0.757593, 1.09176, 1.42529, 2.09149", \
-            "0.157085, 0.2433, 0.417449, 0.588722, 0.757602, 1.09178, 1.4253, 2.09149", \
-            "0.180343, 0.251732, 0.418877, 0.589092, 0.757717, 1.09177, 1.42528, 2.09148", \
-            "0.236169, 0.29164, 0.430348, 0.591938, 0.758586, 1.09221, 1.42553, 2.09158" \
+            "0.154691, 0.242825, 0.417408, 0.588736, 0.757631, 1.09179, 1.42531, 2.0915", \
+            "0.154683, 0.242807, 0.417397, 0.588735, 0.757636, 1.0918, 1.42532, 2.0915", \
+            "0.15467, 0.242841, 0.417409, 0.588708, 0.757626, 1.0918, 1.42531, 2.09151", \
+            "0.154609, 0.242781, 0.417396, 0.588702, 0.757609, 1.09177, 1.42531, 2.0915", \
+            "0.154854, 0.242829, 0.417411, 0.588709, 0.757609, 1.09176, 1.42529, 2.0915", \
+            "0.157248, 0.243381, 0.417424, 0.588699, 0.757606, 1.09176, 1.42529, 2.09149", \
+            "0.180357, 0.25175, 0.418947, 0.589131, 0.757717, 1.09176, 1.42529, 2.09148", \
+            "0.23612, 0.291674, 0.430369, 0.592009, 0.758584, 1.0922, 1.42555, 2.0916" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.338861, 0.406686, 0.534093, 0.65789, 0.780361, 1.02347, 1.26528, 1.74697", \
-            "0.348436, 0.416263, 0.543684, 0.667478, 0.789955, 1.03306, 1.27486, 1.75656", \
-            "0.36633, 0.434173, 0.56161, 0.685419, 0.807901, 1.05102, 1.29283, 1.77453", \
-            "0.402452, 0.470302, 0.597801, 0.721648, 0.844154, 1.08731, 1.32915, 1.81087", \
-            "0.473402, 0.541237, 0.668715, 0.792629, 0.915157, 1.15841, 1.40027, 1.88207", \
-            "0.597895, 0.66458, 0.7908, 0.914028, 1.03622, 1.27913, 1.52086, 2.00252", \
-            "0.766807, 0.83818, 0.965066, 1.08723, 1.20852, 1.4502, 1.69133, 2.17243", \
-            "0.961955, 1.04428, 1.18253, 1.30627, 1.42674, 1.66658, 1.90666, 2.38691" \
+            "0.338994, 0.406744, 0.534115, 0.657939, 0.780411, 1.02352, 1.26531, 1.74701", \
+            "0.348528, 0.416275, 0.543694, 0.6675, 0.789981, 1.03308, 1.27487, 1.75657", \
+            "0.366503, 0.434282, 0.561669, 0.685509, 0.807986, 1.05111, 1.29291, 1.77461", \
+            "0.402386, 0.470316, 0.597799, 0.721623, 0.844146, 1.08729, 1.32913, 1.81087", \
+            "0.473324, 0.541231, 0.668751, 0.79262, 0.915204, 1.15841, 1.40031, 1.8821", \
+            "0.597876, 0.664578, 0.79079, 0.914031, 1.03623, 1.27913, 1.52086, 2.00253", \
+            "0.766827, 0.838201, 0.965108, 1.08724, 1.20855, 1.45021, 1.69135, 2.17246", \
+            "0.961791, 1.04424, 1.18247, 1.3063, 1.42675, 1.66658, 1.90669, 2.38691" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.130684, 0.194927, 0.328225, 0.462477, 0.596053, 0.860842, 1.12396, 1.65004", \
-            "0.130681, 0.194931, 0.32822, 0.462476, 0.59605, 0.860841, 1.12395, 1.65004", \
-            "0.130671, 0.194922, 0.328214, 0.462475, 0.59605, 0.860841, 1.12396, 1.65004", \
-            "0.13064, 0.194895, 0.328199, 0.462458, 0.59604, 0.860836, 1.12395, 1.65004", \
-            "0.131133, 0.195123, 0.328239, 0.462436, 0.59606, 0.860813, 1.12394, 1.65003", \
-            "0.137529, 0.198219, 0.32911, 0.462754, 0.596131, 0.860836, 1.12394, 1.65003", \
-            "0.167642, 0.21843, 0.337433, 0.466096, 0.597593, 0.861107, 1.12397, 1.65001", \
-            "0.210552, 0.261093, 0.364464, 0.480395, 0.604804, 0.863491, 1.12505, 1.65045" \
+            "0.130585, 0.194827, 0.328194, 0.462475, 0.596069, 0.860848, 1.12396, 1.65003", \
+            "0.130559, 0.194795, 0.328186, 0.462456, 0.596062, 0.860852, 1.12396, 1.65003", \
+            "0.130578, 0.19482, 0.328188, 0.462472, 0.59607, 0.860848, 1.12397, 1.65003", \
+            "0.130631, 0.194869, 0.328176, 0.462424, 0.596018, 0.860843, 1.12395, 1.65003", \
+            "0.131151, 0.195151, 0.328249, 0.462459, 0.596023, 0.860836, 1.12395, 1.65003", \
+            "0.137593, 0.198223, 0.329128, 0.462719, 0.59614, 0.860857, 1.12395, 1.65002", \
+            "0.167647, 0.218471, 0.337387, 0.466108, 0.597587, 0.861113, 1.12399, 1.65001", \
+            "0.210626, 0.261042, 0.364433, 0.480409, 0.604877, 0.86357, 1.12509, 1.65047" \
           );
         }
       }
@@ -463,28 +463,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0182655, 0.0162134, 0.0119568, 0.00764534, 0.00331575, -0.00536397, -0.0140555, -0.0314509", \
-            "0.0182512, 0.0161986, 0.0119407, 0.00762824, 0.00329844, -0.00538204, -0.0140737, -0.0314692", \
-            "0.0182223, 0.0161747, 0.0119195, 0.00760795, 0.00327825, -0.00540157, -0.0140932, -0.0314887", \
-            "0.0181177, 0.0160924, 0.0118554, 0.00755126, 0.00322605, -0.00544984, -0.0141394, -0.0315324", \
-            "0.017755, 0.0157935, 0.0116158, 0.00733956, 0.00302979, -0.00562838, -0.0143083, -0.031692", \
-            "0.0171666, 0.0152952, 0.0112234, 0.00700195, 0.00272556, -0.00589471, -0.0145539, -0.0319147", \
-            "0.0169539, 0.0151044, 0.0111035, 0.00693274, 0.00269118, -0.0058867, -0.0145207, -0.0318538", \
-            "0.0179573, 0.0159513, 0.011869, 0.00768921, 0.00345256, -0.00510966, -0.0137306, -0.0310457" \
+            "0.0182678, 0.0162168, 0.0119602, 0.0076493, 0.00332174, -0.0053567, -0.0140853, -0.0313435", \
+            "0.0182537, 0.0162008, 0.0119426, 0.00763177, 0.00330407, -0.00536879, -0.0141138, -0.0313", \
+            "0.0182221, 0.0161746, 0.0119191, 0.00760843, 0.00328061, -0.00539428, -0.0140591, -0.0313253", \
+            "0.0181174, 0.0160922, 0.0118543, 0.00755078, 0.00322693, -0.00541855, -0.0140773, -0.0316511", \
+            "0.0177585, 0.015797, 0.0116209, 0.00734398, 0.00303566, -0.00566677, -0.0143713, -0.0317748", \
+            "0.0171726, 0.0153021, 0.0112294, 0.00700866, 0.0027316, -0.00589793, -0.0145632, -0.0319212", \
+            "0.0169538, 0.0151058, 0.011104, 0.00693496, 0.00269343, -0.00587848, -0.0145232, -0.031859", \
+            "0.0179575, 0.015952, 0.0118702, 0.00769065, 0.00345338, -0.00510499, -0.0137317, -0.0310487" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0185981, 0.0168855, 0.013241, 0.00951383, 0.00575983, -0.00178097, -0.00933874, -0.0244738", \
-            "0.018546, 0.0168333, 0.013188, 0.00946058, 0.00570593, -0.00183444, -0.0093928, -0.0245285", \
-            "0.0184518, 0.0167439, 0.0131019, 0.00937559, 0.0056217, -0.00191851, -0.00947676, -0.0246112", \
-            "0.0182514, 0.0165639, 0.0129398, 0.00922117, 0.00547105, -0.00206419, -0.0096199, -0.0247524", \
-            "0.0177398, 0.0161131, 0.0125477, 0.0088575, 0.00512424, -0.00239297, -0.00993912, -0.0250615", \
-            "0.0167858, 0.0152462, 0.0117904, 0.00815923, 0.00446247, -0.00301365, -0.0105359, -0.0256334", \
-            "0.0158555, 0.0143307, 0.0109504, 0.00737623, 0.00371824, -0.0037082, -0.0112015, -0.0262659", \
-            "0.0155289, 0.0138544, 0.010405, 0.00683265, 0.0031881, -0.00421068, -0.0116836, -0.0267212" \
+            "0.0185975, 0.0168838, 0.0132376, 0.00951398, 0.00576161, -0.00176935, -0.00937077, -0.0244901", \
+            "0.0185457, 0.016832, 0.0131872, 0.00946086, 0.00570645, -0.00182895, -0.00942645, -0.0244069", \
+            "0.0184523, 0.0167444, 0.0131024, 0.00937662, 0.00562321, -0.00192019, -0.00946375, -0.0245072", \
+            "0.0182513, 0.0165642, 0.0129392, 0.00922118, 0.00547201, -0.00203557, -0.00956326, -0.024765", \
+            "0.0177374, 0.0161115, 0.0125467, 0.0088567, 0.00512449, -0.00241165, -0.00996856, -0.025129", \
+            "0.0167901, 0.0152499, 0.0117936, 0.00816337, 0.00446553, -0.00302191, -0.0105515, -0.0256488", \
+            "0.0158559, 0.0143319, 0.0109494, 0.00737587, 0.00371873, -0.00370388, -0.0112064, -0.0262772", \
+            "0.0155288, 0.0138554, 0.0104065, 0.00683334, 0.00318802, -0.00420909, -0.0116853, -0.0267233" \
           );
         }
       }

@@ -103,11 +103,11 @@ library (vireo_link_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0033664;
-      rise_capacitance : 0.00340993;
-      rise_capacitance_range (0.00305602, 0.0037931);
-      fall_capacitance : 0.00332287;
-      fall_capacitance_range (0.00304823, 0.00378138);
+      capacitance : 0.00336611;
+      rise_capacitance : 0.00341257;
+      rise_capacitance_range (0.00305948, 0.00379372);
+      fall_capacitance : 0.00331965;
+      fall_capacitance_range (0.00304008, 0.00377765);
     }
     pin (Y) {
       direction : output;
@@ -124,56 +124,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0218345, 0.0263346, 0.0336248, 0.0478205, 0.0756972, 0.158548, 0.351324, 0.846757", \
-            "0.0304508, 0.0352997, 0.0424773, 0.0566731, 0.0846577, 0.167683, 0.360567, 0.856035", \
-            "0.0410047, 0.0485966, 0.0585948, 0.0737556, 0.101693, 0.184838, 0.377859, 0.873414", \
-            "0.0543026, 0.0656759, 0.0807788, 0.103599, 0.136337, 0.219431, 0.41255, 0.90822", \
-            "0.0703254, 0.0867971, 0.109079, 0.143333, 0.192744, 0.289135, 0.482195, 0.977914", \
-            "0.0888605, 0.112002, 0.14372, 0.193558, 0.267264, 0.411193, 0.622087, 1.11763", \
-            "0.10864, 0.140359, 0.184311, 0.254613, 0.361097, 0.575644, 0.881925, 1.39784", \
-            "0.125106, 0.167554, 0.227059, 0.323108, 0.470977, 0.778068, 1.23101, 1.92705" \
+            "0.0218365, 0.0263335, 0.0336228, 0.0478197, 0.075697, 0.158546, 0.351324, 0.846756", \
+            "0.0304478, 0.0352965, 0.0424766, 0.0566697, 0.0846551, 0.167679, 0.360564, 0.856053", \
+            "0.0410091, 0.0486001, 0.0585984, 0.0737538, 0.101699, 0.184842, 0.377862, 0.873438", \
+            "0.0543018, 0.0656743, 0.0807775, 0.103595, 0.136336, 0.21943, 0.412551, 0.908236", \
+            "0.0703253, 0.0867897, 0.109083, 0.143338, 0.192742, 0.289135, 0.482198, 0.97793", \
+            "0.0888754, 0.112006, 0.14372, 0.193554, 0.267274, 0.411205, 0.622089, 1.11764", \
+            "0.108582, 0.140335, 0.18433, 0.254614, 0.361099, 0.57565, 0.881934, 1.39785", \
+            "0.125095, 0.167592, 0.227048, 0.323123, 0.47103, 0.778041, 1.23105, 1.92708" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0134055, 0.0193852, 0.0293762, 0.0493542, 0.0893143, 0.209195, 0.488936, 1.20827", \
-            "0.0174197, 0.0217005, 0.0301505, 0.0493582, 0.0893153, 0.2092, 0.488935, 1.20827", \
-            "0.0272681, 0.0319279, 0.0381488, 0.0533119, 0.0896262, 0.209204, 0.488932, 1.20826", \
-            "0.0419261, 0.0488404, 0.0579211, 0.0719981, 0.100334, 0.209367, 0.488943, 1.20826", \
-            "0.0639459, 0.0744766, 0.0883062, 0.109121, 0.139487, 0.226739, 0.48894, 1.20826", \
-            "0.0978713, 0.113316, 0.133922, 0.16567, 0.210743, 0.299664, 0.514582, 1.20828", \
-            "0.15237, 0.174241, 0.204106, 0.250725, 0.319023, 0.450892, 0.64676, 1.23552", \
-            "0.241012, 0.270325, 0.3121, 0.377862, 0.476798, 0.673594, 0.95037, 1.44589" \
+            "0.0134004, 0.0193872, 0.0293717, 0.0493521, 0.0893122, 0.209195, 0.488936, 1.20827", \
+            "0.0174064, 0.0216948, 0.0301519, 0.0493561, 0.0893132, 0.209199, 0.488935, 1.20827", \
+            "0.02727, 0.0319239, 0.0381529, 0.0533078, 0.0896195, 0.209203, 0.488931, 1.20826", \
+            "0.041903, 0.0488207, 0.0579051, 0.071996, 0.100308, 0.209374, 0.488941, 1.20826", \
+            "0.0639853, 0.0744475, 0.0882929, 0.109104, 0.139477, 0.226746, 0.488946, 1.20826", \
+            "0.0979251, 0.113215, 0.133995, 0.165584, 0.210743, 0.299697, 0.514579, 1.20827", \
+            "0.152333, 0.174227, 0.204064, 0.250714, 0.319071, 0.450886, 0.646754, 1.23551", \
+            "0.241002, 0.27027, 0.312008, 0.377982, 0.476772, 0.673356, 0.950263, 1.44588" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0200537, 0.0236905, 0.0295201, 0.0408167, 0.062982, 0.128898, 0.282329, 0.676681", \
-            "0.0286496, 0.0330199, 0.0388495, 0.0501966, 0.0724758, 0.138529, 0.292036, 0.686425", \
-            "0.0395965, 0.0462672, 0.0550244, 0.068157, 0.0904331, 0.156601, 0.310204, 0.704649", \
-            "0.0541798, 0.0643241, 0.0776908, 0.0978098, 0.126463, 0.192953, 0.346615, 0.741123", \
-            "0.07309, 0.0881106, 0.108231, 0.138827, 0.182527, 0.266236, 0.419699, 0.814171", \
-            "0.0973199, 0.118916, 0.14824, 0.19367, 0.259887, 0.387289, 0.566658, 0.960623", \
-            "0.128188, 0.158406, 0.199925, 0.265518, 0.363129, 0.555898, 0.826463, 1.25468", \
-            "0.165794, 0.206759, 0.263854, 0.355092, 0.493514, 0.77489, 1.18047, 1.79339" \
+            "0.0200553, 0.0236897, 0.0295214, 0.0408173, 0.0629819, 0.128898, 0.282329, 0.676681", \
+            "0.028652, 0.033023, 0.0388483, 0.0501965, 0.072477, 0.138531, 0.292038, 0.686427", \
+            "0.0395958, 0.0462671, 0.0550241, 0.0681583, 0.0904358, 0.156603, 0.310206, 0.704651", \
+            "0.0541825, 0.0643282, 0.0776922, 0.0978118, 0.126465, 0.192956, 0.346621, 0.741128", \
+            "0.0730918, 0.0881086, 0.108235, 0.138815, 0.182528, 0.266237, 0.419704, 0.814177", \
+            "0.0973396, 0.118949, 0.148244, 0.193672, 0.259902, 0.387283, 0.566665, 0.960635", \
+            "0.128247, 0.158436, 0.199992, 0.265484, 0.36314, 0.55594, 0.826488, 1.25469", \
+            "0.165839, 0.206801, 0.263861, 0.355161, 0.49361, 0.774906, 1.18048, 1.79341" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.00986606, 0.0142961, 0.021721, 0.0365567, 0.0662343, 0.155269, 0.363034, 0.897284", \
-            "0.0139798, 0.0168656, 0.0228045, 0.0365615, 0.0662374, 0.155271, 0.363033, 0.897283", \
-            "0.0226136, 0.0262401, 0.0310938, 0.0412982, 0.067067, 0.155278, 0.36303, 0.897281", \
-            "0.0364314, 0.0418892, 0.0490521, 0.0600303, 0.0791447, 0.156249, 0.363042, 0.897279", \
-            "0.0577661, 0.0664648, 0.0776616, 0.0941188, 0.117645, 0.177021, 0.363573, 0.897278", \
-            "0.0915734, 0.104726, 0.122035, 0.147791, 0.183821, 0.252526, 0.397166, 0.897302", \
-            "0.146377, 0.165839, 0.191828, 0.231365, 0.287382, 0.391937, 0.539017, 0.939729", \
-            "0.235208, 0.262734, 0.300301, 0.358161, 0.442664, 0.603109, 0.821321, 1.17187" \
+            "0.00986662, 0.0143026, 0.0217179, 0.0365552, 0.0662329, 0.155269, 0.363035, 0.897284", \
+            "0.0139727, 0.0168688, 0.0228102, 0.0365603, 0.066236, 0.155272, 0.363033, 0.897283", \
+            "0.0226126, 0.0262391, 0.03109, 0.0412964, 0.0670686, 0.155278, 0.363031, 0.897282", \
+            "0.0364117, 0.0418616, 0.0490549, 0.0600117, 0.079133, 0.156257, 0.363039, 0.897279", \
+            "0.0578036, 0.066493, 0.0776727, 0.0941057, 0.117661, 0.177035, 0.363568, 0.897271", \
+            "0.0915115, 0.104729, 0.122035, 0.147794, 0.183776, 0.252516, 0.397141, 0.897286", \
+            "0.146204, 0.165706, 0.191784, 0.231219, 0.287371, 0.391869, 0.539034, 0.939733", \
+            "0.23505, 0.262525, 0.300231, 0.358139, 0.442441, 0.60303, 0.821318, 1.1718" \
           );
         }
       }
@@ -184,28 +184,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.00208706, 0.00219348, 0.00230919, 0.00243008, 0.00252723, 0.00260492, 0.00264058, 0.00265664", \
-            "0.0019802, 0.00205098, 0.00214705, 0.00227761, 0.00241247, 0.00254414, 0.00261191, 0.00264118", \
-            "0.00198075, 0.0020076, 0.00205766, 0.00215008, 0.00228118, 0.00245477, 0.00256471, 0.00262043", \
-            "0.00214155, 0.0021229, 0.00211454, 0.00213036, 0.00219617, 0.00235069, 0.002495, 0.00258691", \
-            "0.00262086, 0.00254153, 0.00245832, 0.00237097, 0.0023078, 0.0023243, 0.00243149, 0.00254363", \
-            "0.00378223, 0.00361329, 0.00341583, 0.00317026, 0.00290921, 0.0026254, 0.00251567, 0.00254202", \
-            "0.00637633, 0.00608077, 0.00571225, 0.00521264, 0.00461927, 0.00380676, 0.00317045, 0.00280685", \
-            "0.0116517, 0.0112138, 0.0106297, 0.00977013, 0.00865206, 0.00694678, 0.00532788, 0.00398947" \
+            "0.0020865, 0.00219288, 0.00230846, 0.00242929, 0.00252645, 0.00260416, 0.00263958, 0.00265524", \
+            "0.00198062, 0.00205091, 0.00214673, 0.00227724, 0.00241186, 0.00254333, 0.00261039, 0.00264279", \
+            "0.00198106, 0.00200884, 0.00205882, 0.00215061, 0.00228162, 0.00245491, 0.00256466, 0.00262187", \
+            "0.00214117, 0.00212262, 0.00211494, 0.00213223, 0.002197, 0.00235075, 0.0024949, 0.00258721", \
+            "0.00262042, 0.0025411, 0.0024579, 0.00237097, 0.0023103, 0.0023253, 0.00243209, 0.00254426", \
+            "0.0037816, 0.00361239, 0.00341516, 0.00316964, 0.00290868, 0.00262735, 0.00251722, 0.00254342", \
+            "0.00637329, 0.00608052, 0.00571209, 0.00521173, 0.00461848, 0.0038064, 0.00317356, 0.00280982", \
+            "0.0116511, 0.0112136, 0.0106292, 0.00976889, 0.00865096, 0.0069456, 0.00532844, 0.00399402" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0020867, 0.00220846, 0.00233009, 0.00244605, 0.00253183, 0.00259656, 0.00262491, 0.00263785", \
-            "0.00193297, 0.00202913, 0.00214915, 0.00229487, 0.002428, 0.00254499, 0.00260134, 0.00262797", \
-            "0.00189514, 0.00194095, 0.00201619, 0.00214325, 0.00229593, 0.00246675, 0.00256274, 0.00261093", \
-            "0.00202377, 0.00201705, 0.00202772, 0.0020735, 0.00218095, 0.00236511, 0.00250291, 0.00258287", \
-            "0.0024765, 0.00240304, 0.0023301, 0.00226374, 0.0022364, 0.00231341, 0.00244404, 0.00254826", \
-            "0.00361253, 0.00344469, 0.00324867, 0.00301177, 0.00277272, 0.00254863, 0.00250338, 0.00255061", \
-            "0.00618771, 0.00589216, 0.00551081, 0.00500432, 0.00440887, 0.00363382, 0.00307766, 0.00279203", \
-            "0.0114462, 0.011009, 0.0103953, 0.00951164, 0.00836591, 0.00664416, 0.00508694, 0.00387291" \
+            "0.00208685, 0.00220864, 0.00233027, 0.00244613, 0.00253194, 0.00259663, 0.00262514, 0.00263811", \
+            "0.00193337, 0.00202949, 0.00214941, 0.00229503, 0.00242809, 0.00254502, 0.00260164, 0.00262726", \
+            "0.00189507, 0.0019421, 0.00201874, 0.00214402, 0.00229633, 0.00246686, 0.00256196, 0.00260992", \
+            "0.002023, 0.00201642, 0.00202739, 0.00207667, 0.0021822, 0.00236547, 0.00250338, 0.00258188", \
+            "0.00247571, 0.0024025, 0.00232974, 0.00226332, 0.00223944, 0.00231476, 0.00244487, 0.00254837", \
+            "0.00361438, 0.00344488, 0.003249, 0.00301138, 0.00277243, 0.00255164, 0.00250652, 0.00255251", \
+            "0.00618739, 0.00588864, 0.00551225, 0.00500246, 0.00440861, 0.00363317, 0.00308192, 0.0027952", \
+            "0.0114512, 0.0110015, 0.0104002, 0.00951462, 0.00836478, 0.00664332, 0.00508676, 0.0038782" \
           );
         }
       }
@@ -256,56 +256,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.310543, 0.313331, 0.317355, 0.324195, 0.336001, 0.368222, 0.441198, 0.627594", \
-            "0.312862, 0.315648, 0.319673, 0.326515, 0.33832, 0.370542, 0.443513, 0.629909", \
-            "0.319331, 0.322119, 0.326143, 0.332986, 0.344791, 0.377014, 0.449983, 0.636379", \
-            "0.337742, 0.340529, 0.344555, 0.351398, 0.363204, 0.395427, 0.468394, 0.654791", \
-            "0.384551, 0.387353, 0.391396, 0.398257, 0.410074, 0.442293, 0.515259, 0.70166", \
-            "0.466232, 0.46923, 0.473516, 0.480666, 0.492699, 0.524962, 0.597882, 0.784282", \
-            "0.566338, 0.569769, 0.574623, 0.58255, 0.595304, 0.627874, 0.7007, 0.88698", \
-            "0.685236, 0.689224, 0.694927, 0.704135, 0.71837, 0.751935, 0.824666, 1.01068" \
+            "0.310464, 0.313253, 0.317277, 0.324118, 0.335924, 0.368147, 0.441118, 0.627514", \
+            "0.312813, 0.315602, 0.319626, 0.326467, 0.33828, 0.370502, 0.443474, 0.62987", \
+            "0.319276, 0.322063, 0.326089, 0.33293, 0.344736, 0.376959, 0.449929, 0.636324", \
+            "0.337683, 0.340471, 0.344496, 0.351339, 0.363144, 0.395368, 0.468338, 0.654734", \
+            "0.384521, 0.387326, 0.391367, 0.398228, 0.410043, 0.442265, 0.515231, 0.701633", \
+            "0.466203, 0.469201, 0.473485, 0.480634, 0.492665, 0.52493, 0.597854, 0.784252", \
+            "0.566318, 0.569748, 0.57461, 0.582533, 0.595286, 0.627857, 0.700689, 0.886966", \
+            "0.685201, 0.68921, 0.694918, 0.704123, 0.718361, 0.751924, 0.82466, 1.01068" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0187511, 0.0206197, 0.0236566, 0.0298526, 0.0430325, 0.0859943, 0.190384, 0.460799", \
-            "0.0188083, 0.0206617, 0.0237084, 0.029884, 0.0430615, 0.0859876, 0.190377, 0.460794", \
-            "0.0187951, 0.0206415, 0.0236895, 0.0298871, 0.0430667, 0.0859886, 0.190373, 0.460795", \
-            "0.018814, 0.0206732, 0.0237175, 0.029885, 0.0430678, 0.0859912, 0.190375, 0.460794", \
-            "0.0189994, 0.0208433, 0.0238792, 0.0300233, 0.0431514, 0.0860243, 0.190383, 0.460796", \
-            "0.0211486, 0.0229848, 0.0258997, 0.0317426, 0.0443597, 0.0864808, 0.19048, 0.460802", \
-            "0.0256682, 0.0275266, 0.0304349, 0.0359643, 0.0476009, 0.0879031, 0.190859, 0.460839", \
-            "0.0321734, 0.0342751, 0.037389, 0.0429091, 0.0535881, 0.0910408, 0.191781, 0.461027" \
+            "0.0188037, 0.0206522, 0.023684, 0.029877, 0.0430619, 0.0860061, 0.190378, 0.460796", \
+            "0.0188018, 0.0206559, 0.0236795, 0.0298753, 0.0430612, 0.086006, 0.190378, 0.460796", \
+            "0.0187977, 0.0206387, 0.0236902, 0.0298733, 0.0430569, 0.0860093, 0.190378, 0.460795", \
+            "0.0187996, 0.0206621, 0.0236938, 0.0298765, 0.0430655, 0.0860103, 0.190379, 0.460796", \
+            "0.0189849, 0.0208427, 0.0238502, 0.0300103, 0.043153, 0.0860412, 0.190385, 0.460796", \
+            "0.0211493, 0.022965, 0.0258634, 0.0317401, 0.0443596, 0.0865135, 0.19049, 0.460804", \
+            "0.025655, 0.0275286, 0.0304195, 0.03595, 0.0475851, 0.0879385, 0.190885, 0.460843", \
+            "0.0321523, 0.0342627, 0.0373429, 0.0428904, 0.0535935, 0.0910417, 0.191817, 0.461036" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.31091, 0.313574, 0.317421, 0.32388, 0.334565, 0.361223, 0.417807, 0.560412", \
-            "0.31274, 0.315408, 0.319256, 0.325716, 0.336402, 0.363061, 0.419646, 0.56225", \
-            "0.318205, 0.320871, 0.324719, 0.33118, 0.341867, 0.368526, 0.42511, 0.567714", \
-            "0.335029, 0.337697, 0.341545, 0.348006, 0.358692, 0.385353, 0.441937, 0.584541", \
-            "0.380523, 0.383193, 0.387051, 0.393527, 0.404225, 0.4309, 0.487493, 0.630102", \
-            "0.461192, 0.463997, 0.468022, 0.474717, 0.485656, 0.51259, 0.569267, 0.711881", \
-            "0.561722, 0.56487, 0.569344, 0.576655, 0.588305, 0.616028, 0.673013, 0.815537", \
-            "0.683183, 0.686806, 0.691976, 0.700343, 0.713281, 0.742476, 0.800146, 0.942606" \
+            "0.310867, 0.313532, 0.31738, 0.323842, 0.334528, 0.361187, 0.417771, 0.560376", \
+            "0.31269, 0.315358, 0.319204, 0.325666, 0.336361, 0.363021, 0.419604, 0.562209", \
+            "0.31816, 0.320826, 0.324673, 0.331136, 0.341821, 0.36848, 0.425064, 0.56767", \
+            "0.33497, 0.337637, 0.341484, 0.347947, 0.358633, 0.385294, 0.441878, 0.584483", \
+            "0.380509, 0.38318, 0.38704, 0.393514, 0.404212, 0.430887, 0.487479, 0.630089", \
+            "0.461099, 0.463908, 0.467938, 0.474635, 0.485575, 0.51251, 0.569188, 0.711801", \
+            "0.561609, 0.564765, 0.569244, 0.576562, 0.588208, 0.615931, 0.672917, 0.815441", \
+            "0.683049, 0.68668, 0.691867, 0.700234, 0.713165, 0.742366, 0.800036, 0.942498" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0180518, 0.0196913, 0.022274, 0.0272196, 0.036918, 0.066633, 0.139283, 0.330536", \
-            "0.0180841, 0.0197149, 0.0222908, 0.0272291, 0.0369371, 0.066644, 0.139277, 0.330532", \
-            "0.0180633, 0.0197084, 0.022312, 0.0272535, 0.0369383, 0.0666476, 0.139278, 0.330532", \
-            "0.0180858, 0.0197106, 0.022319, 0.0272612, 0.0369521, 0.0666565, 0.139274, 0.330532", \
-            "0.0182293, 0.0198635, 0.0224393, 0.0273738, 0.0370258, 0.0666903, 0.139288, 0.330534", \
-            "0.0201073, 0.0216696, 0.0241904, 0.0289516, 0.0383189, 0.0674195, 0.139514, 0.330552", \
-            "0.0243482, 0.0259354, 0.0283536, 0.032881, 0.0417485, 0.069671, 0.140414, 0.330649", \
-            "0.0307303, 0.0324417, 0.0349488, 0.039433, 0.0477684, 0.0740002, 0.142585, 0.331194" \
+            "0.0180607, 0.0197094, 0.0223027, 0.027232, 0.0369285, 0.0666446, 0.139276, 0.330533", \
+            "0.0180773, 0.0197045, 0.0222903, 0.0272429, 0.0369366, 0.0666347, 0.139279, 0.330534", \
+            "0.0180844, 0.0197171, 0.0222898, 0.0272488, 0.036935, 0.0666394, 0.139279, 0.330534", \
+            "0.0180788, 0.0197039, 0.0223014, 0.0272441, 0.03694, 0.0666358, 0.139279, 0.330534", \
+            "0.0182202, 0.0198573, 0.0224302, 0.0273547, 0.0370237, 0.0666879, 0.139291, 0.330534", \
+            "0.0200771, 0.0216589, 0.0241513, 0.0289166, 0.0383033, 0.067427, 0.139517, 0.330554", \
+            "0.0243537, 0.0259178, 0.028351, 0.032878, 0.0417446, 0.0696719, 0.14044, 0.330652", \
+            "0.0307525, 0.0324561, 0.0349599, 0.0394396, 0.0477856, 0.0739899, 0.142609, 0.331208" \
           );
         }
       }
@@ -316,28 +316,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0228575, 0.0229139, 0.0230081, 0.0231779, 0.0234425, 0.0239111, 0.0243257, 0.0245861", \
-            "0.0227902, 0.0228466, 0.0229408, 0.0231112, 0.02338, 0.023842, 0.0242572, 0.0245176", \
-            "0.0227167, 0.0227731, 0.0228673, 0.0230377, 0.0233059, 0.0237679, 0.0241831, 0.0244442", \
-            "0.0227091, 0.0227649, 0.0228591, 0.0230295, 0.0232971, 0.0237585, 0.0241731, 0.0244347", \
-            "0.023055, 0.023109, 0.0231996, 0.0233652, 0.0236268, 0.0240822, 0.0244986, 0.0247686", \
-            "0.0243875, 0.0244193, 0.0244811, 0.0246071, 0.0248249, 0.0252413, 0.0256733, 0.0259901", \
-            "0.0279736, 0.0279682, 0.0279874, 0.0280558, 0.0282094, 0.0285586, 0.028987, 0.0293531", \
-            "0.0357838, 0.0357274, 0.035689, 0.0356854, 0.0357586, 0.0360184, 0.0364042, 0.0368026" \
+            "0.0228568, 0.0229132, 0.0230074, 0.0231783, 0.0234473, 0.0239137, 0.0243233, 0.0245833", \
+            "0.0227894, 0.0228459, 0.0229402, 0.0231113, 0.0233805, 0.0238458, 0.0242554, 0.0245159", \
+            "0.0227159, 0.0227727, 0.0228667, 0.0230376, 0.023307, 0.0237724, 0.0241814, 0.0244419", \
+            "0.0227074, 0.0227638, 0.0228577, 0.0230287, 0.0232975, 0.0237635, 0.0241719, 0.0244348", \
+            "0.023055, 0.0231091, 0.0231994, 0.0233654, 0.0236278, 0.0240878, 0.0244986, 0.0247681", \
+            "0.0243877, 0.0244191, 0.0244816, 0.024608, 0.0248272, 0.0252488, 0.0256745, 0.0259819", \
+            "0.0279757, 0.0279704, 0.0279886, 0.0280579, 0.0282123, 0.0285679, 0.0289901, 0.0293406", \
+            "0.0357804, 0.0357259, 0.0356901, 0.0356875, 0.0357608, 0.0360222, 0.0364072, 0.0367907" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0225666, 0.0226398, 0.0227646, 0.0229908, 0.0233322, 0.0238494, 0.0242298, 0.024441", \
-            "0.0225794, 0.0226532, 0.0227786, 0.023006, 0.0233468, 0.0238664, 0.0242432, 0.0244557", \
-            "0.022651, 0.0227254, 0.0228502, 0.0230782, 0.023419, 0.0239386, 0.0243154, 0.0245278", \
-            "0.022928, 0.0230012, 0.0231272, 0.023354, 0.0236948, 0.0242144, 0.02459, 0.0248036", \
-            "0.0238798, 0.02395, 0.0240712, 0.024292, 0.0246268, 0.0251428, 0.0255268, 0.0257476", \
-            "0.0264985, 0.0265417, 0.0266281, 0.0268021, 0.0270895, 0.0275923, 0.0280159, 0.0282859", \
-            "0.0327493, 0.0327463, 0.0327775, 0.0328813, 0.0330991, 0.0335534, 0.034007, 0.0343358", \
-            "0.045668, 0.0456032, 0.0455612, 0.0455756, 0.045698, 0.0460622, 0.0465116, 0.0468914" \
+            "0.0225655, 0.0226394, 0.0227649, 0.0229922, 0.0233341, 0.0238542, 0.02423, 0.0244427", \
+            "0.0225802, 0.0226539, 0.0227797, 0.0230073, 0.0233497, 0.0238688, 0.0242434, 0.0244573", \
+            "0.0226522, 0.022727, 0.0228524, 0.0230794, 0.0234213, 0.0239404, 0.0243156, 0.0245289", \
+            "0.0229279, 0.0230016, 0.023127, 0.0233539, 0.023696, 0.0242155, 0.0245902, 0.0248053", \
+            "0.0238826, 0.0239529, 0.0240741, 0.0242952, 0.0246298, 0.0251481, 0.0255306, 0.0257528", \
+            "0.0265011, 0.0265434, 0.0266299, 0.0268047, 0.0270913, 0.0275952, 0.0280197, 0.028281", \
+            "0.0327448, 0.0327427, 0.032774, 0.032878, 0.0330967, 0.0335497, 0.0340047, 0.0343212", \
+            "0.045655, 0.0455893, 0.0455624, 0.0455722, 0.0456968, 0.0460622, 0.0465094, 0.0468763" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (vireo_link_typ_1p20V_25C) {
     cell_leakage_power : 2.20684e+07;
     leakage_power () {
       when : "!A";
-      value : 293.546;
+      value : 293.548;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -383,11 +383,11 @@ library (vireo_link_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00281737;
-      rise_capacitance : 0.00285168;
-      rise_capacitance_range (0.00276598, 0.00298125);
-      fall_capacitance : 0.00278305;
-      fall_capacitance_range (0.00270232, 0.00290293);
+      capacitance : 0.00281451;
+      rise_capacitance : 0.00285241;
+      rise_capacitance_range (0.00276618, 0.00298138);
+      fall_capacitance : 0.0027766;
+      fall_capacitance_range (0.00269328, 0.00290292);
     }
     pin (Y) {
       direction : output;
@@ -403,56 +403,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.20635, 0.251403, 0.337304, 0.4211, 0.503989, 0.668433, 0.831973, 1.15779", \
-            "0.215892, 0.260987, 0.346893, 0.430705, 0.51359, 0.678032, 0.841574, 1.1674", \
-            "0.233793, 0.27889, 0.364838, 0.448667, 0.531567, 0.696029, 0.859581, 1.18541", \
-            "0.26892, 0.313956, 0.399928, 0.483811, 0.566747, 0.731249, 0.894824, 1.22069", \
-            "0.332501, 0.376603, 0.461803, 0.545422, 0.628242, 0.792652, 0.956194, 1.28203", \
-            "0.425962, 0.469796, 0.553388, 0.636118, 0.718462, 0.882432, 1.04578, 1.37145", \
-            "0.543465, 0.594071, 0.679436, 0.760893, 0.842296, 1.00534, 1.16836, 1.4936", \
-            "0.687261, 0.741022, 0.837987, 0.922531, 1.00343, 1.16473, 1.32668, 1.6511" \
+            "0.20636, 0.251406, 0.337313, 0.42112, 0.504011, 0.66845, 0.831984, 1.1578", \
+            "0.215945, 0.260974, 0.346902, 0.430707, 0.5136, 0.678044, 0.841583, 1.1674", \
+            "0.233782, 0.278857, 0.364814, 0.44864, 0.531539, 0.696004, 0.859556, 1.18539", \
+            "0.268947, 0.313952, 0.399947, 0.483811, 0.566744, 0.731248, 0.894822, 1.2207", \
+            "0.332502, 0.3766, 0.461814, 0.545412, 0.628245, 0.792659, 0.956201, 1.28204", \
+            "0.425946, 0.469788, 0.553405, 0.636116, 0.718443, 0.882435, 1.04578, 1.37145", \
+            "0.543473, 0.594092, 0.679401, 0.760887, 0.842303, 1.00535, 1.16838, 1.49362", \
+            "0.687234, 0.740865, 0.837903, 0.922441, 1.00336, 1.16466, 1.32661, 1.65103" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0697824, 0.107419, 0.183457, 0.25869, 0.333083, 0.480146, 0.626142, 0.917746", \
-            "0.0698112, 0.107414, 0.18346, 0.258702, 0.333079, 0.480145, 0.62614, 0.917749", \
-            "0.0697953, 0.107412, 0.183454, 0.258696, 0.333085, 0.480146, 0.626137, 0.917748", \
-            "0.0699582, 0.107433, 0.183459, 0.258701, 0.333085, 0.480143, 0.62614, 0.917745", \
-            "0.0711435, 0.107814, 0.183493, 0.258695, 0.333077, 0.480148, 0.626139, 0.917747", \
-            "0.0815236, 0.112162, 0.184415, 0.258972, 0.333096, 0.480132, 0.626133, 0.917749", \
-            "0.105839, 0.130574, 0.190301, 0.260612, 0.333694, 0.480403, 0.62629, 0.917751", \
-            "0.120526, 0.156087, 0.212833, 0.272245, 0.338768, 0.481229, 0.626517, 0.918004" \
+            "0.0697924, 0.107406, 0.183461, 0.258713, 0.333099, 0.48016, 0.626149, 0.917754", \
+            "0.0698058, 0.1074, 0.183457, 0.2587, 0.333106, 0.480154, 0.626151, 0.917753", \
+            "0.0698044, 0.107404, 0.183456, 0.258699, 0.333081, 0.480154, 0.62615, 0.917753", \
+            "0.0699435, 0.107441, 0.183453, 0.258693, 0.333083, 0.480144, 0.62614, 0.917753", \
+            "0.0710868, 0.107808, 0.183498, 0.258705, 0.333071, 0.480138, 0.626139, 0.917746", \
+            "0.0814946, 0.112192, 0.184435, 0.258966, 0.333104, 0.480139, 0.626133, 0.917752", \
+            "0.105843, 0.130597, 0.190308, 0.260629, 0.333713, 0.480409, 0.626308, 0.917765", \
+            "0.120518, 0.156073, 0.212802, 0.272251, 0.338765, 0.481223, 0.62651, 0.918009" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.203834, 0.240575, 0.308699, 0.374474, 0.43948, 0.568638, 0.697229, 0.953531", \
-            "0.212927, 0.249673, 0.31781, 0.383577, 0.448595, 0.577755, 0.706342, 0.962649", \
-            "0.229879, 0.266639, 0.334815, 0.4006, 0.465637, 0.594811, 0.723413, 0.97973", \
-            "0.263827, 0.300624, 0.368905, 0.434757, 0.499824, 0.629056, 0.757694, 1.01405", \
-            "0.325845, 0.362547, 0.430609, 0.496339, 0.561336, 0.690512, 0.819131, 1.07549", \
-            "0.412636, 0.451761, 0.520824, 0.586443, 0.651048, 0.779664, 0.908, 1.16411", \
-            "0.517388, 0.560835, 0.635835, 0.702968, 0.767745, 0.895737, 1.02359, 1.27928", \
-            "0.64113, 0.685384, 0.766688, 0.839741, 0.907308, 1.03623, 1.16344, 1.41799" \
+            "0.203864, 0.240564, 0.308719, 0.374483, 0.439499, 0.568655, 0.69724, 0.953549", \
+            "0.212899, 0.249642, 0.317788, 0.383554, 0.448575, 0.577736, 0.706325, 0.962631", \
+            "0.229939, 0.266683, 0.33486, 0.400651, 0.465678, 0.594854, 0.723457, 0.979781", \
+            "0.263788, 0.3006, 0.368865, 0.43472, 0.499791, 0.629019, 0.757651, 1.01402", \
+            "0.32587, 0.362564, 0.430642, 0.496368, 0.561383, 0.690555, 0.819171, 1.07553", \
+            "0.412606, 0.45168, 0.520774, 0.586407, 0.651015, 0.779635, 0.907964, 1.16407", \
+            "0.517379, 0.56088, 0.635839, 0.703007, 0.767741, 0.895772, 1.02362, 1.27931", \
+            "0.641099, 0.685383, 0.76667, 0.839719, 0.907287, 1.03622, 1.16342, 1.41796" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0655812, 0.0948484, 0.155559, 0.21749, 0.279608, 0.403322, 0.526237, 0.771458", \
-            "0.0655923, 0.0948277, 0.155556, 0.217487, 0.279609, 0.403317, 0.526237, 0.771457", \
-            "0.0656392, 0.0948488, 0.155564, 0.217488, 0.279614, 0.403325, 0.526238, 0.77146", \
-            "0.065818, 0.0949971, 0.155592, 0.217491, 0.279619, 0.403317, 0.526235, 0.77146", \
-            "0.0679597, 0.0962157, 0.156063, 0.217677, 0.279685, 0.403322, 0.526244, 0.771455", \
-            "0.0806464, 0.105417, 0.160482, 0.219647, 0.280586, 0.403464, 0.526262, 0.771449", \
-            "0.0966253, 0.123139, 0.173413, 0.227198, 0.28474, 0.405012, 0.526925, 0.771687", \
-            "0.111002, 0.140401, 0.195381, 0.246269, 0.298532, 0.410628, 0.529052, 0.772109" \
+            "0.0655943, 0.0948367, 0.155557, 0.21749, 0.279615, 0.403324, 0.526242, 0.771462", \
+            "0.0655881, 0.0948323, 0.155571, 0.217492, 0.279609, 0.40333, 0.526246, 0.771461", \
+            "0.0656249, 0.0948498, 0.155539, 0.217482, 0.279606, 0.403318, 0.526242, 0.77146", \
+            "0.065836, 0.0949697, 0.155584, 0.217492, 0.279613, 0.403319, 0.526235, 0.771459", \
+            "0.0679714, 0.0962466, 0.156085, 0.217676, 0.279685, 0.403334, 0.526237, 0.771455", \
+            "0.0806153, 0.105427, 0.16046, 0.21966, 0.280588, 0.40347, 0.526255, 0.771452", \
+            "0.0966139, 0.123184, 0.173437, 0.227243, 0.28474, 0.405016, 0.526927, 0.771691", \
+            "0.111023, 0.140438, 0.195396, 0.246275, 0.298519, 0.410611, 0.529051, 0.772141" \
           );
         }
       }
@@ -463,28 +463,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0233378, 0.0208205, 0.0155634, 0.0102204, 0.00484797, -0.00593102, -0.0167294, -0.038348", \
-            "0.0232774, 0.0207646, 0.0155096, 0.0101669, 0.00479511, -0.00598381, -0.0167828, -0.0384007", \
-            "0.023134, 0.0206453, 0.0154082, 0.0100736, 0.00470544, -0.00606923, -0.0168655, -0.0384818", \
-            "0.0226739, 0.0202577, 0.0150892, 0.0097863, 0.00443625, -0.00631838, -0.017104, -0.0387083", \
-            "0.0217375, 0.0194431, 0.0144156, 0.00918679, 0.00388102, -0.00682249, -0.0175798, -0.0391546", \
-            "0.0209909, 0.0187439, 0.013828, 0.00867459, 0.00342059, -0.00722016, -0.017941, -0.0394744", \
-            "0.0214326, 0.0190035, 0.0140095, 0.0088611, 0.00362577, -0.0069794, -0.0176733, -0.0391726", \
-            "0.0244426, 0.0215816, 0.0162003, 0.0108983, 0.00558962, -0.00507579, -0.0157912, -0.0373014" \
+            "0.0233375, 0.0208227, 0.015566, 0.0102234, 0.00485242, -0.00592886, -0.0167539, -0.0383696", \
+            "0.0232768, 0.0207651, 0.0155108, 0.0101707, 0.00479712, -0.00598128, -0.0168019, -0.0382916", \
+            "0.023131, 0.0206428, 0.0154054, 0.0100699, 0.00470366, -0.00605873, -0.0168329, -0.0383743", \
+            "0.0226753, 0.0202598, 0.0150924, 0.00979072, 0.00444431, -0.00632371, -0.0171174, -0.0388175", \
+            "0.0217417, 0.0194459, 0.0144163, 0.00918353, 0.00387571, -0.00683341, -0.0175962, -0.0391672", \
+            "0.020992, 0.0187445, 0.0138292, 0.00867528, 0.00342014, -0.00722242, -0.0179444, -0.0394808", \
+            "0.0214349, 0.0190051, 0.014012, 0.00886386, 0.0036273, -0.00697758, -0.0176733, -0.0391705", \
+            "0.0244423, 0.0215806, 0.0161995, 0.0108962, 0.00558729, -0.00507817, -0.0157936, -0.0373075" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0236701, 0.0216076, 0.0171445, 0.0125433, 0.00789377, -0.0014622, -0.0108505, -0.0296619", \
-            "0.0235817, 0.0215237, 0.0170628, 0.0124625, 0.00781378, -0.00154207, -0.0109303, -0.029741", \
-            "0.0234105, 0.0213719, 0.0169289, 0.0123361, 0.00769143, -0.0016595, -0.0110449, -0.0298534", \
-            "0.0229825, 0.0210061, 0.0166262, 0.0120647, 0.00743823, -0.00189254, -0.0112669, -0.0300642", \
-            "0.0220653, 0.0201901, 0.0159446, 0.011457, 0.00687709, -0.0024001, -0.0117444, -0.0305082", \
-            "0.0213128, 0.0194385, 0.0152743, 0.0108558, 0.00632477, -0.00288918, -0.0121957, -0.0309164", \
-            "0.0216653, 0.0195723, 0.0152912, 0.0108626, 0.00634355, -0.00283992, -0.0121216, -0.0308081", \
-            "0.0242929, 0.0217799, 0.017106, 0.0125168, 0.00792032, -0.00132669, -0.0106309, -0.0293292" \
+            "0.0236696, 0.0216058, 0.0171411, 0.0125426, 0.00789423, -0.00145047, -0.0108461, -0.0297474", \
+            "0.0235812, 0.0215234, 0.0170629, 0.0124629, 0.0078141, -0.00153756, -0.0109274, -0.0297219", \
+            "0.02341, 0.0213726, 0.0169291, 0.0123357, 0.00769043, -0.00165624, -0.0110442, -0.0297905", \
+            "0.0229811, 0.021005, 0.0166273, 0.0120667, 0.00744227, -0.00187285, -0.0112361, -0.0301168", \
+            "0.0220682, 0.0201917, 0.0159434, 0.0114531, 0.00687087, -0.00241124, -0.0117619, -0.0305334", \
+            "0.0213123, 0.0194375, 0.015274, 0.010855, 0.00632257, -0.00289415, -0.0122018, -0.0309236", \
+            "0.0216652, 0.0195714, 0.0152909, 0.0108622, 0.00634273, -0.00283978, -0.0121227, -0.0308105", \
+            "0.0242932, 0.0217787, 0.0171052, 0.0125149, 0.0079185, -0.00132871, -0.0106331, -0.0293339" \
           );
         }
       }

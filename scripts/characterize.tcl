@@ -3,8 +3,9 @@
 # cell between two taps) at every corner of tech/kit.tcl, over the slew x load grid of kit::char.
 # Writes <out>/<corner>/<cell>.tcl, a Tcl dict (Liberty units: ns, pF, pJ, pW; see char::assemble).
 #   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}] [-stepscale 1.0]
-# One deck per table row (arc x input slew): every load of the row is its own copy of the cell with its
-# own input and supply source, so one transient (input rise, then fall) gives the whole row.
+# Two decks per table point (arc x input slew x load), first one for energy, then one for timing
+# (deck): each holds two copies of the cell, one per input edge, with their own input and supply
+# sources.
 # Current-mode cells (a cells/<c>/<c>.cms.tcl) follow docs/cms-liberty.md: a line pin's delay point is
 # the receiver's Vm, its slew is 20-80 % of the line swing S about Vm; a driver's load is the line's C
 # with its receiver across it.
@@ -16,9 +17,9 @@ source $top/link/wire.tcl
 
 namespace eval char {
     variable top $::top
-    variable tries 6       ;# runs of a row at most (retry: a longer window, a finer step)
+    variable tries 6       ;# runs of a deck at most (retry: a longer window, a finer step)
     variable settle 0.002  ;# settled: output within this fraction of VDD of its rail at the window's end
-    variable stepscale 1.0 ;# scales the largest time step (first, rowresult); the convergence test halves it
+    variable stepscale 1.0 ;# scales the largest time step (first, timed, result); the convergence test halves it
 
     # --- the cell's function: combinational `assign` statements only, from cells/<c>/<c>.v ---------
     # Returns {inputs {..} outputs {..} assign {OUT expr ...}}; a cell without outputs has no logic.
@@ -183,22 +184,29 @@ namespace eval char {
         }
         return [join $P]
     }
-    # The row deck: arc (dict from to sense side), one input slew, a list of loads; window w (ns)
-    # measured from each input edge's start, largest time step tmax (ns).  Returns the deck text.
-    # A line output (driver) is probed as d<k> = v(y<k>) - Vm: delay at 0, slew from -0.3 S to +0.3 S;
+    # A table point's deck of one kind: arc (dict from to sense side), one input slew and one load;
+    # window w (ns) from the input edge's start, largest time step tmax (ns).  Returns the deck text.
+    # Two copies of the cell, one per input edge (r, f), each from its DC operating point and each with
+    # its own input and supply sources.
+    # kind `energy' (first): supply and ground charges over a window in which the output settles, at a
+    #   step of w/energy_steps (the edges inside are resolved by ngspice's own error control; the
+    #   convergence test halves the step); its delays and transitions at that step only size the time
+    #   deck (timed).
+    # kind `time': delays, transitions and the input's charge, on a window that need only see the
+    #   output past its far slew point, at the step the output edge needs (result).
+    # The split lets a line's settling tail (20-40 ns) run at a coarse step while its edges (7 ps at
+    # vl_sdrv_1's smallest load) are timed at a fine one: one deck at the fine step over the tail cost
+    # 40-75 CPU-minutes for vl_sdrv_1.
+    # A line output (driver) is probed as do<e> = v(y<e>) - Vm: delay at 0, slew from -0.3 S to +0.3 S;
     # a line input (receiver) swings from Vm - S/2 to Vm + S/2 (its 20-80 % is the slew).
-    proc rowdeck {cell corner arc slew loads w tmax} {
+    proc deck {cell corner arc slew load kind w tmax} {
         lassign [dict get $kit::corners $corner] model vdd
         set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]
         set th [expr {[dict get $kit::char delay_th] / 100.0 * $vdd}]
         set ramp [expr {$slew / ($hi - $lo)}]          ;# the linear ramp's 0-100 % time
-        # measures run over [edge start, +w]; the next edge starts a guard g later, so the settle
-        # check at the window's end reads a quiet input
-        set g 0.02
         set t1 0.05
-        set t2 [fmt [expr {$t1 + $w + $g}]]
-        set t3 [fmt [expr {$t2 + $w}]]
+        set te [fmt [expr {$t1 + $w}]]
         set from [dict get $arc from]; set to [dict get $arc to]
         set pos [expr {[dict get $arc sense] eq "positive_unate"}]
         set m [cms $cell]
@@ -206,45 +214,46 @@ namespace eval char {
         set lout [expr {[llength $m] && [dict get $m line] eq $to}]
         # input levels: the rails, or a line's Vm -/+ S/2 (a source in series with the buffered Vm)
         lassign [expr {$lin ? [list [expr {-[dict get $m S] / 2.0}] [expr {[dict get $m S] / 2.0}] m] : [list 0 $vdd 0]}] v0 v1 ref
+        set S [expr {[llength $m] ? [dict get $m S] : 0}]
         set L [head $cell $corner]
-        set pwl "PWL(0 $v0 [ramp $t1 $ramp $v0 $v1] [ramp $t2 $ramp $v1 $v0])"
         set y [string tolower $to]
-        foreach c $loads k [lsearch -all $loads *] {
-            set conn [dict create $from in$k]
-            dict for {q v} [dict get $arc side] { dict set conn $q [expr {$v ? "vdd$k" : "vss$k"}] }
-            lappend L [inst $cell $k $conn] "Vdd$k vdd$k 0 $vdd" "Vss$k vss$k 0 0" "Vin$k in$k $ref $pwl" \
-                "Cl$k $y$k 0 [fmt $c]p"
-            if {$lin} { lappend L "Edi$k di$k 0 in$k m 1" }
+        set M {}
+        foreach e {r f} {
+            lassign [expr {$e eq "r" ? [list $v0 $v1] : [list $v1 $v0]}] a b
+            set pwl "PWL(0 $a [ramp $t1 $ramp $a $b])"
+            set conn [dict create $from in$e]
+            dict for {q v} [dict get $arc side] { dict set conn $q [expr {$v ? "vdd$e" : "vss$e"}] }
+            lappend L [inst $cell $e $conn] "Vdd$e vdd$e 0 $vdd" "Vss$e vss$e 0 0" "Vin$e in$e $ref $pwl" \
+                "Cl$e $y$e 0 [fmt $load]p"
+            if {$lin} { lappend L "Edi$e di$e 0 in$e m 1" }
             if {$lout} {
                 # the driver beside this one gets the same input from a source of its own (its input charge is not this pin's)
-                if {[dict get $m with] ne ""} { lappend L "Vinw$k inw$k $ref $pwl" }
-                lappend L {*}[term $cell $k $y$k $vdd inw$k] "Edo$k do$k 0 $y$k m 1"
+                if {[dict get $m with] ne ""} { lappend L "Vinw$e inw$e $ref $pwl" }
+                lappend L {*}[term $cell $e $y$e $vdd inw$e] "Edo$e do$e 0 $y$e m 1"
+            }
+            set ie [expr {$e eq "r" ? "rise" : "fall"}]
+            set oe [expr {($e eq "r") == $pos ? "rise" : "fall"}]
+            # what the timing measures read: the input and its delay point; the output, its delay point and slew points
+            lassign [expr {$lin ? [list di$e 0] : [list in$e [fmt $th]]}] iv ith
+            lassign [expr {$lout ? [list do$e 0 [fmt [expr {-0.3 * $S}]] [fmt [expr {0.3 * $S}]]] : \
+                [list $y$e [fmt $th] [fmt [expr {$lo * $vdd}]] [fmt [expr {$hi * $vdd}]]]}] ov oth olo ohi
+            lassign [expr {$oe eq "rise" ? [list $olo $ohi] : [list $ohi $olo]}] sa sb
+            lappend M ".meas tran d$e trig v($iv) val=$ith td=${t1}n $ie=1 targ v($ov) val=$oth td=${t1}n $oe=1" \
+                ".meas tran t$e trig v($ov) val=$sa td=${t1}n $oe=1 targ v($ov) val=$sb td=${t1}n $oe=1"
+            if {$kind eq "time"} {
+                lappend M ".meas tran qc$e integ i(vin$e) from=${t1}n to=[fmt [expr {$t1 + $ramp / 2.0}]]n"
+            } else {
+                lappend M ".meas tran qs$e integ i(vdd$e) from=${t1}n to=${te}n" \
+                    ".meas tran qg$e integ i(vss$e) from=${t1}n to=${te}n" \
+                    ".meas tran vs$e find v($y$e) at=${t1}n" \
+                    ".meas tran vq$e find v($y$e) at=[fmt [expr {$te - $w / 4.0}]]n" \
+                    ".meas tran ve$e find v($y$e) at=${te}n"
             }
         }
-        lappend L ""
-        set S [expr {[llength $m] ? [dict get $m S] : 0}]
-        foreach k [lsearch -all $loads *] {
-            # what the measures read: the input and its delay point; the output, its delay point and slew points
-            lassign [expr {$lin ? [list di$k 0] : [list in$k [fmt $th]]}] iv ith
-            lassign [expr {$lout ? [list do$k 0 [fmt [expr {-0.3 * $S}]] [fmt [expr {0.3 * $S}]]] : \
-                [list $y$k [fmt $th] [fmt [expr {$lo * $vdd}]] [fmt [expr {$hi * $vdd}]]]}] ov oth olo ohi
-            foreach e {r f} ts [list $t1 $t2] te [list [fmt [expr {$t1 + $w}]] $t3] {
-                set ie [expr {$e eq "r" ? "rise" : "fall"}]
-                set oe [expr {($e eq "r") == $pos ? "rise" : "fall"}]
-                set a [expr {$oe eq "rise" ? $olo : $ohi}]; set b [expr {$oe eq "rise" ? $ohi : $olo}]
-                lappend L ".meas tran d${e}$k trig v($iv) val=$ith td=${ts}n $ie=1 targ v($ov) val=$oth td=${ts}n $oe=1" \
-                    ".meas tran t${e}$k trig v($ov) val=$a td=${ts}n $oe=1 targ v($ov) val=$b td=${ts}n $oe=1" \
-                    ".meas tran qs${e}$k integ i(vdd$k) from=${ts}n to=${te}n" \
-                    ".meas tran qg${e}$k integ i(vss$k) from=${ts}n to=${te}n" \
-                    ".meas tran qc${e}$k integ i(vin$k) from=${ts}n to=[fmt [expr {$ts + $ramp / 2.0}]]n" \
-                    ".meas tran vs${e}$k find v($y$k) at=${ts}n" \
-                    ".meas tran vq${e}$k find v($y$k) at=[fmt [expr {$te - $w / 4.0}]]n" \
-                    ".meas tran ve${e}$k find v($y$k) at=${te}n"
-            }
-        }
-        # the run is bounded by steps and by the retry count, never by a wall-clock timeout
+        # the run is bounded by steps and by the retry count, never by a wall-clock timeout; it ends a
+        # little after the window, so that a measure at the window's end is inside the run
         set tmax [fmt $tmax]
-        lappend L ".tran ${tmax}n [fmt [expr {$t3 + $g}]]n 0 ${tmax}n"
+        lappend L "" {*}$M ".tran ${tmax}n [fmt [expr {$te + 0.02}]]n 0 ${tmax}n"
         return [join [concat $L [tail run]] \n]
     }
     # Leakage: one copy per input state, DC operating point: each copy's supply and ground currents.
@@ -310,51 +319,56 @@ namespace eval char {
         return [readlog $dir $rc]
     }
     # .meas results (name = value) and printed values from a log, given ngspice's exit status; a failed
-    # measure raises an error.
+    # measure (an output that did not get there inside the window) raises an error coded CHAR SHORT.
     proc readlog {dir rc} {
         set f [open $dir/log]; set t [read $f]; close $f
         if {$rc != 0} { error "ngspice failed in $dir (exit $rc)" }
-        if {[regexp -line {^\s*(\S+)\s*=?\s*failed} $t -> m]} { error "measure $m failed in $dir" }
+        # (ngspice 45 writes `.meas tran NAME ... failed!' after an `Error: measure NAME ...' line)
+        if {[regexp -line {^\s*(\S+)\s*=?\s*failed} $t -> m] || [regexp -line {^\s*\.meas\S*\s+\S+\s+(\S+)\s.*failed!\s*$} $t -> m]} {
+            return -code error -errorcode {CHAR SHORT} "measure $m failed in $dir"
+        }
         if {[regexp -nocase -line {^.*(error|singular|timestep too small).*$} $t line]} { error "ngspice in $dir: $line" }
         set r {}
         foreach {- n v} [regexp -all -line -inline {^\s*([A-Za-z_()0-9]+)\s*=\s*([-+0-9.eE]+)} $t] { dict set r [string tolower $n] $v }
         return $r
     }
-    # One row's figures from its measures: per load k and input edge e -> delay, transition (ns), supply
-    # charge over the window and input charge to the input's 50 % crossing (C, as delivered), output
-    # voltage at the window's start and end.
+    # A deck's figures from its measures, per input edge e: kind time -> delay, transition (ns), input
+    # charge to the input's 50 % crossing (C, as delivered); kind energy -> supply and ground charges
+    # over the window (C), output voltage at the window's start and end, and its (coarse) delay and
+    # transition as `est'.
     # Static currents are taken from the leakage run (assemble): read at the window's end they carry the
     # integrator's ringing, which averages out of the integrals but not out of a single sample.
-    # A row whose output has not settled by the window's end, or whose time step was coarser than
-    # its fastest output edge allows (kit::char edge_steps), raises an error coded CHAR UNSETTLED or
-    # CHAR COARSE <step needed>: the row is rerun (retry).
+    # A time deck whose step was coarser than its output edge allows (kit::char edge_steps) raises an
+    # error coded CHAR COARSE <step needed>; an energy deck whose output has not settled by the
+    # window's end, CHAR UNSETTLED: the deck is rerun (retry).
     # A line output settles to no rail: it has settled when it moved less than settle x its own swing
     # over the window's last quarter (as a CMOS output's settle x VDD; a line's tail is exponential).
     # line: 0, or the line swing S of a line output
-    proc rowresult {m corner loads w tmax {line 0}} {
+    proc result {m corner load kind w tmax {line 0}} {
         lassign [dict get $kit::corners $corner] - vdd
         variable settle; variable stepscale
         set res {}
-        set fastest {}
-        foreach c $loads k [lsearch -all $loads *] {
-            foreach e {r f} {
-                set ve [dict get $m ve$e$k]; set vs [dict get $m vs$e$k]
-                set rail [expr {$line ? [dict get $m vq$e$k] : ($ve > $vdd / 2 ? $vdd : 0)}]
-                if {abs($ve - $rail) > $settle * ($line ? abs($ve - $vs) : $vdd)} { return -code error -errorcode {CHAR UNSETTLED} "output not settled" }
-                # ngspice's source current is positive into the + terminal: delivered = -i
-                dict set res $k $e [dict create delay [expr {[dict get $m d$e$k] * 1e9}] \
-                    trans [expr {[dict get $m t$e$k] * 1e9}] qsup [expr {-[dict get $m qs$e$k]}] \
-                    qgnd [expr {[dict get $m qg$e$k]}] \
-                    qcap [expr {-[dict get $m qc$e$k]}] vs $vs ve $ve w $w load $c \
-                    out [expr {$ve > $vs ? "rise" : "fall"}]]
-                set fastest [expr {$fastest eq "" ? [dict get $res $k $e trans] : min($fastest, [dict get $res $k $e trans])}]
+        foreach e {r f} {
+            # ngspice's source current is positive into the + terminal: delivered = -i
+            set t [dict create delay [expr {[dict get $m d$e] * 1e9}] trans [expr {[dict get $m t$e] * 1e9}]]
+            if {$kind eq "time"} {
+                dict set res $e [dict merge $t [list qcap [expr {-[dict get $m qc$e]}]]]
+                continue
             }
+            set ve [dict get $m ve$e]; set vs [dict get $m vs$e]
+            set rail [expr {$line ? [dict get $m vq$e] : ($ve > $vs ? $vdd : 0)}]
+            if {abs($ve - $rail) > $settle * ($line ? abs($ve - $vs) : $vdd)} { return -code error -errorcode {CHAR UNSETTLED} "output not settled" }
+            dict set res $e [dict create qsup [expr {-[dict get $m qs$e]}] qgnd [dict get $m qg$e] \
+                vs $vs ve $ve w $w load $load out [expr {$ve > $vs ? "rise" : "fall"}] est $t]
         }
-        # (10 % slack: the rerun's finer step itself moves the edge a little)
-        set need [expr {$stepscale * $fastest / [dict get $kit::char edge_steps]}]
-        if {$tmax > 1.1 * $need} { return -code error -errorcode [list CHAR COARSE $need] "time step coarser than the output edge" }
+        if {$kind eq "time"} {
+            # (10 % slack: the rerun's finer step itself moves the edge a little)
+            set need [expr {$stepscale * [edge $res] / [dict get $kit::char edge_steps]}]
+            if {$tmax > 1.1 * $need} { return -code error -errorcode [list CHAR COARSE $need] "time step coarser than the output edge" }
+        }
         return $res
     }
+    proc edge {res} { return [expr {min([dict get $res r trans], [dict get $res f trans])}] }
     # Internal energy (pJ) of one edge, the usual split: the mean of the charge VDD delivers and the charge
     # VSS takes back, times VDD, less leakage (the final state's static current over the window) and less
     # half the load's C*V*dV (what the load's own switching power accounts for on each edge).  So each edge
@@ -368,43 +382,81 @@ namespace eval char {
         set dv [expr {abs([dict get $x ve] - [dict get $x vs])}]
         return [expr {($vdd * $q - 0.5 * $vdd * [dict get $x load] * 1e-12 * $dv) * 1e12}]
     }
-    # One row run at once, in folder dir (tests: points off the grid), with the same rules.
-    proc row {dir cell corner arc slew loads} {
-        set p [first $slew $loads [lineout $cell $arc]]
-        while 1 {
-            set m [run $dir [rowdeck $cell $corner $arc $slew $loads {*}[lrange $p 0 1]]]
-            if {![catch {rowresult $m $corner $loads {*}[lrange $p 0 1] [lineout $cell $arc]} r opt]} { return $r }
-            set p [retry $dir $p $r $opt]
+    # One table point run at once, in folders under dir (tests: points off the grid), with the
+    # characterization's rules: the energy deck at this point and at the grid's smallest load (the
+    # row's fastest edge, for the time deck's step), then the time deck; per input edge, the point's
+    # figures of both decks in one dict.
+    proc point {dir cell corner arc slew load} {
+        set line [lineout $cell $arc]
+        set l0 [lindex [grid $cell] 1 0]
+        foreach {tag kind l} [list energy energy $load edge energy $l0 time time $load] {
+            set p [expr {$kind eq "energy" ? [first $slew $l $line] : [timed $slew $R(energy) [fastest [list $R(energy) $R(edge)]]]}]
+            while 1 {
+                set c [catch {run $dir/$tag [deck $cell $corner $arc $slew $l $kind {*}[lrange $p 0 1]]} m opt]
+                if {!$c} { set c [catch {result $m $corner $l $kind {*}[lrange $p 0 1] $line} m opt] }
+                if {!$c} break
+                set p [retry $dir/$tag $kind $p $m $opt]
+            }
+            set R($tag) $m
         }
+        return [merge $R(time) $R(energy)]
+    }
+    # per input edge, a point's time and energy figures together
+    proc merge {t en} {
+        foreach e {r f} { dict set t $e [dict merge [dict get $en $e] [dict get $t $e]] }
+        return $t
     }
     # 0, or the line swing S when the arc ends on a line pin
     proc lineout {cell arc} {
         set m [cms $cell]
         return [expr {[llength $m] && [dict get $m line] eq [dict get $arc to] ? [dict get $m S] : 0}]
     }
-    # A row's run parameters {window tmax try}.  First window guess: the ramp plus about 4 ns per 0.3 pF
-    # of the row's largest load (drive 1 needs that at 0.3 pF; the loads scale with the drive, and so
-    # does the current); a terminated line's tail settles with the termination's time constant, 1-2 ns
-    # per pF (tt, ss): 12 ns per pF.  First largest step: 1/ramp_steps of the input ramp (ramp/30
-    # alone put slow-ramp transitions 16 % high: their output edge is far shorter than the ramp, so the
-    # step follows the output edge on a retry), or 1/4000 of the window if that is more (a line's long
-    # window; the ramp itself is stepped at ramp/30 by its vertices).
-    proc first {slew loads {line 0}} {
+    # An energy deck's first run parameters {window tmax try}.  A deck costs some energy_steps steps
+    # whatever its window, so the first window is a generous one: the ramp plus 1 ns (vl_rx_1's stages
+    # settle in some 0.7 ns) plus 4 ns per 0.3 pF (drive 1 settles in that at 0.3 pF; the loads scale
+    # with the drive, and so does the current); a terminated line settles with the termination's time
+    # constant, 1-2 ns per pF (tt, ss), after the receiver's own settling, some 3 ns: 4 ns plus 12 ns
+    # per pF.  Step: 1/energy_steps of the window (the ramp's vertices step it at ramp/ramp_steps
+    # besides; at a step of ramp/30, 140 ps at the slowest slew, inv_1's energies at 0.3 pF came out
+    # 3-6 % low; one energy deck for a whole row, at the largest load's step, put inv_1's at 1 fF
+    # 2-3 % low).
+    proc first {slew load {line 0}} {
         variable stepscale
-        set hi [expr {[dict get $kit::char slew_hi] / 100.0}]; set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
-        set ramp [expr {$slew / ($hi - $lo)}]
-        set w [expr {$ramp + ($line ? 12.0 : 4.0 / 0.3) * [tcl::mathfunc::max {*}$loads]}]
-        return [list [fmt $w] [fmt [expr {$stepscale * max($ramp / [dict get $kit::char ramp_steps], $w / 4000.0)}]] 0]
+        set w [expr {[ramp_time $slew] + ($line ? 4.0 + 12.0 * $load : 1.0 + 4.0 / 0.3 * $load)}]
+        return [list [fmt $w] [fmt [expr {$stepscale * $w / [dict get $kit::char energy_steps]}]] 0]
     }
-    # The next parameters after a failed row: the window doubled (unsettled) or the step the output
-    # edge needs (coarse), at most `tries' runs in all; other errors propagate.
-    proc retry {dir p msg opt} {
-        variable tries
+    # A time deck's run parameters from its energy deck's figures: a window that sees the output past
+    # its far slew point (the ramp, then one and a half times the delay and transition measured at the
+    # energy deck's coarse step; doubled if short), at 9/10 of the step that `edge' needs: the fastest
+    # output edge of the row (its smallest load), as the energy decks saw it.  The cell's inner nodes
+    # switch as fast whatever its load: at its own edge's step, vl_wdrv_1's delay at 1.07 pF and the
+    # slow corner came out 0.55 % long.
+    proc timed {slew en edge} {
+        variable stepscale
+        set t 0
+        foreach e {r f} { set t [expr {max($t, max(0.0, [dict get $en $e est delay]) + [dict get $en $e est trans])}] }
+        return [list [fmt [expr {[ramp_time $slew] + 1.5 * $t + 0.02}]] [fmt [expr {0.9 * $stepscale * $edge / [dict get $kit::char edge_steps]}]] 0]
+    }
+    # the fastest output edge (ns) of a list of energy decks' figures
+    proc fastest {ens} {
+        return [tcl::mathfunc::min {*}[concat {*}[lmap en $ens {list [dict get $en r est trans] [dict get $en f est trans]}]]]
+    }
+    # the linear input ramp's 0-100 % time for a 20-80 % slew
+    proc ramp_time {slew} {
+        return [expr {$slew / ([dict get $kit::char slew_hi] - [dict get $kit::char slew_lo]) * 100.0}]
+    }
+    # The next parameters after a failed deck of this kind: the window doubled (unsettled, or a measure
+    # not reached; an energy deck's step stays 1/energy_steps of it) or the step the output edge needs
+    # (coarse), at most `tries' runs in all; other errors propagate.
+    proc retry {dir kind p msg opt} {
+        variable tries; variable stepscale
         lassign $p w tmax t
         set ec [dict get $opt -errorcode]
-        if {[lrange $ec 0 1] ni {{CHAR UNSETTLED} {CHAR COARSE}}} { return -code error $msg }
+        if {[lrange $ec 0 1] ni {{CHAR UNSETTLED} {CHAR SHORT} {CHAR COARSE}}} { return -code error $msg }
         if {[incr t] >= $tries} { error "$dir: $msg after $tries runs" }
-        if {[lindex $ec 1] eq "UNSETTLED"} { set w [fmt [expr {2 * $w}]] } else { set tmax [fmt [lindex $ec 2]] }
+        if {[lindex $ec 1] eq "COARSE"} { return [list $w [fmt [lindex $ec 2]] $t] }
+        set w [fmt [expr {2 * $w}]]
+        if {$kind eq "energy"} { set tmax [fmt [expr {$stepscale * $w / [dict get $kit::char energy_steps]}]] }
         return [list $w $tmax $t]
     }
 
@@ -413,6 +465,8 @@ namespace eval char {
     # its process has ended); returns key -> result.
     proc schedule {jobs n} {
         variable done {}
+        variable runs 0
+        variable waiting {}
         jobs::run [lmap j $jobs {start $j}] $n char::finished
         return $done
     }
@@ -422,33 +476,60 @@ namespace eval char {
         prepare $dir [dict get $j deck]
         return [list [command $dir] $j]
     }
+    # A finished job: its result kept, or it is rerun (retry).  Once a row's energy decks are all done,
+    # its time decks start (timed: their step follows the row's fastest edge).
     proc finished {j code output secs} {
-        variable done; variable tries
-        set m [readlog [dict get $j dir] $code]
-        if {[dict get $j kind] eq "leak"} { dict set done [dict get $j key] $m; return {} }
+        variable done; variable runs; variable waiting
+        incr runs
+        set kind [dict get $j kind]
+        if {$kind eq "leak"} { dict set done [dict get $j key] [readlog [dict get $j dir] $code]; return {} }
         set p [dict get $j p]
-        set c [catch {rowresult $m [dict get $j corner] [dict get $j loads] {*}[lrange $p 0 1] [dict get $j line]} r opt]
-        if {$c == 0} { dict set done [dict get $j key] $r; return {} }
-        dict set j p [set p [retry [dict get $j dir] $p $r $opt]]
-        dict set j deck [rowdeck {*}[dict get $j args] {*}[lrange $p 0 1]]
-        return [list [start $j]]
+        lassign [dict get $j args] cell corner arc slew load
+        if {[catch {result [readlog [dict get $j dir] $code] $corner $load $kind {*}[lrange $p 0 1] [dict get $j line]} r opt]} {
+            dict set j p [set p [retry [dict get $j dir] $kind $p $r $opt]]
+            dict set j deck [deck {*}[dict get $j args] $kind {*}[lrange $p 0 1]]
+            return [list [start $j]]
+        }
+        dict set done [dict get $j key] $r
+        if {$kind eq "time"} { return {} }
+        set row [lrange [dict get $j key] 0 4]
+        dict lappend waiting $row $j
+        if {[llength [dict get $waiting $row]] < [llength [lindex [grid $cell] 1]]} { return {} }
+        set ens [lmap x [dict get $waiting $row] {dict get $done [dict get $x key]}]
+        set T {}
+        foreach x [dict get $waiting $row] en $ens {
+            set p [timed $slew $en [fastest $ens]]
+            set x [dict replace $x kind time p $p dir [file dirname [dict get $x dir]]/time key [lreplace [dict get $x key] end end time]]
+            dict set x deck [deck {*}[dict get $x args] time {*}[lrange $p 0 1]]
+            lappend T [start $x]
+        }
+        return $T
     }
+    # A table point's jobs: its energy deck (its time deck follows its row's: finished), keyed
+    # {cell corner from to slew-index load-index kind}; and the cell's leakage run.
     proc jobs {cell corner out} {
         set fn [func $cell]
         lassign [grid $cell] slews loads
         set J {}
         foreach arc [arcs $fn] {
+            set line [lineout $cell $arc]
             foreach s $slews i [lsearch -all $slews *] {
-                set p [first $s $loads [lineout $cell $arc]]
-                set a [list $cell $corner $arc $s $loads]
-                lappend J [dict create key [list $cell $corner [dict get $arc from] [dict get $arc to] $i] \
-                    dir $out/runs/$corner/$cell/[dict get $arc from]-[dict get $arc to]-s$i kind row corner $corner \
-                    loads $loads line [lineout $cell $arc] p $p args $a deck [rowdeck {*}$a {*}[lrange $p 0 1]]]
+                foreach l $loads k [lsearch -all $loads *] {
+                    set p [first $s $l $line]
+                    set a [list $cell $corner $arc $s $l]
+                    lappend J [dict create key [list $cell $corner [dict get $arc from] [dict get $arc to] $i $k energy] \
+                        dir $out/runs/$corner/$cell/[dict get $arc from]-[dict get $arc to]-s$i-l$k/energy kind energy \
+                        line $line p $p args $a deck [deck {*}$a energy {*}[lrange $p 0 1]]]
+                }
             }
         }
         lappend J [dict create key [list $cell $corner leak] dir $out/runs/$corner/$cell/leak kind leak \
             deck [leakdeck $cell $corner [states $fn]]]
         return $J
+    }
+    # a point's figures from the finished jobs (key {cell corner from to slew-index load-index}), per edge
+    proc pointdone {done key} {
+        return [merge [dict get $done [list {*}$key time]] [dict get $done [list {*}$key energy]]]
     }
     # Liberty-style `when` of an input state: A&!B
     proc when {state} {
@@ -480,10 +561,10 @@ namespace eval char {
             set from [dict get $arc from]; set to [dict get $arc to]
             set T {}
             foreach i [lsearch -all $slews *] {
-                set r [dict get $done [list $cell $corner $from $to $i]]
                 foreach k [lsearch -all $loads *] {
+                    set r [pointdone $done [list $cell $corner $from $to $i $k]]
                     foreach e {r f} {
-                        set x [dict get $r $k $e]
+                        set x [dict get $r $e]
                         set oe [dict get $x out]
                         dict lappend T cell_$oe.$i [fmt [dict get $x delay]]
                         dict lappend T ${oe}_transition.$i [fmt [dict get $x trans]]
@@ -545,7 +626,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set J {}
     foreach corner [dict keys $kit::corners] { foreach c $cells { lappend J {*}[char::jobs $c $corner $out] } }
     # the small-slew rows take the most steps: start them first so the jobs end together
-    set J [lsort -integer -index 1 [lmap j $J {list $j [expr {[dict get $j kind] eq "leak" ? 99 : [lindex [dict get $j key] end]}]}]]
+    set J [lsort -integer -index 1 [lmap j $J {list $j [expr {[dict get $j kind] eq "leak" ? 99 : [lindex [dict get $j key] 4]}]}]]
     set J [lmap j $J {lindex $j 0}]
     set done [char::schedule $J $opt(-jobs)]
     foreach corner [dict keys $kit::corners] {
@@ -558,5 +639,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             close $f
         }
     }
-    puts "characterized [llength $cells] cell(s) x [dict size $kit::corners] corners, [llength $J] runs on $opt(-jobs) jobs in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    puts "characterized [llength $cells] cell(s) x [dict size $kit::corners] corners, $char::runs ngspice runs on $opt(-jobs) jobs in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 }

@@ -29,10 +29,13 @@ namespace eval kit {
     # 0.08 ns, 0.02 pF x drive, near an FO4 stage of vl_inv_1 (62-82 ps slews, 18 fF).
     # line_mm: a current-mode driver's load axis, as lengths (mm) of the reference wire (its C from
     # link/wire.tcl), the driver's receiver terminating it (docs/cms-liberty.md).
-    # ramp_steps, edge_steps: the characterizer's time step is at most 1/ramp_steps of the input ramp
-    # and, where the outputs switch, 1/edge_steps of the row's fastest output edge (20-80 %), so that
-    # halving it moves no table entry by 0.5 % (the convergence test); ramp/30 alone put slow-ramp
-    # transitions 16 % high.
+    # ramp_steps, edge_steps, energy_steps: the characterizer's time step is at most 1/ramp_steps of
+    # the input ramp (its vertices), in a table point's time deck 1/edge_steps of its fastest output
+    # edge (20-80 %), and in its energy deck 1/energy_steps of that deck's window, so that halving
+    # them moves no table entry by 0.5 % (the convergence test).  ramp/30 alone put slow-ramp
+    # transitions 16 % high; edge/4 moved inv_1's and vl_rx_1's transitions at 1 fF by up to 2 % from
+    # edge/8; on vl_sdrv_1's 19 ns window at 1.6 pF, w/1000 moved the supply charge 0.005 % from a
+    # 3.7 ps step, w/500 0.45 %.
     variable char {
         slews    {0.0186 0.04 0.08 0.16 0.32 0.64 1.28 2.5074}
         loads    {0.001 0.0025 0.005 0.01 0.02 0.05 0.12 0.3}
@@ -42,6 +45,7 @@ namespace eval kit {
         specify  {2 4}
         ramp_steps 30
         edge_steps 10
+        energy_steps 1000
         line_mm  {0.25 0.5 1 1.5 2 3 4 6}
     }
     proc root {} {

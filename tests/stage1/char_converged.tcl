@@ -3,11 +3,12 @@
 # its ranges, leakage) by more than 0.5 % from the build's.  The comparison is lib::compare at 0.5 %
 # with no absolute floor; it must fail on a copy of the build's Liberty with one delay moved by
 # 0.55 % either way, and pass at 0.45 %.
-# The CMOS cells are rerun whole.  A current-mode driver's rows take 20-40 ns windows at a few ps (the
-# whole driver would cost some 25 CPU-minutes more), so each current-mode cell is rerun at its
-# fastest and slowest input slew, every load, at every corner: the rows where the first step is set
-# by the ramp's vertices and the window (s0) and by the output edge (last): its delays, transitions
-# and energies within 0.5 % (energies: or 0.1 fJ, a driver's cross zero as the load grows).
+# The CMOS cells are rerun whole.  A current-mode cell's table points carry 76-100 devices a copy and
+# a line's settling tail (the whole drivers would cost some 15 CPU-minutes more), so each current-mode
+# cell is rerun at its fastest and slowest input slew, every load, at every corner: the rows where
+# the time deck's step is set by the fastest output edges (s0) and where the ramp's vertices and the
+# window matter most (last): its delays, transitions and energies within 0.5 % (energies: or 0.1 fJ,
+# a driver's cross zero as the load grows).
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/scripts/libcompare.tcl
@@ -37,7 +38,7 @@ foreach corner [dict keys $kit::corners] {
     foreach c $cms {
         set last [expr {[llength [dict get $kit::char slews]] - 1}]
         foreach j [char::jobs $c $corner [pwd]/rows] {
-            if {[dict get $j kind] eq "leak" || [lindex [dict get $j key] end] in [list 0 $last]} { lappend J $j }
+            if {[dict get $j kind] eq "leak" || [lindex [dict get $j key] 4] in [list 0 $last]} { lappend J $j }
         }
     }
 }
@@ -57,10 +58,10 @@ foreach corner [dict keys $kit::corners] {
             set ist([dict get $st [dict get $arc from]]) [list [expr {-[dict get $m i(vdd$k)]}] [dict get $m i(vss$k)]]
         }
         foreach i [list 0 [expr {[llength $S] - 1}]] {
-            set r [dict get $done [list $c $corner [dict get $arc from] [dict get $arc to] $i]]
             foreach k [lsearch -all $L *] {
+                set r [char::pointdone $done [list $c $corner [dict get $arc from] [dict get $arc to] $i $k]]
                 foreach e {r f} {
-                    set x [dict get $r $k $e]; set oe [dict get $x out]
+                    set x [dict get $r $e]; set oe [dict get $x out]
                     set en [char::energy $x $vdd $ist([expr {$e eq "r"}])]
                     foreach {t v floor} [list cell_$oe [dict get $x delay] 0 ${oe}_transition [dict get $x trans] 0 ${oe}_power $en 0.0001] {
                         set tab [lindex [dict get $a $t] $i $k]

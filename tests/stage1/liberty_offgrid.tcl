@@ -17,9 +17,9 @@ set a [lib::arc $T $cell [dict get $arc to] [dict get $arc from]]
 foreach {i j} {1 3 4 4} {
     set s [expr {([lindex $S $i] + [lindex $S $i+1]) / 2.0}]
     set l [expr {([lindex $L $j] + [lindex $L $j+1]) / 2.0}]
-    set r [char::row [pwd]/run_$i$j $cell $corner $arc $s [list $l]]
+    set r [char::point [pwd]/run_$i$j $cell $corner $arc $s $l]
     foreach e {r f} {
-        set x [dict get $r 0 $e]
+        set x [dict get $r $e]
         set t cell_[dict get $x out]
         set sim [dict get $x delay]
         set tab [lib::interp [dict get $a $t] $s $l]
