@@ -18,7 +18,7 @@ MAGLOAD := scripts/magic_load.tcl tech/kit.tcl
 
 .DELETE_ON_ERROR:
 
-all: gds ext lef liberty verilog drafts
+all: gds ext lef liberty verilog
 	@touch $(B)/.built
 
 .SECONDEXPANSION:
@@ -34,18 +34,14 @@ $(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/ex
 	@mkdir -p $(@D)
 	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
 
-# drafts (link/cms/drafts/<d>: cells drawn, not yet in the library): each extracted between two taps
-# beside the library's cells, for the link bench and the tests
-DRAFTS  := $(notdir $(wildcard link/cms/drafts/*))
-drafts: $(foreach d,$(DRAFTS),$(B)/drafts/ext/$(d)/$(d).pex.spice)
-$(B)/drafts/ext/%.pex.spice: link/cms/drafts/$$(*F)/$$(*F).mag $(foreach c,$(CELLS),cells/$(c)/$(c).mag) \
-		scripts/extract.tcl tech/template.tcl $(MAGLOAD)
-	@rm -rf $(B)/drafts/cells/$(*F) && mkdir -p $(B)/drafts/cells $(@D)
-	@cp -r $(foreach c,$(CELLS),cells/$(c)) link/cms/drafts/$(*F) $(B)/drafts/cells/
-	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) CELLS_DIR=$(abspath $(B)/drafts/cells) $(MAGIC) $(abspath scripts/extract.tcl)
+# the set of cells, a file rewritten only when a cell folder comes or goes: a cell moved in with an
+# old .mag (git mv keeps its time) would otherwise leave the LEF, and the Liberty with it, without it
+$(B)/cells.list: FORCE
+	@mkdir -p $(@D); echo $(CELLS) | cmp -s - $@ || echo $(CELLS) > $@
+FORCE:
 
 lef: $(B)/lib/vireo_link.lef
-$(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) scripts/lef.tcl tech/template.tcl $(MAGLOAD)
+$(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) $(B)/cells.list scripts/lef.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
 	@$(RUN) $(B)/lib/lef.log env OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl
 
@@ -83,14 +79,13 @@ $(B)/link/kitcells/.done: link/kitcells.tcl tech/wire.tcl $(MAGLOAD)
 	@$(RUN) $(B)/link/kitcells.log env OUTDIR=$(abspath $(@D)) $(MAGIC) link/kitcells.tcl
 	@touch $@
 CMSPAIR := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/ext/vl_rx_1/vl_rx_1.pex.spice
-# the transmitter's drivers, in this order: the weak one, the strong one (a draft: its width from its .mag)
-CMSTX   := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice
-SDRVW   = $(shell awk '/FIXED_BBOX/ {print $$5 / 200}' link/cms/drafts/vl_sdrv_1/vl_sdrv_1.mag)
+# the transmitter's drivers, in this order: the weak one, the strong one
+CMSTX   := $(B)/ext/vl_wdrv_1/vl_wdrv_1.pex.spice $(B)/ext/vl_sdrv_1/vl_sdrv_1.pex.spice
 LINKCMS = tclsh link/cms_run.tcl -jobs $(NPROC) -out $(B)/link-cms -kitdir $(B)/link/kitcells \
 	  -drv $(word 1,$(CMSPAIR)) -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef && \
 	cp $(B)/link-cms/cms-results.tsv docs/reports/link-cms-results.tsv && \
 	tclsh link/cms_run.tcl -jobs $(NPROC) -out $(B)/link-tx -kitdir $(B)/link/kitcells \
-	  -drv "$(CMSTX)" -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef -width "vl_sdrv_1 $(SDRVW)" && \
+	  -drv "$(CMSTX)" -rx $(word 2,$(CMSPAIR)) -lef $(B)/lib/vireo_link.lef && \
 	cp $(B)/link-tx/cms-results.tsv docs/reports/link-tx-results.tsv && tclsh link/report.tcl
 link: $(B)/link/kitcells/.done $(CMSPAIR) $(CMSTX) $(B)/lib/vireo_link.lef
 	tclsh link/run.tcl -jobs $(NPROC) -out $(B)/link
@@ -117,4 +112,4 @@ test:
 clean:
 	rm -rf $(B)
 
-.PHONY: all gds ext lef liberty verilog drafts update test clean
+.PHONY: all gds ext lef liberty verilog update test clean FORCE

@@ -165,6 +165,97 @@ MACRO vl_rx_1
   END
 END vl_rx_1
 
+MACRO vl_sdrv_1
+  CLASS CORE ;
+  FOREIGN vl_sdrv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE vl_site12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.442000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.675 2.375 6.735 2.690 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
+    ANTENNADIFFAREA 3.800000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.515 2.315 0.675 2.930 ;
+        RECT 1.225 2.315 1.385 4.500 ;
+        RECT 2.245 2.315 2.405 4.500 ;
+        RECT 3.265 2.315 3.425 4.500 ;
+        RECT 4.285 2.315 4.445 4.500 ;
+        RECT 0.515 1.995 4.445 2.315 ;
+        RECT 0.515 1.590 0.675 1.995 ;
+        RECT 1.225 0.520 1.385 1.995 ;
+        RECT 2.245 0.520 2.405 1.995 ;
+        RECT 3.265 0.520 3.425 1.995 ;
+        RECT 4.285 0.520 4.445 1.995 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 7.200 5.260 ;
+        RECT 0.715 3.220 0.875 4.820 ;
+        RECT 1.735 3.040 1.895 4.820 ;
+        RECT 2.755 3.040 2.915 4.820 ;
+        RECT 3.775 3.040 3.935 4.820 ;
+        RECT 4.795 3.040 4.955 4.820 ;
+        RECT 5.875 3.040 6.035 4.820 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.715 0.220 0.875 1.300 ;
+        RECT 1.735 0.220 1.895 1.480 ;
+        RECT 2.755 0.220 2.915 1.480 ;
+        RECT 3.775 0.220 3.935 1.480 ;
+        RECT 4.795 0.220 4.955 1.480 ;
+        RECT 5.875 0.220 6.035 1.480 ;
+        RECT 0.000 -0.220 7.200 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 5.335 3.790 5.495 4.500 ;
+        RECT 5.310 3.500 5.520 3.790 ;
+        RECT 0.175 1.220 0.335 3.450 ;
+        RECT 5.335 2.840 5.495 3.500 ;
+        RECT 6.695 3.200 6.855 4.500 ;
+        RECT 6.695 3.040 7.075 3.200 ;
+        RECT 4.635 2.680 5.495 2.840 ;
+        RECT 5.115 2.000 6.255 2.160 ;
+        RECT 6.915 1.820 7.075 3.040 ;
+        RECT 4.635 1.660 7.075 1.820 ;
+        RECT 5.335 0.520 5.495 1.660 ;
+        RECT 6.695 1.145 6.855 1.480 ;
+        RECT 6.670 0.855 6.880 1.145 ;
+        RECT 6.695 0.520 6.855 0.855 ;
+      LAYER Metal2 ;
+        RECT 5.270 3.745 5.560 3.790 ;
+        RECT 5.270 3.545 6.875 3.745 ;
+        RECT 5.270 3.500 5.560 3.545 ;
+        RECT 6.675 1.145 6.875 3.545 ;
+        RECT 6.630 0.855 6.920 1.145 ;
+  END
+END vl_sdrv_1
+
 MACRO vl_tap
   CLASS CORE WELLTAP ;
   FOREIGN vl_tap ;

@@ -3,7 +3,9 @@
    Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2.
    Pin capacitance (the kit's definition): the charge into the input from the start of its edge to
    its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges.
-   Time step at most 1/30 of the input ramp and 1/10 of a row's fastest output edge.
+   Each point from two decks: delays and transitions at a time step of at most 1/10 of the
+   row's fastest output edge, energies over the settling window at 1/1000 of it; the input
+   ramp at 1/30 of its time.
    Current-mode cells (docs/cms-liberty.md): a line pin swings a little either side of its
    receiver's Vm, not rail to rail.  Its delay point is Vm, its slew the 20-80 % time of the line
    swing S about Vm (from Vm - 0.3 S to Vm + 0.3 S); a receiver's input is characterized swinging
@@ -13,6 +15,7 @@
    at the state's level), not leakage; internal energy is what STA must add to it (negative where
    the line current builds up over the edge).  A line input's capacitance: small-signal, at Vm.
    vl_rx_1: receiver, line pin A, receiver vl_rx_1, S = 0.08 V, Vm = 0.5481 V.
+   vl_sdrv_1: driver, line pin Y, receiver vl_rx_1, S = 0.08 V, Vm = 0.5481 V.
    vl_wdrv_1: driver, line pin Y, receiver vl_rx_1, S = 0.08 V, Vm = 0.5481 V.
 */
 library (vireo_link_slow_1p08V_125C) {
@@ -338,6 +341,139 @@ library (vireo_link_slow_1p08V_125C) {
             "0.0184753, 0.0185342, 0.0186302, 0.0187992, 0.0190512, 0.0194433, 0.0197402, 0.019916", \
             "0.0202523, 0.0202869, 0.020352, 0.0204808, 0.0206928, 0.0210709, 0.0214024, 0.0216215", \
             "0.0245232, 0.0245227, 0.0245469, 0.0246222, 0.0247772, 0.0251135, 0.0254677, 0.0257348" \
+          );
+        }
+      }
+    }
+  }
+  cell (vl_sdrv_1) {
+    area : 36.2880;
+    cell_leakage_power : 1.13456e+06;
+    leakage_power () {
+      when : "!A";
+      value : 1.04774e+06;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.22138e+06;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.004884;
+      rise_capacitance : 0.00484598;
+      rise_capacitance_range (0.0046113, 0.00511472);
+      fall_capacitance : 0.00492201;
+      fall_capacitance_range (0.00463076, 0.00523746);
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 1.60119;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.157886, 0.168262, 0.18422, 0.197358, 0.20907, 0.230152, 0.24948, 0.28556", \
+            "0.167045, 0.177423, 0.193388, 0.206533, 0.21825, 0.239341, 0.258674, 0.29476", \
+            "0.184113, 0.194514, 0.21051, 0.223675, 0.235405, 0.256512, 0.275855, 0.311953", \
+            "0.217891, 0.228374, 0.244475, 0.257695, 0.26946, 0.290609, 0.309976, 0.346096", \
+            "0.282461, 0.29355, 0.310288, 0.323849, 0.335824, 0.357222, 0.376723, 0.412968", \
+            "0.374644, 0.389396, 0.410605, 0.426949, 0.440858, 0.46482, 0.485965, 0.52408", \
+            "0.484698, 0.505512, 0.534801, 0.556596, 0.57454, 0.604078, 0.628866, 0.671518", \
+            "0.592011, 0.620682, 0.661714, 0.692005, 0.716686, 0.756431, 0.788629, 0.841066" \
+          );
+        }
+        rise_transition (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.0132324, 0.0167016, 0.0225783, 0.0278367, 0.0328229, 0.0424591, 0.0519782, 0.0712012", \
+            "0.0132434, 0.0167172, 0.0225984, 0.0278581, 0.0328425, 0.0424767, 0.0519937, 0.0712138", \
+            "0.0132716, 0.0167528, 0.0226364, 0.0278946, 0.0328768, 0.0425047, 0.0520181, 0.0712318", \
+            "0.0133737, 0.0168507, 0.0227266, 0.0279727, 0.032944, 0.0425552, 0.0520563, 0.0712552", \
+            "0.0146368, 0.0178431, 0.0234737, 0.0285795, 0.0334543, 0.0429305, 0.0523332, 0.0714092", \
+            "0.0212065, 0.0243255, 0.0296197, 0.03432, 0.0388096, 0.0476275, 0.0564306, 0.0743888", \
+            "0.0335468, 0.0367088, 0.0420384, 0.0465488, 0.0506362, 0.0583549, 0.0660871, 0.0823432", \
+            "0.0542481, 0.0572496, 0.0629493, 0.0677992, 0.0721149, 0.0796695, 0.0865492, 0.0999521" \
+          );
+        }
+        cell_fall (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.177998, 0.188477, 0.204213, 0.216854, 0.227887, 0.247197, 0.264305, 0.294886", \
+            "0.186223, 0.196685, 0.212408, 0.225046, 0.236076, 0.255383, 0.272491, 0.303069", \
+            "0.201949, 0.212403, 0.228119, 0.240759, 0.251787, 0.271093, 0.2882, 0.318778", \
+            "0.233636, 0.24411, 0.259861, 0.272511, 0.283546, 0.302854, 0.31996, 0.350533", \
+            "0.295469, 0.306276, 0.322416, 0.335266, 0.346422, 0.365867, 0.383042, 0.413685", \
+            "0.383829, 0.397901, 0.417968, 0.433339, 0.44629, 0.468207, 0.487062, 0.519887", \
+            "0.484384, 0.503955, 0.531169, 0.551279, 0.567794, 0.59482, 0.617232, 0.654813", \
+            "0.575468, 0.602136, 0.639656, 0.667055, 0.689273, 0.724877, 0.753647, 0.80018" \
+          );
+        }
+        fall_transition (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.0150766, 0.0187311, 0.024758, 0.0298968, 0.0345541, 0.0430735, 0.0510159, 0.0661354", \
+            "0.0150554, 0.0187197, 0.0247566, 0.0298953, 0.0345524, 0.043074, 0.0510169, 0.0661371", \
+            "0.0150396, 0.0187129, 0.0247559, 0.0298948, 0.0345515, 0.0430712, 0.0510143, 0.0661359", \
+            "0.015056, 0.018728, 0.0247669, 0.0298964, 0.034545, 0.0430549, 0.0509931, 0.066113", \
+            "0.0158558, 0.0193566, 0.0252309, 0.0302603, 0.0348351, 0.0432503, 0.0511304, 0.0661819", \
+            "0.0223745, 0.0257215, 0.0313495, 0.0361516, 0.0404997, 0.0485034, 0.0560303, 0.070476", \
+            "0.0342952, 0.0376487, 0.0432633, 0.0479846, 0.0521803, 0.0597214, 0.0667192, 0.0801587", \
+            "0.0532608, 0.0566004, 0.0626054, 0.0675998, 0.0719976, 0.0796554, 0.0864289, 0.0988058" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.111042, 0.124575, 0.150147, 0.17349, 0.194479, 0.230245, 0.25926, 0.303975", \
+            "0.110999, 0.124533, 0.15011, 0.173444, 0.194454, 0.230156, 0.259124, 0.304499", \
+            "0.110945, 0.124484, 0.150067, 0.173386, 0.194396, 0.230213, 0.259382, 0.304328", \
+            "0.11091, 0.12446, 0.150078, 0.173437, 0.194449, 0.230314, 0.259495, 0.304434", \
+            "0.110978, 0.124552, 0.150213, 0.173586, 0.194639, 0.230368, 0.259552, 0.304075", \
+            "0.109864, 0.124006, 0.150128, 0.173678, 0.194791, 0.230663, 0.259797, 0.304635", \
+            "0.106392, 0.120558, 0.147357, 0.171367, 0.192819, 0.229214, 0.259023, 0.305058", \
+            "0.106318, 0.118805, 0.143908, 0.167667, 0.189279, 0.22617, 0.256388, 0.302711" \
+          );
+        }
+        fall_power (energy_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.100996, 0.116178, 0.145635, 0.173504, 0.199379, 0.244767, 0.282279, 0.339697", \
+            "0.101015, 0.116196, 0.145651, 0.173518, 0.199411, 0.244769, 0.282237, 0.340083", \
+            "0.101058, 0.116238, 0.145677, 0.173532, 0.199447, 0.244798, 0.282388, 0.340018", \
+            "0.101218, 0.116404, 0.145876, 0.173764, 0.199631, 0.245133, 0.282697, 0.341029", \
+            "0.101693, 0.116891, 0.146448, 0.17435, 0.200359, 0.245858, 0.283619, 0.34149", \
+            "0.101669, 0.117139, 0.146928, 0.174969, 0.200992, 0.246638, 0.284458, 0.34266", \
+            "0.0999393, 0.115072, 0.144869, 0.172887, 0.198784, 0.244177, 0.282074, 0.341414", \
+            "0.101479, 0.115445, 0.143336, 0.170225, 0.195427, 0.24004, 0.277672, 0.336772" \
           );
         }
       }

@@ -3,7 +3,9 @@
    Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2.
    Pin capacitance (the kit's definition): the charge into the input from the start of its edge to
    its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges.
-   Time step at most 1/30 of the input ramp and 1/10 of a row's fastest output edge.
+   Each point from two decks: delays and transitions at a time step of at most 1/10 of the
+   row's fastest output edge, energies over the settling window at 1/1000 of it; the input
+   ramp at 1/30 of its time.
    Current-mode cells (docs/cms-liberty.md): a line pin swings a little either side of its
    receiver's Vm, not rail to rail.  Its delay point is Vm, its slew the 20-80 % time of the line
    swing S about Vm (from Vm - 0.3 S to Vm + 0.3 S); a receiver's input is characterized swinging
@@ -13,6 +15,7 @@
    at the state's level), not leakage; internal energy is what STA must add to it (negative where
    the line current builds up over the edge).  A line input's capacitance: small-signal, at Vm.
    vl_rx_1: receiver, line pin A, receiver vl_rx_1, S = 0.08 V, Vm = 0.6060 V.
+   vl_sdrv_1: driver, line pin Y, receiver vl_rx_1, S = 0.08 V, Vm = 0.6060 V.
    vl_wdrv_1: driver, line pin Y, receiver vl_rx_1, S = 0.08 V, Vm = 0.6060 V.
 */
 library (vireo_link_typ_1p20V_25C) {
@@ -338,6 +341,139 @@ library (vireo_link_typ_1p20V_25C) {
             "0.0265011, 0.0265434, 0.0266299, 0.0268047, 0.0270913, 0.0275952, 0.0280197, 0.028281", \
             "0.0327448, 0.0327427, 0.032774, 0.032878, 0.0330967, 0.0335497, 0.0340047, 0.0343212", \
             "0.045655, 0.0455893, 0.0455624, 0.0455722, 0.0456968, 0.0460622, 0.0465094, 0.0468763" \
+          );
+        }
+      }
+    }
+  }
+  cell (vl_sdrv_1) {
+    area : 36.2880;
+    cell_leakage_power : 3.01691e+06;
+    leakage_power () {
+      when : "!A";
+      value : 2.82888e+06;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.20495e+06;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00510957;
+      rise_capacitance : 0.0050552;
+      rise_capacitance_range (0.00478405, 0.00539028);
+      fall_capacitance : 0.00516395;
+      fall_capacitance_range (0.00483783, 0.00555485);
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 1.60119;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.100981, 0.107551, 0.117635, 0.125957, 0.133391, 0.146782, 0.159049, 0.181896", \
+            "0.109873, 0.116454, 0.126549, 0.134877, 0.142314, 0.155711, 0.167983, 0.190836", \
+            "0.126344, 0.132968, 0.143105, 0.151457, 0.158907, 0.172318, 0.184598, 0.207455", \
+            "0.158477, 0.165281, 0.175622, 0.184078, 0.191593, 0.205079, 0.217396, 0.240295", \
+            "0.207985, 0.216458, 0.228801, 0.23845, 0.246785, 0.26134, 0.274316, 0.297834", \
+            "0.268128, 0.279635, 0.296013, 0.308339, 0.318599, 0.335771, 0.350487, 0.376316", \
+            "0.331058, 0.346757, 0.369347, 0.38618, 0.399955, 0.422298, 0.440624, 0.471014", \
+            "0.376573, 0.397028, 0.427538, 0.450576, 0.469448, 0.499881, 0.524426, 0.563882" \
+          );
+        }
+        rise_transition (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.00772994, 0.00966186, 0.0130253, 0.0160838, 0.0189811, 0.0245507, 0.030017, 0.0409903", \
+            "0.00774317, 0.00967749, 0.0130392, 0.0160959, 0.0189924, 0.024561, 0.0300263, 0.0409979", \
+            "0.00778338, 0.009717, 0.0130688, 0.016118, 0.0190115, 0.0245753, 0.0300378, 0.0410057", \
+            "0.00807349, 0.00995598, 0.0132448, 0.016258, 0.0191269, 0.0246582, 0.030098, 0.0410384", \
+            "0.0109483, 0.0126663, 0.0156784, 0.0184585, 0.0211474, 0.0263794, 0.0314919, 0.0418656", \
+            "0.0167135, 0.018395, 0.0212914, 0.0238431, 0.0262359, 0.030933, 0.0356938, 0.0454915", \
+            "0.0269125, 0.0284577, 0.0314321, 0.0340512, 0.0363894, 0.0406267, 0.0446478, 0.0528748", \
+            "0.0433989, 0.0445653, 0.0475271, 0.0503505, 0.0529365, 0.0575025, 0.0615274, 0.0688544" \
+          );
+        }
+        cell_fall (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.116058, 0.122786, 0.132901, 0.141023, 0.148109, 0.160497, 0.171446, 0.190937", \
+            "0.123932, 0.130655, 0.140762, 0.148878, 0.15596, 0.16834, 0.179287, 0.198778", \
+            "0.138887, 0.145619, 0.155733, 0.163853, 0.170931, 0.183304, 0.194243, 0.213722", \
+            "0.168757, 0.175588, 0.185804, 0.193966, 0.201066, 0.213457, 0.224397, 0.243872", \
+            "0.216067, 0.224337, 0.23628, 0.245493, 0.253329, 0.266706, 0.27828, 0.29842", \
+            "0.270798, 0.28183, 0.297383, 0.308993, 0.318597, 0.334471, 0.34779, 0.370407", \
+            "0.324393, 0.339205, 0.360216, 0.375733, 0.388354, 0.40874, 0.425344, 0.452485", \
+            "0.358491, 0.377638, 0.405587, 0.426378, 0.443272, 0.470355, 0.492091, 0.526862" \
+          );
+        }
+        fall_transition (delay_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.00877447, 0.0107804, 0.014133, 0.017009, 0.0196168, 0.0243677, 0.028766, 0.0370666", \
+            "0.00876178, 0.0107704, 0.0141226, 0.0169984, 0.019605, 0.0243565, 0.0287567, 0.0370594", \
+            "0.0087626, 0.0107671, 0.0141114, 0.0169801, 0.0195831, 0.0243322, 0.0287325, 0.0370379", \
+            "0.00891517, 0.0108754, 0.0141682, 0.0170045, 0.0195864, 0.0243119, 0.0287023, 0.0370001", \
+            "0.0116351, 0.0134186, 0.0164802, 0.0191451, 0.0215915, 0.026088, 0.0302111, 0.0380531", \
+            "0.017206, 0.0189061, 0.021842, 0.0243892, 0.0266902, 0.0309054, 0.0348726, 0.0425181", \
+            "0.026477, 0.0280754, 0.0310636, 0.0336518, 0.0359672, 0.0400693, 0.0437743, 0.050713", \
+            "0.040617, 0.0420133, 0.0450399, 0.0478028, 0.050289, 0.0546904, 0.0585269, 0.0653475" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.140714, 0.156837, 0.186776, 0.213569, 0.237214, 0.276341, 0.307092, 0.352278", \
+            "0.14065, 0.156776, 0.186712, 0.213498, 0.237143, 0.276251, 0.307, 0.352658", \
+            "0.140609, 0.156751, 0.186714, 0.213517, 0.237165, 0.276354, 0.307223, 0.352728", \
+            "0.140689, 0.156869, 0.186878, 0.213709, 0.2374, 0.276588, 0.307445, 0.352753", \
+            "0.140094, 0.156702, 0.187068, 0.21403, 0.237764, 0.277014, 0.307845, 0.353206", \
+            "0.135294, 0.15262, 0.184272, 0.212017, 0.236299, 0.276492, 0.308215, 0.354678", \
+            "0.132746, 0.148572, 0.179417, 0.207379, 0.232053, 0.272811, 0.304929, 0.352079", \
+            "0.138594, 0.151255, 0.177085, 0.202022, 0.225315, 0.266117, 0.299585, 0.34941" \
+          );
+        }
+        fall_power (energy_8x8) {
+          index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
+          index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
+          values ( \
+            "0.125275, 0.143696, 0.179265, 0.212732, 0.243612, 0.297103, 0.340747, 0.406499", \
+            "0.125332, 0.143751, 0.179316, 0.212809, 0.243673, 0.297144, 0.340778, 0.406795", \
+            "0.125504, 0.143934, 0.179517, 0.213012, 0.243878, 0.297448, 0.34118, 0.40714", \
+            "0.126021, 0.144491, 0.180134, 0.213702, 0.244654, 0.298373, 0.342235, 0.408596", \
+            "0.126865, 0.145457, 0.181287, 0.214922, 0.245938, 0.299813, 0.343757, 0.410264", \
+            "0.125375, 0.143793, 0.179848, 0.213646, 0.244714, 0.298723, 0.343287, 0.410907", \
+            "0.126963, 0.144094, 0.178175, 0.210704, 0.240952, 0.293911, 0.337721, 0.405175", \
+            "0.132909, 0.14846, 0.179241, 0.208689, 0.236334, 0.286031, 0.328654, 0.396923" \
           );
         }
       }

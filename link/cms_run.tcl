@@ -14,17 +14,14 @@
 # data-dependent delay is added: ddd_rate, the PRBS's worst transition delay at link::rate against
 # the step's mean delay, and ddd_max, the same at the maximum rate (delay_prbs_worst_max: the worst
 # delay of the bisection's highest passing run).  A single driver's results are as they always were.
-# -width {cell um ...}: the width of a cell the LEF does not have yet (a schematic cell; its area is
-# that width x the row height, stated in the header as not from the LEF).
 # Writes OUT/cms-results.tsv.
 #   tclsh link/cms_run.tcl [-jobs N] [-out DIR] [-drv FILE|"FILE FILE ..."] [-rx FILE] [-kitdir DIR] [-lef FILE]
-#                          [-width {CELL UM ...}]
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/link/bench.tcl
 source $top/link/cms.tcl
 source $top/tech/template.tcl
 array set opt [list -jobs 4 -out $top/build/link/cms -drv $top/link/cms/vl_wdrv_1.cdl -rx $top/link/cms/vl_rx_1.cdl \
-    -kitdir $lb::kitdir -lef $top/build/lib/vireo_link.lef -width {}]
+    -kitdir $lb::kitdir -lef $top/build/lib/vireo_link.lef]
 array set opt $argv
 kit::require mosmodels spiceinit sclef
 foreach k {-out -rx -kitdir -lef} { set opt($k) [file normalize $opt($k)] }
@@ -50,13 +47,7 @@ proc cellof {file} { return [lindex [split [file tail $file] .] 0] }
 set tap [lb::lefsize $opt(-lef) ${tpl::prefix}tap]
 set row 0.0; set cells 0.0
 foreach f [list {*}$drvs $opt(-rx)] {
-    # (a cell not yet in the LEF: its stated width, the row's height; never in place of the LEF's)
-    if {![catch {lb::lefsize $opt(-lef) [cellof $f]} wh]} {
-        if {[dict exists $opt(-width) [cellof $f]]} { puts stderr "cms_run: -width for [cellof $f], which the LEF has"; exit 1 }
-        lassign $wh w h
-    } elseif {[dict exists $opt(-width) [cellof $f]]} { set w [dict get $opt(-width) [cellof $f]]; set h $tpl::row_h } else {
-        puts stderr "cms_run: $wh (a cell not yet in the LEF: -width {[cellof $f] UM})"; exit 1
-    }
+    lassign [lb::lefsize $opt(-lef) [cellof $f]] w h
     put {- -} area_[cellof $f] [expr {$w * $h}]
     set row [expr {$row + $w}]; set cells [expr {$cells + $w * $h}]
 }
@@ -173,9 +164,6 @@ set f [open $out/cms-results.tsv w]
 puts $f "# vireo-link current-mode link (link/cms_run.tcl); V, A, ns, pJ per bit, Gb/s, um2"
 foreach d $drvs { puts $f "# driver: [rel $d]" }
 puts $f "# receiver: [rel $opt(-rx)]\n# latch: $link::latch ([rel $lb::kitdir/$link::latch.pex.spice])\n# area: [rel $opt(-lef)]"
-if {[dict size $opt(-width)]} {
-    puts $f "# width: [join [dict values [dict map {c w} $opt(-width) {string cat "$c $w um"}]] {, }] x the row's $tpl::row_h um: stated, not from the LEF"
-}
 if {$tx} {
     # what each netlist is (a schematic cell, no parasitics, stands out)
     set kind {apply {{f} { expr {[string match *.pex.spice $f] ? "extracted" : "SCHEMATIC (CDL, no parasitics)"} }}}

@@ -183,12 +183,7 @@ namespace eval report {
         puts $o "## The current-mode link (issue 7): the weak driver alone\n"
         set strong [expr {[llength $txs] ? "**Here the transmitter is the weak driver alone; with the strong transition driver (issue 8) it has its own section below ([join $txs {, }]).**" : "**The transmitter is the weak driver alone; the strong transition driver comes with issue 8.**"}]
         puts $o "[cellof $drv], the weak driver (after Katoch et al.), at the near end of the reference wire; [cellof $rx] (shorted-inverter termination, inverter amplifier, three output inverters) at the far end, its output on the D input of [lindex [dict get $h latch] 0]: **the kit's latch, until ours exists** (gate closed, its supply not counted). $strong One counted supply feeds both cells (the driver with its input inverter; the receiver's termination, amplifier and output inverters), so their static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).\n"
-        if {[string match *.pex.spice $drv] && [string match *.pex.spice $rx]} {
-            puts $o "Netlists: extracted, `$drv` and `$rx` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).\n"
-        } else {
-            puts $o "Netlists: schematics, `$drv` and `$rx` (no parasitics).\n"
-        }
-        puts $o "Made by link/cms_run.tcl (`make link-cms`): [dict get $h run]. Machine-readable: $tsv.\n"
+        netlists $o [list $drv $rx] $h $tsv
         # what it gives: the rate it reaches
         puts $o [reaches $R $role $lk]
 
@@ -208,7 +203,7 @@ namespace eval report {
         puts $o "\nWith the input low the line current flows from the receiver's supply through its termination and the wire into the driver's pull-down, so it is counted in the receiver's current; with the input high, in the driver's. The receiver alone, its input left to itself (every stage at its Vm: its largest static current), termination Vm and current: [join [lmap c $corners {format "%s %.4f V, %.1f uA" $c [{*}$v $R $lk - $c rx_vterm] [expr {1e6 * [{*}$v $R $lk - $c rx_irest]}]}] {; }].\n"
         # ratios to the kit's two lines
         puts $o "### Against the repeated line\n"
-        ratios $o $R $role $lk [list $drv $rx] ""
+        ratios $o $R $role $lk [list $drv $rx]
         converged $o $R $role $lk
     }
 
@@ -223,15 +218,26 @@ namespace eval report {
         return "$head[expr {$first eq "" ? "" : " (the first loss at [expr {[lindex $wire::lengths 0] / 1000.0}] mm, [lindex $corners 0]: $first)"}]. The highest rate at which it receives every bit (bisection over $link::rate_lo-$link::rate_hi Gb/s, $link::rate_steps steps), [join $corners { / }]: $mr Gb/s.\n"
     }
 
+    # A current-mode section's netlists (files: drivers, then the receiver; a schematic stands out) and
+    # what made it (h: the results file's header, tsv: its name).
+    proc netlists {o files h tsv} {
+        set sch [lmap f $files {if {![string match *.pex.spice $f]} {cellof $f} else continue}]
+        if {![llength $sch]} {
+            puts $o "Netlists: extracted, [join [lmap f $files {string cat `$f`}] {, }] (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).\n"
+        } else {
+            set kinds [lmap f $files {string cat "[cellof $f] [expr {[string match *.pex.spice $f] ? "extracted" : "**schematic** (CDL, no parasitics)"}], `$f`"}]
+            puts $o "Netlists: [join $kinds {; }]; the kit's latch extracted from the kit's GDS (link/kitcells.tcl). **[join $sch {, }]: schematic: these are not the layout's figures.**\n"
+        }
+        puts $o "Made by link/cms_run.tcl (`make link-cms`): [dict get $h run]. Machine-readable: $tsv.\n"
+    }
     # A current-mode link against both of the kit's lines: the paragraph and the table of ratios.
-    # files: the cells' netlists (drivers, then the receiver); widths: the header's `width' line
-    # (cells whose area is a stated width, not the LEF's), or ""
-    proc ratios {o R role lk files widths} {
+    # files: the cells' netlists (drivers, then the receiver)
+    proc ratios {o R role lk files} {
         set corners [dict keys $link::corners]
         set roles {least_delay least_edp}
         set cfg [join [lmap len $wire::lengths {string cat "[expr {$len / 1000.0}] mm: " [join [lmap r $roles {chosen $R $r $len}] " and "]}] {; }]
         set parts [lmap f $files {string cat "[cellof $f] [format %.2f [value $R $role $lk - - area_[cellof $f]]]"}]
-        puts $o "Current-mode / repeated line, at the same length and corner; LD: the least-delay line, EDP: the least energy x delay line ($cfg). Delay: the step's mean. Area: [join $parts { + }] + taps [format %.2f [value $R $role $lk - - area_taps]] = [format %.2f [value $R $role $lk - - area]] um2 (LEF[expr {$widths eq "" ? "" : "; $widths"}]; taps at one per $link::tap_pitch um of row), against the repeaters' and the receiver's LEF areas.\n"
+        puts $o "Current-mode / repeated line, at the same length and corner; LD: the least-delay line, EDP: the least energy x delay line ($cfg). Delay: the step's mean. Area: [join $parts { + }] + taps [format %.2f [value $R $role $lk - - area_taps]] = [format %.2f [value $R $role $lk - - area]] um2 (LEF; taps at one per $link::tap_pitch um of row), against the repeaters' and the receiver's LEF areas.\n"
         puts $o "| length | corner | delay / LD | delay / EDP | energy at $link::rate Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |"
         puts $o "|---|---|---|---|---|---|---|---|---|---|"
         # (not through expr's ?: , which would turn 0.50 back into 0.5)
@@ -282,16 +288,7 @@ namespace eval report {
         set fx {apply {{f x} { if {$x eq ""} { return - }; return [format $f $x] }}}
         puts $o "## The transmitter (issue 8): [join $cells { + }] on one line\n"
         puts $o "Two cells on one net: [lindex $cells 0], the weak driver (the section above), and [join [lrange $cells 1 end] { + }], the strong (dynamic-overdrive) driver, their outputs Y together on the near end of the reference wire, their inputs A on the transmitter's input. The strong cell turns its wide pair on only while the line's logic level (its feedback inverter's) differs from A: it overdrives each transition and stops itself; the weak one sets the settled levels. $rc at the far end, its output on the D input of [lindex [dict get $h latch] 0]: **the kit's latch, until ours exists** (gate closed, its supply not counted). One counted supply feeds the [expr {[llength $cells] + 1}] cells, so every static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).\n"
-        # what each netlist is: a schematic stands out
-        set sch [lmap f $ds {if {![string match *.pex.spice $f]} {cellof $f} else continue}]
-        set fs [concat $ds [list $rx]]
-        if {![llength $sch] && [string match *.pex.spice $rx]} {
-            puts $o "Netlists: extracted, [join [lmap f $fs {string cat `$f`}] {, }] (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).\n"
-        } else {
-            set kinds [lmap f $fs {string cat "[cellof $f] [expr {[string match *.pex.spice $f] ? "extracted" : "**schematic** (CDL, no parasitics)"}], `$f`"}]
-            puts $o "Netlists: [join $kinds {; }]; the kit's latch extracted from the kit's GDS (link/kitcells.tcl).[expr {[llength $sch] ? " **[join $sch {, }]: the schematic, its layout not yet a library cell: these are the schematic transmitter's figures, to be re-run (`make link-cms`) on the extracted cell.**" : ""}]\n"
-        }
-        puts $o "Made by link/cms_run.tcl (`make link-cms`): [dict get $h run]. Machine-readable: [file tail [dict get $c file]].\n"
+        netlists $o [concat $ds [list $rx]] $h [file tail [dict get $c file]]
         puts $o [reaches $R $role $lk]
         # delays and the data-dependent delay
         puts $o "### Delay and data-dependent delay\n"
@@ -335,7 +332,7 @@ namespace eval report {
         puts $o "\nThe swing check, as for the weak driver (tests/stage1/cms_windows.tcl), here with the whole transmitter on the line: the far end's settled swing within $rc's stated window, [format %.0f [expr {1e3 * $p0}]]-[format %.0f [expr {1e3 * $p1}]] mV, its centre within [format %.0f [expr {1e3 * [dict get $sw centre]}]] mV of the receiver's own termination Vm (cells/$rc/$rc.cms.tcl): [expr {[llength $outside] ? "**outside at [join $outside {, }]**" : "inside at every length and corner"}]. Each cell's current is read on a supply node of its own; with the input low the line current flows from the receiver's supply through its termination and the wire into the drivers' pull-downs (the receiver's current), with it high from the drivers' supply (the weak driver's current: the strong cell's pair is off once the line has settled).\n"
         # ratios to the kit's two lines
         puts $o "### Against the repeated line\n"
-        ratios $o $R $role $lk [concat $ds [list $rx]] [expr {[dict exists $h width] ? [dict get $h width] : ""}]
+        ratios $o $R $role $lk [concat $ds [list $rx]]
         converged $o $R $role $lk
         # issue 8's targets
         set len [lindex $wire::lengths end]; set cn [lindex $corners 0]

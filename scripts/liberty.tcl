@@ -19,6 +19,10 @@ foreach line [split $lef \n] {
     if {[regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { dict set area $c [format %.4f [expr {$w * $h}]] }
 }
 if {![dict size $area]} { puts stderr "ERROR: no MACRO in $opt(-lef)"; exit 1 }
+# every cell folder is in the library: a LEF made before a cell came would leave it out silently
+foreach d [glob -type d $top/cells/*] {
+    if {![dict exists $area [file tail $d]]} { puts stderr "ERROR: [file tail $d] has no MACRO in $opt(-lef)"; exit 1 }
+}
 set written {}
 
 # a cell with logic: its function module has an output
@@ -61,7 +65,9 @@ dict for {corner cv} $kit::corners {
     puts $o "   Energies: mean of VDD and VSS charge times VDD, less leakage and half the load's C*V^2."
     puts $o "   Pin capacitance (the kit's definition): the charge into the input from the start of its edge to"
     puts $o "   its 50 % crossing, over VDD/2; rise and fall each averaged over the table, with their ranges."
-    puts $o "   Time step at most 1/[dict get $kit::char ramp_steps] of the input ramp and 1/[dict get $kit::char edge_steps] of a row's fastest output edge."
+    puts $o "   Each point from two decks: delays and transitions at a time step of at most 1/[dict get $kit::char edge_steps] of the"
+    puts $o "   row's fastest output edge, energies over the settling window at 1/[dict get $kit::char energy_steps] of it; the input"
+    puts $o "   ramp at 1/[dict get $kit::char ramp_steps] of its time."
     # current-mode cells: the convention's numbers at this corner (docs/cms-liberty.md)
     set cm {}
     foreach c [lsort [dict keys $area]] {

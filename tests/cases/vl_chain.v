@@ -1,6 +1,7 @@
-// vl_chain: the routed test block (scripts/pnr.tcl): a chain of vl_inv_1 with the current-mode pair
-// (vl_wdrv_1 driving vl_rx_1 over a short net: the long net comes with the link block) in its middle;
-// the taps are added by OpenROAD's tapcell.  An even count of inverters and a non-inverting pair, so
+// vl_chain: the routed test block (scripts/pnr.tcl): a chain of vl_inv_1 with the current-mode link
+// in its middle: the transmitter, vl_wdrv_1 and vl_sdrv_1 on one net (two drivers, their Y pins
+// joined by the router), driving vl_rx_1 over a short net (the long net comes with the link block);
+// the taps are added by OpenROAD's tapcell.  An even count of inverters and a non-inverting link, so
 // y follows a.
 module vl_chain (input a, output y);
   wire n1, n2, n3, n4, n5, n6, n7, n8, line, n9, n10, n11, n12, n13, n14, n15, n16;
@@ -13,6 +14,7 @@ module vl_chain (input a, output y);
   vl_inv_1 u6 (.A(n6), .Y(n7));
   vl_inv_1 u7 (.A(n7), .Y(n8));
   vl_wdrv_1 tx (.A(n8), .Y(line));
+  vl_sdrv_1 txs (.A(n8), .Y(line));
   vl_rx_1 rx (.A(line), .Y(n9));
   vl_inv_1 u8 (.A(n9), .Y(n10));
   vl_inv_1 u9 (.A(n10), .Y(n11));

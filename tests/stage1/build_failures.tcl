@@ -6,7 +6,9 @@
 #   `make update` fails too and leaves lib/ as it was;
 # - a .mag whose ports were dropped: `make lef` fails naming it and writes no LEF;
 # - the kit missing: `make gds` fails naming the kit's magicrc and writes no GDS;
-# - a logic cell without characterization: the Liberty writer fails naming it and writes no file.
+# - a logic cell without characterization: the Liberty writer fails naming it and writes no file;
+# - a LEF without one of the cells: the Liberty writer fails naming the cell and writes no file;
+#   and a cell moved into cells/ with an old .mag (as git mv leaves it) makes `make lef' rewrite the LEF.
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -75,4 +77,26 @@ set rc [catch {exec tclsh $d/scripts/liberty.tcl -char $d/empty_char -lef $repo/
 puts "nochar, liberty.tcl: exit $rc: $out"
 check {$rc != 0 && [regexp {ERROR: vl_inv_1 has an output but no characterization} $out]} "Liberty written for a logic cell without characterization"
 check {![llength [glob -nocomplain $d/out/*.lib]]} "no characterization: a Liberty file was left"
+
+# a LEF without one of the cells (vl_fill_1's MACRO dropped)
+set d [flow nomacro]
+file mkdir $d/out
+set lef [slurp $repo/lib/vireo_link.lef]
+check {[regsub {MACRO vl_fill_1\n.*?END vl_fill_1\n} $lef "" cut] == 1} "nomacro: vl_fill_1's MACRO not found in lib/vireo_link.lef"
+spit $d/cut.lef $cut
+set rc [catch {exec tclsh $d/scripts/liberty.tcl -char [built char] -lef $d/cut.lef -out $d/out 2>@1} out]
+puts "nomacro, liberty.tcl: exit $rc: $out"
+check {$rc != 0 && [regexp {ERROR: vl_fill_1 has no MACRO in } $out]} "Liberty written from a LEF without vl_fill_1"
+check {![llength [glob -nocomplain $d/out/*.lib]]} "a LEF without a cell: a Liberty file was left"
+
+# a cell moved in with an old .mag: the LEF is made again with it (an older build's LEF lacks it)
+set d [flow newcell]
+file delete -force $d/cells/vl_fill_1
+lassign [mk $d lef] rc out
+check {$rc == 0 && ![regexp {MACRO vl_fill_1} [slurp $d/build/lib/vireo_link.lef]]} "newcell: the LEF without vl_fill_1 was not made"
+file copy $repo/cells/vl_fill_1 $d/cells/
+foreach f [glob $d/cells/vl_fill_1/*] { file mtime $f [expr {[file mtime $d/build/lib/vireo_link.lef] - 100}] }
+lassign [mk $d lef] rc out
+puts "newcell, make lef after vl_fill_1 came back with an old .mag: exit $rc"
+check {$rc == 0 && [regexp {MACRO vl_fill_1} [slurp $d/build/lib/vireo_link.lef]]} "a cell moved in with an old .mag is not in the remade LEF"
 finish

@@ -1,5 +1,5 @@
-# The current-mode pair (cells/vl_wdrv_1, cells/vl_rx_1) against what their .cms.tcl state, on the
-# extracted netlists of the build (build/ext, link/cms.tcl: DC operating points, every link corner):
+# The current-mode cells (cells/vl_wdrv_1, vl_sdrv_1, vl_rx_1) against what their .cms.tcl state, on
+# the extracted netlists of the build (build/ext, link/cms.tcl: DC operating points, every link corner):
 # - the pair on the reference wire, every length: the far end's settled swing and centre in the
 #   receiver's stated window (vl_rx_1.cms.tcl);
 # - the transmitter (vl_wdrv_1 and vl_sdrv_1 on one line, issue 8) likewise: the strong driver lets
@@ -10,10 +10,8 @@
 #   driver shorted (its gate cut off the diffusion) must fail the level check; the receiver's
 #   termination cut from the line (the shorted inverter's drains detached: its input no longer tied
 #   to its output) must fail the swing check.
-# - the strong driver vl_sdrv_1, still a draft (link/cms/drafts/, extracted by `make drafts`): its
-#   DRC (kit deck) between two taps and its LVS against its CDL, as the old drafts were checked; its
-#   feedback inverter cut from the line, and its NAND and NOR outputs exchanged at the pair's gates
-#   (damaged copies through extraction) must each fail the swing check.
+# - the strong driver vl_sdrv_1: its feedback inverter cut from the line, and its NAND and NOR outputs
+#   exchanged at the pair's gates (damaged copies through extraction) must each fail the swing check.
 # (DRC, LVS, LEF and pin access of the library's cells: the tests every cell goes through.)
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc mosmodels spiceinit drc netgen
@@ -26,7 +24,7 @@ proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 # apply); returns the folder
 proc cellsdir {dir cell edits} {
     global repo
-    cellcopy $dir [glob -nocomplain -type d $repo/link/cms/drafts/*]
+    cellcopy $dir
     set t [slurp $dir/$cell/$cell.mag]
     foreach {a b} $edits {
         if {[string first $a $t] < 0} { puts "FAIL: damage pattern not found: $a"; exit 1 }
@@ -44,22 +42,7 @@ proc extracted {cells c tag} {
     return [file normalize ext_$tag/$c.pex.spice]
 }
 set net {}
-foreach c {vl_wdrv_1 vl_rx_1} {
-    dict set net $c $repo/build/ext/$c/$c.pex.spice
-    check {[file exists [dict get $net $c]]} "[dict get $net $c] missing"
-}
-dict set net vl_sdrv_1 [built drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice]
-# the draft through DRC between two taps and LVS
-set dcells [cellsdir draft vl_sdrv_1 {}]
-file mkdir gds
-foreach x [list ${tpl::prefix}tap vl_sdrv_1] { magic $repo/scripts/gds.tcl CELL $x OUT [pwd]/gds/$x.gds CELLS_DIR $dcells }
-exec $py $repo/tests/cases/place.py ctx_vl_sdrv_1.gds ctx_vl_sdrv_1 gds "${tpl::prefix}tap,vl_sdrv_1,${tpl::prefix}tap"
-set v [drc [pwd]/ctx_vl_sdrv_1.gds ctx_vl_sdrv_1 drc_vl_sdrv_1]
-puts "vl_sdrv_1 (draft) DRC: [expr {[llength $v] ? [join $v {, }] : {clean}}]"
-check {![llength $v]} "vl_sdrv_1 (draft): [join $v {, }]"
-set l [lvs [file rootname [file rootname [extracted $dcells vl_sdrv_1 draft]]].lvs.spice ctx_vl_sdrv_1 $repo/link/cms/drafts/vl_sdrv_1/vl_sdrv_1.cdl vl_sdrv_1 lvs_vl_sdrv_1]
-puts "vl_sdrv_1 (draft) LVS: $l"
-check {$l eq "PASS"} "vl_sdrv_1 (draft) LVS: $l"
+foreach c {vl_wdrv_1 vl_sdrv_1 vl_rx_1} { dict set net $c [built ext/$c/$c.pex.spice] }
 foreach c {vl_wdrv_1 vl_rx_1} { set st($c) [slurp $repo/cells/$c/$c.cms.tcl] }
 set sw [dict get [regsub -all -line {^\s*#.*$} $st(vl_rx_1) ""] swing]
 set lv [dict get [regsub -all -line {^\s*#.*$} $st(vl_wdrv_1) ""] levels]

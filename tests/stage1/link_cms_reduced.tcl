@@ -114,10 +114,9 @@ set TX [report::rows $txres {role cms link tx}]
 set th [report::header $txres]
 # the committed figures must be the extracted transmitter's and receiver's, the netlists re-run here
 set tds [report::drivers $txres]
-# (vl_sdrv_1 is a draft, link/cms/drafts: extracted by `make drafts`)
-check {$tds eq [list build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice build/drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice]} "the committed transmitter is [join $tds { + }], not the extracted vl_wdrv_1 + vl_sdrv_1"
+check {$tds eq [list build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice build/ext/vl_sdrv_1/vl_sdrv_1.pex.spice]} "the committed transmitter is [join $tds { + }], not the extracted vl_wdrv_1 + vl_sdrv_1"
 check {[dict get $th receiver] eq "build/ext/vl_rx_1/vl_rx_1.pex.spice"} "the committed transmitter's receiver is [dict get $th receiver], not the extracted vl_rx_1"
-set txd [list $net(driver) [built drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice]]
+set txd [list $net(driver) [built ext/vl_sdrv_1/vl_sdrv_1.pex.spice]]
 puts "re-running the transmitter [join $txd { + }] + $net(receiver), $len um, $corner"
 set o [cms::op [lb::cmsline $txd $net(receiver) $len $corner -split 2] $corner [pwd]/txop]
 set txstep [lb::simulate [pwd]/txstep [lb::cmsline $txd $net(receiver) $len $corner] $corner [list step $link::hold]]

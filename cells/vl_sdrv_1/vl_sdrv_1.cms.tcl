@@ -1,7 +1,6 @@
 # vl_sdrv_1, what it states as a current-mode cell: a Tcl dict read by the characterizer
-# (scripts/characterize.tcl), the Liberty bench (tests/bench.tcl) and scripts/funcsim.tcl once it is a
-# library cell (a draft still: its characterization, as these read it, takes some 50 CPU-minutes,
-# more than CI has room for: issue 8 continues).  tests/stage1/cms_windows.tcl checks it now.
+# (scripts/characterize.tcl), the Liberty bench (tests/bench.tcl), scripts/funcsim.tcl and
+# tests/stage1/cms_windows.tcl.
 # role, line: a driver of the line Y, terminated at the far end by `receiver'; `companion': it works
 # only beside that driver on the same line with the same input (a transition driver: it fires while
 # the line's logic level differs from A and lets go once the line crosses its feedback inverter's

@@ -20,7 +20,6 @@ test on a build that did not finish.
 
 - `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`); a current-mode cell's stated
   swing, levels and bias in `.cms.tcl` (docs/cms-liberty.md).
-- `link/cms/drafts/<cell>/`: cells drawn but not yet in the library (`make drafts` extracts them).
 - `tech/template.tcl`: the row template (documented in `docs/template.md`); `tech/kit.tcl`: kit paths and corners.
 - `scripts/`: one Tcl tool per flow step (the Makefile shows the flow).
 - `lib/`: committed views (LEF, site LEF, Liberty, Verilog).

@@ -60,17 +60,22 @@ never crossed.
    that driver on the same line and the same input, on a supply of its own (not counted), as the
    termination is. Its tables are then the transmitter's delay and transitions, its leakage and
    internal energy its own (the feedback inverter's bias current; the pair's pulse). The two are two
-   cells on one net: a router connects both Y pins to the line; STA sees two drivers on one net and
-   takes the slower arc (the weak one's) unless told otherwise: the link's delay is the link bench's.
-   vl_sdrv_1 is still a draft (link/cms/drafts): its output crosses S's 20-80 % in about 7 ps at
-   small loads, so the step rule (1/10 of the fastest edge) over a terminated tail of 20-40 ns costs
-   40-75 CPU-minutes per characterization, more than CI has room for. Forcing the fine step only where
-   the outputs switch (PWL vertices, PULSE breakpoints) does not pay in ngspice: every breakpoint
-   starts a burst of tiny steps.
-8. **Settling.** A line settles to no rail: a row has settled when its line moved less than 0.2 % of
-   its own swing over the window's last quarter (a CMOS output: within 0.2 % of VDD of its rail).
-   The terminated line's tail has a time constant of 1-2 ns per pF (the termination's), so the
-   driver's windows run to 20-40 ns.
+   cells on one net: a router connects both Y pins to the line (the routed test block,
+   tests/cases/vl_chain.v, holds the pair). OpenSTA takes such a net as one with parallel drivers: it
+   times a path through each driver, combining their drives into each one's delay, and gives the
+   loads the larger of the two drivers' slews (the weak one's); the worst path is the weak driver's
+   arc. The link's delay is the link bench's (docs/reports/link.md); issue 10 writes down how a user
+   times the link in a block.
+8. **Settling, and the two decks of a table point.** A line settles to no rail: a point has settled
+   when its line moved less than 0.2 % of its own swing over the window's last quarter (a CMOS
+   output: within 0.2 % of VDD of its rail). The terminated line's tail has a time constant of
+   1-2 ns per pF (the termination's), so a driver's energy windows run to 20-40 ns, while its output
+   edge can be 7 ps (vl_sdrv_1 at its smallest load). Each table point is therefore two decks: an
+   energy deck over the settling window at a step of a thousandth of it (edges inside it are left to
+   ngspice's error control), and then a time deck whose window only sees the output past its far
+   slew point, at a tenth of the row's fastest edge. Both are halved in the convergence test
+   (tests/stage1/char_converged.tcl: within 0.5 %). One deck at the fine step over the tail had cost
+   40-75 CPU-minutes for vl_sdrv_1 alone; the four logic cells now take some 23 CPU-minutes.
 9. **What STA's figure means.** The driver's arc ends at its own pin (the near end); STA adds an
    Elmore delay of the line from SPEF, which for a terminated line is not the link's delay. Users
    time the segment from the transmitter's input to the receiver's output with the link delay of the
@@ -81,4 +86,5 @@ never crossed.
 
 - The driver's table is lumped (choice 2); a table indexed by the distributed wire of that C would be
   closer to the use and slower to characterize.
-- A one-cell transmitter (weak and strong drawn together) would let STA see one driver per line.
+- A one-cell transmitter (weak and strong drawn together) would let STA see one driver per line; the
+  library has the two cells on one net (choice 7).

@@ -78,9 +78,9 @@ sg13g2_inv_16 x 8 at 6.0 mm, typ_1p20V_25C: with twice the sections per mm (32) 
 
 vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the reference wire; vl_rx_1 (shorted-inverter termination, inverter amplifier, three output inverters) at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). **Here the transmitter is the weak driver alone; with the strong transition driver (issue 8) it has its own section below (vl_wdrv_1 + vl_sdrv_1 + vl_rx_1).** One counted supply feeds both cells (the driver with its input inverter; the receiver's termination, amplifier and output inverters), so their static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
 
-Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice` and `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
+Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 322 s, then 76 transient runs on 4 jobs, 550 s in all. Machine-readable: link-cms-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 292 s, then 76 transient runs on 6 jobs, 456 s in all. Machine-readable: link-cms-results.tsv.
 
 **It does not reach 1.0 Gb/s** at either length or any corner (the first loss at 4.0 mm, typ_1p20V_25C: input transition at 117.010 ns: no output transition). The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 0.77 / 0.40 / 0.62; 6.0 mm 0.50 / 0.28 / 0.37 Gb/s.
 
@@ -118,9 +118,9 @@ Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the
 
 Two cells on one net: vl_wdrv_1, the weak driver (the section above), and vl_sdrv_1, the strong (dynamic-overdrive) driver, their outputs Y together on the near end of the reference wire, their inputs A on the transmitter's input. The strong cell turns its wide pair on only while the line's logic level (its feedback inverter's) differs from A: it overdrives each transition and stops itself; the weak one sets the settled levels. vl_rx_1 at the far end, its output on the D input of sg13g2_dlhq_1: **the kit's latch, until ours exists** (gate closed, its supply not counted). One counted supply feeds the 3 cells, so every static current is part of every energy. Input, wire, time step, PRBS and figures are the repeated line's (link/bench.tcl).
 
-Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/drafts/ext/vl_sdrv_1/vl_sdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
+Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_sdrv_1/vl_sdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 3 s, then 76 transient runs on 4 jobs, 343 s in all. Machine-readable: link-tx-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 3 s, then 76 transient runs on 6 jobs, 171 s in all. Machine-readable: link-tx-results.tsv.
 
 It receives every bit at 1.0 Gb/s at every length and corner. The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 2.71 / 1.73 / 2.10; 6.0 mm 1.63 / 1.05 / 1.23 Gb/s.
 
