@@ -18,6 +18,13 @@ namespace eval lb {
     variable top $::top
     variable kitdir $::top/build/link/kitcells   ;# the kit cells' extractions (link/kitcells.tcl)
     proc fmt {x} { return [format %.6g $x] }
+    # a results file's rows, written to channel f: one per figure of R ({key words} -> figure -> value),
+    # tab-separated: the key's words, the figure, the value (a number in %.6g)
+    proc rows {f R} {
+        dict for {key figs} $R {
+            dict for {fig v} $figs { puts $f [join [list {*}$key $fig [expr {[string is double -strict $v] ? [fmt $v] : $v}]] \t] }
+        }
+    }
 
     # PRBS-7: x^7 + x^6 + 1, seed all ones; one period of 127 bits (the new bit is b7 ^ b6, shifted in)
     proc prbs {} {

@@ -175,8 +175,6 @@ if {$tx} {
 }
 puts $f "# run: $cms::runs DC runs one at a time in $dcsecs s, then $lb::runs transient runs on $opt(-jobs) jobs, $secs s in all"
 puts $f "length_um\tcorner\tfigure\tvalue"
-dict for {key figs} $R {
-    dict for {fig v} $figs { puts $f [join [list {*}$key $fig [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]] \t] }
-}
+lb::rows $f $R
 close $f
 puts "wrote $out/cms-results.tsv"

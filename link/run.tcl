@@ -132,9 +132,7 @@ puts "[set lb::runs] ngspice runs on $opt(-jobs) jobs in $secs s"
 # --- results.tsv and link.md ---------------------------------------------------------------------
 set f [open $out/link-results.tsv w]
 puts $f "# vireo-link link bench results (link/run.tcl): ns, pJ per bit, Gb/s, um2\n# run: $lb::runs ngspice runs in $secs s on $opt(-jobs) jobs\nrole\tlink\tlength_um\tcorner\tfigure\tvalue"
-dict for {key figs} $run::results {
-    dict for {fig v} $figs { puts $f [join [concat $key $fig [format %.6g $v]] \t] }
-}
+lb::rows $f $run::results
 dict for {key v} $run::sweep {
     lassign $key cell k len
     dict for {fig x} $v { puts $f [join [list sweep "$cell x $k" $len [lindex [dict keys $link::corners] 0] [dict get {delay delay_mean energy energy_rate ok rate_ok} $fig] [format %.6g $x]] \t] }

@@ -213,8 +213,6 @@ puts $f "# vireo-link strong driver study (link/cms/strong/strong_run.tcl -mode 
 puts $f "# weak driver: [rel $weak]\n# receiver: [rel $rx]\n# latch: $link::latch ([rel $lb::kitdir/$link::latch.pex.spice])"
 puts $f "# run: $cms::runs DC runs one at a time, $lb::runs transient runs on $opt(-jobs) jobs, $secs s in all"
 puts $f "variant\tlength_um\tcorner\tfigure\tvalue"
-dict for {key figs} $R {
-    dict for {fig v} $figs { puts $f [join [list {*}$key $fig [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]] \t] }
-}
+lb::rows $f $R
 close $f
 puts "wrote $out/$opt(-mode).tsv"
