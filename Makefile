@@ -2,8 +2,9 @@
 # Committed views live in lib/; `make update` copies regenerated views there after a deliberate change.
 # Every target names the scripts that make it (and the tables they read) as prerequisites; a failed
 # step leaves no output (.DELETE_ON_ERROR, and each script writes under another name, then renames);
-# build/.built is written last, only by a build that finished, and the test harness and
-# `make update` go by it.
+# build/.built is written last, only by a build that finished, and `make update` and the tests of the
+# views go by it.  `make -j N` runs N jobs at once in all (`make test` and `make` take NPROC=N; the
+# default is every core): make's pool is the flow's only one, each job one process at a time.
 SHELL   := /bin/bash
 NPROC   := $(shell nproc)
 KIT     = $(shell tclsh scripts/kit.tcl $(1))
@@ -15,24 +16,28 @@ LIBS    := $(CORNERS:%=$(B)/lib/vireo_link_%.lib)
 # a Magic step: its log in a file, and on failure the log's ERROR lines (they name the file) on the terminal
 RUN     = run() { log=$$1; shift; "$$@" > $$log 2>&1 || { grep -h '^ERROR' $$log || tail -5 $$log; echo "failed: see $$log"; exit 1; }; }; run
 MAGLOAD := scripts/magic_load.tcl tech/kit.tcl
+# a job's wall and CPU seconds into build/times/<name> (scripts/timed.sh; the test report prints them)
+TIMED    = scripts/timed.sh $(B)/times/$(1)
 
 .DELETE_ON_ERROR:
 
-all: gds ext lef liberty verilog
-	@touch $(B)/.built
+all: $(B)/.built
+$(B)/.built: $(CELLS:%=$(B)/gds/%.gds) $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice) $(B)/lib/vireo_link.lef \
+		$(LIBS) $(B)/lib/vireo_link.v
+	@touch $@
 
 .SECONDEXPANSION:
 
 gds: $(CELLS:%=$(B)/gds/%.gds)
 $(B)/gds/%.gds: cells/$$*/$$*.mag scripts/gds.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	@$(RUN) $(B)/gds/$*.log env CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/gds.tcl
+	@$(RUN) $(B)/gds/$*.log $(call TIMED,gds/$*) env CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/gds.tcl
 
 # extraction between two taps (scripts/extract.tcl), one folder per cell
 ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
 $(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
+	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log $(abspath $(call TIMED,ext/$(*F))) env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
 
 # the set of cells, a file rewritten only when a cell folder comes or goes: a cell moved in with an
 # old .mag (git mv keeps its time) would otherwise leave the LEF, and the Liberty with it, without it
@@ -43,23 +48,34 @@ FORCE:
 lef: $(B)/lib/vireo_link.lef
 $(B)/lib/vireo_link.lef: $(foreach c,$(CELLS),cells/$(c)/$(c).mag) $(B)/cells.list scripts/lef.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
-	@$(RUN) $(B)/lib/lef.log env OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl
+	@$(RUN) $(B)/lib/lef.log $(call TIMED,lef/lef) env OUTDIR=$(abspath $(@D)) $(MAGIC) scripts/lef.tcl
 
-# characterization (ngspice on the extracted netlists, at most 4 runs at once) and the Liberty
-# writer (cell areas from the LEF)
-CHARJOBS := $(shell n=$(NPROC); echo $$(( n < 4 ? n : 4 )))
+# characterization: one job a cell and corner (ngspice on the extracted netlists, one run at a time:
+# make's job pool, `make -j N`, is the flow's only one), then the Liberty writer (cell areas from the LEF).
+# Logic cells: those whose function module has an output (not the tap, not fillers).
+LOGIC   := $(foreach c,$(CELLS),$(if $(shell grep -lw output cells/$(c)/$(c).v),$(c)))
+# the dearest first, so that the pool's jobs end together (docs/reports/cost.md): current-mode line
+# drivers (their line settles for tens of ns), the other current-mode cells (a .cms.tcl), then the
+# rest; the slow corner (its decks retry most) first
+cmscells = $(notdir $(patsubst %/,%,$(dir $(1))))
+DRIVERS := $(call cmscells,$(shell grep -l '^role *driver' cells/*/*.cms.tcl))
+HEAVY   := $(DRIVERS) $(filter-out $(DRIVERS),$(call cmscells,$(wildcard cells/*/*.cms.tcl)))
+BYCOST  := $(filter $(LOGIC),$(HEAVY)) $(filter-out $(HEAVY),$(LOGIC))
+KBYCOST := $(filter slow%,$(CORNERS)) $(filter-out slow%,$(CORNERS))
+CHARS   := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/char/$(k)/$(c).tcl))
 # (a current-mode cell's .cms.tcl states its line; its driver's loads are the wire's C: link/wire.tcl)
-$(B)/char/.done: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
+$(B)/char/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
 		scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
-	tclsh scripts/characterize.tcl -jobs $(CHARJOBS) -out $(B)/char
-	@touch $@
+	@mkdir -p $(@D)
+	@$(call TIMED,char/$*) tclsh scripts/characterize.tcl -jobs 1 -out $(B)/char -cells $(notdir $*) -corners $(patsubst %/,%,$(dir $*)) > $(B)/char/$(subst /,-,$*).log 2>&1 || \
+	  { tail -5 $(B)/char/$(subst /,-,$*).log; echo "failed: see $(B)/char/$(subst /,-,$*).log"; exit 1; }
 liberty: $(LIBS)
-$(LIBS) &: $(B)/char/.done $(B)/lib/vireo_link.lef scripts/liberty.tcl tech/kit.tcl
-	tclsh scripts/liberty.tcl -char $(B)/char -lef $(B)/lib/vireo_link.lef -out $(B)/lib
+$(LIBS) &: $(CHARS) $(B)/lib/vireo_link.lef scripts/liberty.tcl tech/kit.tcl
+	$(call TIMED,liberty/liberty) tclsh scripts/liberty.tcl -char $(B)/char -lef $(B)/lib/vireo_link.lef -out $(B)/lib
 
 verilog: $(B)/lib/vireo_link.v
 $(B)/lib/vireo_link.v: $(LIBS) $(foreach c,$(CELLS),cells/$(c)/$(c).v) scripts/verilog.tcl scripts/libcompare.tcl tech/kit.tcl
-	tclsh scripts/verilog.tcl -lib $(B)/lib -out $@
+	$(call TIMED,verilog/verilog) tclsh scripts/verilog.tcl -lib $(B)/lib -out $@
 
 # the routed test block (tests/cases/vl_chain.v): OpenROAD place and route, merged into one GDS
 # (the block tests build their own copy in their folders)
@@ -101,15 +117,65 @@ update: all
 	mkdir -p lib
 	cp $(B)/lib/vireo_link.lef $(B)/lib/vl_site12t.lef $(LIBS) $(B)/lib/vireo_link.v lib/
 
-# Builds first when the kit is there (a failed build leaves no build/.built, and the harness then
-# fails every test); without the kit every test reports `nokit`.
+# --- the checks ----------------------------------------------------------------------------------
+# The heavy check jobs, one a cell and corner, each a file the tests read:
+# - the independent Liberty bench's measurement (tests/bench.tcl, against the committed Liberty's
+#   grid): liberty_bench and liberty_bench_damage read it;
+# - the characterizer's convergence runs (tests/conv.tcl, the table's corners at the halved step):
+#   char_converged reads them.
+BENCH   := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/bench/$(k)/$(c).M))
+CONV    := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/conv/$(k)/$(c).tcl))
+$(B)/bench/%.M: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice) $(wildcard cells/*/*.cms.tcl) lib/vireo_link_$$(*D).lib \
+		tests/bench.tcl scripts/libcompare.tcl tech/kit.tcl tech/wire.tcl
+	@mkdir -p $(@D)
+	@$(call TIMED,bench/$*) tclsh tests/bench.tcl $(*F) $(*D) $(abspath $(B)/bench/runs/$*) $(abspath $@) > $(B)/bench/$(subst /,-,$*).log 2>&1 || \
+	  { tail -5 $(B)/bench/$(subst /,-,$*).log; echo "failed: see $(B)/bench/$(subst /,-,$*).log"; exit 1; }
+$(B)/conv/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
+		tests/conv.tcl scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
+	@mkdir -p $(@D)
+	@$(call TIMED,conv/$*) tclsh tests/conv.tcl $(*F) $(*D) $(abspath $(B)/conv/runs/$*) $(abspath $@) > $(B)/conv/$(subst /,-,$*).log 2>&1 || \
+	  { tail -5 $(B)/conv/$(subst /,-,$*).log; echo "failed: see $(B)/conv/$(subst /,-,$*).log"; exit 1; }
+
+# The tests (tests/stage<N>/<name>.tcl), each a target that runs once what its `# needs:' line names
+# is made (tests/run.tcl -one), a later stage's once the stage before passed (tests/run.tcl -gate).
+NEED_none  :=
+NEED_gds   := $(CELLS:%=$(B)/gds/%.gds)
+NEED_ext   := $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
+NEED_lef   := $(B)/lib/vireo_link.lef
+NEED_views := $(B)/.built
+NEED_bench := $(BENCH)
+NEED_conv  := $(CONV)
+TESTS   := $(patsubst tests/%.tcl,%,$(sort $(wildcard tests/stage*/*.tcl)))
+STAGES  := $(sort $(dir $(TESTS)))
+needs    = $(shell sed -n 's/^# needs://p' tests/$(1).tcl)
+# the stage before a test's (stage<N-1>), if there is one
+gate     = $(patsubst %/,%,$(filter stage$(shell expr $(patsubst stage%/,%,$(dir $(1))) - 1)/,$(STAGES)))
+define testrule
+$(if $(strip $(call needs,$(1))),,$(error tests/$(1).tcl: no `# needs:' line))
+$(foreach n,$(call needs,$(1)),$(if $(filter undefined,$(origin NEED_$(n))),$(error tests/$(1).tcl: unknown need `$(n)')))
+$(B)/tests/$(1)/verdict: $(foreach n,$(call needs,$(1)),$(NEED_$(n))) $(foreach g,$(call gate,$(1)),$(B)/tests/$(g).passed)
+	@tclsh tests/run.tcl -one $(1)
+endef
+$(foreach t,$(TESTS),$(eval $(call testrule,$(t))))
+define gaterule
+$(B)/tests/$(1).passed: $(patsubst %,$(B)/tests/%/verdict,$(filter $(1)/%,$(TESTS)))
+	@tclsh tests/run.tcl -gate $(1)
+	@touch $$@
+endef
+$(foreach g,$(STAGES:%/=%),$(eval $(call gaterule,$(g))))
+# the dearest jobs first, then the tests
+check: $(CHARS) $(BENCH) $(CONV) $(TESTS:%=$(B)/tests/%/verdict)
+
+# `make test`: the build, the heavy check jobs and the tests in one pool of NPROC jobs, then the
+# report; a job that fails leaves the rest running (-k) and what needs it not run (counted failed).
+# Without the kit every test reports `nokit` (tests/run.tcl's own pool).
 test:
-	@rm -f $(B)/.built
-	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -j$(NPROC) all || echo "BUILD FAILED"; \
-	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; fi
-	tclsh tests/run.tcl -jobs $(NPROC)
+	@rm -rf $(B)/.built $(B)/tests $(B)/times/tests
+	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -k -j$(NPROC) check || true; \
+	 tclsh tests/run.tcl -report; \
+	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; tclsh tests/run.tcl -jobs $(NPROC); fi
 
 clean:
 	rm -rf $(B)
 
-.PHONY: all gds ext lef liberty verilog update test clean FORCE
+.PHONY: all gds ext lef liberty verilog update check test clean FORCE

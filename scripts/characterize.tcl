@@ -2,7 +2,8 @@
 # Characterization: ngspice on each logic cell's EXTRACTED netlist (build/ext/<c>/<c>.pex.spice, the
 # cell between two taps) at every corner of tech/kit.tcl, over the slew x load grid of kit::char.
 # Writes <out>/<corner>/<cell>.tcl, a Tcl dict (Liberty units: ns, pF, pJ, pW; see char::assemble).
-#   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}] [-stepscale 1.0]
+#   tclsh scripts/characterize.tcl [-jobs N] [-out DIR] [-cells {c ...}] [-corners {k ...}] [-stepscale 1.0]
+# (the Makefile runs one cell at one corner a job, -jobs 1: one pool, make's, for the whole flow)
 # Two decks per table point (arc x input slew x load), first one for energy, then one for timing
 # (deck): each holds two copies of the cell, one per input edge, with their own input and supply
 # sources.
@@ -463,10 +464,14 @@ namespace eval char {
     # --- the whole characterization ----------------------------------------------------------------
     # jobs: dicts {key dir deck kind ...}; runs up to n at once (scripts/jobs.tcl: a job is done when
     # its process has ended); returns key -> result.
+    # A row's time decks start once all its energy decks given here are done (a convergence run may
+    # give a row's first and last loads alone).
     proc schedule {jobs n} {
         variable done {}
         variable runs 0
         variable waiting {}
+        variable rowsize {}
+        foreach j $jobs { if {[dict get $j kind] eq "energy"} { dict incr rowsize [lrange [dict get $j key] 0 4] } }
         jobs::run [lmap j $jobs {start $j}] $n char::finished
         return $done
     }
@@ -479,7 +484,7 @@ namespace eval char {
     # A finished job: its result kept, or it is rerun (retry).  Once a row's energy decks are all done,
     # its time decks start (timed: their step follows the row's fastest edge).
     proc finished {j code output secs} {
-        variable done; variable runs; variable waiting
+        variable done; variable runs; variable waiting; variable rowsize
         incr runs
         set kind [dict get $j kind]
         if {$kind eq "leak"} { dict set done [dict get $j key] [readlog [dict get $j dir] $code]; return {} }
@@ -494,7 +499,7 @@ namespace eval char {
         if {$kind eq "time"} { return {} }
         set row [lrange [dict get $j key] 0 4]
         dict lappend waiting $row $j
-        if {[llength [dict get $waiting $row]] < [llength [lindex [grid $cell] 1]]} { return {} }
+        if {[llength [dict get $waiting $row]] < [dict get $rowsize $row]} { return {} }
         set ens [lmap x [dict get $waiting $row] {dict get $done [dict get $x key]}]
         set T {}
         foreach x [dict get $waiting $row] en $ens {
@@ -601,6 +606,9 @@ namespace eval char {
                 set s 0; foreach x $v { set s [expr {$s + $x}] }
                 dict set pins $p ${e}_cap [fmt [expr {$s / [llength $v]}]]
                 dict set pins $p ${e}_range [list [fmt [tcl::mathfunc::min {*}$v]] [fmt [tcl::mathfunc::max {*}$v]]]
+                # per table point (slew rows, load columns), for the convergence test
+                set n [llength $loads]
+                dict set pins $p ${e}_table [lmap i [lsearch -all $slews *] {lmap x [lrange $v [expr {$i * $n}] [expr {$i * $n + $n - 1}]] {fmt $x}}]
             }
         }
         dict set d pins $pins
@@ -609,7 +617,7 @@ namespace eval char {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    array set opt [list -jobs 4 -out $top/build/char -cells {} -stepscale 1.0]
+    array set opt [list -jobs 4 -out $top/build/char -cells {} -corners [dict keys $kit::corners] -stepscale 1.0]
     array set opt $argv
     set char::stepscale $opt(-stepscale)
     kit::require mosmodels spiceinit
@@ -624,20 +632,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
     set J {}
-    foreach corner [dict keys $kit::corners] { foreach c $cells { lappend J {*}[char::jobs $c $corner $out] } }
+    foreach corner $opt(-corners) {
+        if {![dict exists $kit::corners $corner]} { error "unknown corner $corner (tech/kit.tcl)" }
+        foreach c $cells { lappend J {*}[char::jobs $c $corner $out] }
+    }
     # the small-slew rows take the most steps: start them first so the jobs end together
     set J [lsort -integer -index 1 [lmap j $J {list $j [expr {[dict get $j kind] eq "leak" ? 99 : [lindex [dict get $j key] 4]}]}]]
     set J [lmap j $J {lindex $j 0}]
     set done [char::schedule $J $opt(-jobs)]
-    foreach corner [dict keys $kit::corners] {
+    foreach corner $opt(-corners) {
         file mkdir $out/$corner
         foreach c $cells {
             set d [char::assemble $c $corner $done]
-            set f [open $out/$corner/$c.tcl w]
+            set f [open $out/$corner/$c.tcl.part w]
             puts $f "# $c at $corner: characterized by scripts/characterize.tcl from build/ext/$c/$c.pex.spice"
             dict for {k v} $d { puts $f [list $k $v] }
             close $f
+            file rename -force $out/$corner/$c.tcl.part $out/$corner/$c.tcl
         }
     }
-    puts "characterized [llength $cells] cell(s) x [dict size $kit::corners] corners, $char::runs ngspice runs on $opt(-jobs) jobs in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    puts "characterized [llength $cells] cell(s) x [llength $opt(-corners)] corner(s), $char::runs ngspice runs on $opt(-jobs) jobs in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 }

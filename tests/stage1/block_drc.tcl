@@ -1,3 +1,4 @@
+# needs: views
 # DRC (kit deck, maximal rules, no density) of the routed block: the chain of inverters with
 # OpenROAD's taps and fillers, routed and streamed out (scripts/block.tcl), in this folder.
 # Also: every library cell is in it, and the router kept off each row's bias track (Metal3).

@@ -1,3 +1,4 @@
+# needs: views
 # LVS of the routed block (Magic extraction of the merged GDS, flattened; netgen through
 # scripts/lvs.tcl) against its source netlist tests/cases/vl_chain.v with the cells' CDL.
 # The check must be able to fail: the same layout against a schematic with two inverter inputs

@@ -1,3 +1,4 @@
+# needs: views
 # A build step that cannot do its work fails loudly, naming the file, and leaves nothing a later
 # step trusts.  Each case runs the flow's own Makefile in a copy of the flow (Makefile, scripts,
 # tech, cells, lib) in this folder, with one thing broken:

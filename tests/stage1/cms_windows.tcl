@@ -1,3 +1,4 @@
+# needs: ext
 # The current-mode cells (cells/vl_wdrv_1, vl_sdrv_1, vl_rx_1) against what their .cms.tcl state, on
 # the extracted netlists of the build (build/ext, link/cms.tcl: DC operating points, every link corner):
 # - the pair on the reference wire, every length: the far end's settled swing and centre in the

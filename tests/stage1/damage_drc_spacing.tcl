@@ -1,3 +1,4 @@
+# needs: none
 # Damage at the rule's edge: a Metal1 stub on vl_inv_1's output reaching toward the nMOS source
 # strap, leaving 0.175 um (5 nm, one grid step, under M1.b = 0.18): the DRC step must report M1.b.
 # The same stub leaving exactly 0.18 um must be clean (the check is not merely touchy).  The stub is

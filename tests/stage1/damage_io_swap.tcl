@@ -1,3 +1,4 @@
+# needs: none
 # Damage: vl_inv_1's pin labels A and Y swapped. LVS must fail, and so must the simulation.
 source $env(REPO)/tests/lib.tcl
 kit::require netgen magicrc spiceinit mosmodels

@@ -1,3 +1,4 @@
+# needs: none
 # Damage: the only contact of input A (the poly contact) removed from vl_inv_1. LVS must fail.
 source $env(REPO)/tests/lib.tcl
 kit::require netgen magicrc

@@ -1,3 +1,4 @@
+# needs: none
 # Damage: vl_inv_1's output strap cut between the nMOS and pMOS drains (an inner node split).
 # LVS must fail, and so must the functional simulation of the extracted netlist.
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: none
 # Damage: the tap's only ntap contact removed.  The pMOS bulks of the cell beside it then float,
 # and its LVS in context (tap | cell | tap) must fail.
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: gds
 # DRC of an array placed as a router would: rows flipped to share rails, mirrored neighbours,
 # every cell next to every cell (itself included) in both orientations, taps between.
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: gds
 # DRC (kit deck, maximal rules, no density): the tap alone, and each tapless cell between two taps,
 # assembled outside Magic.
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: none
 # The parallel runner (scripts/jobs.tcl), which the characterizer and the harness share: every job's
 # exit status and output reach its caller whole, over many short jobs run 8 at a time (a status
 # file read before it is written gave about one wrong status in 30 builds), and a retry the

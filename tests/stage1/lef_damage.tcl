@@ -1,3 +1,4 @@
+# needs: gds lef
 # The LEF check must catch a signal pin moved off its shape: copies of the LEF with vl_inv_1 pin A
 # shifted right by 0.5 um, by one Magic grid step (0.005 um) and by one database unit (0.001 um) go
 # through the same script (scripts/lef_pins.py) as lef_pins.tcl.  Each must be reported (for pin A

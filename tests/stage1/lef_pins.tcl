@@ -1,3 +1,4 @@
+# needs: gds lef
 # The LEF check proper (scripts/lef_pins.py): every LEF pin RECT lies on the GDS Metal1 pin shapes
 # (8/2) labelled with that pin (8/25), every labelled pin shape is covered by its LEF pin, and
 # SIZE/ORIGIN match the prBoundary.  lef_damage.tcl proves the same script catches a moved pin.

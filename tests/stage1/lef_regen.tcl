@@ -1,3 +1,4 @@
+# needs: lef
 # The committed LEF views (lib/) equal the ones the flow regenerates (build/lib/): a cell or
 # template change that was not carried over with `make update` fails here.
 source $env(REPO)/tests/lib.tcl

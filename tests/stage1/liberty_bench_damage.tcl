@@ -1,18 +1,21 @@
+# needs: bench
 # The bench must catch a wrong Liberty, and name the entry that is wrong.  For the first logic cell at
 # every corner, and each current-mode cell at the first corner: measure once, then check damaged
 # copies of the committed Liberty, each a small text edit (checked to have applied) of the committed
 # file, which must itself pass.  A damage is caught when its copy fails, and every key it fails at
 # belongs to the damaged entry.
 # Then one value moved by 1.1 tolerances must fail at exactly its key, and by 0.9 must not fail.
-# A current-mode cell is measured at the points the damages use and two more that tell rise from fall
-# (a driver's terminated line takes tens of ns a point); its line pin has no capacitance range, so a
-# range written there is the damage.
+# The measurements are liberty_bench's (build/bench/<corner>/<cell>.M, the Makefile's jobs): a
+# current-mode cell's hold the points the damages use, {0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5}
+# (checked below); its line pin has no capacitance range, so a range written there is the damage.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/tests/bench.tcl
 set first [lindex [dict keys $kit::corners] 0]
 set plan [list [lindex [logic_cells] 0] [dict keys $kit::corners] $bench::points]
 foreach c [cms_cells] { lappend plan $c [list $first] {{0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5}} }
+# the measured points of M: {slew-index load-index} as the bench names them
+proc mpoints {M} { return [lsort -unique [lmap c [dict get $M timing] {dict get $c point}]] }
 
 # --- text edits, inside one group of the Liberty text --------------------------------------------
 # {start end} of the group whose header (e.g. "cell (vl_inv_1)") starts at or after `from'
@@ -70,13 +73,13 @@ proc simfig {M from to pt t} {
 }
 
 foreach {cell corners points} $plan {
-built ext/$cell/$cell.pex.spice
-set bench::points $points
 foreach corner $corners {
     puts "== $cell at $corner"
     set src $repo/lib/vireo_link_$corner.lib
     if {![file exists $src]} { fail "lib/vireo_link_$corner.lib not committed"; continue }
-    if {[catch {bench::measure $cell $corner $corner/$cell} M]} { fail "$cell at $corner: the bench could not measure: $M"; continue }
+    set f [open [built bench/$corner/$cell.M]]; set M [read $f]; close $f
+    set miss [lmap p $points {expr {$p in [mpoints $M] ? [continue] : $p}}]
+    if {[llength $miss]} { fail "$cell at $corner: the bench did not measure the damage points $miss"; continue }
     set f [open $src]; set orig [read $f]; close $f
     # the arc damaged: the cell's first timing group (its tables are the first of each name in the cell)
     set tree [lib::read $src]

@@ -1,3 +1,4 @@
+# needs: none
 # The bench's pin capacitance (the kit's definition: per input edge, the charge into the pin from the
 # start of its edge to its 50 % crossing, over VDD/2; averaged over the slew x load table, the range
 # its min and max) run on the kit's own sg13g2_inv_1 must give the kit's typical Liberty figures for

@@ -1,3 +1,4 @@
+# needs: ext
 # Between the grid points the table must still hold: re-simulate vl_inv_1 A->Y (both edges, typical
 # corner, extracted netlist, the characterization's own deck) at slews and loads midway between grid
 # points and compare with the committed table's bilinear interpolation: within 5 % or 2 ps, whichever

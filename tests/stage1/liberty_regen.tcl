@@ -1,3 +1,4 @@
+# needs: views
 # The committed Liberty files (lib/) against the ones just regenerated (build/lib/): same cells, pins and
 # arcs, every figure within the tolerances of scripts/libcompare.tcl (times 1 % or 0.5 ps, others 1 %).
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: none
 # The regeneration check's tolerances (lib::compare, as liberty_regen.tcl uses it) at their limits:
 # times 1 % or 0.5 ps, whichever is larger; every other figure 1 %.  On copies of the committed
 # typical Liberty with one figure moved, a move just past the limit must be caught on either side

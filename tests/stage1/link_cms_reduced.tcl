@@ -1,3 +1,4 @@
+# needs: ext
 # CI's share of `make link-cms`: the current-mode link as the library builds it (the extracted
 # vl_wdrv_1 -> reference wire -> extracted vl_rx_1 -> the kit's sg13g2_dlhq_1) at the shortest wire
 # and the typical corner, re-run here against the committed figures (docs/reports/link-cms-results.tsv):

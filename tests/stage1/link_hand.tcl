@@ -1,3 +1,4 @@
+# needs: none
 # The link bench against numbers worked by hand:
 # 1. every committed energy per bit of the least-delay lines (docs/reports/link-results.tsv, at
 #    link::rate and at the maximum rate, every length and corner) is at least the wire's own

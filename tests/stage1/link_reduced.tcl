@@ -1,3 +1,4 @@
+# needs: none
 # CI's share of `make link`: the least-delay repeated line of the longest wire at the typical corner,
 # re-run here (the kit's cells extracted from the kit's GDS in this folder; one step run and one PRBS
 # period at link::rate), against the committed figures (docs/reports/link-results.tsv) within

@@ -1,3 +1,4 @@
+# needs: none
 # The reference wire from the kit's own files (link/wire.tcl) against LINK-SPEC.md's figures
 # (tech/wire.tcl spec), each within 2 %: r at 25 C, its temperature coefficient, r at 125 C, c.
 # The comparison at its limit: a figure 2.1 % off either way must fail, 1.9 % off must pass.

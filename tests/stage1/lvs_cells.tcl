@@ -1,3 +1,4 @@
+# needs: ext
 # LVS: every cell's extraction (between two taps, scripts/extract.tcl) against its hand-written CDL,
 # with netgen; the verdict is read from the report (scripts/lvs.tcl).  Cells without devices (tap,
 # filler) netgen cannot compare: their pins must match, and the tap's wells are proven by every

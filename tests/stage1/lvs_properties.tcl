@@ -1,3 +1,4 @@
+# needs: ext
 # LVS compares device sizes, not only connections: netgen's tolerance (the kit's setup: W and L
 # within 1 %) tried from both sides, on layout and on schematic.  Each mismatch past it must fail
 # LVS for property errors; each within it must pass.

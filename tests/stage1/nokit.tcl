@@ -1,3 +1,4 @@
+# needs: none
 # With the kit missing (PDK_ROOT an empty folder), every other test that asks for the kit
 # (kit::require) says `nokit`, names what is missing, and exits 2 (skipped); it must neither pass
 # nor fail.  A test that asks nothing of the kit must pass without it.

@@ -1,3 +1,4 @@
+# needs: lef
 # Every signal pin reachable from a Metal2 track through a Via1 on a Metal1 track
 # (scripts/pin_access.tcl).  Damage: the same script on LEF copies where vl_inv_1 pin A is
 # narrowed to 0.18 um (no landing fits either way) or shifted 0.1 um off the Metal2 track, and

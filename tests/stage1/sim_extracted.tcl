@@ -1,3 +1,4 @@
+# needs: ext
 # Extraction works: ngspice on each cell's netlist with Magic parasitics gives the Verilog
 # function for every input vector, at every corner.
 source $env(REPO)/tests/lib.tcl

@@ -1,3 +1,4 @@
+# needs: none
 # OpenSTA reads each committed Liberty file and times tests/cases/sta_chain.v (three vl_inv_1) under
 # tests/cases/sta_chain.sdc.  The reported path delay, both output edges, must be present, positive and
 # equal (to 0.01 ps) to the sum of the three arcs worked out here from the same Liberty: bilinear table

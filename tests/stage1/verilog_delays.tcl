@@ -1,3 +1,4 @@
+# needs: views
 # lib/vireo_link.v: its specify delays are the committed typical Liberty's cell_rise/cell_fall at the
 # point kit::char `specify` names (to the 1 ps the file prints), one line per Liberty arc; and it is the
 # regenerated build/lib/vireo_link.v (same text outside specify numbers, those within the Liberty

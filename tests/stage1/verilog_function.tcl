@@ -1,3 +1,4 @@
+# needs: views
 # Every Verilog view compiles in Icarus (with its specify blocks: -gspecify), and each logic cell's
 # module, simulated over every input vector, gives the truth table of the committed typical Liberty's
 # `function' (evaluated by the bench's Liberty reader, tests/bench.tcl, apart from the Verilog):

@@ -1,3 +1,4 @@
+# needs: none
 # The tool and kit check that .ci/run makes before the tests (scripts/versions.tcl against
 # docs/tools.md): it passes on this machine, and fails naming the difference on copies of the page
 # with magic's version one patch on, with a kit file's fingerprint changed in one digit, and with

@@ -1,3 +1,4 @@
+# needs: gds
 # None of our cells is a kit cell in disguise: scripts/xor_kit.py XORs Activ, GatPoly and Metal1 of
 # every cell of ours against every kit standard cell in all 8 orientations.
 # Self-check on the same script, with a scratch GDS in this run folder (never in the repo):

@@ -8,15 +8,20 @@ Needs: `$PDK_ROOT/ihp-sg13g2` (the kit), magic, netgen, ngspice, klayout (Python
 kit's DRC), openroad, sta, iverilog, tclsh.
 
     make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
-    make test       # build, then run every check; ends with `N passed, N failed, N skipped`
+    make test       # build and run every check in one pool of jobs; ends with `N passed, N failed, N skipped`
     make link       # the link bench: the kit's repeated line and the current-mode link on the reference wire (docs/reports/link.md)
     make link-cms   # the current-mode links alone (vl_wdrv_1, and vl_wdrv_1 + vl_sdrv_1, -> vl_rx_1, extracted); link.md re-written from all results
 
+Both take a job count, `make NPROC=2 test` (the default: every core); that many jobs run at once in
+all, build steps, the heavy check jobs (one a cell and corner) and tests together, each test as soon
+as what it reads is made (its `# needs:` line). The cost of each step and what a build and test run
+takes on 2 cores: docs/reports/cost.md.
 `make update` copies regenerated views over the committed ones in `lib/` (only from a build that
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
 kit against `docs/tools.md` (`tclsh scripts/versions.tcl`), then runs `make test` on a clean clone.
-A failed step names the file it could not use and leaves no output behind; the harness passes no
-test on a build that did not finish.
+A failed step names the file it could not use and leaves no output behind; a test whose inputs
+could not be made does not run and counts as failed. The report at the end gives each test's wall
+and CPU time and the five largest jobs that made what it reads.
 
 - `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`); a current-mode cell's stated
   swing, levels and bias in `.cms.tcl` (docs/cms-liberty.md).
@@ -26,6 +31,8 @@ test on a build that did not finish.
 - `link/`: the link bench (LINK-SPEC.md figures): the wire from the kit's files (`wire.tcl`), decks and
   measurements (`bench.tcl`), the sweep and corners (`run.tcl`), the current-mode link (`cms.tcl`,
   `cms_run.tcl`), the report (`report.tcl`); its numbers in `tech/wire.tcl`.
-- `tests/stage<N>/`: checks, run stage by stage; `tests/cases/`: inputs we wrote.
+- `tests/stage<N>/`: checks, run stage by stage (`tests/run.tcl`); `tests/bench.tcl` (the independent
+  Liberty bench) and `tests/conv.tcl` (the characterizer's halved-step runs) measure one cell at one
+  corner, jobs of their own in the pool; `tests/cases/`: inputs we wrote.
 - `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.
 - `docs/tools.md`: the tool versions and kit files the committed views were made with.
