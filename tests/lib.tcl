@@ -112,3 +112,37 @@ proc sim_catches {cell ext what} {
     puts "simulation: [join $s {; }]"
     check {[lsearch -glob $s "*Verilog*"] >= 0} "simulation passed $what"
 }
+# The flow's DRC on several contexts of one GDS in one kit run (scripts/drc.tcl with context names,
+# the GDS from tests/cases/place.py NAME=SPEC ...): a dict, each context -> {} when clean, else its
+# violation lines; key "" -> what fails the run as a whole (no report, unread items, a marker no
+# context holds, a context without a verdict, an exit status that disagrees with the lines).
+proc drc_contexts {gds top dir contexts} {
+    global repo
+    set code 0
+    if {[catch {exec tclsh $repo/scripts/drc.tcl $gds $top $dir {*}$contexts} out opts]} {
+        set code [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : -1}]
+        regsub {\nchild process exited abnormally$} $out {} out
+    }
+    set r [dict create "" {}]
+    set verdict {}
+    foreach l [split $out \n] {
+        if {[regexp {^DRC (\S+): (.*)$} $l - c v] && $c in $contexts} {
+            dict lappend verdict $c $v
+            if {$v ne "clean"} { dict lappend r $c $l }
+        } elseif {$l ne ""} {
+            dict lappend r "" $l
+        }
+    }
+    set dirty 0
+    foreach c $contexts {
+        if {![dict exists $r $c]} { dict set r $c {} }
+        if {![dict exists $verdict $c]} {
+            dict lappend r "" "no verdict for $c"
+        } elseif {"clean" in [dict get $verdict $c] && [llength [dict get $verdict $c]] > 1} {
+            dict lappend r "" "$c both clean and not: [dict get $verdict $c]"
+        }
+        if {[llength [dict get $r $c]]} { set dirty 1 }
+    }
+    if {$code != ($dirty || [llength [dict get $r ""]] ? 1 : 0)} { dict lappend r "" "drc.tcl exit status $code" }
+    return $r
+}
