@@ -8,7 +8,8 @@
 import sys, glob, os
 import klayout.db as db
 # scripts/drc_contexts.py's spacing (the reason is given there); it checks the layout against it.
-GAP = 320.0
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'scripts'))
+from drc_contexts import GAP
 out, top, gdsdir = sys.argv[1:4]
 specs = sys.argv[4:]
 if not specs:
