@@ -28,6 +28,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     kit::require mosmodels spiceinit
     set char::stepscale 0.5
     set done [char::schedule [conv::jobs $cell $corner [file normalize $dir]] 1]
+    puts "$cell at $corner: $char::runs ngspice runs at the halved step"
     set f [open $out.part w]; puts $f $done; close $f
     file rename -force $out.part $out
 }
