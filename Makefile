@@ -18,6 +18,10 @@ RUN     = run() { log=$$1; shift; "$$@" > $$log 2>&1 || { grep -h '^ERROR' $$log
 MAGLOAD := scripts/magic_load.tcl tech/kit.tcl
 # a job's wall and CPU seconds into build/times/<name> (scripts/timed.sh; the test report prints them)
 TIMED    = scripts/timed.sh $(B)/times/$(1)
+# a characterization or check job NAME: timed, its output in build/logs/NAME.log, on failure that
+# log's tail on the terminal
+JOB     = job() { n=$$1; shift; mkdir -p $(B)/logs/$$(dirname $$n); scripts/timed.sh $(B)/times/$$n "$$@" > $(B)/logs/$$n.log 2>&1 || \
+	  { tail -5 $(B)/logs/$$n.log; echo "failed: see $(B)/logs/$$n.log"; exit 1; }; }; job
 
 .DELETE_ON_ERROR:
 
@@ -67,8 +71,7 @@ CHARS   := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/char/$(k)/$(c).tcl)
 $(B)/char/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
 		scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
 	@mkdir -p $(@D)
-	@$(call TIMED,char/$*) tclsh scripts/characterize.tcl -jobs 1 -out $(B)/char -cells $(notdir $*) -corners $(patsubst %/,%,$(dir $*)) > $(B)/char/$(subst /,-,$*).log 2>&1 || \
-	  { tail -5 $(B)/char/$(subst /,-,$*).log; echo "failed: see $(B)/char/$(subst /,-,$*).log"; exit 1; }
+	@$(JOB) char/$* tclsh scripts/characterize.tcl -jobs 1 -out $(B)/char -cells $(*F) -corners $(*D)
 liberty: $(LIBS)
 $(LIBS) &: $(CHARS) $(B)/lib/vireo_link.lef scripts/liberty.tcl tech/kit.tcl
 	$(call TIMED,liberty/liberty) tclsh scripts/liberty.tcl -char $(B)/char -lef $(B)/lib/vireo_link.lef -out $(B)/lib
@@ -128,13 +131,11 @@ CONV    := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/conv/$(k)/$(c).tcl)
 $(B)/bench/%.M: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice) $(wildcard cells/*/*.cms.tcl) lib/vireo_link_$$(*D).lib \
 		tests/bench.tcl scripts/libcompare.tcl tech/kit.tcl tech/wire.tcl
 	@mkdir -p $(@D)
-	@$(call TIMED,bench/$*) tclsh tests/bench.tcl $(*F) $(*D) $(abspath $(B)/bench/runs/$*) $(abspath $@) > $(B)/bench/$(subst /,-,$*).log 2>&1 || \
-	  { tail -5 $(B)/bench/$(subst /,-,$*).log; echo "failed: see $(B)/bench/$(subst /,-,$*).log"; exit 1; }
+	@$(JOB) bench/$* tclsh tests/bench.tcl $(*F) $(*D) $(abspath $(B)/bench/runs/$*) $(abspath $@)
 $(B)/conv/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
 		tests/conv.tcl scripts/characterize.tcl scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
 	@mkdir -p $(@D)
-	@$(call TIMED,conv/$*) tclsh tests/conv.tcl $(*F) $(*D) $(abspath $(B)/conv/runs/$*) $(abspath $@) > $(B)/conv/$(subst /,-,$*).log 2>&1 || \
-	  { tail -5 $(B)/conv/$(subst /,-,$*).log; echo "failed: see $(B)/conv/$(subst /,-,$*).log"; exit 1; }
+	@$(JOB) conv/$* tclsh tests/conv.tcl $(*F) $(*D) $(abspath $(B)/conv/runs/$*) $(abspath $@)
 
 # The tests (tests/stage<N>/<name>.tcl), each a target that runs once what its `# needs:' line names
 # is made (tests/run.tcl -one), a later stage's once the stage before passed (tests/run.tcl -gate).
