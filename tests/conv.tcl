@@ -1,24 +1,41 @@
 # The characterizer's convergence runs (tests/stage1/char_converged.tcl judges them): one cell at one
-# corner, every arc at the four corners of its table (fastest and slowest input slew, smallest and
-# largest load), and the static currents, by the characterizer's own jobs (scripts/characterize.tcl)
-# with every time step halved (-stepscale 0.5).  The corners are where the step rules bind: the
-# fastest output edge (its time deck's step), the longest window (the energy deck's step) and the
-# slowest ramp (its vertices); docs/reports/cost.md shows on the full tables that they bound the rest.
+# corner, every arc at the points of its table that conv::points names, and the static currents, by
+# the characterizer's own jobs (scripts/characterize.tcl) with every time step halved (-stepscale
+# 0.5).  The points: the table's four corners, where the step rules bind (the fastest output edge,
+# the longest window, the slowest ramp), and each table's worst point of a whole halved-step run
+# (tests/cases/conv_points.tcl; docs/reports/convergence.md: on that run the corners alone did not
+# bound the rest); with each of those the first point of its slew row, whose output edge (the
+# row's fastest) sets the row's time-deck step, as in the characterization.
 # Writes the finished jobs' results (a Tcl dict: key -> figures) to OUT, one job at a time (the
 # Makefile's pool runs this beside the other jobs).
 #   tclsh tests/conv.tcl CELL CORNER DIR OUT
 set conv_repo [file dirname [file dirname [file normalize [info script]]]]
 source $conv_repo/scripts/characterize.tcl
 namespace eval conv {
-    # the table-corner indices of a grid axis
-    proc ends {axis} { return [list 0 [expr {[llength $axis] - 1}]] }
-    # the characterizer's jobs of a cell at a corner, at the table's corners, and its leakage run
-    proc jobs {cell corner dir} {
+    variable listed [regsub -all -line {^\s*#.*$} [apply {{f} { set h [open $f]; set t [read $h]; close $h; return $t }} $conv_repo/tests/cases/conv_points.tcl] ""]
+    # the points {slew-index load-index} of a cell's tables at a corner
+    proc points {cell corner} {
+        variable listed
         lassign [char::grid $cell] S L
+        set es [expr {[llength $S] - 1}]; set el [expr {[llength $L] - 1}]
+        if {![dict exists $listed $cell $corner]} {
+            error "tests/cases/conv_points.tcl: no points for $cell at $corner (a whole halved-step run finds them: docs/reports/convergence.md)"
+        }
+        set P [list {0 0} [list 0 $el] [list $es 0] [list $es $el]]
+        foreach p [dict get $listed $cell $corner] {
+            lassign $p i k
+            if {$i < 0 || $i > $es || $k < 0 || $k > $el} { error "tests/cases/conv_points.tcl: $cell $corner point $p is off the $cell grid" }
+            lappend P $p [list $i 0]
+        }
+        return [lsort -unique $P]
+    }
+    # the characterizer's jobs of a cell at a corner, at those points, and its leakage run
+    proc jobs {cell corner dir} {
+        set P [points $cell $corner]
         set J {}
         foreach j [char::jobs $cell $corner $dir] {
             set k [dict get $j key]
-            if {[dict get $j kind] eq "leak" || ([lindex $k 4] in [ends $S] && [lindex $k 5] in [ends $L])} { lappend J $j }
+            if {[dict get $j kind] eq "leak" || [list [lindex $k 4] [lindex $k 5]] in $P} { lappend J $j }
         }
         return $J
     }

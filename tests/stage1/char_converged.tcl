@@ -1,13 +1,12 @@
 # needs: views conv
-# The characterizer's time step is converged: every logic cell at every corner, every arc at the four
-# corners of its table (tests/conv.tcl: the characterizer's own jobs with every step halved, one job
+# The characterizer's time step is converged: every logic cell at every corner, every arc at the
+# points tests/conv.tcl names (each table's four corners and its worst point of a whole halved-step
+# run: docs/reports/convergence.md), by the characterizer's own jobs with every step halved (one job
 # a cell and corner in the Makefile's pool), set against the build's characterization
 # (build/char/<corner>/<cell>.tcl): each delay, transition and internal energy of both edges, each
 # input's charge-based capacitance at those points, a line input's capacitance and every state's
 # static currents move by no more than 0.5 % (a current-mode cell's energies: or 0.1 fJ, a driver's
-# cross zero as the load grows).  The table's corners are where the step rules bind (the fastest
-# output edge, the longest window, the slowest ramp); docs/reports/cost.md shows on a full halved-step
-# run that no other point moves more.
+# cross zero as the load grows).
 # The comparison at its limits: one figure of each kind moved to 1.1 and 0.9 tolerances, either way,
 # at one point alone, must fail there alone / pass.
 source $env(REPO)/tests/lib.tcl
@@ -25,25 +24,27 @@ namespace eval cc {
     }
     # figures of one cell at one corner: key -> {value floor}; from the build's table (B) or from the
     # halved-step runs (D, tests/conv.tcl's results)
-    proc table {cell B} {
+    proc table {cell corner B} {
         variable efloor
         set F {}
         lassign [char::grid $cell] S L
         set cm [expr {[llength [char::cms $cell]] > 0}]
         foreach a [dict get $B arcs] {
             set an [dict get $a from]->[dict get $a to]
-            foreach i [conv::ends $S] { foreach k [conv::ends $L] {
+            foreach p [conv::points $cell $corner] {
+                lassign $p i k
                 foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
                     set fl [expr {$cm && [string match *_power $t] ? $efloor : 0}]
                     dict set F "$an $t s$i l$k" [list [lindex [dict get $a $t] $i $k] $fl]
                 }
-            }}
+            }
         }
         dict for {p pc} [dict get $B pins] {
             if {[dict exists $pc line]} { dict set F "$p line capacitance" [list [dict get $pc rise_cap] 0]; continue }
-            foreach e {rise fall} { foreach i [conv::ends $S] { foreach k [conv::ends $L] {
+            foreach e {rise fall} { foreach pt [conv::points $cell $corner] {
+                lassign $pt i k
                 dict set F "$p ${e}_capacitance s$i l$k" [list [lindex [dict get $pc ${e}_table] $i $k] 0]
-            }}}
+            }}
         }
         foreach {w v} [dict get $B leakage] { dict set F "leakage when $w" [list $v 0] }
         return $F
@@ -59,7 +60,8 @@ namespace eval cc {
         set F {}
         foreach arc [char::arcs $fn] {
             set from [dict get $arc from]; set to [dict get $arc to]
-            foreach i [conv::ends $S] { foreach k [conv::ends $L] {
+            foreach p [conv::points $cell $corner] {
+                lassign $p i k
                 set r [char::pointdone $D [list $cell $corner $from $to $i $k]]
                 foreach e {r f} {
                     set x [dict get $r $e]; set oe [dict get $x out]
@@ -76,7 +78,7 @@ namespace eval cc {
                     set ie [expr {$e eq "r" ? "rise" : "fall"}]
                     dict set F "$from ${ie}_capacitance s$i l$k" [list [expr {abs([dict get $x qcap]) / ($vdd / 2.0) * 1e12}] 0]
                 }
-            }}
+            }
         }
         if {[llength $cm] && [dict get $cm role] eq "receiver"} {
             dict set F "[dict get $cm line] line capacitance" [list [expr {-[dict get $m imag(i(vc))] / (2 * acos(-1) * $char::capfreq) * 1e12}] 0]
@@ -110,7 +112,7 @@ set first {}
 foreach cell [logic_cells] {
     foreach corner [dict keys $kit::corners] {
         set f [open [built conv/$corner/$cell.tcl]]; set D [read $f]; close $f
-        set B [cc::table $cell [cc::built_char $cell $corner]]
+        set B [cc::table $cell $corner [cc::built_char $cell $corner]]
         set H [cc::halved $cell $corner $D]
         set bad [cc::compare $B $H]
         incr total $cc::n
@@ -148,6 +150,12 @@ dict for {kind key} $kinds {
     }
 }
 }
+# a cell without listed points is refused (its points come from a whole halved-step run)
+set c0 [lindex [logic_cells] 0]
+set keep $conv::listed
+set conv::listed [dict remove $conv::listed $c0]
+check {[catch {conv::points $c0 [lindex [dict keys $kit::corners] 0]} msg] && [string match "*no points for $c0*" $msg]} "a cell without listed convergence points was taken"
+set conv::listed $keep
 # garbled: a figure missing from the halved runs, a number unreadable
 set k0 [lindex [dict keys $H] 0]
 check {[llength [cc::compare $B [dict remove $H $k0]]] == 1} "a figure missing from the halved-step runs passed"

@@ -1,6 +1,6 @@
-# The characterizer's halved-step check: do a table's four corners bound the rest?
+# The characterizer's halved-step check: which points bound the rest
 
-Issue 16: `tests/conv.tcl` and `tests/stage1/char_converged.tcl` now rerun, for every logic cell at
+Issue 16: a first version of `tests/conv.tcl` and `tests/stage1/char_converged.tcl` reran, for every logic cell at
 every corner, only the four corners of each table (slew index 0 and 7, load index 0 and 7) and the
 static currents at the halved time step (`char::stepscale 0.5`), and set them against the build's
 characterization (limit: 0.5 %; a current-mode cell's energies: or 0.1 fJ). Here a full
@@ -88,6 +88,17 @@ an AC analysis, without a time step: identical at both steps.
   the full tables pass today with 3 % of the limit to spare at vl_wdrv_1's mid-slew input
   capacitance, where its corners have 17 %. No small fixed set bounds them either: with slew rows
   s2 and s3 added at l0 and l7, 38 of the 60 cases are still exceeded elsewhere (mostly by little);
-  with s1 to s4, 30. `tests/conv.tcl` and `tests/stage1/char_converged.tcl` state that the corners
-  bound the rest and cite `docs/reports/cost.md` for it; that report is not in the tree, and this
-  data does not support the statement.
+  with s1 to s4, 30. The first version's comments said that the corners bound the rest; this data
+  does not support that, and they were changed (below).
+
+**What the check runs now.** Every logic cell at every corner, at each table's four corners and,
+listed in `tests/cases/conv_points.tcl` (read from this run's comparison), each table's worst point
+(the largest limit used, per cell, corner and entry: the six timing and energy tables and the input
+capacitance of each edge), with the first point of each such point's slew row (its output edge sets
+the row's time-deck step, as in the characterization). So on this run the points checked hold every
+table's worst point: 46 points besides the corners (4 to 7 a cell and corner), 9 to 14 points a cell
+and corner in all. A cell or corner the file does not list is refused (`tests/conv.tcl`), so a new
+cell brings this comparison with it. Cost of the check's jobs (`make` in the pool, `tests/conv.tcl`,
+at the commit that adds the list, on an 8-core machine shared with other runs): 552 CPU-s for 686
+figures (vl_sdrv_1 276, vl_wdrv_1 120, vl_rx_1 97, vl_inv_1 8), against 170 CPU-s for 258 figures at
+the corners alone; the points of the drivers' largest load (6 mm of wire) cost most.
