@@ -1,8 +1,14 @@
 # The Liberty bench: an independent check of the committed Liberty files against our own ngspice runs on
 # the EXTRACTED netlists (build/ext/<c>/<c>.pex.spice, subckt ctx_<c>: the cell between two taps).
 # Written apart from scripts/characterize.tcl and sharing no code with it: its own decks, waveforms
-# written by ngspice `wrdata' at a fixed 1 ps step, crossings, charges and energies found here in Tcl.
-#   bench::measure CELL CORNER DIR       -> dict of simulated figures (runs ngspice, one folder per deck)
+# written by ngspice `wrdata' at a step the bench sets itself (below: its own rule from its own
+# measured edges), crossings, charges and energies found here in Tcl.
+#   bench::measure CELL CORNER DIR ?-step PS? ?-points LIST? ?-caps all|none|LIST?
+#                                        -> dict of simulated figures (runs ngspice, one folder per deck);
+#                                           -step: every deck at PS ps (no rule), -points: these timing
+#                                           points (default: the cell's, bench::cellpoints), -caps:
+#                                           which pin-capacitance decks (default all); the step of each
+#                                           timing point in its `step', of each capacitance deck in `capsteps'
 #   bench::check LIBFILE CELL CORNER M   -> list of failure strings "<key>: table .. sim .. (tolerance ..)"
 # A key is "<cell> <where> <entry> [at ...]" (the entry is its third word); bench::check also leaves one
 # line per comparison in bench::lines and their count in bench::compared.
@@ -20,12 +26,35 @@ if {![namespace exists ::link]} { source $bench_repo/tech/wire.tcl }
 
 namespace eval bench {
     variable repo $::bench_repo
-    # Every transient runs at a fixed step tstep = tmax = 1 ps.  The fastest edge checked is the output's
-    # 20-80 % fall at the smallest slew and load (about 10 ps): 1 ps puts some 10 samples across it
-    # and a linearly interpolated crossing errs far below 0.1 ps; the fastest input ramp (31 ps) gets 31.
-    # The same step serves the slow edges: the committed tables' trouble at slews >= 0.64 ns came from a
-    # step of ramp/30 (up to 140 ps), so the bench does not coarsen there.
-    variable step_ps 1
+    # The time step of a timing deck (tstep = tmax), the bench's own rule, from the bench's own runs
+    # (never the Liberty's or the characterizer's figures): at most step_max, and at most 1/edge_steps
+    # of that point's fastest output edge, the smaller of its rise and fall 20-80 % transitions as the
+    # bench measures them (a line's: between its slew points).  A first run at step_max; when the edge
+    # it measured asks for a finer step, a rerun at edge/edge_steps in the same window, accepted when
+    # its step is within step_slack of its own edge/edge_steps (slack: the finer step moves the
+    # measured edge a little; one rerun sufficed at every point of every cell), at most step_tries
+    # runs.  The window's settle retries (tries) come on top, as before.
+    # Against 1 ps at all 12 points of every cell at both corners, and 0.25 ps (or a fifth of the
+    # rule's step) at all of vl_inv_1's and vl_rx_1's and the drivers' fastest (docs/reports/bench-step.md):
+    # delays within 0.07 %, energies 0.17 %, a line's transitions 0.1 %; a CMOS output's transitions
+    # up to 0.5 % at edges of 20-40 ps (0.24 of the on-grid tolerance at most: ten samples across an
+    # edge that bends at its 80 % end), the rule's largest error; the 1 ps step's own was 0.24 %.
+    # step_max: the input ramp's ends are breakpoints (a linear ramp between them is exact), and over
+    # the longest windows (13-30 ns) 5 ps moved no energy by 0.1 %.  tests/stage1/bench_converged.tcl
+    # measures fixed points against a finer step on every landing.  CPU: with the driver points
+    # below, 0.27 of the fixed 1 ps step's (1372 s) over all cells and corners.
+    variable step_max 5
+    variable edge_steps 10
+    variable step_slack 0.1
+    variable step_tries 3
+    # A pin-capacitance deck (pincaps: one per input slew) runs at most step_max and at most
+    # 1/cap_ramp_steps of its input ramp: the charge up to the ramp's 50 % point moved 1.6 % at 5 ps
+    # on the fastest ramp (31 ps) and 0.22 % at 1 ps; at ramp/60 (0.52 ps there, step_max from the
+    # 0.32 ns slew on) it is within 0.15 % of 0.25 ps at every grid point (tt, every cell) and 0.16 %
+    # of 1 ps (both corners), for about half the 1 ps step's CPU (a driver's decks, 16 copies of the
+    # cell with its line: 30-40 s against 50-85 s).
+    # The line capacitance's sine deck (linecap, 10 ns) runs at step_max: within 0.002 % of 0.25 ps.
+    variable cap_ramp_steps 60
     # settled: a window's end finds the output within this fraction of VDD of a rail (0.12 mV: at
     # 0.3 pF the load's charge left over is then 0.04 fJ, 0.5 % of the smallest energy per cycle there),
     # else rerun with a doubled window (at most `tries' runs)
@@ -45,25 +74,40 @@ namespace eval bench {
         {0 0} {0 e} {e 0} {e e} {e-2 e-3} {e-1 1}
         {0.5 0.5} {e-0.5 e-0.5} {0.5 e-0.5} {e-0.5 0.5} {2.5 3.5} {e-1.5 1.5}
     }
+    # A current-mode line driver's points (its .cms.tcl says role driver; its terminated line settles
+    # for up to 30 ns a point): where the damages of tests/stage1/liberty_bench_damage.tcl bite, each
+    # point tried alone against each damage (both drivers, both corners; docs/reports/bench-step.md):
+    #   {0 0}      all three rise/fall swaps (delay, transition, power) but vl_wdrv_1's delay swap at
+    #              tt; the damage test's rise_power case at 0.9/1.1 tolerances (on the grid)
+    #   {0 e}      all three swaps, everywhere; the damage test's cell_rise case (on the grid)
+    #   {e e}      the delay and power swaps everywhere, the transition swap but vl_sdrv_1's at slow
+    #   {e-2 e-3}  the power swap everywhere (rise and fall energies apart: 3-38 tolerances)
+    #   {2.5 3.5}  off the grid, where every entry is compared off the grid; the damage test's
+    #              cell_fall case
+    # A doubled table is caught at any point; the other seven points catch no damage these miss, and
+    # bench::check's discern (rise from fall, > 2 tolerances) passes on these five.
+    variable driver_points {{0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5}}
 
     # --- tolerances, each with its reason (a spec is {relative absolute}: the larger applies) -------
     # Delays and transitions ON the grid: the table point was simulated on this very netlist, only
-    # the characterizer's time step and measurement differ (the bench's own figures move < 0.1 %
-    # between 1 and 0.25 ps steps): 2 %, or 0.5 ps at the fastest points (20 ps); a factor 2 and the
-    # rise/fall swaps (15-25 % apart at the chosen points) are far outside.
+    # the characterizer's time step and measurement differ (the bench's own step rule moves delays
+    # < 0.07 %, transitions < 0.5 % against 0.25 ps): 2 %, or 0.5 ps at the fastest points (20 ps);
+    # a factor 2 and the rise/fall swaps (15-25 % apart at the chosen points) are far outside.
     variable tol_time_on  {0.02 0.0005}
     # OFF the grid the bilinear interpolation's own error adds: up to 4.3 % for delays and
     # transitions over all 49 midpoints of this grid (simulated both corners), so 7 % or 2 ps.
     variable tol_time_off {0.07 0.002}
     # Internal energy ON the grid: same definition, same netlist, charges integrated exactly
-    # (trapezoids on ngspice's own trapezoidal steps); the bench's figures move < 0.05 % between 1 and
-    # 0.25 ps steps and between windows of 1x and 3x: 1 %, which still tells rise_power from
-    # fall_power (an inverter's differ by 3-6 % at best).  The 0.01 fJ floor is far below every value.
+    # (trapezoids on ngspice's own trapezoidal steps); the bench's figures move < 0.17 % between its
+    # step rule and 1 or 0.25 ps, < 0.05 % between windows of 1x and 3x: 1 %, which still tells
+    # rise_power from fall_power (an inverter's differ by 3-6 % at best).  The 0.01 fJ floor is far
+    # below every value.
     variable tol_energy_on  {0.01 0.00001}
     # OFF the grid the interpolation errs up to 6.8 % for energies (midpoint sweep, (6.5, 6.5)): 8 %.
     variable tol_energy_off {0.08 0.00001}
-    # Pin capacitance (kit definition) on the same netlist: 2 % (the charge up to the 50 % crossing
-    # on 1 ps steps; step and window rules move it well under 1 %); the range's ends are 20 % apart.
+    # Pin capacitance (kit definition) on the same netlist: 2 % (the charge up to the 50 % crossing,
+    # within 0.15 % of a 0.25 ps step's at the bench's step; window rules move it well under 1 %);
+    # the range's ends are 20 % apart.
     variable tol_cap 0.02
     # Leakage: the same DC operating point on the same netlist: 2 % (solver tolerances, gmin).
     variable tol_leak 0.02
@@ -350,8 +394,42 @@ namespace eval bench {
     }
 
     # --- the measurement --------------------------------------------------------------------------
-    proc measure {cell corner dir} {
-        variable repo; variable points
+    # the timing points a cell is measured at: a line driver's (cells/<c>/<c>.cms.tcl: role driver)
+    # driver_points, every other cell's all of `points' (the receiver's too: at about 1 s a point,
+    # its 12 cost 10-12 s a corner)
+    proc cellpoints {cell} {
+        variable points; variable driver_points
+        set cm [cmsinfo $cell]
+        return [expr {[llength $cm] && [dict get $cm role] eq "driver" ? $driver_points : $points}]
+    }
+    # options: -step PS (every deck, timing and capacitance, at that step: no rule), -points LIST (these
+    # timing points; {} none), -caps all|none|LIST (the pin-capacitance decks: all, none, or those of
+    # these slew indices; a line pin's one deck unless none)
+    proc options {cell opts} {
+        if {[llength $opts] % 2} { error "options `$opts': expected ?-step PS? ?-points LIST? ?-caps all|none|LIST?" }
+        set o [dict create step "" points [cellpoints $cell] caps all]
+        foreach {k v} $opts {
+            switch -- $k {
+                -step {
+                    if {![string is double -strict $v] || $v <= 0} { error "-step `$v': a positive number of ps expected" }
+                    dict set o step $v
+                }
+                -points {
+                    foreach pt $v { if {[llength $pt] != 2} { error "-points: `$pt' is not {slew load}" } }
+                    dict set o points $v
+                }
+                -caps {
+                    if {$v ni {all none}} { foreach i $v { if {![string is integer -strict $i] || $i < 0} { error "-caps: `$i' is not a slew index" } } }
+                    dict set o caps $v
+                }
+                default { error "option `$k': expected -step, -points or -caps" }
+            }
+        }
+        return $o
+    }
+    proc measure {cell corner dir args} {
+        variable repo
+        set opt [options $cell $args]
         lassign [dict get $kit::corners $corner] model vdd temp
         file mkdir $dir
         set dir [file normalize $dir]
@@ -379,28 +457,36 @@ namespace eval bench {
         # timing and energy: per arc and point a deck of its own
         set R {}
         foreach a $arcs {
-            foreach pt $points {
+            foreach pt [dict get $opt points] {
                 lassign $pt xs xl
                 set c [dict create arc $a slew [at $S $xs] load [at $L $xl] point $pt]
                 if {[dict exists $M cms]} { dict set c cms [dict get $M cms] }
                 set tag [dict get $a from]-[dict get $a to]_[string map {. p - m} [join $pt _]]
-                lappend R [dict merge $c [timing $net $corner $dir/tran_$tag $c $th $vdd $dc]]
+                lappend R [dict merge $c [timing $net $corner $dir/tran_$tag $c $th $vdd $dc [dict get $opt step]]]
             }
         }
         dict set M timing $R
-        # pin capacitance of every input, with the side inputs and load of its first arc
-        set caps {}
-        foreach p [dict get $info inputs] {
+        # pin capacitance of every input, with the side inputs and load of its first arc; the step of
+        # each deck in capsteps (pin -> slew index -> ps; a line pin's: line -> ps)
+        set caps {}; set steps {}
+        set sel [dict get $opt caps]
+        foreach p [expr {$sel eq "none" ? {} : [dict get $info inputs]}] {
             if {[dict exists $net lvl] && $p eq [dict get $net line]} {
-                dict set caps $p [dict create line [linecap $net $corner $dir/cap_$p [dict get $M cms vm]]]
+                lassign [linecap $net $corner $dir/cap_$p [dict get $M cms vm] [dict get $opt step]] c st
+                dict set caps $p [dict create line $c]
+                dict set steps $p line $st
                 continue
             }
             set side {}; set o [lindex [dict get $info outputs] 0]
             foreach a $arcs { if {[dict get $a from] eq $p} { set side [dict get $a side]; set o [dict get $a to]; break } }
             if {![llength $side]} { foreach q [dict get $info inputs] { if {$q ne $p} { dict set side $q 0 } } }
-            dict set caps $p [pincaps $net $corner $dir $p $side $o $S $L $th]
+            set is [expr {$sel eq "all" ? [lsearch -all $S *] : $sel}]
+            lassign [pincaps $net $corner $dir $p $side $o $S $L $th $is [dict get $opt step]] c st
+            dict set caps $p $c
+            dict set steps $p $st
         }
         dict set M caps $caps
+        dict set M capsteps $steps
         return $M
     }
     # DC operating point at every input state: dict statename -> {state out {OUT volts} istat A igstat A},
@@ -433,9 +519,11 @@ namespace eval bench {
         return [lindex [lindex [readdata $dir/vm.txt] 1] 0]
     }
     # A line input's capacitance: a sine about Vm (a source in series with Vm); the current delivered,
-    # i = g v + C dv/dt, against cos over whole periods: the integral is C a w (N T) / 2.  pF.
-    proc linecap {net corner dir vm} {
-        variable sine; variable step_ps
+    # i = g v + C dv/dt, against cos over whole periods: the integral is C a w (N T) / 2.
+    # Step: `force' if given, else step_max.  Returns {pF step}.
+    proc linecap {net corner dir vm {force ""}} {
+        variable sine; variable step_max
+        set step [expr {$force ne "" ? $force : $step_max}]
         lassign [dict get $kit::corners $corner] model vdd
         set a [dict get $sine amp]; set n [dict get $sine cycles]
         set f [expr {$link::rate * 1e9 / 2.0}]
@@ -445,24 +533,30 @@ namespace eval bench {
         set body [copy $net2 0 $vdd {}]
         lappend body "Vs [node 0 $pin] 0 DC $vm SIN($vm $a $f)"
         set tend [expr {($n + 1) * $T}]
-        run $dir [deck $net $corner "line pin $pin capacitance" $body [list "tran ${step_ps}p [format %.6g [expr {$tend * 1e12}]]p 0 ${step_ps}p" "wrdata s.txt i(vs)"]]
+        run $dir [deck $net $corner "line pin $pin capacitance" $body [list "tran ${step}p [format %.6g [expr {$tend * 1e12}]]p 0 ${step}p" "wrdata s.txt i(vs)"]]
         lassign [readdata $dir/s.txt] tt ii
         set w [expr {2 * acos(-1) * $f}]
         set y [lmap x $tt i $ii {expr {-$i * cos($w * $x)}}]   ;# delivered into the pin: -i
         set q [integ $tt $y $T $tend]
-        return [expr {2.0 * $q / ($a * $w * $n * $T) * 1e12}]
+        return [list [expr {2.0 * $q / ($a * $w * $n * $T) * 1e12}] $step]
     }
     # Pin capacitance, the kit's definition: per input edge, the charge delivered into the pin from the
     # start of its edge to its 50 % crossing, over VDD/2, at every grid point (slews S, loads L on output
-    # o).  Each edge is a copy of its own that starts from its DC state; one deck per slew.
-    # Returns dict rise|fall -> {i j} -> pF.
-    proc pincaps {net corner dir p side o S L th} {
-        variable step_ps
+    # o).  Each edge is a copy of its own that starts from its DC state; one deck per slew, for the slew
+    # indices in `is', at step `force' if given, else the rule (cap_ramp_steps above).
+    # Returns {pc steps}: pc dict rise|fall -> {i j} -> pF, steps dict i -> ps.
+    proc pincaps {net corner dir p side o S L th is {force ""}} {
+        variable step_max; variable cap_ramp_steps
         lassign [dict get $kit::corners $corner] model vdd
-        set pc {}
+        set pc {}; set steps {}
         set t1 0.05
-        foreach s $S i [lsearch -all $S *] {
+        foreach i $is {
+            set s [lindex $S $i]
+            if {$s eq ""} { error "pin $p: no slew index $i" }
             set body {}; set ctl {}; set k 0; set ids {}; set tend 0
+            set ramp [expr {1e3 * $s / max([dict get $th hirise] - [dict get $th lorise], [dict get $th hifall] - [dict get $th lofall])}]
+            set step [expr {$force ne "" ? $force : [format %.3g [expr {min($step_max, $ramp / $cap_ramp_steps)}]]}]
+            dict set steps $i $step
             foreach l $L j [lsearch -all $L *] {
                 foreach e {rise fall} {
                     set r [expr {$s / ([dict get $th hi$e] - [dict get $th lo$e])}]
@@ -477,7 +571,7 @@ namespace eval bench {
                 }
             }
             set d $dir/cap_${p}_s$i
-            run $d [deck $net $corner "pin $p capacitance at slew $s" $body [list "tran ${step_ps}p [ps [expr {$tend + 0.01}]] 0 ${step_ps}p" {*}$ctl]]
+            run $d [deck $net $corner "pin $p capacitance at slew $s" $body [list "tran ${step}p [ps [expr {$tend + 0.01}]] 0 ${step}p" {*}$ctl]]
             set t1s [expr {$t1 * 1e-9}]
             foreach id $ids {
                 lassign $id k e j
@@ -487,28 +581,44 @@ namespace eval bench {
                 dict set pc $e [list $i $j] [expr {abs($q) / ($vdd / 2.0) * 1e12}]
             }
         }
-        return $pc
+        return [list $pc $steps]
     }
     # One timing point c (arc, slew, load) in its own deck, folder dir: the input rises at t1 and falls
     # at t2 = t1 + w.  The window w: the ramp plus 30 ns/pF of load (some 10 output time constants of
-    # drive 1) plus 0.2 ns, doubled while the output has not settled by a window's end.
-    # Returns {res {rise {..} fall {..}} cycle E window w}: per input edge the output edge, delay,
-    # transition (ns), charges (C), internal energy (pJ).
-    proc timing {net corner dir c th vdd dc} {
-        variable tries
+    # drive 1) plus 0.2 ns, doubled while the output has not settled by a window's end.  The step (ps):
+    # `force' if given, else the rule (step_max, edge_steps above), rerun at a finer step at the same
+    # window while the edge measured asks for one.
+    # Returns {res {rise {..} fall {..}} cycle E window w step ps steps {ps ..} edge ps}: per input edge
+    # the output edge, delay, transition (ns), charges (C), internal energy (pJ); the step of the
+    # result, every step run (in order), and the fastest output edge measured at that step.
+    proc timing {net corner dir c th vdd dc {force ""}} {
+        variable tries; variable step_max; variable edge_steps; variable step_slack; variable step_tries
         set rr [expr {[dict get $c slew] / ([dict get $th hirise] - [dict get $th lorise])}]
         set rf [expr {[dict get $c slew] / ([dict get $th hifall] - [dict get $th lofall])}]
         # a terminated line's tail: 1-2 ns per pF of time constant (tt, ss), settled in some 8
         set w [expr {max($rr, $rf) + ([dict exists $net term] ? 16.0 : 30.0) * [dict get $c load] + 0.2}]
-        for {set try 1} {1} {incr try} {
-            set r [timing1 $net $corner $dir $c $th $vdd $dc $rr $rf $w]
-            if {$r ne "unsettled"} { return [dict merge $r [list window $w]] }
-            if {$try >= $tries} { error "$corner $dir: output not settled in a $w ns window" }
-            set w [expr {2 * $w}]
+        set step [expr {$force ne "" ? $force : $step_max}]
+        set steps {}; set wtry 1; set stry 1
+        while 1 {
+            set r [timing1 $net $corner $dir $c $th $vdd $dc $rr $rf $w $step]
+            lappend steps $step
+            if {$r eq "unsettled"} {
+                if {[incr wtry] > $tries} { error "$corner $dir: output not settled in a $w ns window" }
+                set w [expr {2 * $w}]
+                continue
+            }
+            set edge [expr {1e3 * min([dict get $r res rise trans], [dict get $r res fall trans])}]
+            set need [expr {$edge / $edge_steps}]
+            if {$force eq "" && $step > (1 + $step_slack) * $need} {
+                if {[incr stry] > $step_tries} { error "$corner $dir: step $step ps still above its edge's $need ps after $step_tries runs" }
+                set step [format %.3g $need]
+                continue
+            }
+            return [dict merge $r [list window $w step $step steps $steps edge $edge]]
         }
     }
-    proc timing1 {net corner dir c th vdd dc rr rf w} {
-        variable settle; variable settle_line; variable step_ps
+    proc timing1 {net corner dir c th vdd dc rr rf w step} {
+        variable settle; variable settle_line
         set a [dict get $c arc]
         set t1 0.05
         set t2 [expr {$t1 + $w}]
@@ -524,7 +634,7 @@ namespace eval bench {
         lappend body "Vi0 $in 0 PWL(0 $v0 [ps $t1] $v0 [ps [expr {$t1 + $rr}]] $v1 [ps $t2] $v1 [ps [expr {$t2 + $rf}]] $v0)" \
             "Cl0 $out 0 [dict get $c load]p"
         run $dir [deck $net $corner "timing and energy, [dict get $a from] -> [dict get $a to] at slew [dict get $c slew] load [dict get $c load]" \
-            $body [list "tran ${step_ps}p [ps $tend] 0 ${step_ps}p" "wrdata t.txt v($in) v($out) i(vp0) i(vg0)"]]
+            $body [list "tran ${step}p [ps $tend] 0 ${step}p" "wrdata t.txt v($in) v($out) i(vp0) i(vg0)"]]
         lassign [readdata $dir/t.txt] t vi vo ip ig
         if {$lout} { set vmo [dict get $c cms vm]; set s [dict get $c cms S] }
         set r [dict create]
@@ -810,11 +920,12 @@ namespace eval bench {
 }
 
 # As a script: measure one cell at one corner in folder DIR and write the measurement (a Tcl dict) to
-# OUT, so that a test can measure cells and corners side by side (tests/stage1/liberty_bench.tcl).
-#   tclsh tests/bench.tcl CELL CORNER DIR OUT
+# OUT, one job a cell and corner (the Makefile's build/bench/<corner>/<cell>.M); options as measure's.
+#   tclsh tests/bench.tcl CELL CORNER DIR OUT ?-step PS? ?-points LIST? ?-caps all|none|LIST?
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell corner dir out
-    set M [bench::measure $cell $corner $dir]
+    set opts [lassign $argv cell corner dir out]
+    if {$out eq ""} { puts stderr "usage: tclsh tests/bench.tcl CELL CORNER DIR OUT ?-step PS? ?-points LIST? ?-caps all|none|LIST?"; exit 2 }
+    set M [bench::measure $cell $corner $dir {*}$opts]
     set f [open $out.part w]; puts $f $M; close $f
     file rename -force $out.part $out
 }
