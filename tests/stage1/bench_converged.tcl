@@ -1,4 +1,4 @@
-# needs: ext
+# needs: bench
 # The Liberty bench's own time-step rule (tests/bench.tcl: a timing deck at min(step_max, its fastest
 # output edge / edge_steps), a pin-capacitance deck at min(step_max, its input ramp / cap_ramp_steps),
 # the line-capacitance deck at step_max) must stay converged: at a fixed set of points where the
@@ -15,9 +15,10 @@
 #   vl_wdrv_1 {e e}: the longest window of the bench (a terminated line's tail, 30 ns) at step_max
 # Their reference runs cost 50-66 s of CPU, 13-15 % of the bench's, 40-56 s of it the two line
 # drivers' points, which the issue asked for (docs/reports/bench-step.md).
-# The comparison (bconv::compare) takes two measurement dicts of bench::measure, so that it can be fed
-# from measurements made elsewhere; it is also tried on planted cases: values 1.1 and 0.9
-# tolerances off each way, one point alone off, and garbled or empty input.
+# The rule's side is the bench's own measurement (build/bench/<corner>/<cell>.M, the Makefile's job
+# that liberty_bench reads), cut to these points; the reference is measured here.  The comparison
+# (bconv::compare) takes two measurement dicts of bench::measure; it is also tried on planted cases:
+# values 1.1 and 0.9 tolerances off each way, one point alone off, and garbled or empty input.
 source $env(REPO)/tests/lib.tcl
 kit::require mosmodels spiceinit
 source $repo/tests/bench.tcl
@@ -121,6 +122,28 @@ set plan {
     vl_sdrv_1 {points {{0 0} edge} caps {}}
     vl_wdrv_1 {points {{e e} max} caps {}}
 }
+# a measurement cut to the plan's timing points and pin-capacitance decks (by slew index; a line
+# pin's deck is 0); each must be there
+proc plan_only {M pts caps} {
+    set T [lmap c [dict get $M timing] {expr {[dict get $c point] in $pts ? $c : [continue]}}]
+    foreach p $pts { if {$p ni [lmap c $T {dict get $c point}]} { error "no point {$p}" } }
+    dict set M timing $T
+    set C {}; set CS {}
+    dict for {p x} [dict get $M caps] {
+        dict for {i s} [dict get $M capsteps $p] {
+            if {($i eq "line" ? 0 : $i) ni $caps} continue
+            dict set CS $p $i $s
+            if {[dict exists $x line]} { dict set C $p $x; continue }
+            foreach e {rise fall} { dict for {ij v} [dict get $x $e] { if {[lindex $ij 0] == $i} { dict set C $p $e $ij $v } } }
+        }
+    }
+    set have {}
+    dict for {p x} $CS { foreach i [dict keys $x] { lappend have [expr {$i eq "line" ? 0 : $i}] } }
+    foreach i $caps { if {$i ni $have} { error "no capacitance deck at slew index $i" } }
+    dict set M caps $C
+    dict set M capsteps $CS
+    return $M
+}
 # a reference dict from several runs: their timing points and capacitances together
 proc merge {R M} {
     if {![llength $R]} { return $M }
@@ -137,9 +160,10 @@ dict for {cell want} $plan {
     set pts [dict keys [dict get $want points]]
     set caps [dict keys [dict get $want caps]]
     set t0 [clock milliseconds]
-    if {[catch {bench::measure $cell $corner $cell/rule -points $pts -caps [expr {[llength $caps] ? $caps : "none"}]} M]} {
-        fail "$cell at $corner: the bench could not measure at its rule's step: $M"; continue
-    }
+    # the rule's side: the bench's own measurement (the Makefile's job, liberty_bench reads it too),
+    # at the plan's points and capacitance decks
+    set f [open [built bench/$corner/$cell.M]]; set M [read $f]; close $f
+    if {[catch {plan_only $M $pts $caps} M]} { fail "$cell at $corner: the bench's measurement: $M"; continue }
     set t1 [clock milliseconds]
     # the rule binds where the plan says: the edge's or ramp's bound under step_max, or step_max itself
     foreach c [dict get $M timing] {
