@@ -3,10 +3,14 @@
 # Every target names the scripts that make it (and the tables they read) as prerequisites; a failed
 # step leaves no output (.DELETE_ON_ERROR, and each script writes under another name, then renames);
 # build/.built is written last, only by a build that finished, and `make update` and the tests of the
-# views go by it.  `make -j N` runs N jobs at once in all (`make test` and `make` take NPROC=N; the
-# default is every core): make's pool is the flow's only one, each job one process at a time.
+# views go by it.  Make's pool is the flow's only one, each job one process at a time: NPROC jobs at
+# once in all (`make NPROC=2`, `make NPROC=2 test`; the default is every core; -j N on the command
+# line wins).
 SHELL   := /bin/bash
 NPROC   := $(shell nproc)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+endif
 KIT     = $(shell tclsh scripts/kit.tcl $(1))
 MAGIC   = magic -dnull -noconsole -rcfile $(call KIT,magicrc)
 CELLS   := $(notdir $(wildcard cells/*))
@@ -172,7 +176,7 @@ check: $(CHARS) $(BENCH) $(CONV) $(TESTS:%=$(B)/tests/%/verdict)
 # Without the kit every test reports `nokit` (tests/run.tcl's own pool).
 test:
 	@rm -rf $(B)/.built $(B)/tests $(B)/times/tests
-	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -k -j$(NPROC) check || true; \
+	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -k check || true; \
 	 tclsh tests/run.tcl -report; \
 	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; tclsh tests/run.tcl -jobs $(NPROC); fi
 

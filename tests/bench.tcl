@@ -85,8 +85,14 @@ namespace eval bench {
     #   {2.5 3.5}  off the grid, where every entry is compared off the grid; the damage test's
     #              cell_fall case
     # A doubled table is caught at any point; the other seven points catch no damage these miss, and
-    # bench::check's discern (rise from fall, > 2 tolerances) passes on these five.
-    variable driver_points {{0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5}}
+    # bench::check's discern (rise from fall, > 2 tolerances) passes on these five.  And where the
+    # table strays most from the simulation (the 1 ps bench at all 12 points, docs/reports/bench-step.md:
+    # each entry's worst point, so that those kept bound the rest on that data):
+    #   {e-0.5 0.5} the bilinear interpolation's worst, slow ramp into a short line (delays and
+    #              transitions, up to 0.45 tolerances); {e-1.5 1.5} its next (vl_sdrv_1's transitions
+    #              at tt); {e 0} vl_sdrv_1's fall energy (0.47 tolerances at tt); {e-0.5 e-0.5}
+    #              vl_sdrv_1's rise energy at tt
+    variable driver_points {{0 0} {0 e} {e e} {e-2 e-3} {2.5 3.5} {e-0.5 0.5} {e-1.5 1.5} {e 0} {e-0.5 e-0.5}}
 
     # --- tolerances, each with its reason (a spec is {relative absolute}: the larger applies) -------
     # Delays and transitions ON the grid: the table point was simulated on this very netlist, only

@@ -23,7 +23,7 @@ proc flow {tag} {
 }
 # make in a copy: {exit-status output}
 proc mk {dir args} {
-    set rc [catch {exec env {*}[expr {[info exists ::mkenv] ? $::mkenv : {}}] make -C $dir {*}$args 2>@1} out]
+    set rc [catch {exec env {*}[expr {[info exists ::mkenv] ? $::mkenv : {}}] make -C $dir NPROC=1 {*}$args 2>@1} out]
     return [list $rc $out]
 }
 set mag cells/vl_inv_1/vl_inv_1.mag

@@ -2,7 +2,7 @@
 
 The bench (tests/bench.tcl) ran every transient at a fixed 1 ps step.  It now sets the step of each
 deck by a rule of its own, from its own runs, and measures a current-mode line driver at the five
-points where the Liberty damages bite.  This report is the evidence: every figure at the rule's step
+points where the Liberty damages bite and the four where its tables stray most from the simulation.  This report is the evidence: every figure at the rule's step
 against 1 ps, a few against 0.25 ps (or a fifth of the rule's step), the CPU of every point both ways,
 where each damage is caught, and the bench's CPU before and after.
 
@@ -208,10 +208,21 @@ The other seven points catch no swap that these five miss.  With the five points
 of bench::check passes at both corners, its discern checks (rise told from fall by more than 2
 tolerances somewhere) included: 43 comparisons a driver and corner, against 85 at 12 points.
 
+But the five do not bound the rest: on the 1 ps measurements at all 12 points (bench::check against
+the committed Liberty, |table - simulation| in units of its tolerance, per driver, corner and
+entry), the dropped points strayed further than the kept ones in 21 of 24 cases, most at {e-0.5 0.5}
+(the bilinear interpolation between a slow ramp's rows at the shortest lines: delays and transitions
+up to 0.31 and 0.45 tolerances, against 0.01-0.05 at the five).  So each entry's worst point is kept
+too: {e-0.5 0.5}, {e-1.5 1.5} (vl_sdrv_1's transitions at tt), {e 0} (vl_sdrv_1's fall energy, 0.47
+tolerances at tt) and {e-0.5 e-0.5} (vl_sdrv_1's rise energy at tt).  With these nine the kept
+points hold every entry's worst of that data (24 of 24); the three dropped, {e-1 1}, {0.5 0.5} and
+{0.5 e-0.5}, catch no damage the nine miss.  67 comparisons a driver and corner.
+
 ## Against the committed Liberty
 
 `bench::check` of the "after" measurements against lib/vireo_link_<corner>.lib: 528 comparisons, no
-failure (vl_inv_1 and vl_rx_1 97 and 81 at each corner, the drivers 43).  The closest to its
+failure (vl_inv_1 and vl_rx_1 97 and 81 at each corner, the drivers 43); with the drivers' nine
+points (the Makefile's bench jobs, `make check` at the commit that adds them), 624, no failure.  The closest to its
 tolerance, 0.85 of it, are the same two as at 1 ps: vl_inv_1's rise_power off the grid at tt (the
 interpolation) and vl_rx_1's input capacitance at slow (+1.7 %); at 1 ps, 696 comparisons (the
 drivers at 12 points), no failure.  tests/stage1/liberty_bench.tcl and
@@ -236,6 +247,10 @@ of the machine.
 | vl_inv_1 | typ_1p20V_25C | 7.6 | 5.4 | 5.1 | 7.0 | 0.66-0.91 |
 | vl_inv_1 | slow_1p08V_125C | 7.8 | 5.3 | 5.0 | 7.0 | 0.64-0.91 |
 | all | | 1372.0 | 601.4 | 374.4 | 437.3 | 0.27-0.32 |
+
+With the drivers' nine points (the Makefile's bench jobs, 6 at once on the 8-core machine, its other
+load light): vl_sdrv_1 171.0 / 259.4 s (typ / slow), vl_wdrv_1 80.9 / 79.3, vl_rx_1 17.3 / 16.7,
+vl_inv_1 6.1 / 6.1: 637 s in all, 0.46 of before.
 
 ## The convergence check (tests/stage1/bench_converged.tcl)
 
