@@ -35,7 +35,7 @@ set th [bench::thresholds $K]
 set arc [lib::arc $K $kcell Y A]
 lassign [dict get $arc cell_rise] S L
 set t0 [clock milliseconds]
-set pc [bench::pincaps $net $corner [pwd]/sim A {} Y $S $L $th]
+lassign [bench::pincaps $net $corner [pwd]/sim A {} Y $S $L $th [lsearch -all $S *]] pc
 puts "simulated [llength $S] x [llength $L] points, both edges, in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 
 set pin [lib::pin $K $kcell A]
