@@ -9,3 +9,4 @@ A row is removed only with the measurement that meets it.
 | Transmitter (vl_wdrv_1 + vl_sdrv_1, extracted) delay (step, mean of rise and fall), 6 mm Metal3, typ_1p20V_25C, against the least-delay repeated line | at most 0.6x (636 ps) | 1.126x (1194 ps against 1061 ps) | docs/reports/link.md |
 | Transmitter (vl_wdrv_1 + vl_sdrv_1, extracted) maximum rate, 6 mm Metal3, typ_1p20V_25C, against the least-delay repeated line | at least 0.9x (2.91 Gb/s) | 0.505x (1.63 Gb/s against 3.23 Gb/s) | docs/reports/link.md |
 | Transmitter + receiver area (vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 with taps), against the 6 mm least-delay line's repeaters (8 x sg13g2_inv_16) | at most 0.1x (27.6 um2) | 0.462x (127.4 um2 against 275.8 um2) | docs/reports/link.md |
+| CI at today's cells: `.ci/run` on a fresh clone, empty HOME, 2 cores (issue 16) | at most 18 min | 27.8 min (1667 s at ebd39fb, taskset -c 0,1; 3312 CPU-s, characterization 1875 of them) | docs/reports/cost.md |

@@ -1,0 +1,74 @@
+# What the build and the checks cost (issue 16)
+
+Every job of `make test` runs in make's one pool (NPROC jobs at once, each one process at a time);
+each writes its wall and CPU seconds to build/times/ (scripts/timed.sh: user + system of everything
+it ran), and `tests/run.tcl -report` prints each test's with the five largest jobs it reads.
+
+## The runs
+
+- **after**: `.ci/run` on a fresh clone of commit ebd39fb, empty HOME, `taskset -c 0,1` (so
+  NPROC=2), on this project's 8-vCPU machine while a 2-core `make` (below) ran on two other vCPUs:
+  1667 s wall, 38 passed, 1 failed (liberty_bench_kitcap: a call the bench's change broke, mended in
+  d4b9f74; it costs 2 s).  3312 CPU-s in all: 3055 in build and check jobs, 257 in tests; 2 x 1667 =
+  3334 core-s, so the pool kept both cores busy to the end.
+- **build alone on 2 cores**: `make` (NPROC=2) on a fresh clone of ebd39fb, `taskset -c 2,3`, beside
+  the run above: 16 min 37 s wall, 1946 CPU-s (characterization 1940 of it).
+- **before and after side by side** (the same machine, at the same time, on two vCPU pairs each):
+  see the last section.
+
+CPU seconds depend on what else the machine runs: the same characterization job took 377 CPU-s
+(vl_sdrv_1, slow corner) beside 7 other jobs on 8 vCPUs, 441 to 549 CPU-s with two jobs pinned to two
+vCPUs beside other pinned runs (the vCPUs of this machine share physical cores).  Compare figures
+of one run with each other, and runs side by side; not figures of different runs.
+
+## Per step, per cell and corner (CPU-s, the "after" run; typ_1p20V_25C / slow_1p08V_125C)
+
+| step (what it grows with) | vl_inv_1 (CMOS) | vl_rx_1 (receiver) | vl_wdrv_1 (driver) | vl_sdrv_1 (driver) |
+|---|---|---|---|---|
+| GDS + extraction (cells) | 0.7 | 0.7 | 0.7 | 0.7 |
+| characterization (cells x corners x 64 points x arcs) | 22.6 / 25.0 | 188 / 188 | 221 / 258 | 432 / 541 |
+| Liberty bench (cells x corners x 12 points; drivers 9) | 4.5 / 4.2 | 11.7 / 12.0 | 55 / 62 | 159 / 228 |
+| convergence runs (cells x corners x 9-14 points) | 6.8 / 5.0 | 71 / 67 | 68 / 107 | 152 / 163 |
+
+The LEF, the Liberty writer and the Verilog writer take under 0.5 s each.  A current-mode cell's
+points carry its line: a driver's deck holds the driver, its companion and the terminating receiver,
+and a 6 mm line settles for some 30 ns; those cells are 97 % of the characterization, 98 % of the
+bench and 98 % of the convergence runs.
+
+Tests (CPU-s, 257 in all): bench_converged 68 (its reference runs at the fine step: grows with the
+cells in its plan), link_reduced 42 (the kit's repeated line: fixed), cms_windows 28 (current-mode
+cells x link corners x lengths), block_drc 22 (the routed block: grows with the cells in it),
+drc_abutment 22 (every cell beside every cell in both orientations: cells squared), drc_contexts 15,
+drc_cells 13 and damage_drc_spacing 13 (one kit run each: nearly fixed), sim_extracted 7, the other
+29 tests 27 together.
+
+## Projection: the mission's library
+
+About 30 cells: 16 CMOS logic cells, 10 current-mode (taken as 6 line drivers at the mean of the two
+drivers, 4 receivers like vl_rx_1), 4 physical; 3 corners at the mean of the two corners' cost.
+
+| step | today (4 logic cells, 2 corners) | projected | what drives it |
+|---|---|---|---|
+| characterization | 1875 | 9 900 | line drivers: 6 500 |
+| Liberty bench | 535 | 2 600 | line drivers: 2 300 |
+| convergence runs | 639 | 3 300 | line drivers: 2 200 |
+| tests | 257 | 950 | drc_abutment 22 x (30/6)^2 = 550 |
+| in all | 3 312 (1667 s on 2 cores) | 16 800 (about 140 min on 2 cores) | |
+
+Past the 60-minute budget and past the 120-minute limit.  What would bring it under: the
+characterizer's own cost (issue 17: one ngspice process per table, Vm as a DC value, no retries from
+t = 0, and a line driver's table axes chosen from what it drives), the line drivers' bench and
+convergence points at their fewest, and the abutment array's pairs chosen by what can meet (a row's
+neighbours) rather than all pairs.
+
+## Counts, before (2eb9605) and after
+
+| check | before | after |
+|---|---|---|
+| Liberty bench comparisons (liberty_bench) | 696 (every cell at 12 points) | 624 (line drivers at 9; the 3 dropped strayed less than the kept on the 1 ps data: docs/reports/bench-step.md) |
+| bench measurements | 2: liberty_bench, and liberty_bench_damage measuring again | 1 a cell and corner, read by both |
+| bench step | 1 ps throughout | min(5 ps, the point's fastest edge / 10), pin capacitance min(5 ps, ramp / 60); shown converged each landing at 5 timing points and 4 capacitance decks (bench_converged) |
+| liberty_bench_damage cases | 49 damages, 80 tolerance-limit cases | the same 49 and 80, each caught at its entry |
+| convergence (char_converged) | vl_inv_1's whole tables; the 3 current-mode cells' first and last slew rows | every cell, corner and arc at its table's 4 corners and each table's worst point of a whole halved-step run (docs/reports/convergence.md): 686 figures |
+| DRC runs of the per-cell contexts (drc_cells) | 6 | 1 (contexts 320 um apart, each marker named by its context) |
+| characterization ngspice runs | 1107 | 1107 (issue 17) |
