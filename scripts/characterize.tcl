@@ -130,21 +130,46 @@ namespace eval char {
 
     # --- decks ------------------------------------------------------------------------------------
     # Common head: kit models at the corner, the extracted cell, one thread, fixed seed.
-    # A current-mode cell's deck also holds its line's receiver: once with A left to itself (node vm:
-    # its Vm; m, a buffered copy, is what line sources and probes refer to) and, for a driver, once
-    # per copy as the line's termination.
-    proc head {cell corner} {
+    # A current-mode cell's line sources and probes refer to node m, its receiver's Vm: in a table
+    # point's deck a DC source at the value vmrun found (the receiver alone, its line left to itself);
+    # in the leakage deck (rx 1), which prints Vm for the Liberty, that receiver itself (node vm) with
+    # a buffered copy.  A driver's deck holds the receiver once more per copy as the line's termination.
+    variable vms {}
+    proc head {cell corner {rx 0}} {
+        variable vms
         lassign [dict get $kit::corners $corner] model vdd temp
         lassign [subckt $cell] pex
         set L [list "* vireo-link characterization: $cell at $corner" ".lib [kit::path mosmodels] $model" ".include $pex"]
         set m [cms $cell]
         if {[llength $m]} {
-            set rx [dict get $m rx]
-            if {$rx ne $cell} { lappend L ".include [lindex [subckt $rx] 0]" }
+            set rcell [dict get $m rx]
+            if {$rcell ne $cell} { lappend L ".include [lindex [subckt $rcell] 0]" }
             if {[dict get $m with] ne ""} { lappend L ".include [lindex [subckt [dict get $m with]] 0]" }
-            lappend L [inst $rx m [dict create A vm Y vmy]] "Vddm vddm 0 $vdd" "Vssm vssm 0 0" "Evm m 0 vm 0 1"
+            if {$rx} {
+                lappend L [inst $rcell m [dict create A vm Y vmy]] "Vddm vddm 0 $vdd" "Vssm vssm 0 0" "Evm m 0 vm 0 1"
+            } else {
+                if {![dict exists $vms [list $rcell $corner]]} { error "$cell at $corner: no Vm of $rcell (char::vmrun first)" }
+                lappend L "Vm m 0 DC [dict get $vms [list $rcell $corner]]"
+            }
         }
         return [concat $L [list ".temp $temp" ""]]
+    }
+    # A current-mode cell's Vm at a corner: its line's receiver alone, the line left to itself, at its
+    # DC operating point (one small run in folder dir), kept for the decks (head).  Nothing for a
+    # CMOS cell.
+    proc vmrun {cell corner dir} {
+        variable vms
+        set m [cms $cell]
+        if {![llength $m]} return
+        set rcell [dict get $m rx]
+        if {[dict exists $vms [list $rcell $corner]]} return
+        lassign [dict get $kit::corners $corner] model vdd temp
+        set L [list "* vireo-link characterization: Vm of $rcell at $corner" ".lib [kit::path mosmodels] $model" \
+            ".include [lindex [subckt $rcell] 0]" [inst $rcell m [dict create A vm Y vmy]] "Vddm vddm 0 $vdd" "Vssm vssm 0 0" \
+            ".temp $temp" ""]
+        set r [run $dir [join [concat $L [tail "op\nprint v(vm)"]] \n]]
+        if {![dict exists $r v(vm)]} { error "$dir: no Vm printed" }
+        dict set vms [list $rcell $corner] [dict get $r v(vm)]
     }
     proc tail {analysis} {
         return [list "" ".control" "set num_threads=1" "set rndseed=1" $analysis "quit" ".endc" ".end"]
@@ -268,7 +293,7 @@ namespace eval char {
         variable capfreq
         lassign [dict get $kit::corners $corner] model vdd
         set m [cms $cell]
-        set L [head $cell $corner]
+        set L [head $cell $corner 1]
         set pr {}
         foreach s $states k [lsearch -all $states *] {
             set conn {}
@@ -388,6 +413,7 @@ namespace eval char {
     # row's fastest edge, for the time deck's step), then the time deck; per input edge, the point's
     # figures of both decks in one dict.
     proc point {dir cell corner arc slew load} {
+        vmrun $cell $corner $dir/vm
         set line [lineout $cell $arc]
         set l0 [lindex [grid $cell] 1 0]
         foreach {tag kind l} [list energy energy $load edge energy $l0 time time $load] {
@@ -420,10 +446,10 @@ namespace eval char {
     # per pF.  Step: 1/energy_steps of the window (the ramp's vertices step it at ramp/ramp_steps
     # besides; at a step of ramp/30, 140 ps at the slowest slew, inv_1's energies at 0.3 pF came out
     # 3-6 % low; one energy deck for a whole row, at the largest load's step, put inv_1's at 1 fF
-    # 2-3 % low).
-    proc first {slew load {line 0}} {
+    # 2-3 % low).  factor: the scale the row's previous load needed (schedule).
+    proc first {slew load {line 0} {factor 1}} {
         variable stepscale
-        set w [expr {[ramp_time $slew] + ($line ? 4.0 + 12.0 * $load : 1.0 + 4.0 / 0.3 * $load)}]
+        set w [expr {$factor * ([ramp_time $slew] + ($line ? 4.0 + 12.0 * $load : 1.0 + 4.0 / 0.3 * $load))}]
         return [list [fmt $w] [fmt [expr {$stepscale * $w / [dict get $kit::char energy_steps]}]] 0]
     }
     # A time deck's run parameters from its energy deck's figures: a window that sees the output past
@@ -466,13 +492,25 @@ namespace eval char {
     # its process has ended); returns key -> result.
     # A row's time decks start once all its energy decks given here are done (a convergence run may
     # give a row's first and last loads alone).
+    # A row's energy decks run one after another, loads ascending, each starting from the window its
+    # predecessor needed (the first window times the factor the retries gave it): a deck that must
+    # settle longer restarts from t = 0, and at the slow corner the drivers' lines needed 2-4 times
+    # the first window on most of a row (vl_sdrv_1: 47 reruns for 64 points).
     proc schedule {jobs n} {
         variable done {}
         variable runs 0
         variable waiting {}
         variable rowsize {}
-        foreach j $jobs { if {[dict get $j kind] eq "energy"} { dict incr rowsize [lrange [dict get $j key] 0 4] } }
-        jobs::run [lmap j $jobs {start $j}] $n char::finished
+        variable pending {}
+        set first {}
+        foreach j $jobs {
+            if {[dict get $j kind] ne "energy"} { lappend first $j; continue }
+            set row [lrange [dict get $j key] 0 4]
+            dict incr rowsize $row
+            if {[dict exists $pending $row]} { dict lappend pending $row $j } else { dict set pending $row {}; lappend first $j }
+        }
+        dict for {row js} $pending { dict set pending $row [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} $js] }
+        jobs::run [lmap j $first {start $j}] $n char::finished
         return $done
     }
     # the job's run folder is laid out now; ngspice runs from it
@@ -499,7 +537,18 @@ namespace eval char {
         if {$kind eq "time"} { return {} }
         set row [lrange [dict get $j key] 0 4]
         dict lappend waiting $row $j
-        if {[llength [dict get $waiting $row]] < [dict get $rowsize $row]} { return {} }
+        if {[llength [dict get $waiting $row]] < [dict get $rowsize $row]} {
+            # the row's next load, its first window scaled as this one's was
+            variable pending
+            set next [lindex [dict get $pending $row] 0]
+            dict set pending $row [lrange [dict get $pending $row] 1 end]
+            lassign [dict get $next args] - - - - nl
+            set f [expr {[lindex $p 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
+            set q [first $slew $nl [dict get $next line] $f]
+            dict set next p $q
+            dict set next deck [deck {*}[dict get $next args] energy {*}[lrange $q 0 1]]
+            return [list [start $next]]
+        }
         set ens [lmap x [dict get $waiting $row] {dict get $done [dict get $x key]}]
         set T {}
         foreach x [dict get $waiting $row] en $ens {
@@ -511,8 +560,10 @@ namespace eval char {
         return $T
     }
     # A table point's jobs: its energy deck (its time deck follows its row's: finished), keyed
-    # {cell corner from to slew-index load-index kind}; and the cell's leakage run.
+    # {cell corner from to slew-index load-index kind}; and the cell's leakage run.  A current-mode
+    # cell's Vm is found first (vmrun), for its decks.
     proc jobs {cell corner out} {
+        vmrun $cell $corner $out/runs/$corner/$cell/vm
         set fn [func $cell]
         lassign [grid $cell] slews loads
         set J {}
