@@ -181,7 +181,7 @@ if {[kit::root] ne "" && [file exists [kit::path magicrc]]} {
         set stale "the build did not finish ($opt(-stamp) missing)"
     } else {
         set built [file mtime $opt(-stamp)]
-        foreach f [concat [glob -nocomplain $repo/cells/*/* $repo/scripts/* $repo/tech/*] [list $repo/Makefile]] {
+        foreach f [concat [glob -nocomplain $repo/cells/*/* $repo/scripts/* $repo/scripts/*/* $repo/tech/*] [list $repo/Makefile]] {
             if {[file mtime $f] > $built} { set stale "$f changed after the build"; break }
         }
     }

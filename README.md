@@ -26,7 +26,9 @@ and CPU time and the five largest jobs that made what it reads.
 - `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`); a current-mode cell's stated
   swing, levels and bias in `.cms.tcl` (docs/cms-liberty.md).
 - `tech/template.tcl`: the row template (documented in `docs/template.md`); `tech/kit.tcl`: kit paths and corners.
-- `scripts/`: one Tcl tool per flow step (the Makefile shows the flow).
+- `scripts/`: one Tcl tool per flow step (the Makefile shows the flow); `scripts/char/`: the
+  characterizer's parts, one file each (the cell, deck text, the ngspice runner, measurements, the
+  schedule, assembly), which `scripts/characterize.tcl` sources.
 - `lib/`: committed views (LEF, site LEF, Liberty, Verilog).
 - `link/`: the link bench (LINK-SPEC.md figures): the wire from the kit's files (`wire.tcl`), decks and
   measurements (`bench.tcl`), the sweep and corners (`run.tcl`), the current-mode link (`cms.tcl`,
