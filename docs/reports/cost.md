@@ -13,8 +13,18 @@ it ran), and `tests/run.tcl -report` prints each test's with the five largest jo
   3334 core-s, so the pool kept both cores busy to the end.
 - **build alone on 2 cores**: `make` (NPROC=2) on a fresh clone of ebd39fb, `taskset -c 2,3`, beside
   the run above: 16 min 37 s wall, 1946 CPU-s (characterization 1940 of it).
-- **before and after side by side** (the same machine, at the same time, on two vCPU pairs each):
-  see the last section.
+- **before and after side by side**: `.ci/run` on fresh clones of 2eb9605 (before) and d4b9f74
+  (after: ebd39fb with the bench's pin-capacitance call mended), empty HOME, started together,
+  `taskset -c 4,5` and `taskset -c 6,7` (2 cores each), while other runs used the other vCPUs:
+
+  | | before (2eb9605) | after (d4b9f74) |
+  |---|---|---|
+  | wall | 2994 s (49.9 min): build 1016 s, then tests 1978 s | 1796 s (29.9 min), build and checks in one pool |
+  | CPU (user + system, `time`) | 5889 s | 3559 s |
+  | verdict | 37 passed, 0 failed | 39 passed, 0 failed |
+
+  So the checks' share fell from 1978 s of wall after the build to about 1500 CPU-s in the pool
+  (bench 553, convergence runs 631, tests 327), and the run as a whole by 40 %.
 
 CPU seconds depend on what else the machine runs: the same characterization job took 377 CPU-s
 (vl_sdrv_1, slow corner) beside 7 other jobs on 8 vCPUs, 441 to 549 CPU-s with two jobs pinned to two
