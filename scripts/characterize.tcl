@@ -6,7 +6,8 @@
 # (the Makefile runs one cell at one corner a job, -jobs 1: one pool, make's, for the whole flow)
 # Two decks per table point (arc x input slew x load), first one for energy, then one for timing
 # (deck): each holds two copies of the cell, one per input edge, with their own input and supply
-# sources.
+# sources.  A slew row's decks of one kind, which differ only in the load and the window, run in one
+# ngspice process (rowdeck, schedule); a point that fails there is rerun alone.
 # Current-mode cells (a cells/<c>/<c>.cms.tcl) follow docs/cms-liberty.md: a line pin's delay point is
 # the receiver's Vm, its slew is 20-80 % of the line swing S about Vm; a driver's load is the line's C
 # with its receiver across it.

@@ -2,11 +2,13 @@
 # link bench (link/bench.tcl).
 # A job is done when its process has ended, known from the end of its output pipe and the exit
 # status that closing the pipe returns: no status file is read, so none can be read half-written.
-#   jobs::run JOBS N DONE
+#   jobs::run JOBS N DONE ?PREP?
 # JOBS: list of {cmd data}; cmd is an exec-style word list (its output goes where it redirects it,
 # else into the pipe and is returned); at most N run at once.  DONE is a command prefix, called from
 # the main loop (so its errors propagate) as  {*}DONE data code output seconds  (seconds: its run
-# time) and returns a list of further jobs to queue (a retry), or {}.
+# time) and returns a list of further jobs to queue (a retry), or {}.  PREP, if given, is a command
+# prefix called as  {*}PREP data  as a job leaves the queue, returning its {cmd data}: a job whose
+# input depends on jobs that end after it was queued.
 namespace eval jobs {
     variable ended {}
     variable out
@@ -23,13 +25,14 @@ namespace eval jobs {
         }
         lappend ended [list $ch $code]
     }
-    proc run {jobs n done} {
+    proc run {jobs n done {prep {}}} {
         variable ended; variable out
         set queue $jobs
         set running {}
         while {[llength $queue] || [dict size $running]} {
             while {[llength $queue] && [dict size $running] < $n} {
                 set queue [lassign $queue j]
+                if {[llength $prep]} { set j [{*}$prep [lindex $j 1]] }
                 lassign $j cmd data
                 # stderr joins stdout in the pipe unless the command redirects it.  A shell holds the
                 # pipe until the command has ended: a command that sends its own output to a file would

@@ -99,6 +99,28 @@ namespace eval char {
     # A line output (driver) is probed as do<e> = v(y<e>) - Vm: delay at 0, slew from -0.3 S to +0.3 S;
     # a line input (receiver) swings from Vm - S/2 to Vm + S/2 (its 20-80 % is the slew).
     proc deck {cell corner arc slew load kind w tmax} {
+        lassign [deckparts $cell $corner $arc $slew $load $kind $w $tmax] L M tran
+        return [join [concat $L [list ""] [lmap x $M {string cat . $x}] [list ".$tran"] [tail run]] \n]
+    }
+    # A table row's deck of one kind (one ngspice process): the circuit once, then for each point
+    # {load w tmax} of pts in its control section the two load capacitors altered, a transient at that
+    # point's window and step, the point's measures (deck's, as commands), a marker line `@@point N'
+    # closing its part of the log (rowlog) and the point's vectors destroyed.  Per point it runs the
+    # per-point deck's circuit and measures; ngspice start-up with the kit's models (0.12 s) was some
+    # 70 % of a small cell's deck.
+    proc rowdeck {cell corner arc slew kind pts} {
+        set C {}
+        foreach pt $pts n [lsearch -all $pts *] {
+            lassign $pt load w tmax
+            lassign [deckparts $cell $corner $arc $slew $load $kind $w $tmax] L M tran
+            # (alter takes the value in farads; the capacitors were written in pF)
+            foreach e {r f} { lappend C "alter cl$e = [fmt [expr {$load * 1e-12}]]" }
+            lappend C $tran {*}$M "echo @@point $n" "destroy all"
+        }
+        return [join [concat $L [list "" ".control" "set num_threads=1" "set rndseed=1"] $C [list "quit" ".endc" ".end"]] \n]
+    }
+    # a point deck's parts: the circuit's lines, the measures and the transient (commands, no dot)
+    proc deckparts {cell corner arc slew load kind w tmax} {
         lassign [dict get $kit::corners $corner] model vdd
         set lo [expr {[dict get $kit::char slew_lo] / 100.0}]
         set hi [expr {[dict get $kit::char slew_hi] / 100.0}]
@@ -137,23 +159,22 @@ namespace eval char {
             lassign [expr {$lout ? [list do$e 0 [fmt [expr {-0.3 * $S}]] [fmt [expr {0.3 * $S}]]] : \
                 [list $y$e [fmt $th] [fmt [expr {$lo * $vdd}]] [fmt [expr {$hi * $vdd}]]]}] ov oth olo ohi
             lassign [expr {$oe eq "rise" ? [list $olo $ohi] : [list $ohi $olo]}] sa sb
-            lappend M ".meas tran d$e trig v($iv) val=$ith td=${t1}n $ie=1 targ v($ov) val=$oth td=${t1}n $oe=1" \
-                ".meas tran t$e trig v($ov) val=$sa td=${t1}n $oe=1 targ v($ov) val=$sb td=${t1}n $oe=1"
+            lappend M "meas tran d$e trig v($iv) val=$ith td=${t1}n $ie=1 targ v($ov) val=$oth td=${t1}n $oe=1" \
+                "meas tran t$e trig v($ov) val=$sa td=${t1}n $oe=1 targ v($ov) val=$sb td=${t1}n $oe=1"
             if {$kind eq "time"} {
-                lappend M ".meas tran qc$e integ i(vin$e) from=${t1}n to=[fmt [expr {$t1 + $ramp / 2.0}]]n"
+                lappend M "meas tran qc$e integ i(vin$e) from=${t1}n to=[fmt [expr {$t1 + $ramp / 2.0}]]n"
             } else {
-                lappend M ".meas tran qs$e integ i(vdd$e) from=${t1}n to=${te}n" \
-                    ".meas tran qg$e integ i(vss$e) from=${t1}n to=${te}n" \
-                    ".meas tran vs$e find v($y$e) at=${t1}n" \
-                    ".meas tran vq$e find v($y$e) at=[fmt [expr {$te - $w / 4.0}]]n" \
-                    ".meas tran ve$e find v($y$e) at=${te}n"
+                lappend M "meas tran qs$e integ i(vdd$e) from=${t1}n to=${te}n" \
+                    "meas tran qg$e integ i(vss$e) from=${t1}n to=${te}n" \
+                    "meas tran vs$e find v($y$e) at=${t1}n" \
+                    "meas tran vq$e find v($y$e) at=[fmt [expr {$te - $w / 4.0}]]n" \
+                    "meas tran ve$e find v($y$e) at=${te}n"
             }
         }
         # the run is bounded by steps and by the retry count, never by a wall-clock timeout; it ends a
         # little after the window, so that a measure at the window's end is inside the run
         set tmax [fmt $tmax]
-        lappend L "" {*}$M ".tran ${tmax}n [fmt [expr {$te + 0.02}]]n 0 ${tmax}n"
-        return [join [concat $L [tail run]] \n]
+        return [list $L $M "tran ${tmax}n [fmt [expr {$te + 0.02}]]n 0 ${tmax}n"]
     }
     # Leakage: one copy per input state, DC operating point: each copy's supply and ground currents.
     # A current-mode cell's copies: a driver's line terminated, a receiver's line held at Vm -/+ S/2;

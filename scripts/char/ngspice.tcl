@@ -21,13 +21,33 @@ namespace eval char {
     proc readlog {dir rc} {
         set f [open $dir/log]; set t [read $f]; close $f
         if {$rc != 0} { error "ngspice failed in $dir (exit $rc)" }
-        # (ngspice 45 writes `.meas tran NAME ... failed!' after an `Error: measure NAME ...' line)
-        if {[regexp -line {^\s*(\S+)\s*=?\s*failed} $t -> m] || [regexp -line {^\s*\.meas\S*\s+\S+\s+(\S+)\s.*failed!\s*$} $t -> m]} {
+        return [parselog $dir $t]
+    }
+    # the rules of readlog on a log's text t (a whole run's, or one point's part of a row deck's)
+    proc parselog {dir t} {
+        # (ngspice 45 writes `.meas tran NAME ... failed!' after an `Error: measure NAME ...' line; a
+        # measure command in a control section, the same line without the dot)
+        if {[regexp -line {^\s*(\S+)\s*=?\s*failed} $t -> m] || [regexp -line {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!\s*$} $t -> m]} {
             return -code error -errorcode {CHAR SHORT} "measure $m failed in $dir"
         }
         if {[regexp -nocase -line {^.*(error|singular|timestep too small).*$} $t line]} { error "ngspice in $dir: $line" }
         set r {}
         foreach {- n v} [regexp -all -line -inline {^\s*([A-Za-z_()0-9]+)\s*=\s*([-+0-9.eE]+)} $t] { dict set r [string tolower $n] $v }
         return $r
+    }
+    # A row deck's log (rowdeck) cut at its point markers: one part per point, the text since the
+    # previous marker, or {} for a point whose marker is missing; every part {} when ngspice exited
+    # non-zero (the process failed as a whole).
+    proc rowlog {dir rc n} {
+        set f [open $dir/log]; set t [read $f]; close $f
+        set P [lrepeat $n {}]
+        if {$rc != 0} { return $P }
+        set at 0
+        foreach {m k} [regexp -all -line -indices -inline {^@@point (\d+)\s*$} $t] {
+            set k [string range $t {*}$k]
+            if {$k < $n} { lset P $k [list [string range $t $at [lindex $m 0]-1]] }
+            set at [expr {[lindex $m 1] + 1}]
+        }
+        return $P
     }
 }

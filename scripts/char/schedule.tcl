@@ -1,76 +1,183 @@
 # The characterizer's schedule (scripts/characterize.tcl sources this): a cell's jobs at a corner
-# and running them (scripts/jobs.tcl), a row's energy decks in order of load and its time decks after.
+# and running them (scripts/jobs.tcl), a row's energy decks in one process and its time decks after
+# in another.
 namespace eval char {
-    # jobs: dicts {key dir deck kind ...}; runs up to n at once (scripts/jobs.tcl: a job is done when
-    # its process has ended); returns key -> result.
-    # A row's time decks start once all its energy decks given here are done (a convergence run may
-    # give a row's first and last loads alone).
-    # A row's energy decks run one after another, loads ascending, each starting from the window its
-    # predecessor needed (the first window times the factor the retries gave it): a deck that must
-    # settle longer restarts from t = 0, and at the slow corner the drivers' lines needed 2-4 times
-    # the first window on most of a row (vl_sdrv_1: 47 reruns for 64 points).
+    # jobs: dicts {key dir deck kind ...}; runs up to n ngspice processes at once (scripts/jobs.tcl: a
+    # job is done when its process has ended); returns key -> result; runs counts the processes.
+    # A slew row's time decks given here (a convergence run may give a row some loads alone) run as
+    # one row deck (rowdeck: one process), once all the row's energy decks are done; its energy decks
+    # too, but for each arc's first row.  A point that fails in a row deck (a failed measure, an error
+    # line, a coarse step, an output not settled, or no marker of its own) is rerun alone with its
+    # per-point deck and the retry rule.
+    # A row deck's windows are fixed before its process starts: an energy point's first window is
+    # scaled by the factor its load needed in a row of the same arc before (learned; a load not yet
+    # seen: the nearest smaller one's), as a point alone would be by its predecessor's.  At the slow
+    # corner the drivers' lines needed 2-4 times the first window on most of a row, and a point rerun
+    # alone costs a process of its own; an energy deck costs some energy_steps steps whatever its
+    # window.  So each arc's first row runs as before, one energy deck after another, loads ascending,
+    # each from the window its predecessor needed (there is nothing to learn from before it: as a row
+    # deck, vl_sdrv_1's first row at the slow corner reran 6 of its 8 points alone, 58 s against 47),
+    # and the arc's other rows start when it is done.
     proc schedule {jobs n} {
         variable done {}
         variable runs 0
-        variable waiting {}
-        variable rowsize {}
-        variable pending {}
+        variable rows {}
+        variable learned {}
+        variable left {}
+        variable held {}
+        variable seed {}
+        variable points {}
         set first {}
         foreach j $jobs {
-            if {[dict get $j kind] ne "energy"} { lappend first $j; continue }
-            set row [lrange [dict get $j key] 0 4]
-            dict incr rowsize $row
-            if {[dict exists $pending $row]} { dict lappend pending $row $j } else { dict set pending $row {}; lappend first $j }
+            if {[dict get $j kind] ne "energy"} { lappend first [queued $j]; continue }
+            dict lappend rows [lrange [dict get $j key] 0 4] $j
         }
-        dict for {row js} $pending { dict set pending $row [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} $js] }
-        jobs::run [lmap j $first {start $j}] $n char::finished
+        # per arc its first row (the smallest slew index), the other rows held until it is done
+        dict for {row js} $rows {
+            dict set rows $row [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} $js]
+            dict set left $row [llength $js]
+            set arc [lrange $row 0 3]
+            if {![dict exists $seed $arc] || [lindex $row 4] < [lindex [dict get $seed $arc] 4]} { dict set seed $arc $row }
+        }
+        set energy {}
+        dict for {row js} $rows {
+            if {$row eq [dict get $seed [lrange $row 0 3]]} {
+                set j0 [lindex $js 0]
+                lappend energy [queued [dict set j0 chain 1]]
+                dict set rows $row [lrange $js 1 end]
+            } else { dict lappend held [lrange $row 0 3] [list {} [dict create row $row kind energy]] }
+        }
+        jobs::run [concat $energy $first] $n char::finished char::prep
         return $done
     }
-    # the job's run folder is laid out now; ngspice runs from it
+    # A queued job as it starts: a single deck (one) as it is, or a row deck (row kind) laid out now
+    # with its points' parameters: an energy row's from the windows learned so far, a time row's from
+    # its energy figures (timed: their step follows the row's fastest edge).
+    proc prep {q} {
+        if {[dict exists $q one]} { return [start [dict get $q one]] }
+        variable rows; variable learned; variable done
+        set row [dict get $q row]
+        set kind [dict get $q kind]
+        set js [dict get $rows $row]
+        if {$kind eq "time"} {
+            # the row's points, its first row's too (run one by one)
+            variable points
+            set js [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} [dict get $points $row]]
+            set ens [lmap j $js {dict get $done [dict get $j key]}]
+        }
+        lassign [dict get [lindex $js 0] args] cell corner arc slew
+        set P {}; set J {}
+        foreach j $js {
+            set k [lindex [dict get $j key] 5]
+            set load [lindex [dict get $j args] 4]
+            if {$kind eq "energy"} {
+                set p [first $slew $load [dict get $j line] [factor [lrange $row 0 3] $k]]
+            } else {
+                set p [timed $slew [dict get $done [dict get $j key]] [fastest $ens]]
+                set j [dict replace $j kind time dir [file dirname [dict get $j dir]]/time key [lreplace [dict get $j key] end end time]]
+            }
+            dict set j p $p
+            lappend J $j
+            lappend P [list $load {*}[lrange $p 0 1]]
+        }
+        set dir [file dirname [file dirname [dict get $j dir]]]/[join [lrange $row 2 3] -]-s[lindex $row 4]/$kind
+        prepare $dir [rowdeck $cell $corner $arc $slew $kind $P]
+        return [list [command $dir] [dict create rowrun $dir kind $kind row $row js $J]]
+    }
+    # a single deck's queue entry (laid out as it starts: prep)
+    proc queued {j} { return [list {} [dict create one $j]] }
+    # a single deck's run folder is laid out now; ngspice runs from it
     proc start {j} {
         set dir [dict get $j dir]
         prepare $dir [dict get $j deck]
-        return [list [command $dir] $j]
+        return [list [command $dir] [dict create one $j]]
     }
-    # A finished job: its result kept, or it is rerun (retry).  Once a row's energy decks are all done,
-    # its time decks start (timed: their step follows the row's fastest edge).
-    proc finished {j code output secs} {
-        variable done; variable runs; variable waiting; variable rowsize
+    # A finished process: a row deck's points, each kept or rerun alone; a single deck's result kept,
+    # or it is rerun (retry).
+    proc finished {q code output secs} {
+        variable done; variable runs
         incr runs
-        set kind [dict get $j kind]
-        if {$kind eq "leak"} { dict set done [dict get $j key] [readlog [dict get $j dir] $code]; return {} }
-        set p [dict get $j p]
+        set R {}
+        if {[dict exists $q one]} {
+            set j [dict get $q one]
+            if {[dict get $j kind] eq "leak"} { dict set done [dict get $j key] [readlog [dict get $j dir] $code]; return {} }
+            if {[catch {measured $j [readlog [dict get $j dir] $code]} r opt]} {
+                return [list [queued [again $j $r $opt]]]
+            }
+            return [kept $j $r]
+        }
+        set dir [dict get $q rowrun]
+        foreach j [dict get $q js] part [rowlog $dir $code [llength [dict get $q js]]] {
+            # no part of its own: the process failed before its point ended; the point runs alone as it was
+            if {![llength $part]} { lappend R [queued [redeck $j [dict get $j p]]]; continue }
+            if {[catch {measured $j [parselog $dir [lindex $part 0]]} r opt]} {
+                # an error the retry rule does not cover (an error line): the point alone, as it was in the row
+                if {[catch {again $j $r $opt} j2]} { set j2 [redeck $j [dict get $j p]] } else { learn $j2 }
+                lappend R [queued $j2]
+                continue
+            }
+            lappend R {*}[kept $j $r]
+        }
+        return $R
+    }
+    # a point's figures from its measures (result), at the parameters it ran with
+    proc measured {j m} {
         lassign [dict get $j args] cell corner arc slew load
-        if {[catch {result [readlog [dict get $j dir] $code] $corner $load $kind {*}[lrange $p 0 1] [dict get $j line]} r opt]} {
-            dict set j p [set p [retry [dict get $j dir] $kind $p $r $opt]]
-            dict set j deck [deck {*}[dict get $j args] $kind {*}[lrange $p 0 1]]
-            return [list [start $j]]
+        return [result $m $corner $load [dict get $j kind] {*}[lrange [dict get $j p] 0 1] [dict get $j line]]
+    }
+    # a failed point's job with the retry rule's next parameters and its per-point deck
+    proc again {j msg opt} { return [redeck $j [retry [dict get $j dir] [dict get $j kind] [dict get $j p] $msg $opt]] }
+    proc redeck {j p} {
+        dict set j p $p
+        dict set j deck [deck {*}[dict get $j args] [dict get $j kind] {*}[lrange $p 0 1]]
+        return $j
+    }
+    # An energy point's window factor for its arc and load (the next rows' first windows): provisional
+    # from a failed row deck's retry (the least it needs), final once kept.
+    proc learn {j} {
+        if {[dict get $j kind] ne "energy"} return
+        variable learned
+        lassign [dict get $j args] - - - slew load
+        dict set learned [lrange [dict get $j key] 0 3] [lindex [dict get $j key] 5] \
+            [expr {[lindex [dict get $j p] 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
+    }
+    # the first window's factor of an arc's load k: learned, or the nearest smaller load's, or 1
+    proc factor {arc k} {
+        variable learned
+        set f 1
+        if {[dict exists $learned $arc]} {
+            foreach i [lsort -integer [dict keys [dict get $learned $arc]]] { if {$i <= $k} { set f [dict get $learned $arc $i] } }
         }
+        return $f
+    }
+    # A point's figures kept.  In an arc's first row the next load starts, its first window scaled as
+    # this one's was; once all a row's energy points are done its time row is queued, and after the
+    # arc's first row its other rows.
+    proc kept {j r} {
+        variable done; variable left; variable rows; variable points
         dict set done [dict get $j key] $r
-        if {$kind eq "time"} { return {} }
+        if {[dict get $j kind] ne "energy"} { return {} }
+        learn $j
         set row [lrange [dict get $j key] 0 4]
-        dict lappend waiting $row $j
-        if {[llength [dict get $waiting $row]] < [dict get $rowsize $row]} {
-            # the row's next load, its first window scaled as this one's was
-            variable pending
-            set next [lindex [dict get $pending $row] 0]
-            dict set pending $row [lrange [dict get $pending $row] 1 end]
+        dict lappend points $row $j
+        set Q {}
+        if {[dict exists $j chain] && [llength [dict get $rows $row]]} {
+            set next [lindex [dict get $rows $row] 0]
+            dict set rows $row [lrange [dict get $rows $row] 1 end]
+            lassign [dict get $j args] - - - slew load
             lassign [dict get $next args] - - - - nl
-            set f [expr {[lindex $p 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
-            set q [first $slew $nl [dict get $next line] $f]
-            dict set next p $q
-            dict set next deck [deck {*}[dict get $next args] energy {*}[lrange $q 0 1]]
-            return [list [start $next]]
+            set f [expr {[lindex [dict get $j p] 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
+            lappend Q [queued [redeck [dict set next chain 1] [first $slew $nl [dict get $next line] $f]]]
         }
-        set ens [lmap x [dict get $waiting $row] {dict get $done [dict get $x key]}]
-        set T {}
-        foreach x [dict get $waiting $row] en $ens {
-            set p [timed $slew $en [fastest $ens]]
-            set x [dict replace $x kind time p $p dir [file dirname [dict get $x dir]]/time key [lreplace [dict get $x key] end end time]]
-            dict set x deck [deck {*}[dict get $x args] time {*}[lrange $p 0 1]]
-            lappend T [start $x]
+        dict incr left $row -1
+        if {[dict get $left $row]} { return $Q }
+        lappend Q [list {} [dict create row $row kind time]]
+        if {[dict exists $j chain]} {
+            variable held
+            set arc [lrange $row 0 3]
+            if {[dict exists $held $arc]} { lappend Q {*}[dict get $held $arc]; dict unset held $arc }
         }
-        return $T
+        return $Q
     }
     # A table point's jobs: its energy deck (its time deck follows its row's: finished), keyed
     # {cell corner from to slew-index load-index kind}; and the cell's leakage run.  A current-mode
