@@ -72,3 +72,53 @@ neighbours) rather than all pairs.
 | convergence (char_converged) | vl_inv_1's whole tables; the 3 current-mode cells' first and last slew rows | every cell, corner and arc at its table's 4 corners and each table's worst point of a whole halved-step run (docs/reports/convergence.md): 686 figures |
 | DRC runs of the per-cell contexts (drc_cells) | 6 | 1 (contexts 320 um apart, each marker named by its context) |
 | characterization ngspice runs | 1107 | 1107 (issue 17) |
+
+## Issue 17: one ngspice process per table row
+
+A slew row's decks of one kind (same arc and input slew; they differ only in the load capacitors
+and the window) run in one ngspice process (1ea2c38): the circuit once, then per load in its
+control section `alter` of the two load capacitors, `tran` at that point's window and step, the
+point's measures as `meas` commands, a marker line, `destroy all`.  Each point's part of the log
+is read with the per-point rules; a point that fails there (a failed measure, an error line, a
+coarse step, an unsettled output, no marker of its own, a non-zero exit) is rerun alone with its
+per-point deck and the retry rule.
+
+The energy windows, fixed before a row's process starts: each load's first window takes the
+factor the same load needed in the arc's row before (a load not yet seen: the nearest smaller
+one's).  An energy deck costs about energy_steps steps whatever its window, so a window larger
+than needed costs little, and one too short costs a process of its own.  Each arc's first row has
+nothing to learn from and runs as before, one deck after another, each from its predecessor's
+window: as a row deck, vl_sdrv_1's first row at the slow corner reran 6 of its 8 points alone
+(58 s against 47 for the chain).  So a cell and corner takes 8 energy processes for its first
+row, 7 energy row decks, 8 time row decks and the leakage run: 24, plus reruns.
+
+Old (dceeaaa) against new (1ea2c38), side by side: for each cell and corner both at the same
+time, one job each, `scripts/timed.sh T tclsh scripts/characterize.tcl -jobs 1 -out DIR -cells C
+-corners K`, old pinned to vCPU 2 or 6 and new to 3 or 7 (`taskset`; two CI runs held vCPUs 0,1
+and 4,5), two cell-corner pairs at once, both worktrees reading the same extracted netlists.
+Every value of the written tables compared, new against old (delay, transition and power tables,
+pin capacitances and their tables, leakage, Vm):
+
+| cell, corner | CPU-s old / new | ngspice processes old / new | values | largest relative difference | largest time difference |
+|---|---|---|---|---|---|
+| vl_inv_1 typ | 24.5 / 11.0 | 129 / 24 | 539 | 0 | 0 ps |
+| vl_inv_1 slow | 25.9 / 11.6 | 137 / 25 | 539 | 1.4e-5 (fall_power s2 l7) | 0 ps |
+| vl_rx_1 typ | 100.2 / 83.9 | 129 / 24 | 410 | 0 | 0 ps |
+| vl_rx_1 slow | 102.8 / 82.4 | 129 / 24 | 410 | 0 | 0 ps |
+| vl_wdrv_1 typ | 184.5 / 171.7 | 129 / 24 | 541 | 0 | 0 ps |
+| vl_wdrv_1 slow | 204.2 / 176.2 | 137 / 26 | 541 | 2.0e-3 (fall_power s6 l5: -3.7039 against -3.7113 fJ) | 0 ps |
+| vl_sdrv_1 typ | 279.4 / 244.1 | 129 / 24 | 541 | 0 | 0 ps |
+| vl_sdrv_1 slow | 284.8 / 221.3 | 137 / 25 | 541 | 2.4e-4 (rise_power s7 l2) | 0 ps |
+| in all | 1206 / 1002 | 1056 / 196 | 4062 | | |
+
+(Wall equals CPU within 0.2 s: one job each. The current-mode cells' one Vm run, the same in both,
+is not in the counts.) Every value is within the regeneration tolerance (1 % / 0.5 ps); all delays,
+transitions, pin capacitances, leakages and Vm are equal to the written digits. The differences are
+energies at points whose window the new rule sets otherwise than the old (there each row started
+from the first window and took its predecessor's factor); a point's measures in a row deck and in a
+deck of its own agree exactly (tests/conv.tcl on vl_inv_1 at typ: all 224 figures equal, 14
+processes instead of 21). Only power tables differ (2 values of vl_inv_1, 28 of vl_wdrv_1, 38 of
+vl_sdrv_1, all at the slow corner). The saving is the start-up of some 112 processes a cell and
+corner (0.12-0.13 s each by the issue's measure, some 55 % of vl_inv_1's CPU) and the slow corner's
+reruns; the line drivers' decks are mostly transient steps, so they gain 7-22 %. In all 17 % (204
+CPU-s) on these four cells.
