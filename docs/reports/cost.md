@@ -83,7 +83,22 @@ neighbours) rather than all pairs.
 | DRC runs of the per-cell contexts (drc_cells) | 6 | 1 (contexts 320 um apart, each marker named by its context) |
 | characterization ngspice runs | 1107 | 1107 (issue 17) |
 
-## Issue 17: one ngspice process per table row
+## Issue 17 so far
+
+Three steps of the characterizer since the runs above, each set against the one before side by side
+(the same netlists, one job each, the same machine load), every value within the regeneration
+tolerance (1 % / 0.5 ps):
+- a current-mode cell's Vm as a DC source in its decks instead of a receiver copy in each (37f36c3):
+  vl_sdrv_1 at typ 480 -> 394 CPU-s, every value within 4e-6;
+- a row's energy decks each starting from the window the one before needed (37f36c3): at the slow
+  corner the drivers' reruns from t = 0 fell from 47 to 8 (vl_sdrv_1) and 20 to 8 (vl_wdrv_1),
+  every value within 2.3e-4;
+- one ngspice process per table row (below).
+`.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME) at dceeaaa (the first two steps
+and the characterizer split into scripts/char/): 1301 s (21.7 min), 39 passed; 2555 CPU-s, of them
+characterization 1265, convergence runs 444, bench 503, tests 337.
+
+### One ngspice process per table row
 
 A slew row's decks of one kind (same arc and input slew; they differ only in the load capacitors
 and the window) run in one ngspice process (1ea2c38): the circuit once, then per load in its
