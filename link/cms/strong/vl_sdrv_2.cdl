@@ -1,5 +1,5 @@
 * vl_sdrv_2: self-limiting strong (transition) line driver after the lecture's "Self limiting Strong Driver"
-* (/work/shared/reference/000_d9f016ddc2249aef.txt:287), non-inverting, for the line Y beside vl_wdrv_1.
+* (Advanced VLSI Design, Lecture 15, slide "Self limiting Strong Driver"), non-inverting, for the line Y beside vl_wdrv_1.
 * fb = not Y (feedback inverter MNF/MPF, its threshold sets where the pair stops); gp = NAND(A, fb)
 * gates the wide pull-up MPS (VDD -> Y), gn = NOR(A, fb) the wide pull-down MNS (Y -> VSS): the pair
 * conducts only while the line's logic level differs from A.  Tapless.  Sizes: link/cms/strong/sizing.md.

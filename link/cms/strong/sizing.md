@@ -9,7 +9,7 @@ schematic. It sits on the near end in parallel with the **extracted** weak drive
 (link/bench.tcl, as link/cms/sizing.md): reference wire (Metal3 0.20 um, r 0.440 ohm/um at 25 C, 0.595 at
 125 C, c 0.2669 fF/um), 16 pi sections per mm, ideal source with 20 ps edges, one counted supply for both
 drivers and the receiver. The cell is the lecture's "Self limiting Strong Driver"
-(/work/shared/reference/000_d9f016ddc2249aef.txt:287; the idea, "Concept of Dynamic Overdriving", at line 234).
+(Advanced VLSI Design, Lecture 15, slide "Self limiting Strong Driver"; the idea: slide "Concept of Dynamic Overdriving/Pre-emphasis").
 
 Made by `tclsh link/cms/strong/strong_run.tcl -mode final` (84 DC runs, 184 transient runs and 250 Monte
 Carlo DC decks in 654 s on 4 jobs); the sweeps by `-mode sweep -grid 1` (4 min 22 s) and `-grid 2`
