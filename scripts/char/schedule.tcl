@@ -34,7 +34,7 @@ namespace eval char {
         }
         # per arc its first row (the smallest slew index), the other rows held until it is done
         dict for {row js} $rows {
-            dict set rows $row [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} $js]
+            dict set rows $row [byload $js]
             dict set left $row [llength $js]
             set arc [lrange $row 0 3]
             if {![dict exists $seed $arc] || [lindex $row 4] < [lindex [dict get $seed $arc] 4]} { dict set seed $arc $row }
@@ -62,7 +62,7 @@ namespace eval char {
         if {$kind eq "time"} {
             # the row's points, its first row's too (run one by one)
             variable points
-            set js [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} [dict get $points $row]]
+            set js [byload [dict get $points $row]]
             set ens [lmap j $js {dict get $done [dict get $j key]}]
         }
         lassign [dict get [lindex $js 0] args] cell corner arc slew
@@ -83,6 +83,13 @@ namespace eval char {
         set dir [file dirname [file dirname [dict get $j dir]]]/[join [lrange $row 2 3] -]-s[lindex $row 4]/$kind
         prepare $dir [rowdeck $cell $corner $arc $slew $kind $P]
         return [list [command $dir] [dict create rowrun $dir kind $kind row $row js $J]]
+    }
+    # jobs in order of their load index
+    proc byload {js} { return [lsort -integer -command {apply {{a b} { expr {[lindex [dict get $a key] 5] - [lindex [dict get $b key] 5]} }}} $js] }
+    # the factor an energy point's window is of its first window (its retries doubled it)
+    proc wfactor {j} {
+        lassign [dict get $j args] - - - slew load
+        return [expr {[lindex [dict get $j p] 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
     }
     # a single deck's queue entry (laid out as it starts: prep)
     proc queued {j} { return [list {} [dict create one $j]] }
@@ -137,9 +144,7 @@ namespace eval char {
     proc learn {j} {
         if {[dict get $j kind] ne "energy"} return
         variable learned
-        lassign [dict get $j args] - - - slew load
-        dict set learned [lrange [dict get $j key] 0 3] [lindex [dict get $j key] 5] \
-            [expr {[lindex [dict get $j p] 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
+        dict set learned [lrange [dict get $j key] 0 3] [lindex [dict get $j key] 5] [wfactor $j]
     }
     # the first window's factor of an arc's load k: learned, or the nearest smaller load's, or 1
     proc factor {arc k} {
@@ -164,10 +169,8 @@ namespace eval char {
         if {[dict exists $j chain] && [llength [dict get $rows $row]]} {
             set next [lindex [dict get $rows $row] 0]
             dict set rows $row [lrange [dict get $rows $row] 1 end]
-            lassign [dict get $j args] - - - slew load
-            lassign [dict get $next args] - - - - nl
-            set f [expr {[lindex [dict get $j p] 0] / [lindex [first $slew $load [dict get $j line]] 0]}]
-            lappend Q [queued [redeck [dict set next chain 1] [first $slew $nl [dict get $next line] $f]]]
+            lassign [dict get $next args] - - - slew nl
+            lappend Q [queued [redeck [dict set next chain 1] [first $slew $nl [dict get $next line] [wfactor $j]]]]
         }
         dict incr left $row -1
         if {[dict get $left $row]} { return $Q }
