@@ -96,7 +96,9 @@ tolerance (1 % / 0.5 ps):
 - one ngspice process per table row (below).
 `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME) at dceeaaa (the first two steps
 and the characterizer split into scripts/char/): 1301 s (21.7 min), 39 passed; 2555 CPU-s, of them
-characterization 1265, convergence runs 444, bench 503, tests 337.
+characterization 1265, convergence runs 444, bench 503, tests 337.  At f02f5f5 (the row decks
+below too): 1208 s (20.1 min), 39 passed; 2382 CPU-s, of them characterization 1134, convergence
+runs 381, bench 567, tests 297.
 
 ### One ngspice process per table row
 
