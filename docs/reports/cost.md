@@ -71,6 +71,24 @@ t = 0, and a line driver's table axes chosen from what it drives), the line driv
 convergence points at their fewest, and the abutment array's pairs chosen by what can meet (a row's
 neighbours) rather than all pairs.
 
+The same projection from the 2-core run at f02f5f5 (issue 17's first three steps in; per corner,
+the mean of the two corners: characterization vl_inv_1 7.9, vl_rx_1 77, the drivers 241; bench 4.9,
+15.3, 132; convergence runs 3.9, 35, 76):
+
+| step | today (f02f5f5) | projected | of it, the 6 line drivers |
+|---|---|---|---|
+| characterization | 1134 | 5 600 | 4 300 |
+| Liberty bench | 567 | 2 800 | 2 400 |
+| convergence runs | 381 | 2 000 | 1 400 |
+| tests | 297 | 1 000 | |
+| in all | 2 382 (1208 s on 2 cores) | 11 400 (about 95 min on 2 cores) | 8 100 |
+
+Still past the 60-minute budget and issue 17's 45 minutes.  The line drivers are 70 % of it; their
+table axes as docs/cms-liberty.md proposes (7 slews x 5 lengths) would take some 1 900 CPU-s off
+their characterization (about 80 min).  What more it takes is a product decision not yet made: the
+drivers' bench and convergence points are set by evidence on today's grid (docs/reports/bench-step.md,
+docs/reports/convergence.md) and would have to be chosen again on the smaller one.
+
 ## Counts, before (2eb9605) and after
 
 | check | before | after |
