@@ -88,6 +88,15 @@ proc run_stage {stage tests} {
     jobs::run $J $opt(-jobs) [list apply {{d args} { finished {*}$d {*}$args }}]
 }
 
+# the end of every run: the open figures, the wall time (when known), the summary line, the exit status
+proc closing {wall} {
+    global repo pass failed skip
+    puts "\n== open figures (docs/open-figures.md)\n[string trim [slurp $repo/docs/open-figures.md]]\n"
+    if {$wall ne ""} { puts "wall time: $wall" }
+    puts "$pass passed, $failed failed, $skip skipped"
+    exit [expr {$failed ? 1 : 0}]
+}
+
 # --- the Makefile's pool: one test, a stage's gate, the report ----------------------------------
 if {$opt(-one) ne ""} {
     lassign [split $opt(-one) /] stage name
@@ -166,11 +175,7 @@ if {$opt(-report)} {
     set sum 0; foreach {j c} $jobs { set sum [expr {$sum + [lindex $c 1]}] }
     set tsum 0; foreach r $rows { set tsum [expr {$tsum + [lindex $r 3]}] }
     puts [format "CPU seconds: build and check jobs %.0f, tests %.0f" $sum $tsum]
-    set open [slurp $repo/docs/open-figures.md]
-    puts "\n== open figures (docs/open-figures.md)\n[string trim $open]\n"
-    if {[info exists env(CI_START)]} { puts "wall time: build and tests [expr {[clock seconds] - $env(CI_START)}] s ([exec nproc] cores)" }
-    puts "$pass passed, $failed failed, $skip skipped"
-    exit [expr {$failed ? 1 : 0}]
+    closing [expr {[info exists env(CI_START)] ? "build and tests [expr {[clock seconds] - $env(CI_START)}] s ([exec nproc] cores)" : ""}]
 }
 
 # --- directly: a pool of its own ------------------------------------------------------------------
@@ -204,10 +209,6 @@ foreach sdir [lsort -dictionary [glob -nocomplain -type d $opt(-tests)/stage*]] 
     puts "== $stage"
     run_stage $stage $tests
 }
-set open [slurp $repo/docs/open-figures.md]
-puts "\n== open figures (docs/open-figures.md)\n[string trim $open]\n"
 set wall "tests [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 if {[info exists env(CI_START)]} { append wall ", build and tests [expr {[clock seconds] - $env(CI_START)}] s" }
-puts "wall time: $wall on $opt(-jobs) jobs ([exec nproc] cores)"
-puts "$pass passed, $failed failed, $skip skipped"
-exit [expr {$failed ? 1 : 0}]
+closing "$wall on $opt(-jobs) jobs ([exec nproc] cores)"
