@@ -141,6 +141,20 @@ $(B)/conv/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(
 	@mkdir -p $(@D)
 	@$(JOB) conv/$* tclsh tests/conv.tcl $(*F) $(*D) $(abspath $(B)/conv/runs/$*) $(abspath $@)
 
+# - the independent link check's measurements (tests/linkcheck.tcl, a job a link of docs/reports,
+#   length and link corner, and one a configuration of the sweep the report prints), with the kit's
+#   cells it extracts on its own account (tests/linkcheck_kit.tcl): link_independent reads them.
+LINKCHECK := $(patsubst %,$(B)/linkcheck/%.M,$(if $(wildcard tests/linkcheck.tcl),$(shell tclsh tests/linkcheck.tcl -list)))
+LCKIT   := $(B)/linkcheck/kitcells/.done
+$(LCKIT): tests/linkcheck_kit.tcl tests/linkcheck.tcl tech/wire.tcl
+	@mkdir -p $(@D)
+	@$(RUN) $(B)/linkcheck/kitcells.log env OUT=$(abspath $(@D)) CELLS="$(shell tclsh tests/linkcheck.tcl -kitcells)" $(MAGIC) tests/linkcheck_kit.tcl
+	@touch $@
+$(B)/linkcheck/%.M: $(LCKIT) $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice) $(wildcard docs/reports/link*.tsv) \
+		tests/linkcheck.tcl tech/wire.tcl tech/kit.tcl
+	@mkdir -p $(@D)
+	@$(JOB) linkcheck/$* env KITCELLS=$(abspath $(B)/linkcheck/kitcells) tclsh tests/linkcheck.tcl $* $(abspath $(B)/linkcheck/runs/$*) $(abspath $@)
+
 # The tests (tests/stage<N>/<name>.tcl), each a target that runs once what its `# needs:' line names
 # is made (tests/run.tcl -one), a later stage's once the stage before passed (tests/run.tcl -gate).
 NEED_none  :=
@@ -150,6 +164,7 @@ NEED_lef   := $(B)/lib/vireo_link.lef
 NEED_views := $(B)/.built
 NEED_bench := $(BENCH)
 NEED_conv  := $(CONV)
+NEED_linkcheck := $(LINKCHECK)
 TESTS   := $(patsubst tests/%.tcl,%,$(sort $(wildcard tests/stage*/*.tcl)))
 STAGES  := $(sort $(dir $(TESTS)))
 needs    = $(shell sed -n 's/^# needs://p' tests/$(1).tcl)
@@ -169,7 +184,7 @@ $(B)/tests/$(1).passed: $(patsubst %,$(B)/tests/%/verdict,$(filter $(1)/%,$(TEST
 endef
 $(foreach g,$(STAGES:%/=%),$(eval $(call gaterule,$(g))))
 # the dearest jobs first, then the tests
-check: $(CHARS) $(BENCH) $(CONV) $(TESTS:%=$(B)/tests/%/verdict)
+check: $(CHARS) $(BENCH) $(CONV) $(LINKCHECK) $(TESTS:%=$(B)/tests/%/verdict)
 
 # `make test`: the build, the heavy check jobs and the tests in one pool of NPROC jobs, then the
 # report; a job that fails leaves the rest running (-k) and what needs it not run (counted failed).

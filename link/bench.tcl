@@ -141,8 +141,15 @@ namespace eval lb {
         set vecs [list v(lin) v(lout)]
         if {[dict get $lk probe] ne ""} { lappend vecs v([dict get $lk probe]) }
         lappend vecs i(vsup)
+        # a step's run first finds the DC operating points with the input low and high (the levels a
+        # settled node must be within link::settle of: step_figures)
+        set dc {}
+        if {[lindex $stim 0] eq "step"} {
+            lappend dc "dc Vin 0 [fmt $vdd] [fmt $vdd]"
+            foreach n [settle_nodes $lk] { lappend dc "meas dc dc0_$n find v($n) at=0" "meas dc dc1_$n find v($n) at=[fmt $vdd]" }
+        }
         lappend L ".tran [fmt $tmax]n [fmt $tstop]n 0 [fmt $tmax]n" ".control" "set num_threads=1" \
-            "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "run" "wrdata wave.txt [join $vecs]" "quit" ".endc" ".end"
+            "set wr_singlescale" "set wr_vecnames" "option numdgt=9" {*}$dc "run" "wrdata wave.txt [join $vecs]" "quit" ".endc" ".end"
         return [join $L \n]
     }
     # a run folder: the deck and the kit's .spiceinit; the command that runs ngspice there
@@ -210,11 +217,22 @@ namespace eval lb {
         return [expr {-$q * $vdd * 1e12}]
     }
 
+    # the nodes a step must leave settled: the output and the probe (the line's far end)
+    proc settle_nodes {lk} { return [concat lout [dict get $lk probe]] }
     # The figures of a finished run in dir (ngspice's exit status code): step or PRBS as stim says.
     proc figures {dir lk corner stim code} {
         set w [wave $dir $code]
         set vdd [lindex [dict get $link::corners $corner] 1]
-        if {[lindex $stim 0] eq "step"} { return [step_figures $w $lk $vdd [lindex $stim 1]] }
+        if {[lindex $stim 0] eq "step"} {
+            # the DC operating points the step's deck measured first
+            set f [open $dir/log]; set log [read $f]; close $f
+            set ops {}
+            foreach n [settle_nodes $lk] { foreach in {0 1} {
+                if {![regexp -line "^dc${in}_$n\\s+=\\s+(\\S+)" $log -> v] || ![string is double -strict $v]} { error "$dir: no DC operating point of $n (input $in) in its log" }
+                dict set ops $n $in $v
+            } }
+            return [step_figures $w $lk $vdd [lindex $stim 1] $ops]
+        }
         return [prbs_figures $w $lk $vdd [lindex $stim 1]]
     }
     # After a failed run (error r, options opt, the try'th): the stimulus to run next, a step held
@@ -236,9 +254,11 @@ namespace eval lb {
 
     # --- figures ---------------------------------------------------------------------------------
     # A step run: delays (ns) input rise -> output edge and input fall -> output edge, the output's
-    # polarity, the probe's delays too; settled = the output within 2 % of VDD of its rail at the end of
-    # each hold.  Errors with code {LINK UNSETTLED} when not settled.
-    proc step_figures {w lk vdd H} {
+    # polarity, the probe's delays too; settled (LINK-SPEC) = the output and the probe (the line's far
+    # end) within link::settle of their DC operating points (ops: node -> {0 V 1 V}, input low and
+    # high) at the end of each hold, so that each edge starts from a settled line.  Errors with code
+    # {LINK UNSETTLED} when not settled.
+    proc step_figures {w lk vdd H ops} {
         set t [dict get $w time]
         set e $link::edge
         set res {}
@@ -251,9 +271,11 @@ namespace eval lb {
                 lassign [lindex $in 0] tc dir
                 dict set res $node $edge [expr {$tc * 1e9 - $t0}]
                 dict set res $node $edge.dir $dir
+                # (the input is high at the end of the rise's hold, low at the end of the fall's)
                 lassign [at $t $v [expr {$t1 * 1e-9}]] vend
-                if {$node eq "lout" && abs($vend - ($dir ? $vdd : 0)) > 0.02 * $vdd} {
-                    return -code error -errorcode {LINK UNSETTLED} "$node: [fmt $vend] V at the end of the $edge hold"
+                set op [dict get $ops $node [expr {$edge eq "rise"}]]
+                if {abs($vend - $op) > $link::settle} {
+                    return -code error -errorcode {LINK UNSETTLED} "$node: [fmt $vend] V at the end of the $edge hold, [fmt $op] V settled"
                 }
             }
         }

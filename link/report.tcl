@@ -85,6 +85,8 @@ namespace eval report {
         }
         set tsvs [join [lmap c $CM {file tail [dict get $c file]}] " and "]
         puts $o "Made by `make link` (link/run.tcl, $run); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: [file tail $file].[expr {!$n ? "" : $n == 1 ? " The current-mode link: `make link-cms`, $tsvs (its section below)." : " The current-mode links: `make link-cms`, $tsvs (their sections below)."}]\n"
+        puts $o "## What CI checks of these figures\n"
+        puts $o "Every run of `.ci/run` sets every figure of the results files against an independent bench, tests/linkcheck.tcl (decks, wire, PRBS source, bit judge and energy integral of its own: no code of link/), within the tolerances tests/stage1/link_independent.tcl states: each line and link of this report at both lengths and every corner (its step delays, PRBS delays, energies, eyes, levels and currents, and its maximum rate, held by a run there that receives every bit and one 10 % above it that does not), the sweep's configurations printed below, the convergence rows, and the areas (from the LEF files). Not re-simulated by CI: the sweep's other configurations, so the count of those losing bits and which line is least over the whole sweep rest on `make link` alone (CI holds the chosen lines least among the configurations it measures); and the text of why a link loses bits.\n"
         puts $o "## The wire\n"
         puts $o [format "%s, %.2f um wide, grounded neighbours at %.2f um on both sides, nothing on Metal2/Metal4: r = %.4f ohm/um at 25 C (%.4f at 125 C), c = %.4f fF/um; %d pi sections per mm. From the kit:\n" \
             $wire::layer $wire::width $wire::space [wire::r 25] [wire::r 125] [wire::c] $wire::sections]

@@ -37,7 +37,8 @@ namespace eval link {
     variable tmax      0.02    ;# ... and at most this (ns); ngspice's own error control sets the rest
     variable lead      40      ;# ns of the PRBS's tail played before the measured period (at least:
                                ;#   whole bits, at most a period): the terminated line settles in 3-8 ns
-    variable hold      10      ;# ns a step is first held; doubled while the output has not settled
+    variable hold      10      ;# ns a step is first held; doubled while the line has not settled:
+    variable settle    0.001   ;#   every node within this (V) of its DC operating point (LINK-SPEC)
     # the kit's repeated line: the repeater cells swept, the segment counts, the receiving inverter,
     # the latch whose D input the receiver drives
     # (drive 1 left out: on 4-6 mm the sweep's optimum lies far above it)

@@ -2,7 +2,7 @@
 # The test harness.  Tests are Tcl scripts in <tests>/stage<N>/, each run in its own folder
 # <root>/<stage>/<name>/ with its stdout in out.txt and its stderr in err.txt.  A test exits 0 (pass),
 # 1 (fail) or 2 after printing `nokit: ...` (the kit is missing: skipped).  A test's first lines
-# name what it reads from the build: `# needs: WHAT ...' (gds ext lef views bench conv, or none;
+# name what it reads from the build: `# needs: WHAT ...' (gds ext lef views bench conv linkcheck, or none;
 # the Makefile's NEED_* lists say which files each is).
 # Two ways to run them:
 # - `make test` (the Makefile's pool, one for the build, the heavy check jobs and the tests): each
@@ -139,7 +139,7 @@ if {$opt(-gate) ne ""} {
 }
 if {$opt(-report)} {
     # the jobs a need stands for (build/times/<kind>/...): what a test reads was made by these
-    set kinds {gds {gds} ext {ext} lef {lef} views {char liberty verilog} bench {bench} conv {conv}}
+    set kinds {gds {gds} ext {ext} lef {lef} views {char liberty verilog} bench {bench} conv {conv} linkcheck {linkcheck}}
     set jobs {}
     foreach f [glob -nocomplain -directory $opt(-times) -type f */* */*/*] {
         lassign [slurp $f] wall cpu

@@ -38,3 +38,11 @@ and CPU time and the five largest jobs that made what it reads.
   corner, jobs of their own in the pool; `tests/cases/`: inputs we wrote.
 - `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.
 - `docs/tools.md`: the tool versions and kit files the committed views were made with.
+
+The link figures (docs/reports/link.md) are made by `make link` and `make link-cms`, which CI does not
+run. CI holds every figure of their results files to an independent bench (tests/linkcheck.tcl, no
+code of link/; tests/stage1/link_independent.tcl: every line and link at both lengths and every corner,
+the convergence rows, the areas, and the sweep's configurations the report prints). It does not
+re-simulate the sweep's other configurations (so the count of those losing bits, and that the chosen
+lines are least over the whole sweep, rest on `make link`: CI holds them least among the
+configurations it measures) or the text of why a link loses bits.

@@ -1,6 +1,10 @@
 # The link bench: the kit's repeated line and the current-mode links on the reference wire
 
-Made by `make link` (link/run.tcl, 436 ngspice runs in 1257 s on 8 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode links: `make link-cms`, link-cms-results.tsv and link-tx-results.tsv (their sections below).
+Made by `make link` (link/run.tcl, 450 ngspice runs in 1432 s on 5 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode links: `make link-cms`, link-cms-results.tsv and link-tx-results.tsv (their sections below).
+
+## What CI checks of these figures
+
+Every run of `.ci/run` sets every figure of the results files against an independent bench, tests/linkcheck.tcl (decks, wire, PRBS source, bit judge and energy integral of its own: no code of link/), within the tolerances tests/stage1/link_independent.tcl states: each line and link of this report at both lengths and every corner (its step delays, PRBS delays, energies, eyes, levels and currents, and its maximum rate, held by a run there that receives every bit and one 10 % above it that does not), the sweep's configurations printed below, the convergence rows, and the areas (from the LEF files). Not re-simulated by CI: the sweep's other configurations, so the count of those losing bits and which line is least over the whole sweep rest on `make link` alone (CI holds the chosen lines least among the configurations it measures); and the text of why a link loses bits.
 
 ## The wire
 
@@ -29,10 +33,10 @@ With each length's lines, the current-mode links' rows (their sections below: th
 | least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 39.9 |
 | least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 39.9 |
 | current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1912 / 1778 / 1845 | - | - (bits lost) | 0.116 (bits lost) | 0.77 | 445 | 0.145 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 2968 / 3180 | - | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 3005 / 3198 | - | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
 | current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2429 / 2198 / 2313 | - | - (bits lost) | 0.101 (bits lost) | 0.62 | 227 | 0.152 | 89.2 |
 | current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 737 / 726 / 731 | 96 | 787 | 0.197 | 2.71 | 58 | 0.167 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1121 / 1108 / 1114 | 172 | 1231 | 0.143 | 1.73 | 90 | 0.135 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1121 / 1099 / 1110 | 176 | 1231 | 0.143 | 1.73 | 90 | 0.135 | 127.4 |
 | current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 967 / 950 / 959 | 109 | 1029 | 0.188 | 2.1 | 82 | 0.167 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF: 0.314 pJ/bit at 1.08 V, 0.387 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
@@ -47,11 +51,11 @@ The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF:
 | least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 15 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 74.4 |
 | least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 74.4 |
 | least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 74.4 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2671 / 2775 | - | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4194 / 4600 | - | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3304 / 3498 | - | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2691 / 2785 | - | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4459 / 4733 | - | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3373 / 3532 | - | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
 | current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 1207 / 1181 / 1194 | 40 | 1200 | 0.202 | 1.63 | 172 | 0.18 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1801 / 1759 / 1780 | 192 | 1798 | 0.143 | 1.05 | 357 | 0.142 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1801 / 1741 / 1771 | 201 | 1798 | 0.143 | 1.05 | 357 | 0.142 | 127.4 |
 | current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 1623 / 1578 / 1601 | 31 | 1551 | 0.192 | 1.23 | 266 | 0.183 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.601 pF: 0.471 pJ/bit at 1.08 V, 0.581 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
@@ -80,7 +84,7 @@ vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the referen
 
 Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 292 s, then 76 transient runs on 6 jobs, 456 s in all. Machine-readable: link-cms-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 313 s, then 83 transient runs on 5 jobs, 513 s in all. Machine-readable: link-cms-results.tsv.
 
 **It does not reach 1.0 Gb/s** at either length or any corner (the first loss at 4.0 mm, typ_1p20V_25C: input transition at 117.010 ns: no output transition). The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 0.77 / 0.40 / 0.62; 6.0 mm 0.50 / 0.28 / 0.37 Gb/s.
 
@@ -104,11 +108,11 @@ Current-mode / repeated line, at the same length and corner; LD: the least-delay
 | length | corner | delay / LD | delay / EDP | energy at 1.0 Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |
 |---|---|---|---|---|---|---|---|---|---|
 | 4.0 mm | typ_1p20V_25C | 2.65 | 1.93 | 0.21 (c) | 0.38 (c) | 0.22 | 0.68 | 0.50 | 2.23 |
-| 4.0 mm | slow_1p08V_125C | 3.01 | 2.35 | 0.12 (c) | 0.25 (c, k) | 0.18 | 0.50 | 0.50 | 2.23 |
+| 4.0 mm | slow_1p08V_125C | 3.02 | 2.37 | 0.12 (c) | 0.25 (c, k) | 0.18 | 0.50 | 0.50 | 2.23 |
 | 4.0 mm | slow_1p20V_125C | 2.57 | 1.82 | 0.18 (c) | 0.38 (c, k) | 0.23 | 0.72 | 0.50 | 2.23 |
-| 6.0 mm | typ_1p20V_25C | 2.62 | 1.97 | 0.13 (c) | 0.22 (c) | 0.15 | 0.47 | 0.32 | 1.20 |
-| 6.0 mm | slow_1p08V_125C | 2.85 | 2.25 | 0.08 (c) | 0.16 (c, k) | 0.13 | 0.39 | 0.32 | 1.20 |
-| 6.0 mm | slow_1p20V_125C | 2.55 | 1.89 | 0.12 (c) | 0.22 (c, k) | 0.15 | 0.46 | 0.32 | 1.20 |
+| 6.0 mm | typ_1p20V_25C | 2.63 | 1.98 | 0.13 (c) | 0.22 (c) | 0.15 | 0.47 | 0.32 | 1.20 |
+| 6.0 mm | slow_1p08V_125C | 2.93 | 2.32 | 0.08 (c) | 0.16 (c, k) | 0.13 | 0.39 | 0.32 | 1.20 |
+| 6.0 mm | slow_1p20V_125C | 2.58 | 1.91 | 0.12 (c) | 0.22 (c, k) | 0.15 | 0.46 | 0.32 | 1.20 |
 
 Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
 
@@ -120,7 +124,7 @@ Two cells on one net: vl_wdrv_1, the weak driver (the section above), and vl_sdr
 
 Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_sdrv_1/vl_sdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 3 s, then 76 transient runs on 6 jobs, 171 s in all. Machine-readable: link-tx-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 4 s, then 78 transient runs on 5 jobs, 256 s in all. Machine-readable: link-tx-results.tsv.
 
 It receives every bit at 1.0 Gb/s at every length and corner. The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 2.71 / 1.73 / 2.10; 6.0 mm 1.63 / 1.05 / 1.23 Gb/s.
 
@@ -129,10 +133,10 @@ It receives every bit at 1.0 Gb/s at every length and corner. The highest rate a
 | length | corner | step rise / fall / mean (ps) | PRBS at 1.0 Gb/s: median / worst (ps) | worst - step at 1.0 Gb/s (ps) | max rate (Gb/s) | PRBS at max: median / worst (ps) | worst - step at max (ps) | energy at 1.0 Gb/s / at max (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
 | 4.0 mm | typ_1p20V_25C | 737 / 726 / 731 | 787 / 827 | 96 | 2.71 | 798 / 926 | 195 | 0.197 / 0.167 |
-| 4.0 mm | slow_1p08V_125C | 1121 / 1108 / 1114 | 1231 / 1286 | 172 | 1.73 | 1233 / 1440 | 326 | 0.143 / 0.135 |
+| 4.0 mm | slow_1p08V_125C | 1121 / 1099 / 1110 | 1231 / 1286 | 176 | 1.73 | 1233 / 1440 | 330 | 0.143 / 0.135 |
 | 4.0 mm | slow_1p20V_125C | 967 / 950 / 959 | 1029 / 1068 | 109 | 2.10 | 1025 / 1187 | 229 | 0.188 / 0.167 |
 | 6.0 mm | typ_1p20V_25C | 1207 / 1181 / 1194 | 1200 / 1234 | 40 | 1.63 | 1186 / 1357 | 163 | 0.202 / 0.180 |
-| 6.0 mm | slow_1p08V_125C | 1801 / 1759 / 1780 | 1798 / 1972 | 192 | 1.05 | 1800 / 2045 | 264 | 0.143 / 0.142 |
+| 6.0 mm | slow_1p08V_125C | 1801 / 1741 / 1771 | 1798 / 1972 | 201 | 1.05 | 1800 / 2045 | 273 | 0.143 / 0.142 |
 | 6.0 mm | slow_1p20V_125C | 1623 / 1578 / 1601 | 1551 / 1632 | 31 | 1.23 | 1541 / 1752 | 151 | 0.192 / 0.183 |
 
 worst - step: the data-dependent delay, the PRBS's worst transition delay (input 50 % to receiver output 50 %) against the step's mean delay (each input edge after a settled line); at the maximum rate, the worst of the bisection's highest passing run.
