@@ -2,7 +2,9 @@
 # LVS of the routed block (Magic extraction of the merged GDS, flattened; netgen through
 # scripts/lvs.tcl) against its source netlist tests/cases/vl_chain.v with the cells' CDL.
 # The check must be able to fail: the same layout against a schematic with two inverter inputs
-# swapped, and against one missing an inverter, and a layout with one net's wires removed, must not pass.
+# swapped, against one missing an inverter, against one made with vl_rx_1's CDL ports swapped in its
+# .subckt line (the schematic connects instances in the LEF's pin order: scripts/cdl.tcl), and a
+# layout with one net's wires removed, must not pass.
 source $env(REPO)/tests/lib.tcl
 kit::require techlef lefdefmap magicrc netgen
 source $repo/tests/cases/block.tcl
@@ -19,9 +21,10 @@ proc extract {gds tag} {
     if {![file exists $tag/vl_chain.spice]} { puts "FAIL: $tag: no extracted netlist"; exit 1 }
     return [file normalize $tag/vl_chain.spice]
 }
-proc schematic {v tag} {
-    global repo cdls
-    exec tclsh $repo/scripts/cdl.tcl $v vl_chain $tag.cdl {*}$cdls
+proc schematic {v tag {cells ""}} {
+    global repo cdls build
+    if {$cells eq ""} { set cells $cdls }
+    exec tclsh $repo/scripts/cdl.tcl $v vl_chain $tag.cdl $build/lib/vireo_link.lef {*}$cells
     return [file normalize $tag.cdl]
 }
 # a copy of the source netlist with one change; the change must apply
@@ -44,6 +47,17 @@ foreach {tag vf} [list swap $sw missing $ms] {
     set v [lvs $spice flat_vl_chain [schematic $vf $tag] vl_chain $tag]
     check {$v ne "PASS"} "LVS against the damaged schematic ($tag) passed"
     puts "damaged schematic ($tag): $v"
+}
+
+# damaged CDL: vl_rx_1's A and Y swapped in its .subckt line (the case c-lvs-port-order,
+# tests/fixtures); the schematic connects each instance in the LEF's order, as a user's netlist would
+file mkdir swapcdl/cells/vl_rx_1
+file copy -force $repo/cells/vl_rx_1/vl_rx_1.cdl swapcdl/cells/vl_rx_1/
+if {[catch {exec patch -s -p1 -d swapcdl -i $repo/tests/fixtures/c-lvs-port-order/swap.patch} err]} { fail "c-lvs-port-order: the patch did not apply: $err" } else {
+    set sc [lmap f $cdls {expr {[file tail $f] eq "vl_rx_1.cdl" ? [file normalize swapcdl/cells/vl_rx_1/vl_rx_1.cdl] : $f}}]
+    set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v swapcdl $sc] vl_chain swapcdl]
+    check {$v ne "PASS"} "block LVS with vl_rx_1's CDL ports swapped passed"
+    puts "vl_rx_1's CDL with A and Y swapped (c-lvs-port-order): $v"
 }
 
 # damaged layout: net n8 loses its wires (an open), merged again from the DEF
