@@ -188,12 +188,13 @@ check: $(CHARS) $(BENCH) $(CONV) $(LINKCHECK) $(TESTS:%=$(B)/tests/%/verdict)
 
 # `make test`: the build, the heavy check jobs and the tests in one pool of NPROC jobs, then the
 # report; a job that fails leaves the rest running (-k) and what needs it not run (counted failed).
-# Without the kit every test reports `nokit` (tests/run.tcl's own pool).
+# Without the kit nothing can be built: every test runs in tests/run.tcl's own pool, says `nokit` and
+# counts as failed.  Either way the exit status is non-zero unless every test passed.
 test:
 	@rm -rf $(B)/.built $(B)/tests $(B)/times/tests
 	@if [ -e "$(call KIT,magicrc)" ]; then $(MAKE) -k check || true; \
 	 tclsh tests/run.tcl -report; \
-	 else echo "nokit: $(call KIT,magicrc) missing: build skipped"; tclsh tests/run.tcl -jobs $(NPROC); fi
+	 else echo "nokit: $(call KIT,magicrc) missing: nothing can be built; the tests that need the kit count as failed"; tclsh tests/run.tcl -jobs $(NPROC); fi
 
 clean:
 	rm -rf $(B)

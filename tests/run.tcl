@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # The test harness.  Tests are Tcl scripts in <tests>/stage<N>/, each run in its own folder
 # <root>/<stage>/<name>/ with its stdout in out.txt and its stderr in err.txt.  A test exits 0 (pass),
-# 1 (fail) or 2 after printing `nokit: ...` (the kit is missing: skipped).  A test's first lines
+# 1 (fail) or 2 after printing `nokit: ...` (the kit is missing: it could not run, which counts as
+# failed, as does anything else but a pass).  A test's first lines
 # name what it reads from the build: `# needs: WHAT ...' (gds ext lef views bench conv linkcheck, or none;
 # the Makefile's NEED_* lists say which files each is).
 # Two ways to run them:
@@ -9,15 +10,15 @@
 #   test is a make target that runs once the build outputs it needs are made, as
 #   `tclsh tests/run.tcl -one STAGE/NAME', which writes its verdict (and its wall and CPU time:
 #   scripts/timed.sh) into its folder; a later stage's tests wait for `-gate STAGE' of the one
-#   before (it fails unless every test there passed or was skipped); then `tclsh tests/run.tcl
-#   -report' prints every verdict, the failures, each test's wall and CPU time with the five largest
-#   jobs it reads (build/times), the open figures and `N passed, N failed, N skipped'.  A test with
+#   before (it fails unless every test there passed); then `tclsh tests/run.tcl -report' prints
+#   every verdict, the failures, each test's wall and CPU time with the five largest jobs it reads
+#   (build/times), the open figures and `N passed, N failed'.  A test with
 #   no verdict (an output it needs was not made, or an earlier stage failed) counts as failed.
 # - directly, a pool of its own (without the kit, and the harness's own test): stages in order, up
 #   to -jobs tests at a time (scripts/jobs.tcl); with the kit present, only on a build that
 #   finished: the stamp the Makefile writes last must exist and be newer than every source of the
 #   build; otherwise every test counts as failed.
-# Both end with `N passed, N failed, N skipped`.
+# Both end with `N passed, N failed` and exit 1 unless every test passed.
 #   tclsh tests/run.tcl [-jobs N] [-only GLOB] [-root DIR] [-tests DIR] [-stamp FILE]
 #   tclsh tests/run.tcl -one STAGE/NAME | -gate STAGE | -report   [-root DIR] [-tests DIR]
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -30,7 +31,7 @@ if {$i >= 0} { set argv [lreplace $argv $i $i -report 1] }   ;# a flag
 array set opt $argv
 foreach k {-root -tests -stamp -times} { set opt($k) [file normalize $opt($k)] }
 set t0 [clock milliseconds]
-set pass 0; set failed 0; set skip 0
+set pass 0; set failed 0
 
 proc slurp {f} { if {![file exists $f]} { return "" }; set h [open $f]; set t [read $h]; close $h; return $t }
 # What a failing test shows: its FAIL lines, the head of its stderr (a Tcl error's message comes
@@ -43,10 +44,11 @@ proc report {dir} {
     lappend show "stdout, last lines:" {*}[lrange $out end-9 end]
     return [join [lmap l $show {set l "    | $l"}] \n]
 }
-# a test's verdict from its exit code and output: PASS, FAIL or "SKIP (nokit: ...)"
+# a test's verdict from its exit code and output: PASS, FAIL or "NOKIT (nokit: ...)" (it could not
+# run for want of the kit: failed all the same)
 proc verdict {dir code} {
     if {$code == 0} { return PASS }
-    if {$code == 2 && [regexp -line {^nokit: .*} [slurp $dir/out.txt] line]} { return "SKIP ($line)" }
+    if {$code == 2 && [regexp -line {^nokit: .*} [slurp $dir/out.txt] line]} { return "NOKIT ($line)" }
     return FAIL
 }
 proc show {stage name dir code v secs} {
@@ -55,8 +57,8 @@ proc show {stage name dir code v secs} {
     flush stdout
 }
 proc count {v} {
-    global pass failed skip
-    switch [lindex $v 0] { PASS { incr pass } SKIP { incr skip } default { incr failed } }
+    global pass failed
+    if {[lindex $v 0] eq "PASS"} { incr pass } else { incr failed }
 }
 proc finished {stage name dir code output secs} {
     set v [verdict $dir $code]
@@ -90,11 +92,11 @@ proc run_stage {stage tests} {
 
 # the end of every run: the open figures, the wall time (when known), the summary line, the exit status
 proc closing {wall} {
-    global repo pass failed skip
+    global repo pass failed
     puts "\n== open figures (docs/open-figures.md)\n[string trim [slurp $repo/docs/open-figures.md]]\n"
     if {$wall ne ""} { puts "wall time: $wall" }
-    puts "$pass passed, $failed failed, $skip skipped"
-    exit [expr {$failed ? 1 : 0}]
+    puts "$pass passed, $failed failed"
+    exit [expr {$failed || !$pass ? 1 : 0}]
 }
 
 # --- the Makefile's pool: one test, a stage's gate, the report ----------------------------------
@@ -133,7 +135,7 @@ if {$opt(-gate) ne ""} {
     foreach {stage name} [tests] {
         if {$stage ne $opt(-gate)} continue
         set r [result $stage $name]
-        if {![llength $r] || [lindex $r 1 0] eq "FAIL"} { puts "$stage did not pass ($name)"; exit 1 }
+        if {![llength $r] || [lindex $r 1 0] ne "PASS"} { puts "$stage did not pass ($name)"; exit 1 }
     }
     exit 0
 }
@@ -157,7 +159,7 @@ if {$opt(-report)} {
         }
         lassign $r code v wall cpu
         count $v
-        if {[lindex $v 0] eq "FAIL"} { show $stage $name $opt(-root)/$stage/$name $code $v $wall }
+        if {[lindex $v 0] ne "PASS"} { show $stage $name $opt(-root)/$stage/$name $code $v $wall }
         set mine {}
         if {![catch {needs $t} need]} {
             foreach n $need { if {[dict exists $kinds $n]} { foreach k [dict get $kinds $n] {

@@ -1,6 +1,7 @@
 # needs: none
-# The harness itself (tests/run.tcl), on a suite of made-up tests in this folder: it counts pass,
-# fail and nokit right, runs a later stage only after the earlier ones passed, shows a failing
+# The harness itself (tests/run.tcl), on a suite of made-up tests in this folder: it counts pass and
+# fail right (a test that could not run for want of the kit, `nokit', counts as failed, and the run
+# exits 1), runs a later stage only after the earlier ones passed, shows a failing
 # test's real error (the head of a Tcl error whose traceback is longer than the lines shown), and
 # with the kit present passes nothing on a build that did not finish (no stamp, or a stale one).
 # The same in the Makefile's pool (-one, -gate, -report): the same counts; a test whose verdict or
@@ -23,8 +24,8 @@ proc harness {stamp} {
 spit stamp ""
 set out [harness [file normalize stamp]]
 puts $out
-check {[regexp -line {^1 passed, 3 failed, 1 skipped$} $out]} "counts: expected 1 passed, 3 failed (bad, deep, and stage2's one not run), 1 skipped"
-check {[regexp -line {^PASS\s+stage1/good } $out] && [regexp -line {^FAIL\s+stage1/bad } $out] && [regexp -line {^SKIP\s+stage1/nokit .*nokit: missing everything} $out]} "verdicts of good, bad, nokit"
+check {[regexp -line {^1 passed, 4 failed$} $out]} "counts: expected 1 passed, 4 failed (bad, deep, nokit, and stage2's one not run)"
+check {[regexp -line {^PASS\s+stage1/good } $out] && [regexp -line {^FAIL\s+stage1/bad } $out] && [regexp -line {^NOKIT\s+stage1/nokit .*nokit: missing everything} $out]} "verdicts of good, bad, nokit"
 check {[regexp -line {^NOT RUN stage2 \(1 tests\): an earlier stage failed$} $out]} "stage2 ran after stage1 failed"
 check {[regexp -line {^\s+\| FAIL: one is not two$} $out]} "the failed check's message is not shown"
 check {[regexp -line {^\s+\| the real cause: 42$} $out]} "the Tcl error's message is not shown"
@@ -33,7 +34,7 @@ check {[regexp -line {^\s+\| the real cause: 42$} $out]} "the Tcl error's messag
 foreach {tag stamp why} [list missing [file normalize nostamp] "did not finish" stale [file normalize old] "changed after the build"] {
     if {$tag eq "stale"} { spit old ""; file mtime old [expr {[file mtime $repo/Makefile] - 10}] }
     set out [harness $stamp]
-    check {[regexp -line {^0 passed, 5 failed, 0 skipped$} $out] && [regexp -line "^NOT RUN stage1 \\(4 tests\\): .*$why" $out]} "$tag stamp: tests ran or passed:\n$out"
+    check {[regexp -line {^0 passed, 5 failed$} $out] && [regexp -line "^NOT RUN stage1 \\(4 tests\\): .*$why" $out]} "$tag stamp: tests ran or passed:\n$out"
     puts "$tag stamp: [lindex [split [string trim $out] \n] 0] / [lindex [split [string trim $out] \n] end]"
 }
 
@@ -48,7 +49,8 @@ lassign [pool -gate stage1] rc out
 check {$rc != 0} "-gate stage1 passed with a failed test"
 lassign [pool -report] rc out
 puts $out
-check {$rc != 0 && [regexp -line {^1 passed, 3 failed, 1 skipped$} $out]} "-report: expected 1 passed, 3 failed (bad, deep, stage2's one not run), 1 skipped, exit 1"
+check {$rc != 0 && [regexp -line {^1 passed, 4 failed$} $out]} "-report: expected 1 passed, 4 failed (bad, deep, nokit, stage2's one not run), exit 1"
+check {[regexp -line {^NOKIT\s+stage1/nokit .*nokit: missing everything} $out]} "-report: the nokit test not shown as such"
 check {[regexp -line {^NOT RUN stage2/later: } $out]} "-report: stage2's test not reported NOT RUN"
 check {[regexp -line {^\s+\| the real cause: 42$} $out]} "-report: the Tcl error's message is not shown"
 # good's verdict garbled, then its time file missing: it counts as failed
@@ -56,13 +58,20 @@ foreach {tag f text} {verdict verdict x time time {}} {
     set keep [open pool/stage1/good/$f]; set was [read $keep]; close $keep
     if {$text eq ""} { file delete pool/stage1/good/$f } else { spit pool/stage1/good/$f $text }
     lassign [pool -report] rc out
-    check {$rc != 0 && [regexp -line {^0 passed, 4 failed, 1 skipped$} $out] && [regexp -line {^NOT RUN stage1/good: } $out]} "-report with good's $tag garbled or missing: not counted failed"
+    check {$rc != 0 && [regexp -line {^0 passed, 5 failed$} $out] && [regexp -line {^NOT RUN stage1/good: } $out]} "-report with good's $tag garbled or missing: not counted failed"
     spit pool/stage1/good/$f $was
 }
-# a stage whose tests passed or were skipped opens the next
-foreach t {good nokit} { file mkdir suite2/stage1; file copy -force suite/stage1/$t.tcl suite2/stage1/; pool -one stage1/$t -tests suite2 -root pool2 }
+# a stage whose tests all passed opens the next; one whose test could not run (nokit) does not
+foreach t {good} { file mkdir suite2/stage1; file copy -force suite/stage1/$t.tcl suite2/stage1/; pool -one stage1/$t -tests suite2 -root pool2 }
 lassign [pool -gate stage1 -tests suite2 -root pool2] rc out
 check {$rc == 0} "-gate stage1 failed on a stage that passed: $out"
+foreach t {good nokit} { file mkdir suite3/stage1; file copy -force suite/stage1/$t.tcl suite3/stage1/; pool -one stage1/$t -tests suite3 -root pool3 }
+lassign [pool -gate stage1 -tests suite3 -root pool3] rc out
+check {$rc != 0} "-gate stage1 passed a stage whose test could not run (nokit)"
+# nothing run is no pass: an empty suite ends `0 passed, 0 failed' with exit 1
+file mkdir empty/stage1
+set rc [catch {exec tclsh $repo/tests/run.tcl -jobs 1 -tests empty -root runs_empty -stamp [file normalize stamp] 2>@1} out]
+check {$rc != 0 && [regexp -line {^0 passed, 0 failed$} $out]} "an empty suite: exit [expr {$rc ? 1 : 0}], `[lindex [split [string trim $out] \n] end]'"
 
 # the Makefile: a test without a `# needs:' line, or with an unknown need, stops make naming it
 foreach {tag line want} {none "# needs: none" ok missing "" "no `# needs:' line" bogus "# needs: gds bogus" "unknown need `bogus'"} {

@@ -1,7 +1,8 @@
 # needs: none
 # With the kit missing (PDK_ROOT an empty folder), every other test that asks for the kit
-# (kit::require) says `nokit`, names what is missing, and exits 2 (skipped); it must neither pass
-# nor fail.  A test that asks nothing of the kit must pass without it.
+# (kit::require) says `nokit`, names what is missing, and exits 2: it could not run, which the
+# harness counts as failed (tests/stage1/harness.tcl; `make test' as a whole: nokit_exit.tcl).
+# A test that asks nothing of the kit must pass without it.
 source $env(REPO)/tests/lib.tcl
 file mkdir empty_pdk
 set me [file tail [info script]]

@@ -8,7 +8,7 @@ Needs: `$PDK_ROOT/ihp-sg13g2` (the kit), magic, netgen, ngspice, klayout (Python
 kit's DRC), openroad, sta, iverilog, tclsh.
 
     make            # build the library: GDS, extraction, LEF, Liberty, Verilog into build/
-    make test       # build and run every check in one pool of jobs; ends with `N passed, N failed, N skipped`
+    make test       # build and run every check in one pool of jobs; ends with `N passed, N failed`
     make link       # the link bench: the kit's repeated line and the current-mode link on the reference wire (docs/reports/link.md)
     make link-cms   # the current-mode links alone (vl_wdrv_1, and vl_wdrv_1 + vl_sdrv_1, -> vl_rx_1, extracted); link.md re-written from all results
 
@@ -20,7 +20,9 @@ as what it reads is made (its `# needs:` line). On 2 cores `make` took 8.5 minut
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
 kit against `docs/tools.md` (`tclsh scripts/versions.tcl`), then runs `make test` on a clean clone.
 A failed step names the file it could not use and leaves no output behind; a test whose inputs
-could not be made does not run and counts as failed. The report at the end gives each test's wall
+could not be made does not run and counts as failed, and so does a check that cannot run for want
+of the kit, a tool or a file (`nokit` and the rest): `make test` then exits non-zero
+(tests/stage1/nokit_exit.tcl runs it on a copy without the kit and without magic). The report at the end gives each test's wall
 and CPU time and the five largest jobs that made what it reads.
 
 - `cells/<cell>/`: layout (`.mag`), schematic (`.cdl`), function (`.v`); a current-mode cell's stated
