@@ -90,10 +90,13 @@ MACRO vl_rx_1
     ANTENNADIFFAREA 0.720000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.780 2.300 0.940 3.410 ;
+        RECT 0.780 2.670 0.940 3.410 ;
+        RECT 1.800 2.670 1.960 3.410 ;
+        RECT 0.780 2.480 1.960 2.670 ;
+        RECT 0.780 2.300 0.940 2.480 ;
         RECT 0.615 1.900 0.940 2.300 ;
         RECT 0.780 1.170 0.940 1.900 ;
-        RECT 1.800 1.170 1.960 3.410 ;
+        RECT 1.800 1.170 1.960 2.480 ;
     END
   END A
   PIN Y
@@ -130,10 +133,12 @@ MACRO vl_rx_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.290 0.220 1.450 1.530 ;
-        RECT 2.310 0.220 2.470 1.530 ;
-        RECT 3.330 0.220 3.490 1.530 ;
-        RECT 4.350 0.220 4.510 1.530 ;
+        RECT 0.230 0.220 0.470 1.660 ;
+        RECT 1.290 0.220 1.450 2.280 ;
+        RECT 2.310 0.220 2.470 2.280 ;
+        RECT 3.330 0.220 3.490 2.280 ;
+        RECT 4.350 0.220 4.510 2.280 ;
+        RECT 5.330 0.220 5.570 1.660 ;
         RECT 5.910 0.220 6.070 0.980 ;
         RECT 6.930 0.220 7.090 1.480 ;
         RECT 7.950 0.220 8.110 1.480 ;
@@ -143,13 +148,15 @@ MACRO vl_rx_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 2.820 2.160 2.980 3.410 ;
-        RECT 3.840 2.160 4.000 3.410 ;
-        RECT 4.860 2.160 5.020 3.410 ;
+        RECT 2.820 2.670 2.980 3.410 ;
+        RECT 3.840 2.670 4.000 3.410 ;
+        RECT 4.860 2.670 5.020 3.410 ;
+        RECT 2.820 2.480 5.020 2.670 ;
+        RECT 2.820 1.170 2.980 2.480 ;
+        RECT 3.840 1.170 4.000 2.480 ;
+        RECT 4.860 2.160 5.020 2.480 ;
         RECT 6.060 2.160 6.220 2.210 ;
-        RECT 2.820 2.000 6.220 2.160 ;
-        RECT 2.820 1.170 2.980 2.000 ;
-        RECT 3.840 1.170 4.000 2.000 ;
+        RECT 4.860 2.000 6.220 2.160 ;
         RECT 4.860 1.170 5.020 2.000 ;
         RECT 6.060 1.950 6.220 2.000 ;
         RECT 6.420 2.160 6.580 4.500 ;

@@ -21,7 +21,7 @@ endmodule
 module vl_rx_1 (input A, output Y);
   assign Y = A;
   specify
-    (A => Y) = (0.345, 0.342);
+    (A => Y) = (0.353, 0.351);
   endspecify
 endmodule
 
@@ -46,6 +46,6 @@ endmodule
 module vl_wdrv_1 (input A, output Y);
   assign Y = A;
   specify
-    (A => Y) = (0.532, 0.466);
+    (A => Y) = (0.531, 0.466);
   endspecify
 endmodule

@@ -203,11 +203,11 @@ library (vireo_link_slow_1p08V_125C) {
           values ( \
             "0.0018148, 0.00190286, 0.00198015, 0.00204596, 0.00209105, 0.00212342, 0.00213702, 0.00214261", \
             "0.00167308, 0.00176145, 0.00185685, 0.00195571, 0.00203442, 0.00209698, 0.00212528, 0.00213888", \
-            "0.00158132, 0.00164483, 0.00172971, 0.00184095, 0.0019506, 0.00205339, 0.00210463, 0.0021288", \
+            "0.00158132, 0.00164483, 0.00172971, 0.00184095, 0.0019506, 0.00205339, 0.00210463, 0.00212883", \
             "0.00157038, 0.00159756, 0.00164506, 0.00172959, 0.00184356, 0.00198465, 0.00206987, 0.002112", \
             "0.00169971, 0.0016871, 0.00168457, 0.00170583, 0.00176912, 0.00190314, 0.00201809, 0.00208658", \
             "0.00210226, 0.00204005, 0.00197403, 0.00190562, 0.0018614, 0.00188493, 0.00197491, 0.00205832", \
-            "0.00307798, 0.00294544, 0.00278811, 0.00258867, 0.00237481, 0.0021467, 0.00206032, 0.00207308", \
+            "0.00307798, 0.00294544, 0.00278811, 0.00258867, 0.00237481, 0.0021467, 0.00206032, 0.00207309", \
             "0.0051567, 0.00493091, 0.00464511, 0.00425173, 0.0037764, 0.00311893, 0.00260952, 0.00231363" \
           );
         }
@@ -240,9 +240,9 @@ library (vireo_link_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0295051;
-      rise_capacitance : 0.0295051;
-      fall_capacitance : 0.0295051;
+      capacitance : 0.0285036;
+      rise_capacitance : 0.0285036;
+      fall_capacitance : 0.0285036;
     }
     pin (Y) {
       direction : output;
@@ -259,56 +259,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.541404, 0.545797, 0.552113, 0.562823, 0.581291, 0.631808, 0.746487, 1.03968", \
-            "0.543288, 0.54768, 0.553998, 0.564707, 0.583173, 0.633695, 0.748373, 1.04157", \
-            "0.548382, 0.55277, 0.55909, 0.569799, 0.588267, 0.638785, 0.753462, 1.04666", \
-            "0.562682, 0.567073, 0.573393, 0.584101, 0.602569, 0.653089, 0.767766, 1.06096", \
-            "0.602191, 0.606586, 0.612905, 0.623617, 0.642084, 0.692606, 0.807282, 1.10048", \
-            "0.699406, 0.703843, 0.710209, 0.720974, 0.73948, 0.789992, 0.904657, 1.19786", \
-            "0.857444, 0.862328, 0.869263, 0.880713, 0.89975, 0.950407, 1.06496, 1.35811", \
-            "1.04184, 1.04758, 1.05567, 1.0687, 1.08928, 1.14068, 1.25504, 1.54788" \
+            "0.557557, 0.561967, 0.568303, 0.579035, 0.597518, 0.648039, 0.762714, 1.05591", \
+            "0.559401, 0.563807, 0.570147, 0.580877, 0.59936, 0.649884, 0.764558, 1.05775", \
+            "0.564365, 0.568772, 0.575109, 0.585841, 0.604325, 0.654846, 0.769521, 1.06272", \
+            "0.578305, 0.58271, 0.58905, 0.59978, 0.618264, 0.668787, 0.78346, 1.07665", \
+            "0.616874, 0.621285, 0.627623, 0.638356, 0.65684, 0.707362, 0.822035, 1.11523", \
+            "0.71302, 0.717469, 0.723849, 0.734631, 0.75315, 0.803667, 0.918328, 1.21153", \
+            "0.87278, 0.877662, 0.884595, 0.896042, 0.915076, 0.965734, 1.08028, 1.37343", \
+            "1.05838, 1.06414, 1.07222, 1.08524, 1.10581, 1.15721, 1.27157, 1.56441" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0297093, 0.0325123, 0.0371554, 0.0466403, 0.0669954, 0.133488, 0.295212, 0.714192", \
-            "0.0297148, 0.0325139, 0.0371346, 0.0466352, 0.0669784, 0.133491, 0.29521, 0.714192", \
-            "0.0297193, 0.0325147, 0.0371367, 0.0466537, 0.0669905, 0.133491, 0.295211, 0.714193", \
-            "0.0297126, 0.032521, 0.0371306, 0.046648, 0.0669777, 0.13349, 0.295208, 0.714193", \
-            "0.0297306, 0.0325403, 0.0371648, 0.0466358, 0.0669909, 0.133488, 0.295212, 0.714193", \
-            "0.0301999, 0.0330131, 0.0376115, 0.047007, 0.067239, 0.133575, 0.295228, 0.714194", \
-            "0.0350295, 0.0377458, 0.0420824, 0.0508785, 0.07, 0.134662, 0.295469, 0.714212", \
-            "0.0438279, 0.0466174, 0.0509545, 0.0592022, 0.0765288, 0.137666, 0.296301, 0.714296" \
+            "0.029869, 0.0326945, 0.0373157, 0.0467572, 0.0670847, 0.133533, 0.295217, 0.714193", \
+            "0.0298854, 0.0326898, 0.0372921, 0.0467841, 0.0670712, 0.133529, 0.29522, 0.714193", \
+            "0.0298913, 0.0326693, 0.0373099, 0.0467846, 0.0670876, 0.133535, 0.29522, 0.714192", \
+            "0.0298929, 0.0326888, 0.037296, 0.0467883, 0.0670758, 0.13353, 0.29522, 0.714193", \
+            "0.0299011, 0.0327087, 0.0373245, 0.0467633, 0.0670872, 0.133533, 0.295217, 0.714192", \
+            "0.0303174, 0.0331253, 0.0377193, 0.0471049, 0.0673032, 0.133607, 0.295231, 0.714194", \
+            "0.0349939, 0.0377033, 0.0420904, 0.0508663, 0.0699863, 0.134659, 0.295468, 0.71421", \
+            "0.0437762, 0.0466156, 0.0509222, 0.0591587, 0.0765113, 0.13765, 0.296303, 0.714298" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.542665, 0.546912, 0.553047, 0.563373, 0.580551, 0.624034, 0.717746, 0.955039", \
-            "0.544041, 0.548284, 0.554422, 0.564746, 0.581923, 0.625408, 0.719119, 0.956411", \
-            "0.548038, 0.552283, 0.55842, 0.568745, 0.585923, 0.629406, 0.723118, 0.960411", \
-            "0.560123, 0.564369, 0.570505, 0.58083, 0.598008, 0.641492, 0.735204, 0.972497", \
-            "0.596169, 0.600419, 0.606553, 0.61688, 0.634065, 0.677545, 0.771257, 1.00855", \
-            "0.690183, 0.694454, 0.700624, 0.71099, 0.728215, 0.771738, 0.865465, 1.10277", \
-            "0.84403, 0.848636, 0.855231, 0.866147, 0.883956, 0.928054, 1.0219, 1.25917", \
-            "1.02599, 1.03129, 1.03881, 1.05103, 1.0703, 1.11592, 1.21026, 1.44727" \
+            "0.559372, 0.563628, 0.569777, 0.580118, 0.597313, 0.640815, 0.734531, 0.971824", \
+            "0.560703, 0.564965, 0.571108, 0.58145, 0.598646, 0.642149, 0.735864, 0.973158", \
+            "0.56458, 0.568839, 0.574985, 0.585327, 0.602522, 0.646025, 0.739741, 0.977034", \
+            "0.576284, 0.580541, 0.586689, 0.597031, 0.614226, 0.657728, 0.751444, 0.988737", \
+            "0.611251, 0.615514, 0.621659, 0.632002, 0.649202, 0.692709, 0.786425, 1.02372", \
+            "0.703952, 0.708228, 0.714408, 0.724785, 0.742023, 0.785562, 0.879292, 1.1166", \
+            "0.859319, 0.863937, 0.870521, 0.881439, 0.899245, 0.943342, 1.03719, 1.27446", \
+            "1.04217, 1.04746, 1.05498, 1.0672, 1.08647, 1.13208, 1.22642, 1.46343" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0288799, 0.0314784, 0.0356219, 0.0435571, 0.0593485, 0.108425, 0.22882, 0.544827", \
-            "0.0289047, 0.0315003, 0.0356148, 0.0435686, 0.0593463, 0.108435, 0.228818, 0.544828", \
-            "0.028889, 0.0314917, 0.0356209, 0.0435568, 0.0593454, 0.108429, 0.228819, 0.544827", \
-            "0.0288837, 0.0314888, 0.0356229, 0.0435562, 0.0593468, 0.108428, 0.22882, 0.544827", \
-            "0.0289358, 0.0315155, 0.0356154, 0.0435926, 0.0593733, 0.108436, 0.228817, 0.544828", \
-            "0.029331, 0.0319115, 0.0360058, 0.0439009, 0.0596184, 0.108566, 0.228848, 0.544829", \
-            "0.0336916, 0.036159, 0.040086, 0.0475785, 0.0626157, 0.110232, 0.229349, 0.544862", \
-            "0.042204, 0.0446964, 0.0484841, 0.0556033, 0.0695648, 0.114711, 0.231127, 0.545067" \
+            "0.029063, 0.031645, 0.035734, 0.0436964, 0.0594503, 0.108494, 0.228834, 0.544828", \
+            "0.029061, 0.031633, 0.0357321, 0.0436971, 0.05946, 0.108496, 0.228834, 0.544829", \
+            "0.0290648, 0.0316411, 0.0357351, 0.043699, 0.0594572, 0.108496, 0.228834, 0.544829", \
+            "0.0290654, 0.0316458, 0.035736, 0.0436985, 0.059453, 0.108492, 0.228834, 0.544828", \
+            "0.0290719, 0.0316419, 0.0357429, 0.0437061, 0.0594684, 0.108496, 0.228835, 0.544828", \
+            "0.0294286, 0.0320051, 0.0360914, 0.0439801, 0.0596852, 0.108613, 0.228861, 0.544831", \
+            "0.0336703, 0.0361488, 0.0400724, 0.0475805, 0.062605, 0.110224, 0.229352, 0.544863", \
+            "0.0421862, 0.0446446, 0.048485, 0.0555705, 0.0695421, 0.114696, 0.231124, 0.54507" \
           );
         }
       }
@@ -319,28 +319,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0184438, 0.0184976, 0.0185812, 0.0187234, 0.0189349, 0.0192862, 0.0195938, 0.0197884", \
-            "0.0184154, 0.0184693, 0.0185526, 0.0186946, 0.0189059, 0.0192571, 0.0195648, 0.0197593", \
-            "0.0183854, 0.0184388, 0.0185218, 0.0186635, 0.0188745, 0.0192254, 0.019533, 0.0197278", \
-            "0.018374, 0.0184271, 0.0185098, 0.018651, 0.0188617, 0.0192123, 0.0195201, 0.0197153", \
-            "0.0184763, 0.0185291, 0.0186114, 0.0187519, 0.0189621, 0.0193115, 0.0196201, 0.0198158", \
-            "0.0189749, 0.0190246, 0.0191029, 0.0192377, 0.0194413, 0.0197865, 0.0200943, 0.0202994", \
-            "0.0205, 0.0205305, 0.0205845, 0.0206875, 0.0208558, 0.0211733, 0.0214929, 0.0217373", \
-            "0.0241556, 0.0241588, 0.0241799, 0.0242408, 0.0243605, 0.0246326, 0.0249545, 0.0252367" \
+            "0.0184098, 0.0184634, 0.0185467, 0.0186886, 0.0188994, 0.0192499, 0.0195586, 0.0197556", \
+            "0.0183815, 0.018435, 0.018518, 0.0186594, 0.0188699, 0.0192203, 0.0195287, 0.0197253", \
+            "0.0183508, 0.0184037, 0.0184862, 0.018627, 0.0188371, 0.0191871, 0.0194957, 0.0196927", \
+            "0.018337, 0.0183895, 0.0184714, 0.0186115, 0.0188211, 0.0191707, 0.0194795, 0.0196764", \
+            "0.0184309, 0.0184829, 0.0185642, 0.0187034, 0.0189124, 0.019261, 0.0195701, 0.0197678", \
+            "0.0189155, 0.0189649, 0.0190426, 0.0191768, 0.0193799, 0.0197246, 0.0200333, 0.0202395", \
+            "0.0204182, 0.0204487, 0.0205031, 0.0206055, 0.0207748, 0.0210923, 0.021413, 0.0216585", \
+            "0.0240422, 0.0240454, 0.0240681, 0.0241258, 0.0242487, 0.0245208, 0.0248427, 0.0251222" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0178537, 0.0179171, 0.018019, 0.0181964, 0.0184568, 0.0188504, 0.0191421, 0.0193062", \
-            "0.0178302, 0.0178933, 0.0179951, 0.0181723, 0.0184327, 0.0188262, 0.0191177, 0.0192816", \
-            "0.0178033, 0.0178664, 0.0179681, 0.0181452, 0.0184055, 0.0187987, 0.0190907, 0.0192543", \
-            "0.0177927, 0.0178558, 0.0179573, 0.0181341, 0.0183943, 0.0187877, 0.0190793, 0.0192434", \
-            "0.0179006, 0.0179635, 0.0180646, 0.0182411, 0.0185008, 0.0188935, 0.0191853, 0.0193502", \
-            "0.0184753, 0.0185342, 0.0186302, 0.0187992, 0.0190512, 0.0194433, 0.0197402, 0.019916", \
-            "0.0202523, 0.0202869, 0.020352, 0.0204808, 0.0206928, 0.0210709, 0.0214024, 0.0216215", \
-            "0.0245232, 0.0245227, 0.0245469, 0.0246222, 0.0247772, 0.0251135, 0.0254677, 0.0257348" \
+            "0.0181337, 0.0181964, 0.0182975, 0.0184736, 0.0187328, 0.0191265, 0.0194201, 0.0195865", \
+            "0.0181101, 0.0181725, 0.0182734, 0.0184492, 0.0187083, 0.019102, 0.0193955, 0.0195618", \
+            "0.0180826, 0.0181448, 0.0182455, 0.0184211, 0.01868, 0.0190734, 0.0193669, 0.0195334", \
+            "0.0180697, 0.0181317, 0.0182321, 0.0184073, 0.0186659, 0.0190593, 0.0193529, 0.0195188", \
+            "0.0181674, 0.0182292, 0.0183292, 0.0185039, 0.0187621, 0.0191552, 0.0194482, 0.0196154", \
+            "0.0187227, 0.0187813, 0.0188767, 0.0190449, 0.0192964, 0.0196889, 0.0199864, 0.0201628", \
+            "0.0204709, 0.0205053, 0.0205706, 0.0206999, 0.020911, 0.0212896, 0.0216217, 0.0218397", \
+            "0.0247062, 0.0247058, 0.0247311, 0.024808, 0.0249586, 0.0252976, 0.0256513, 0.0259162" \
           );
         }
       }
@@ -374,9 +374,9 @@ library (vireo_link_slow_1p08V_125C) {
       max_transition : 2.5074;
       capacitance : 0.004884;
       rise_capacitance : 0.00484598;
-      rise_capacitance_range (0.0046113, 0.00511472);
+      rise_capacitance_range (0.00461131, 0.00511472);
       fall_capacitance : 0.00492201;
-      fall_capacitance_range (0.00463076, 0.00523746);
+      fall_capacitance_range (0.00463078, 0.00523746);
     }
     pin (Y) {
       direction : output;
@@ -392,56 +392,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.157886, 0.168262, 0.18422, 0.197358, 0.20907, 0.230152, 0.24948, 0.28556", \
-            "0.167045, 0.177423, 0.193388, 0.206533, 0.21825, 0.239341, 0.258674, 0.29476", \
-            "0.184113, 0.194514, 0.21051, 0.223675, 0.235405, 0.256512, 0.275855, 0.311953", \
-            "0.217891, 0.228374, 0.244475, 0.257695, 0.26946, 0.290609, 0.309976, 0.346096", \
-            "0.282461, 0.29355, 0.310288, 0.323849, 0.335824, 0.357222, 0.376723, 0.412968", \
-            "0.374644, 0.389396, 0.410605, 0.426949, 0.440858, 0.46482, 0.485965, 0.52408", \
-            "0.484698, 0.505512, 0.534801, 0.556596, 0.57454, 0.604078, 0.628866, 0.671518", \
-            "0.592011, 0.620682, 0.661714, 0.692005, 0.716686, 0.756431, 0.788629, 0.841066" \
+            "0.15795, 0.16831, 0.184255, 0.197386, 0.209094, 0.230171, 0.249497, 0.285573", \
+            "0.167109, 0.177471, 0.193422, 0.206561, 0.218275, 0.239362, 0.258693, 0.294776", \
+            "0.184177, 0.194562, 0.210544, 0.223701, 0.235429, 0.256533, 0.275874, 0.311969", \
+            "0.217955, 0.228422, 0.244509, 0.257722, 0.269484, 0.290629, 0.309993, 0.346109", \
+            "0.282528, 0.2936, 0.310323, 0.323877, 0.335851, 0.357242, 0.376742, 0.412982", \
+            "0.374725, 0.389454, 0.410645, 0.426979, 0.440884, 0.464841, 0.485982, 0.524094", \
+            "0.48479, 0.505579, 0.534844, 0.556631, 0.574568, 0.604096, 0.628883, 0.671531", \
+            "0.59212, 0.620762, 0.661767, 0.692046, 0.71672, 0.756455, 0.788649, 0.841081" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0132324, 0.0167016, 0.0225783, 0.0278367, 0.0328229, 0.0424591, 0.0519782, 0.0712012", \
-            "0.0132434, 0.0167172, 0.0225984, 0.0278581, 0.0328425, 0.0424767, 0.0519937, 0.0712138", \
-            "0.0132716, 0.0167528, 0.0226364, 0.0278946, 0.0328768, 0.0425047, 0.0520181, 0.0712318", \
-            "0.0133737, 0.0168507, 0.0227266, 0.0279727, 0.032944, 0.0425552, 0.0520563, 0.0712552", \
-            "0.0146368, 0.0178431, 0.0234737, 0.0285795, 0.0334543, 0.0429305, 0.0523332, 0.0714092", \
-            "0.0212065, 0.0243255, 0.0296197, 0.03432, 0.0388096, 0.0476275, 0.0564306, 0.0743888", \
-            "0.0335468, 0.0367088, 0.0420384, 0.0465488, 0.0506362, 0.0583549, 0.0660871, 0.0823432", \
-            "0.0542481, 0.0572496, 0.0629493, 0.0677992, 0.0721149, 0.0796695, 0.0865492, 0.0999521" \
+            "0.0132451, 0.0167118, 0.0225857, 0.0278421, 0.032828, 0.042462, 0.0519797, 0.0711996", \
+            "0.0132563, 0.0167276, 0.022606, 0.0278637, 0.0328466, 0.04248, 0.0519953, 0.0712122", \
+            "0.0132849, 0.0167629, 0.0226442, 0.0279005, 0.0328812, 0.0425077, 0.0520194, 0.0712302", \
+            "0.0133866, 0.0168608, 0.0227342, 0.0279785, 0.0329486, 0.0425584, 0.0520575, 0.0712535", \
+            "0.0146474, 0.0178524, 0.0234806, 0.0285851, 0.0334588, 0.0429333, 0.0523345, 0.0714074", \
+            "0.0212119, 0.0243304, 0.0296235, 0.0343226, 0.0388117, 0.0476285, 0.0564304, 0.0743861", \
+            "0.0335398, 0.0366973, 0.0420343, 0.0465443, 0.0506341, 0.0583564, 0.0660861, 0.0823375", \
+            "0.0542013, 0.0572201, 0.06293, 0.0677809, 0.0721004, 0.0796568, 0.086538, 0.0999413" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.177998, 0.188477, 0.204213, 0.216854, 0.227887, 0.247197, 0.264305, 0.294886", \
-            "0.186223, 0.196685, 0.212408, 0.225046, 0.236076, 0.255383, 0.272491, 0.303069", \
-            "0.201949, 0.212403, 0.228119, 0.240759, 0.251787, 0.271093, 0.2882, 0.318778", \
-            "0.233636, 0.24411, 0.259861, 0.272511, 0.283546, 0.302854, 0.31996, 0.350533", \
-            "0.295469, 0.306276, 0.322416, 0.335266, 0.346422, 0.365867, 0.383042, 0.413685", \
-            "0.383829, 0.397901, 0.417968, 0.433339, 0.44629, 0.468207, 0.487062, 0.519887", \
-            "0.484384, 0.503955, 0.531169, 0.551279, 0.567794, 0.59482, 0.617232, 0.654813", \
-            "0.575468, 0.602136, 0.639656, 0.667055, 0.689273, 0.724877, 0.753647, 0.80018" \
+            "0.17806, 0.188523, 0.204244, 0.216879, 0.227908, 0.247214, 0.264319, 0.294893", \
+            "0.186285, 0.196731, 0.21244, 0.225071, 0.236098, 0.255404, 0.272509, 0.303084", \
+            "0.202011, 0.212449, 0.228151, 0.240781, 0.251809, 0.271114, 0.288218, 0.318793", \
+            "0.233699, 0.244156, 0.259893, 0.272537, 0.283568, 0.302872, 0.319974, 0.350544", \
+            "0.295533, 0.306323, 0.322447, 0.335292, 0.346446, 0.365883, 0.383059, 0.413696", \
+            "0.383905, 0.397954, 0.418004, 0.433366, 0.446313, 0.468225, 0.487077, 0.519898", \
+            "0.484467, 0.50402, 0.531208, 0.55131, 0.56782, 0.59484, 0.617246, 0.654824", \
+            "0.575567, 0.602209, 0.639703, 0.667089, 0.689299, 0.724897, 0.753662, 0.80019" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0150766, 0.0187311, 0.024758, 0.0298968, 0.0345541, 0.0430735, 0.0510159, 0.0661354", \
-            "0.0150554, 0.0187197, 0.0247566, 0.0298953, 0.0345524, 0.043074, 0.0510169, 0.0661371", \
-            "0.0150396, 0.0187129, 0.0247559, 0.0298948, 0.0345515, 0.0430712, 0.0510143, 0.0661359", \
-            "0.015056, 0.018728, 0.0247669, 0.0298964, 0.034545, 0.0430549, 0.0509931, 0.066113", \
-            "0.0158558, 0.0193566, 0.0252309, 0.0302603, 0.0348351, 0.0432503, 0.0511304, 0.0661819", \
-            "0.0223745, 0.0257215, 0.0313495, 0.0361516, 0.0404997, 0.0485034, 0.0560303, 0.070476", \
-            "0.0342952, 0.0376487, 0.0432633, 0.0479846, 0.0521803, 0.0597214, 0.0667192, 0.0801587", \
-            "0.0532608, 0.0566004, 0.0626054, 0.0675998, 0.0719976, 0.0796554, 0.0864289, 0.0988058" \
+            "0.0150899, 0.0187416, 0.0247651, 0.0299016, 0.0345578, 0.043076, 0.0510168, 0.0661334", \
+            "0.0150693, 0.0187291, 0.0247639, 0.0299005, 0.0345562, 0.0430758, 0.0510174, 0.0661354", \
+            "0.0150523, 0.0187224, 0.0247632, 0.0298999, 0.0345544, 0.0430732, 0.0510149, 0.0661343", \
+            "0.0150692, 0.018738, 0.0247742, 0.0299017, 0.0345482, 0.043057, 0.0509934, 0.0661113", \
+            "0.0158681, 0.0193665, 0.0252375, 0.0302652, 0.0348385, 0.0432522, 0.051131, 0.0661802", \
+            "0.0223811, 0.0257268, 0.0313528, 0.036154, 0.0405013, 0.0485034, 0.0560294, 0.0704732", \
+            "0.0342929, 0.0376437, 0.0432563, 0.0479793, 0.0521797, 0.0597181, 0.0667158, 0.0801562", \
+            "0.0532216, 0.0565729, 0.0625871, 0.067584, 0.0719832, 0.0796446, 0.0864177, 0.0987947" \
           );
         }
       }
@@ -452,28 +452,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.111042, 0.124575, 0.150147, 0.17349, 0.194479, 0.230245, 0.25926, 0.303975", \
-            "0.110999, 0.124533, 0.15011, 0.173444, 0.194454, 0.230156, 0.259124, 0.304499", \
-            "0.110945, 0.124484, 0.150067, 0.173386, 0.194396, 0.230213, 0.259382, 0.304328", \
-            "0.11091, 0.12446, 0.150078, 0.173437, 0.194449, 0.230314, 0.259495, 0.304434", \
-            "0.110978, 0.124552, 0.150213, 0.173586, 0.194639, 0.230368, 0.259552, 0.304075", \
-            "0.109864, 0.124006, 0.150128, 0.173678, 0.194791, 0.230663, 0.259797, 0.304635", \
-            "0.106392, 0.120558, 0.147357, 0.171367, 0.192819, 0.229214, 0.259023, 0.305058", \
-            "0.106318, 0.118805, 0.143908, 0.167667, 0.189279, 0.22617, 0.256388, 0.302711" \
+            "0.111093, 0.124626, 0.150194, 0.173531, 0.194514, 0.230271, 0.259292, 0.303949", \
+            "0.111051, 0.124584, 0.150156, 0.173485, 0.19449, 0.230179, 0.259143, 0.304514", \
+            "0.110997, 0.124534, 0.150113, 0.173428, 0.194431, 0.230239, 0.259409, 0.304339", \
+            "0.110962, 0.12451, 0.150125, 0.173479, 0.194484, 0.23034, 0.259515, 0.304442", \
+            "0.11103, 0.124603, 0.15026, 0.173628, 0.194667, 0.230393, 0.259572, 0.304086", \
+            "0.109916, 0.124057, 0.150175, 0.173719, 0.194827, 0.230692, 0.259817, 0.304646", \
+            "0.106442, 0.120608, 0.147402, 0.171406, 0.192853, 0.229239, 0.259042, 0.305071", \
+            "0.106361, 0.118849, 0.143984, 0.167703, 0.18931, 0.226193, 0.256405, 0.30272" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.100996, 0.116178, 0.145635, 0.173504, 0.199379, 0.244767, 0.282279, 0.339697", \
-            "0.101015, 0.116196, 0.145651, 0.173518, 0.199411, 0.244769, 0.282237, 0.340083", \
-            "0.101058, 0.116238, 0.145677, 0.173532, 0.199447, 0.244798, 0.282388, 0.340018", \
-            "0.101218, 0.116404, 0.145876, 0.173764, 0.199631, 0.245133, 0.282697, 0.341029", \
-            "0.101693, 0.116891, 0.146448, 0.17435, 0.200359, 0.245858, 0.283619, 0.34149", \
-            "0.101669, 0.117139, 0.146928, 0.174969, 0.200992, 0.246638, 0.284458, 0.34266", \
-            "0.0999393, 0.115072, 0.144869, 0.172887, 0.198784, 0.244177, 0.282074, 0.341414", \
-            "0.101479, 0.115445, 0.143336, 0.170225, 0.195427, 0.24004, 0.277672, 0.336772" \
+            "0.101055, 0.116237, 0.145691, 0.173556, 0.199425, 0.244804, 0.282298, 0.339751", \
+            "0.101074, 0.116255, 0.145709, 0.173571, 0.199465, 0.244806, 0.282265, 0.340099", \
+            "0.101117, 0.116297, 0.145734, 0.173584, 0.199495, 0.244834, 0.282411, 0.340035", \
+            "0.101277, 0.116462, 0.145933, 0.173817, 0.199679, 0.24517, 0.282725, 0.341047", \
+            "0.101753, 0.11695, 0.146505, 0.174403, 0.200401, 0.245896, 0.283647, 0.341507", \
+            "0.101728, 0.117198, 0.146985, 0.175022, 0.201039, 0.246672, 0.28449, 0.342677", \
+            "0.0999966, 0.11513, 0.144924, 0.172937, 0.198828, 0.244212, 0.282101, 0.34143", \
+            "0.101532, 0.115499, 0.143419, 0.170271, 0.195468, 0.240071, 0.277696, 0.336786" \
           );
         }
       }
@@ -519,11 +519,11 @@ library (vireo_link_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00267496;
-      rise_capacitance : 0.00271693;
-      rise_capacitance_range (0.00265361, 0.00281733);
-      fall_capacitance : 0.00263298;
-      fall_capacitance_range (0.00257359, 0.00272867);
+      capacitance : 0.00267476;
+      rise_capacitance : 0.00271673;
+      rise_capacitance_range (0.00265363, 0.00281735);
+      fall_capacitance : 0.00263279;
+      fall_capacitance_range (0.00257361, 0.00272869);
     }
     pin (Y) {
       direction : output;
@@ -539,56 +539,56 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.358369, 0.448018, 0.619274, 0.786314, 0.951489, 1.27913, 1.60497, 2.2542", \
-            "0.368248, 0.457897, 0.629141, 0.796186, 0.961359, 1.289, 1.61485, 2.26407", \
-            "0.386737, 0.476375, 0.647671, 0.814707, 0.979892, 1.30754, 1.63339, 2.28261", \
-            "0.423546, 0.513172, 0.684471, 0.851559, 1.01675, 1.34443, 1.67033, 2.31956", \
-            "0.495467, 0.584732, 0.755825, 0.922872, 1.08806, 1.41577, 1.74167, 2.39094", \
-            "0.62155, 0.707744, 0.876592, 1.04283, 1.2076, 1.53495, 1.86067, 2.50977", \
-            "0.804152, 0.888558, 1.05288, 1.21726, 1.38097, 1.70726, 2.03252, 2.68118", \
-            "1.02475, 1.1234, 1.28947, 1.4503, 1.61194, 1.93623, 2.26071, 2.90838" \
+            "0.358578, 0.448047, 0.619189, 0.786118, 0.951209, 1.27876, 1.60457, 2.25375", \
+            "0.368412, 0.457934, 0.629061, 0.795997, 0.961085, 1.28864, 1.61444, 2.26362", \
+            "0.386933, 0.476398, 0.647579, 0.814499, 0.979608, 1.30717, 1.63298, 2.28216", \
+            "0.423667, 0.513224, 0.684392, 0.85137, 1.01648, 1.34407, 1.66992, 2.31912", \
+            "0.495696, 0.584759, 0.755766, 0.922691, 1.08782, 1.41544, 1.74129, 2.39051", \
+            "0.621666, 0.707781, 0.876499, 1.04261, 1.20734, 1.53458, 1.86025, 2.50932", \
+            "0.804219, 0.888569, 1.05278, 1.21706, 1.3807, 1.7069, 2.0321, 2.68072", \
+            "1.02473, 1.12334, 1.28934, 1.45009, 1.61167, 1.93587, 2.2603, 2.90793" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.154691, 0.242825, 0.417408, 0.588736, 0.757631, 1.09179, 1.42531, 2.0915", \
-            "0.154683, 0.242807, 0.417397, 0.588735, 0.757636, 1.0918, 1.42532, 2.0915", \
-            "0.15467, 0.242841, 0.417409, 0.588708, 0.757626, 1.0918, 1.42531, 2.09151", \
-            "0.154609, 0.242781, 0.417396, 0.588702, 0.757609, 1.09177, 1.42531, 2.0915", \
-            "0.154854, 0.242829, 0.417411, 0.588709, 0.757609, 1.09176, 1.42529, 2.0915", \
-            "0.157248, 0.243381, 0.417424, 0.588699, 0.757606, 1.09176, 1.42529, 2.09149", \
-            "0.180357, 0.25175, 0.418947, 0.589131, 0.757717, 1.09176, 1.42529, 2.09148", \
-            "0.23612, 0.291674, 0.430369, 0.592009, 0.758584, 1.0922, 1.42555, 2.0916" \
+            "0.153812, 0.241624, 0.415898, 0.587236, 0.756312, 1.09077, 1.42418, 2.09023", \
+            "0.15382, 0.241604, 0.415884, 0.587241, 0.756308, 1.09078, 1.42419, 2.09024", \
+            "0.153795, 0.241608, 0.415897, 0.5872, 0.756317, 1.09078, 1.42419, 2.09023", \
+            "0.1538, 0.241571, 0.415849, 0.587215, 0.75627, 1.09074, 1.42419, 2.09023", \
+            "0.153998, 0.241583, 0.415903, 0.587215, 0.756321, 1.09076, 1.42419, 2.09023", \
+            "0.15638, 0.242132, 0.415893, 0.587177, 0.756282, 1.09075, 1.42416, 2.09021", \
+            "0.179334, 0.250498, 0.417404, 0.587632, 0.75641, 1.09073, 1.42416, 2.09021", \
+            "0.234658, 0.290309, 0.428815, 0.590502, 0.757267, 1.09117, 1.42445, 2.09033" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.338994, 0.406744, 0.534115, 0.657939, 0.780411, 1.02352, 1.26531, 1.74701", \
-            "0.348528, 0.416275, 0.543694, 0.6675, 0.789981, 1.03308, 1.27487, 1.75657", \
-            "0.366503, 0.434282, 0.561669, 0.685509, 0.807986, 1.05111, 1.29291, 1.77461", \
-            "0.402386, 0.470316, 0.597799, 0.721623, 0.844146, 1.08729, 1.32913, 1.81087", \
-            "0.473324, 0.541231, 0.668751, 0.79262, 0.915204, 1.15841, 1.40031, 1.8821", \
-            "0.597876, 0.664578, 0.79079, 0.914031, 1.03623, 1.27913, 1.52086, 2.00253", \
-            "0.766827, 0.838201, 0.965108, 1.08724, 1.20855, 1.45021, 1.69135, 2.17246", \
-            "0.961791, 1.04424, 1.18247, 1.3063, 1.42675, 1.66658, 1.90669, 2.38691" \
+            "0.339111, 0.406803, 0.534048, 0.657768, 0.780184, 1.0232, 1.26496, 1.74663", \
+            "0.348658, 0.416343, 0.543593, 0.66734, 0.789738, 1.03276, 1.27452, 1.75619", \
+            "0.36662, 0.434337, 0.561608, 0.685332, 0.807762, 1.05078, 1.29255, 1.77422", \
+            "0.402538, 0.470324, 0.597703, 0.721467, 0.843905, 1.08698, 1.32877, 1.81048", \
+            "0.473534, 0.541285, 0.668662, 0.792471, 0.91499, 1.15813, 1.39997, 1.88173", \
+            "0.597961, 0.664611, 0.790706, 0.913865, 1.036, 1.2788, 1.5205, 2.00213", \
+            "0.766861, 0.838185, 0.965007, 1.08706, 1.20831, 1.44989, 1.69099, 2.17207", \
+            "0.96177, 1.04415, 1.18233, 1.30611, 1.42651, 1.66627, 1.90633, 2.38652" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.130585, 0.194827, 0.328194, 0.462475, 0.596069, 0.860848, 1.12396, 1.65003", \
-            "0.130559, 0.194795, 0.328186, 0.462456, 0.596062, 0.860852, 1.12396, 1.65003", \
-            "0.130578, 0.19482, 0.328188, 0.462472, 0.59607, 0.860848, 1.12397, 1.65003", \
-            "0.130631, 0.194869, 0.328176, 0.462424, 0.596018, 0.860843, 1.12395, 1.65003", \
-            "0.131151, 0.195151, 0.328249, 0.462459, 0.596023, 0.860836, 1.12395, 1.65003", \
-            "0.137593, 0.198223, 0.329128, 0.462719, 0.59614, 0.860857, 1.12395, 1.65002", \
-            "0.167647, 0.218471, 0.337387, 0.466108, 0.597587, 0.861113, 1.12399, 1.65001", \
-            "0.210626, 0.261042, 0.364433, 0.480409, 0.604877, 0.86357, 1.12509, 1.65047" \
+            "0.130058, 0.194055, 0.327063, 0.461271, 0.59491, 0.859907, 1.12314, 1.64903", \
+            "0.129998, 0.194022, 0.327075, 0.461288, 0.594911, 0.859907, 1.12315, 1.64903", \
+            "0.130038, 0.194046, 0.32706, 0.461258, 0.594907, 0.859909, 1.12315, 1.64903", \
+            "0.130048, 0.194032, 0.327075, 0.461244, 0.59487, 0.859904, 1.12315, 1.64903", \
+            "0.130595, 0.194373, 0.327128, 0.461273, 0.594907, 0.859915, 1.12315, 1.64903", \
+            "0.136981, 0.197409, 0.328032, 0.461511, 0.594977, 0.85991, 1.12314, 1.64902", \
+            "0.166827, 0.217578, 0.336271, 0.464916, 0.596422, 0.860189, 1.12316, 1.64902", \
+            "0.209384, 0.259966, 0.363317, 0.479219, 0.603721, 0.862636, 1.12428, 1.64949" \
           );
         }
       }
@@ -599,28 +599,28 @@ library (vireo_link_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0182678, 0.0162168, 0.0119602, 0.0076493, 0.00332174, -0.0053567, -0.0140853, -0.0313435", \
-            "0.0182537, 0.0162008, 0.0119426, 0.00763177, 0.00330407, -0.00536879, -0.0141138, -0.0313", \
-            "0.0182221, 0.0161746, 0.0119191, 0.00760843, 0.00328061, -0.00539428, -0.0140591, -0.0313253", \
-            "0.0181174, 0.0160922, 0.0118543, 0.00755078, 0.00322693, -0.00541855, -0.0140773, -0.0316511", \
-            "0.0177585, 0.015797, 0.0116209, 0.00734398, 0.00303566, -0.00566677, -0.0143713, -0.0317748", \
-            "0.0171726, 0.0153021, 0.0112294, 0.00700866, 0.0027316, -0.00589793, -0.0145632, -0.0319212", \
-            "0.0169538, 0.0151058, 0.011104, 0.00693496, 0.00269343, -0.00587848, -0.0145232, -0.031859", \
-            "0.0179575, 0.015952, 0.0118702, 0.00769065, 0.00345338, -0.00510499, -0.0137317, -0.0310487" \
+            "0.0182611, 0.0162093, 0.0119527, 0.0076412, 0.00331364, -0.00536422, -0.0140929, -0.031351", \
+            "0.018247, 0.0161933, 0.011935, 0.00762421, 0.00329654, -0.00537689, -0.0141214, -0.0313076", \
+            "0.0182155, 0.0161671, 0.0119116, 0.00760089, 0.00327305, -0.00540232, -0.014064, -0.0313326", \
+            "0.0181109, 0.0160852, 0.0118468, 0.00754276, 0.00321937, -0.00542665, -0.0140841, -0.0316594", \
+            "0.0177524, 0.0157896, 0.0116134, 0.00733649, 0.00302764, -0.00567478, -0.0143787, -0.0317825", \
+            "0.0171667, 0.0152948, 0.0112219, 0.00700061, 0.00272412, -0.00590589, -0.0145706, -0.0319286", \
+            "0.0169482, 0.0150983, 0.0110966, 0.00692751, 0.00268595, -0.00589559, -0.0145313, -0.0318666", \
+            "0.0179502, 0.0159447, 0.0118628, 0.00768317, 0.0034459, -0.00511787, -0.0137393, -0.0310568" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0185975, 0.0168838, 0.0132376, 0.00951398, 0.00576161, -0.00176935, -0.00937077, -0.0244901", \
-            "0.0185457, 0.016832, 0.0131872, 0.00946086, 0.00570645, -0.00182895, -0.00942645, -0.0244069", \
-            "0.0184523, 0.0167444, 0.0131024, 0.00937662, 0.00562321, -0.00192019, -0.00946375, -0.0245072", \
-            "0.0182513, 0.0165642, 0.0129392, 0.00922118, 0.00547201, -0.00203557, -0.00956326, -0.024765", \
-            "0.0177374, 0.0161115, 0.0125467, 0.0088567, 0.00512449, -0.00241165, -0.00996856, -0.025129", \
-            "0.0167901, 0.0152499, 0.0117936, 0.00816337, 0.00446553, -0.00302191, -0.0105515, -0.0256488", \
-            "0.0158559, 0.0143319, 0.0109494, 0.00737587, 0.00371873, -0.00370388, -0.0112064, -0.0262772", \
-            "0.0155288, 0.0138554, 0.0104065, 0.00683334, 0.00318802, -0.00420909, -0.0116853, -0.0267233" \
+            "0.0185901, 0.0168752, 0.0132291, 0.0095048, 0.00575246, -0.00177794, -0.00937936, -0.0244987", \
+            "0.0185383, 0.016824, 0.0131787, 0.00945222, 0.0056973, -0.00183808, -0.00943503, -0.024414", \
+            "0.018445, 0.0167359, 0.0130938, 0.00936746, 0.0056146, -0.00192877, -0.00947237, -0.0245167", \
+            "0.018244, 0.0165563, 0.0129306, 0.00921202, 0.00546337, -0.00204421, -0.00957323, -0.0247749", \
+            "0.0177302, 0.0161036, 0.0125381, 0.00884814, 0.00511588, -0.00242037, -0.00997677, -0.0251379", \
+            "0.0167837, 0.0152422, 0.0117851, 0.00815478, 0.00445638, -0.00303041, -0.0105604, -0.0256569", \
+            "0.015849, 0.014324, 0.010941, 0.00736733, 0.00371015, -0.00371991, -0.0112154, -0.0262855", \
+            "0.0155211, 0.0138471, 0.0103981, 0.00682476, 0.00317951, -0.00422075, -0.0116943, -0.0267369" \
           );
         }
       }

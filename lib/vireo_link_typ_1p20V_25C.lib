@@ -240,9 +240,9 @@ library (vireo_link_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0444386;
-      rise_capacitance : 0.0444386;
-      fall_capacitance : 0.0444386;
+      capacitance : 0.043187;
+      rise_capacitance : 0.043187;
+      fall_capacitance : 0.043187;
     }
     pin (Y) {
       direction : output;
@@ -259,56 +259,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.310464, 0.313253, 0.317277, 0.324118, 0.335924, 0.368147, 0.441118, 0.627514", \
-            "0.312813, 0.315602, 0.319626, 0.326467, 0.33828, 0.370502, 0.443474, 0.62987", \
-            "0.319276, 0.322063, 0.326089, 0.33293, 0.344736, 0.376959, 0.449929, 0.636324", \
-            "0.337683, 0.340471, 0.344496, 0.351339, 0.363144, 0.395368, 0.468338, 0.654734", \
-            "0.384521, 0.387326, 0.391367, 0.398228, 0.410043, 0.442265, 0.515231, 0.701633", \
-            "0.466203, 0.469201, 0.473485, 0.480634, 0.492665, 0.52493, 0.597854, 0.784252", \
-            "0.566318, 0.569748, 0.57461, 0.582533, 0.595286, 0.627857, 0.700689, 0.886966", \
-            "0.685201, 0.68921, 0.694918, 0.704123, 0.718361, 0.751924, 0.82466, 1.01068" \
+            "0.319146, 0.321943, 0.325977, 0.33283, 0.344642, 0.376868, 0.449838, 0.636233", \
+            "0.321434, 0.324229, 0.328264, 0.335116, 0.346936, 0.379162, 0.45213, 0.638526", \
+            "0.327716, 0.330513, 0.334547, 0.341399, 0.353214, 0.385445, 0.458415, 0.644811", \
+            "0.345651, 0.348449, 0.352484, 0.359337, 0.371151, 0.403375, 0.476346, 0.662741", \
+            "0.391876, 0.394687, 0.398737, 0.405607, 0.417437, 0.44966, 0.522625, 0.709026", \
+            "0.474239, 0.477235, 0.481519, 0.488671, 0.5007, 0.532965, 0.605891, 0.792288", \
+            "0.574998, 0.578424, 0.583288, 0.591207, 0.603958, 0.636529, 0.709361, 0.895638", \
+            "0.693894, 0.697902, 0.703612, 0.712813, 0.727052, 0.760618, 0.833356, 1.01937" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0188037, 0.0206522, 0.023684, 0.029877, 0.0430619, 0.0860061, 0.190378, 0.460796", \
-            "0.0188018, 0.0206559, 0.0236795, 0.0298753, 0.0430612, 0.086006, 0.190378, 0.460796", \
-            "0.0187977, 0.0206387, 0.0236902, 0.0298733, 0.0430569, 0.0860093, 0.190378, 0.460795", \
-            "0.0187996, 0.0206621, 0.0236938, 0.0298765, 0.0430655, 0.0860103, 0.190379, 0.460796", \
-            "0.0189849, 0.0208427, 0.0238502, 0.0300103, 0.043153, 0.0860412, 0.190385, 0.460796", \
-            "0.0211493, 0.022965, 0.0258634, 0.0317401, 0.0443596, 0.0865135, 0.19049, 0.460804", \
-            "0.025655, 0.0275286, 0.0304195, 0.03595, 0.0475851, 0.0879385, 0.190885, 0.460843", \
-            "0.0321523, 0.0342627, 0.0373429, 0.0428904, 0.0535935, 0.0910417, 0.191817, 0.461036" \
+            "0.0188817, 0.0207473, 0.0237718, 0.029943, 0.0431108, 0.0860329, 0.190382, 0.460796", \
+            "0.0188888, 0.0207367, 0.0237709, 0.0299377, 0.0431069, 0.0860321, 0.190383, 0.460796", \
+            "0.0188982, 0.0207434, 0.0237703, 0.0299502, 0.0431132, 0.0860291, 0.190383, 0.460797", \
+            "0.0189047, 0.0207471, 0.0237775, 0.0299556, 0.0431167, 0.0860296, 0.190383, 0.460797", \
+            "0.0190658, 0.0209029, 0.0239199, 0.0300755, 0.0431967, 0.0860583, 0.190388, 0.460797", \
+            "0.0211218, 0.022933, 0.0258563, 0.0317457, 0.0443616, 0.0865135, 0.19049, 0.460805", \
+            "0.0256433, 0.0275171, 0.0304006, 0.0359384, 0.0475757, 0.0879338, 0.190885, 0.460844", \
+            "0.0321471, 0.0342545, 0.0373397, 0.0428887, 0.0535773, 0.091044, 0.191816, 0.461034" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.310867, 0.313532, 0.31738, 0.323842, 0.334528, 0.361187, 0.417771, 0.560376", \
-            "0.31269, 0.315358, 0.319204, 0.325666, 0.336361, 0.363021, 0.419604, 0.562209", \
-            "0.31816, 0.320826, 0.324673, 0.331136, 0.341821, 0.36848, 0.425064, 0.56767", \
-            "0.33497, 0.337637, 0.341484, 0.347947, 0.358633, 0.385294, 0.441878, 0.584483", \
-            "0.380509, 0.38318, 0.38704, 0.393514, 0.404212, 0.430887, 0.487479, 0.630089", \
-            "0.461099, 0.463908, 0.467938, 0.474635, 0.485575, 0.51251, 0.569188, 0.711801", \
-            "0.561609, 0.564765, 0.569244, 0.576562, 0.588208, 0.615931, 0.672917, 0.815441", \
-            "0.683049, 0.68668, 0.691867, 0.700234, 0.713165, 0.742366, 0.800036, 0.942498" \
+            "0.319847, 0.322518, 0.326371, 0.332841, 0.343536, 0.370206, 0.426793, 0.569399", \
+            "0.321609, 0.324279, 0.328133, 0.334603, 0.345306, 0.371975, 0.428563, 0.571169", \
+            "0.326893, 0.329561, 0.333416, 0.339886, 0.350579, 0.377258, 0.433846, 0.576452", \
+            "0.343169, 0.345837, 0.349693, 0.356163, 0.366857, 0.393527, 0.450115, 0.592721", \
+            "0.387933, 0.390612, 0.394474, 0.400955, 0.411669, 0.438352, 0.494947, 0.637557", \
+            "0.469114, 0.471922, 0.475953, 0.482652, 0.493592, 0.520525, 0.577204, 0.719817", \
+            "0.570118, 0.573254, 0.577734, 0.585055, 0.596702, 0.624422, 0.681408, 0.823932", \
+            "0.691518, 0.695153, 0.700336, 0.708702, 0.721634, 0.750839, 0.80851, 0.950969" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0180607, 0.0197094, 0.0223027, 0.027232, 0.0369285, 0.0666446, 0.139276, 0.330533", \
-            "0.0180773, 0.0197045, 0.0222903, 0.0272429, 0.0369366, 0.0666347, 0.139279, 0.330534", \
-            "0.0180844, 0.0197171, 0.0222898, 0.0272488, 0.036935, 0.0666394, 0.139279, 0.330534", \
-            "0.0180788, 0.0197039, 0.0223014, 0.0272441, 0.03694, 0.0666358, 0.139279, 0.330534", \
-            "0.0182202, 0.0198573, 0.0224302, 0.0273547, 0.0370237, 0.0666879, 0.139291, 0.330534", \
-            "0.0200771, 0.0216589, 0.0241513, 0.0289166, 0.0383033, 0.067427, 0.139517, 0.330554", \
-            "0.0243537, 0.0259178, 0.028351, 0.032878, 0.0417446, 0.0696719, 0.14044, 0.330652", \
-            "0.0307525, 0.0324561, 0.0349599, 0.0394396, 0.0477856, 0.0739899, 0.142609, 0.331208" \
+            "0.0181332, 0.0197657, 0.0223683, 0.0272963, 0.0369827, 0.0666675, 0.139287, 0.330534", \
+            "0.018156, 0.0197885, 0.022357, 0.0273083, 0.03698, 0.0666763, 0.139286, 0.330535", \
+            "0.0181538, 0.01979, 0.0223584, 0.0273065, 0.0369755, 0.066675, 0.139286, 0.330535", \
+            "0.0181592, 0.0197948, 0.0223618, 0.0273105, 0.0369787, 0.0666767, 0.139287, 0.330535", \
+            "0.0182847, 0.0199123, 0.0224752, 0.0274106, 0.0370589, 0.0667154, 0.139298, 0.330536", \
+            "0.020073, 0.021665, 0.0241537, 0.0289288, 0.0382984, 0.0674178, 0.13952, 0.330553", \
+            "0.0243331, 0.0259089, 0.0283361, 0.0328669, 0.0417375, 0.0696691, 0.140437, 0.330654", \
+            "0.0307663, 0.0324571, 0.0349574, 0.0394393, 0.0477684, 0.0739914, 0.14261, 0.331209" \
           );
         }
       }
@@ -319,28 +319,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0228568, 0.0229132, 0.0230074, 0.0231783, 0.0234473, 0.0239137, 0.0243233, 0.0245833", \
-            "0.0227894, 0.0228459, 0.0229402, 0.0231113, 0.0233805, 0.0238458, 0.0242554, 0.0245159", \
-            "0.0227159, 0.0227727, 0.0228667, 0.0230376, 0.023307, 0.0237724, 0.0241814, 0.0244419", \
-            "0.0227074, 0.0227638, 0.0228577, 0.0230287, 0.0232975, 0.0237635, 0.0241719, 0.0244348", \
-            "0.023055, 0.0231091, 0.0231994, 0.0233654, 0.0236278, 0.0240878, 0.0244986, 0.0247681", \
-            "0.0243877, 0.0244191, 0.0244816, 0.024608, 0.0248272, 0.0252488, 0.0256745, 0.0259819", \
-            "0.0279757, 0.0279704, 0.0279886, 0.0280579, 0.0282123, 0.0285679, 0.0289901, 0.0293406", \
-            "0.0357804, 0.0357259, 0.0356901, 0.0356875, 0.0357608, 0.0360222, 0.0364072, 0.0367907" \
+            "0.0228032, 0.0228586, 0.0229513, 0.0231204, 0.0233872, 0.0238519, 0.0242621, 0.0245257", \
+            "0.0227344, 0.0227898, 0.0228826, 0.0230516, 0.023319, 0.0237834, 0.0241936, 0.0244577", \
+            "0.0226577, 0.0227134, 0.0228059, 0.0229752, 0.0232422, 0.0237064, 0.024116, 0.0243801", \
+            "0.022638, 0.0226933, 0.0227858, 0.0229548, 0.0232219, 0.0236855, 0.0240963, 0.0243586", \
+            "0.0229684, 0.0230216, 0.0231108, 0.0232754, 0.0235372, 0.023996, 0.024408, 0.0246775", \
+            "0.0242737, 0.0243057, 0.0243676, 0.024494, 0.0247138, 0.025136, 0.0255623, 0.0258775", \
+            "0.0278245, 0.0278198, 0.027838, 0.0279073, 0.0280623, 0.0284185, 0.0288437, 0.029199", \
+            "0.0356058, 0.0355489, 0.0355083, 0.0355063, 0.035579, 0.0358428, 0.0362308, 0.0366215" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.12, 0.3");
           values ( \
-            "0.0225655, 0.0226394, 0.0227649, 0.0229922, 0.0233341, 0.0238542, 0.02423, 0.0244427", \
-            "0.0225802, 0.0226539, 0.0227797, 0.0230073, 0.0233497, 0.0238688, 0.0242434, 0.0244573", \
-            "0.0226522, 0.022727, 0.0228524, 0.0230794, 0.0234213, 0.0239404, 0.0243156, 0.0245289", \
-            "0.0229279, 0.0230016, 0.023127, 0.0233539, 0.023696, 0.0242155, 0.0245902, 0.0248053", \
-            "0.0238826, 0.0239529, 0.0240741, 0.0242952, 0.0246298, 0.0251481, 0.0255306, 0.0257528", \
-            "0.0265011, 0.0265434, 0.0266299, 0.0268047, 0.0270913, 0.0275952, 0.0280197, 0.028281", \
-            "0.0327448, 0.0327427, 0.032774, 0.032878, 0.0330967, 0.0335497, 0.0340047, 0.0343212", \
-            "0.045655, 0.0455893, 0.0455624, 0.0455722, 0.0456968, 0.0460622, 0.0465094, 0.0468763" \
+            "0.0229049, 0.0229775, 0.0231014, 0.0233264, 0.0236661, 0.024186, 0.0245636, 0.0247793", \
+            "0.0229183, 0.0229907, 0.0231146, 0.0233396, 0.0236797, 0.0241994, 0.024577, 0.0247927", \
+            "0.0229881, 0.0230613, 0.023185, 0.0234103, 0.0237493, 0.0242692, 0.0246456, 0.0248625", \
+            "0.0232525, 0.0233249, 0.0234486, 0.0236738, 0.0240128, 0.0245329, 0.0249106, 0.0251263", \
+            "0.0241852, 0.024255, 0.0243751, 0.0245946, 0.0249286, 0.0254463, 0.02583, 0.0260522", \
+            "0.0267723, 0.0268158, 0.0269023, 0.0270735, 0.0273661, 0.0278682, 0.0282921, 0.0285546", \
+            "0.0329782, 0.0329761, 0.0330062, 0.0331108, 0.0333313, 0.0337837, 0.0342393, 0.0345564", \
+            "0.0458752, 0.0458107, 0.0457592, 0.0457792, 0.0459008, 0.0462686, 0.0467164, 0.0470905" \
           );
         }
       }
@@ -375,7 +375,7 @@ library (vireo_link_typ_1p20V_25C) {
       capacitance : 0.00510957;
       rise_capacitance : 0.0050552;
       rise_capacitance_range (0.00478405, 0.00539028);
-      fall_capacitance : 0.00516395;
+      fall_capacitance : 0.00516394;
       fall_capacitance_range (0.00483783, 0.00555485);
     }
     pin (Y) {
@@ -392,56 +392,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.100981, 0.107551, 0.117635, 0.125957, 0.133391, 0.146782, 0.159049, 0.181896", \
-            "0.109873, 0.116454, 0.126549, 0.134877, 0.142314, 0.155711, 0.167983, 0.190836", \
-            "0.126344, 0.132968, 0.143105, 0.151457, 0.158907, 0.172318, 0.184598, 0.207455", \
-            "0.158477, 0.165281, 0.175622, 0.184078, 0.191593, 0.205079, 0.217396, 0.240295", \
-            "0.207985, 0.216458, 0.228801, 0.23845, 0.246785, 0.26134, 0.274316, 0.297834", \
-            "0.268128, 0.279635, 0.296013, 0.308339, 0.318599, 0.335771, 0.350487, 0.376316", \
-            "0.331058, 0.346757, 0.369347, 0.38618, 0.399955, 0.422298, 0.440624, 0.471014", \
-            "0.376573, 0.397028, 0.427538, 0.450576, 0.469448, 0.499881, 0.524426, 0.563882" \
+            "0.10102, 0.10758, 0.117655, 0.125974, 0.133405, 0.146793, 0.159059, 0.181904", \
+            "0.109912, 0.116482, 0.126569, 0.134893, 0.142328, 0.155723, 0.167993, 0.190843", \
+            "0.126383, 0.132998, 0.143125, 0.151473, 0.158921, 0.17233, 0.184608, 0.207462", \
+            "0.158517, 0.165312, 0.175643, 0.184095, 0.191607, 0.20509, 0.217406, 0.240302", \
+            "0.20803, 0.21649, 0.228824, 0.238468, 0.2468, 0.261352, 0.274326, 0.297842", \
+            "0.268181, 0.279674, 0.296038, 0.308359, 0.318615, 0.335783, 0.350498, 0.376324", \
+            "0.331114, 0.346801, 0.369376, 0.386201, 0.399973, 0.422311, 0.440635, 0.471021", \
+            "0.376613, 0.397067, 0.427566, 0.450597, 0.469466, 0.499893, 0.524433, 0.563887" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.00772994, 0.00966186, 0.0130253, 0.0160838, 0.0189811, 0.0245507, 0.030017, 0.0409903", \
-            "0.00774317, 0.00967749, 0.0130392, 0.0160959, 0.0189924, 0.024561, 0.0300263, 0.0409979", \
-            "0.00778338, 0.009717, 0.0130688, 0.016118, 0.0190115, 0.0245753, 0.0300378, 0.0410057", \
-            "0.00807349, 0.00995598, 0.0132448, 0.016258, 0.0191269, 0.0246582, 0.030098, 0.0410384", \
-            "0.0109483, 0.0126663, 0.0156784, 0.0184585, 0.0211474, 0.0263794, 0.0314919, 0.0418656", \
-            "0.0167135, 0.018395, 0.0212914, 0.0238431, 0.0262359, 0.030933, 0.0356938, 0.0454915", \
-            "0.0269125, 0.0284577, 0.0314321, 0.0340512, 0.0363894, 0.0406267, 0.0446478, 0.0528748", \
-            "0.0433989, 0.0445653, 0.0475271, 0.0503505, 0.0529365, 0.0575025, 0.0615274, 0.0688544" \
+            "0.007736, 0.00966678, 0.0130289, 0.0160863, 0.0189828, 0.0245511, 0.0300165, 0.0409878", \
+            "0.0077492, 0.00968237, 0.0130428, 0.0160983, 0.0189942, 0.0245615, 0.0300258, 0.0409953", \
+            "0.00778936, 0.00972184, 0.0130719, 0.0161206, 0.0190132, 0.0245759, 0.0300373, 0.0410031", \
+            "0.00807922, 0.00996059, 0.0132481, 0.0162604, 0.0191286, 0.0246587, 0.0300974, 0.0410359", \
+            "0.010951, 0.0126685, 0.01568, 0.0184597, 0.0211481, 0.0263791, 0.0314907, 0.0418627", \
+            "0.0167087, 0.0183919, 0.0212895, 0.023841, 0.0262337, 0.0309306, 0.035691, 0.0454873", \
+            "0.0268891, 0.0284422, 0.0314215, 0.0340425, 0.0363807, 0.0406198, 0.0446414, 0.052868", \
+            "0.0433311, 0.0445192, 0.0474972, 0.0503271, 0.0529146, 0.0574839, 0.0615123, 0.0688416" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.116058, 0.122786, 0.132901, 0.141023, 0.148109, 0.160497, 0.171446, 0.190937", \
-            "0.123932, 0.130655, 0.140762, 0.148878, 0.15596, 0.16834, 0.179287, 0.198778", \
-            "0.138887, 0.145619, 0.155733, 0.163853, 0.170931, 0.183304, 0.194243, 0.213722", \
-            "0.168757, 0.175588, 0.185804, 0.193966, 0.201066, 0.213457, 0.224397, 0.243872", \
-            "0.216067, 0.224337, 0.23628, 0.245493, 0.253329, 0.266706, 0.27828, 0.29842", \
-            "0.270798, 0.28183, 0.297383, 0.308993, 0.318597, 0.334471, 0.34779, 0.370407", \
-            "0.324393, 0.339205, 0.360216, 0.375733, 0.388354, 0.40874, 0.425344, 0.452485", \
-            "0.358491, 0.377638, 0.405587, 0.426378, 0.443272, 0.470355, 0.492091, 0.526862" \
+            "0.116095, 0.122813, 0.13292, 0.141038, 0.148122, 0.160505, 0.171454, 0.190946", \
+            "0.123969, 0.130682, 0.140781, 0.148893, 0.155972, 0.168352, 0.179297, 0.198782", \
+            "0.138925, 0.145648, 0.155751, 0.163868, 0.170944, 0.183314, 0.194251, 0.213728", \
+            "0.168795, 0.175617, 0.185823, 0.193981, 0.201079, 0.213467, 0.224405, 0.243878", \
+            "0.21611, 0.224368, 0.236301, 0.245509, 0.253342, 0.266717, 0.278288, 0.298427", \
+            "0.270848, 0.281866, 0.297406, 0.309011, 0.318611, 0.334482, 0.347799, 0.370413", \
+            "0.324446, 0.339244, 0.360242, 0.375752, 0.388369, 0.408751, 0.425353, 0.452491", \
+            "0.358535, 0.377673, 0.40561, 0.426397, 0.443287, 0.470363, 0.492099, 0.526863" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.00877447, 0.0107804, 0.014133, 0.017009, 0.0196168, 0.0243677, 0.028766, 0.0370666", \
-            "0.00876178, 0.0107704, 0.0141226, 0.0169984, 0.019605, 0.0243565, 0.0287567, 0.0370594", \
-            "0.0087626, 0.0107671, 0.0141114, 0.0169801, 0.0195831, 0.0243322, 0.0287325, 0.0370379", \
-            "0.00891517, 0.0108754, 0.0141682, 0.0170045, 0.0195864, 0.0243119, 0.0287023, 0.0370001", \
-            "0.0116351, 0.0134186, 0.0164802, 0.0191451, 0.0215915, 0.026088, 0.0302111, 0.0380531", \
-            "0.017206, 0.0189061, 0.021842, 0.0243892, 0.0266902, 0.0309054, 0.0348726, 0.0425181", \
-            "0.026477, 0.0280754, 0.0310636, 0.0336518, 0.0359672, 0.0400693, 0.0437743, 0.050713", \
-            "0.040617, 0.0420133, 0.0450399, 0.0478028, 0.050289, 0.0546904, 0.0585269, 0.0653475" \
+            "0.0087806, 0.0107853, 0.0141359, 0.0170107, 0.0196179, 0.0243677, 0.0287655, 0.0370646", \
+            "0.00876756, 0.0107748, 0.0141253, 0.0170006, 0.0196065, 0.0243565, 0.0287559, 0.0370573", \
+            "0.00876853, 0.0107717, 0.0141142, 0.0169824, 0.0195843, 0.0243321, 0.0287317, 0.0370358", \
+            "0.00892099, 0.0108799, 0.014171, 0.0170063, 0.0195875, 0.0243121, 0.0287017, 0.0369981", \
+            "0.0116383, 0.0134208, 0.0164815, 0.0191457, 0.0215917, 0.0260872, 0.0302097, 0.0380507", \
+            "0.0172003, 0.0189031, 0.0218401, 0.0243871, 0.0266878, 0.0309027, 0.0348695, 0.0425144", \
+            "0.0264552, 0.0280621, 0.0310539, 0.0336432, 0.0359594, 0.0400622, 0.0437673, 0.0507061", \
+            "0.0405573, 0.041975, 0.0450125, 0.0477795, 0.0502726, 0.0546739, 0.0585131, 0.0653347" \
           );
         }
       }
@@ -452,28 +452,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.140714, 0.156837, 0.186776, 0.213569, 0.237214, 0.276341, 0.307092, 0.352278", \
-            "0.14065, 0.156776, 0.186712, 0.213498, 0.237143, 0.276251, 0.307, 0.352658", \
-            "0.140609, 0.156751, 0.186714, 0.213517, 0.237165, 0.276354, 0.307223, 0.352728", \
-            "0.140689, 0.156869, 0.186878, 0.213709, 0.2374, 0.276588, 0.307445, 0.352753", \
-            "0.140094, 0.156702, 0.187068, 0.21403, 0.237764, 0.277014, 0.307845, 0.353206", \
-            "0.135294, 0.15262, 0.184272, 0.212017, 0.236299, 0.276492, 0.308215, 0.354678", \
-            "0.132746, 0.148572, 0.179417, 0.207379, 0.232053, 0.272811, 0.304929, 0.352079", \
-            "0.138594, 0.151255, 0.177085, 0.202022, 0.225315, 0.266117, 0.299585, 0.34941" \
+            "0.140774, 0.156896, 0.18683, 0.213615, 0.237253, 0.276367, 0.30711, 0.352286", \
+            "0.14071, 0.156835, 0.186766, 0.213544, 0.237182, 0.276278, 0.307018, 0.352665", \
+            "0.14067, 0.15681, 0.186768, 0.213563, 0.237204, 0.276381, 0.307242, 0.352736", \
+            "0.140749, 0.156928, 0.186932, 0.213755, 0.237438, 0.276615, 0.307463, 0.35276", \
+            "0.140155, 0.156761, 0.187122, 0.214076, 0.237803, 0.277041, 0.307864, 0.353213", \
+            "0.135353, 0.152678, 0.184324, 0.212061, 0.236336, 0.276518, 0.308232, 0.354686", \
+            "0.132798, 0.148624, 0.179464, 0.20742, 0.232087, 0.272835, 0.304945, 0.352085", \
+            "0.138634, 0.151294, 0.177119, 0.202052, 0.22534, 0.266135, 0.299598, 0.349414" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.125275, 0.143696, 0.179265, 0.212732, 0.243612, 0.297103, 0.340747, 0.406499", \
-            "0.125332, 0.143751, 0.179316, 0.212809, 0.243673, 0.297144, 0.340778, 0.406795", \
-            "0.125504, 0.143934, 0.179517, 0.213012, 0.243878, 0.297448, 0.34118, 0.40714", \
-            "0.126021, 0.144491, 0.180134, 0.213702, 0.244654, 0.298373, 0.342235, 0.408596", \
-            "0.126865, 0.145457, 0.181287, 0.214922, 0.245938, 0.299813, 0.343757, 0.410264", \
-            "0.125375, 0.143793, 0.179848, 0.213646, 0.244714, 0.298723, 0.343287, 0.410907", \
-            "0.126963, 0.144094, 0.178175, 0.210704, 0.240952, 0.293911, 0.337721, 0.405175", \
-            "0.132909, 0.14846, 0.179241, 0.208689, 0.236334, 0.286031, 0.328654, 0.396923" \
+            "0.125347, 0.143767, 0.179333, 0.212795, 0.243668, 0.297146, 0.340778, 0.406515", \
+            "0.125404, 0.143822, 0.179384, 0.212872, 0.243728, 0.297186, 0.34081, 0.406811", \
+            "0.125576, 0.144005, 0.179585, 0.213074, 0.243933, 0.29749, 0.341211, 0.407156", \
+            "0.126093, 0.144562, 0.180203, 0.213764, 0.244711, 0.298415, 0.342267, 0.408613", \
+            "0.126937, 0.145529, 0.181356, 0.214985, 0.245994, 0.299856, 0.343788, 0.41028", \
+            "0.125445, 0.143864, 0.179915, 0.213707, 0.244768, 0.298763, 0.343318, 0.410923", \
+            "0.127029, 0.14416, 0.178237, 0.210761, 0.241002, 0.293948, 0.337749, 0.40519", \
+            "0.132964, 0.148514, 0.17929, 0.208732, 0.236372, 0.28606, 0.328675, 0.396934" \
           );
         }
       }
@@ -519,10 +519,10 @@ library (vireo_link_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00281451;
-      rise_capacitance : 0.00285241;
-      rise_capacitance_range (0.00276618, 0.00298138);
-      fall_capacitance : 0.0027766;
+      capacitance : 0.00281453;
+      rise_capacitance : 0.00285243;
+      rise_capacitance_range (0.0027662, 0.00298138);
+      fall_capacitance : 0.00277662;
       fall_capacitance_range (0.00269328, 0.00290292);
     }
     pin (Y) {
@@ -539,56 +539,56 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.20636, 0.251406, 0.337313, 0.42112, 0.504011, 0.66845, 0.831984, 1.1578", \
-            "0.215945, 0.260974, 0.346902, 0.430707, 0.5136, 0.678044, 0.841583, 1.1674", \
-            "0.233782, 0.278857, 0.364814, 0.44864, 0.531539, 0.696004, 0.859556, 1.18539", \
-            "0.268947, 0.313952, 0.399947, 0.483811, 0.566744, 0.731248, 0.894822, 1.2207", \
-            "0.332502, 0.3766, 0.461814, 0.545412, 0.628245, 0.792659, 0.956201, 1.28204", \
-            "0.425946, 0.469788, 0.553405, 0.636116, 0.718443, 0.882435, 1.04578, 1.37145", \
-            "0.543473, 0.594092, 0.679401, 0.760887, 0.842303, 1.00535, 1.16838, 1.49362", \
-            "0.687234, 0.740865, 0.837903, 0.922441, 1.00336, 1.16466, 1.32661, 1.65103" \
+            "0.206452, 0.251416, 0.337271, 0.421029, 0.503875, 0.668272, 0.831787, 1.15758", \
+            "0.216022, 0.261018, 0.346851, 0.430619, 0.513475, 0.67787, 0.84138, 1.16718", \
+            "0.23387, 0.278873, 0.364771, 0.448541, 0.531403, 0.695825, 0.859358, 1.18517", \
+            "0.269019, 0.31399, 0.399901, 0.483712, 0.566609, 0.731072, 0.894626, 1.22048", \
+            "0.332577, 0.376625, 0.461767, 0.545328, 0.628112, 0.792482, 0.956003, 1.28182", \
+            "0.42599, 0.469802, 0.553361, 0.636024, 0.718323, 0.882259, 1.04559, 1.37124", \
+            "0.543467, 0.594072, 0.679347, 0.760793, 0.842175, 1.00518, 1.16818, 1.49339", \
+            "0.687221, 0.7408, 0.837808, 0.922333, 1.00323, 1.16448, 1.32641, 1.65081" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0697924, 0.107406, 0.183461, 0.258713, 0.333099, 0.48016, 0.626149, 0.917754", \
-            "0.0698058, 0.1074, 0.183457, 0.2587, 0.333106, 0.480154, 0.626151, 0.917753", \
-            "0.0698044, 0.107404, 0.183456, 0.258699, 0.333081, 0.480154, 0.62615, 0.917753", \
-            "0.0699435, 0.107441, 0.183453, 0.258693, 0.333083, 0.480144, 0.62614, 0.917753", \
-            "0.0710868, 0.107808, 0.183498, 0.258705, 0.333071, 0.480138, 0.626139, 0.917746", \
-            "0.0814946, 0.112192, 0.184435, 0.258966, 0.333104, 0.480139, 0.626133, 0.917752", \
-            "0.105843, 0.130597, 0.190308, 0.260629, 0.333713, 0.480409, 0.626308, 0.917765", \
-            "0.120518, 0.156073, 0.212802, 0.272251, 0.338765, 0.481223, 0.62651, 0.918009" \
+            "0.0694687, 0.106913, 0.182806, 0.258009, 0.332429, 0.479606, 0.625671, 0.91729", \
+            "0.06948, 0.106942, 0.182797, 0.258009, 0.332417, 0.479612, 0.625665, 0.917291", \
+            "0.0694791, 0.10691, 0.182797, 0.257985, 0.332408, 0.479603, 0.62567, 0.91729", \
+            "0.0696131, 0.106959, 0.182798, 0.257981, 0.332407, 0.479589, 0.625658, 0.917291", \
+            "0.0707505, 0.107326, 0.182841, 0.257997, 0.332405, 0.479595, 0.625656, 0.917282", \
+            "0.081084, 0.111676, 0.18378, 0.258268, 0.332429, 0.47959, 0.625661, 0.917283", \
+            "0.105214, 0.130014, 0.189644, 0.259928, 0.333039, 0.479863, 0.625817, 0.917296", \
+            "0.119614, 0.155297, 0.21211, 0.271553, 0.338091, 0.480677, 0.626033, 0.917539" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.203864, 0.240564, 0.308719, 0.374483, 0.439499, 0.568655, 0.69724, 0.953549", \
-            "0.212899, 0.249642, 0.317788, 0.383554, 0.448575, 0.577736, 0.706325, 0.962631", \
-            "0.229939, 0.266683, 0.33486, 0.400651, 0.465678, 0.594854, 0.723457, 0.979781", \
-            "0.263788, 0.3006, 0.368865, 0.43472, 0.499791, 0.629019, 0.757651, 1.01402", \
-            "0.32587, 0.362564, 0.430642, 0.496368, 0.561383, 0.690555, 0.819171, 1.07553", \
-            "0.412606, 0.45168, 0.520774, 0.586407, 0.651015, 0.779635, 0.907964, 1.16407", \
-            "0.517379, 0.56088, 0.635839, 0.703007, 0.767741, 0.895772, 1.02362, 1.27931", \
-            "0.641099, 0.685383, 0.76667, 0.839719, 0.907287, 1.03622, 1.16342, 1.41796" \
+            "0.203898, 0.240597, 0.308672, 0.374396, 0.439374, 0.568492, 0.697057, 0.953349", \
+            "0.212946, 0.249669, 0.317736, 0.383472, 0.44846, 0.577576, 0.706137, 0.962434", \
+            "0.229984, 0.266682, 0.33482, 0.400565, 0.46556, 0.594696, 0.723278, 0.97958", \
+            "0.263838, 0.300605, 0.368825, 0.434635, 0.499674, 0.628863, 0.757471, 1.01382", \
+            "0.325923, 0.362581, 0.430604, 0.496293, 0.561262, 0.690396, 0.818992, 1.07533", \
+            "0.41263, 0.451673, 0.520726, 0.586321, 0.650898, 0.779479, 0.90779, 1.16387", \
+            "0.517371, 0.560848, 0.635771, 0.702909, 0.767623, 0.895612, 1.02343, 1.2791", \
+            "0.641062, 0.685325, 0.766566, 0.839596, 0.90715, 1.03606, 1.16324, 1.41777" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0655943, 0.0948367, 0.155557, 0.21749, 0.279615, 0.403324, 0.526242, 0.771462", \
-            "0.0655881, 0.0948323, 0.155571, 0.217492, 0.279609, 0.40333, 0.526246, 0.771461", \
-            "0.0656249, 0.0948498, 0.155539, 0.217482, 0.279606, 0.403318, 0.526242, 0.77146", \
-            "0.065836, 0.0949697, 0.155584, 0.217492, 0.279613, 0.403319, 0.526235, 0.771459", \
-            "0.0679714, 0.0962466, 0.156085, 0.217676, 0.279685, 0.403334, 0.526237, 0.771455", \
-            "0.0806153, 0.105427, 0.16046, 0.21966, 0.280588, 0.40347, 0.526255, 0.771452", \
-            "0.0966139, 0.123184, 0.173437, 0.227243, 0.28474, 0.405016, 0.526927, 0.771691", \
-            "0.111023, 0.140438, 0.195396, 0.246275, 0.298519, 0.410611, 0.529051, 0.772141" \
+            "0.0652972, 0.0944511, 0.155054, 0.216926, 0.279032, 0.402824, 0.52582, 0.771033", \
+            "0.0652902, 0.0944462, 0.155043, 0.216914, 0.27904, 0.402821, 0.525816, 0.771031", \
+            "0.0653289, 0.0944653, 0.155039, 0.216908, 0.279013, 0.40281, 0.525822, 0.771034", \
+            "0.0655453, 0.0945863, 0.155064, 0.21692, 0.279026, 0.402803, 0.525809, 0.771035", \
+            "0.0676596, 0.095861, 0.15557, 0.217106, 0.279096, 0.402824, 0.525813, 0.77103", \
+            "0.0802131, 0.104997, 0.159937, 0.219081, 0.280003, 0.40296, 0.525833, 0.771032", \
+            "0.0960254, 0.122647, 0.172891, 0.226669, 0.284161, 0.404506, 0.526503, 0.77127", \
+            "0.110295, 0.139748, 0.194777, 0.245683, 0.297946, 0.410105, 0.528628, 0.771713" \
           );
         }
       }
@@ -599,28 +599,28 @@ library (vireo_link_typ_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0233375, 0.0208227, 0.015566, 0.0102234, 0.00485242, -0.00592886, -0.0167539, -0.0383696", \
-            "0.0232768, 0.0207651, 0.0155108, 0.0101707, 0.00479712, -0.00598128, -0.0168019, -0.0382916", \
-            "0.023131, 0.0206428, 0.0154054, 0.0100699, 0.00470366, -0.00605873, -0.0168329, -0.0383743", \
-            "0.0226753, 0.0202598, 0.0150924, 0.00979072, 0.00444431, -0.00632371, -0.0171174, -0.0388175", \
-            "0.0217417, 0.0194459, 0.0144163, 0.00918353, 0.00387571, -0.00683341, -0.0175962, -0.0391672", \
-            "0.020992, 0.0187445, 0.0138292, 0.00867528, 0.00342014, -0.00722242, -0.0179444, -0.0394808", \
-            "0.0214349, 0.0190051, 0.014012, 0.00886386, 0.0036273, -0.00697758, -0.0176733, -0.0391705", \
-            "0.0244423, 0.0215806, 0.0161995, 0.0108962, 0.00558729, -0.00507817, -0.0157936, -0.0373075" \
+            "0.02333, 0.0208138, 0.015557, 0.0102143, 0.00484342, -0.00593846, -0.0167629, -0.0383756", \
+            "0.0232693, 0.0207562, 0.0155018, 0.0101618, 0.00478752, -0.00599088, -0.0168115, -0.0382976", \
+            "0.0231236, 0.020634, 0.0153964, 0.0100609, 0.00469406, -0.00606773, -0.0168425, -0.0383863", \
+            "0.0226681, 0.0202511, 0.0150835, 0.00978118, 0.00443537, -0.00633337, -0.017127, -0.0388235", \
+            "0.0217348, 0.0194374, 0.0144075, 0.00917465, 0.00386617, -0.00684241, -0.0176058, -0.0391792", \
+            "0.0209853, 0.0187367, 0.0138205, 0.00866646, 0.00341126, -0.00723142, -0.0179534, -0.0394867", \
+            "0.0214265, 0.0189972, 0.0140033, 0.0088545, 0.00361836, -0.00698652, -0.0176823, -0.0391825", \
+            "0.0244321, 0.021571, 0.0161899, 0.0108872, 0.00557829, -0.00508717, -0.0158032, -0.0373135" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.5074");
           index_2 ("0.0667161, 0.133432, 0.266864, 0.400296, 0.533728, 0.800593, 1.06746, 1.60119");
           values ( \
-            "0.0236696, 0.0216058, 0.0171411, 0.0125426, 0.00789423, -0.00145047, -0.0108461, -0.0297474", \
-            "0.0235812, 0.0215234, 0.0170629, 0.0124629, 0.0078141, -0.00153756, -0.0109274, -0.0297219", \
-            "0.02341, 0.0213726, 0.0169291, 0.0123357, 0.00769043, -0.00165624, -0.0110442, -0.0297905", \
-            "0.0229811, 0.021005, 0.0166273, 0.0120667, 0.00744227, -0.00187285, -0.0112361, -0.0301168", \
-            "0.0220682, 0.0201917, 0.0159434, 0.0114531, 0.00687087, -0.00241124, -0.0117619, -0.0305334", \
-            "0.0213123, 0.0194375, 0.015274, 0.010855, 0.00632257, -0.00289415, -0.0122018, -0.0309236", \
-            "0.0216652, 0.0195714, 0.0152909, 0.0108622, 0.00634273, -0.00283978, -0.0121227, -0.0308105", \
-            "0.0242932, 0.0217787, 0.0171052, 0.0125149, 0.0079185, -0.00132871, -0.0106331, -0.0293339" \
+            "0.0236617, 0.0215964, 0.0171311, 0.0125318, 0.00788409, -0.00146067, -0.0108569, -0.0297534", \
+            "0.0235727, 0.0215134, 0.0170527, 0.0124527, 0.00780336, -0.0015477, -0.0109381, -0.0297279", \
+            "0.0234014, 0.0213626, 0.016919, 0.0123257, 0.00767963, -0.00166644, -0.0110544, -0.0298025", \
+            "0.0229734, 0.0209952, 0.0166172, 0.0120565, 0.00743207, -0.00188305, -0.0112464, -0.0301228", \
+            "0.0220607, 0.0201825, 0.0159334, 0.011443, 0.00686067, -0.00242144, -0.0117721, -0.0305394", \
+            "0.0213042, 0.0194284, 0.0152647, 0.010845, 0.00631243, -0.00290429, -0.0122125, -0.0309356", \
+            "0.0216556, 0.0195616, 0.015281, 0.0108522, 0.00633265, -0.00284992, -0.0121335, -0.0308225", \
+            "0.0242818, 0.0217679, 0.017095, 0.0125047, 0.0079083, -0.00133891, -0.0106427, -0.0293459" \
           );
         }
       }

@@ -1,7 +1,9 @@
 # LEF against layout: every PIN RECT of every macro must lie on the GDS Metal1 pin shapes (8/2)
 # that carry that pin's label (8/25), every labelled pin shape must be covered by the LEF pin,
 # and SIZE/ORIGIN must match the prBoundary (189/4).  Pins are compared as regions (union of
-# rects), so a shifted, shrunk or grown rect shows up as a difference.
+# rects), so a shifted, shrunk or grown rect shows up as a difference.  Each PORT of a pin must be
+# one piece of metal (its rects touching or overlapping): a router may connect to any shape of a
+# PORT and take the rest as joined to it, which shapes joined only through gate poly or a device are not.
 # usage: python lef_pins.py LIB.lef GDSDIR     prints "<cell> <pin>: <why>" per fault; exit 0 clean, 1 faults
 import sys, os
 import klayout.db as db
@@ -10,7 +12,8 @@ PIN, TEXT, BND = (8, 2), (8, 25), (189, 4)
 
 
 def read_lef(path):
-    """{macro: {'size': (w,h), 'origin': (x,y), 'pins': {pin: [(layer, x1,y1,x2,y2) ...]}}} in microns."""
+    """{macro: {'size': (w,h), 'origin': (x,y), 'pins': {pin: [(layer, x1,y1,x2,y2) ...]},
+    'ports': {pin: [[(layer, x1,y1,x2,y2) ...] a PORT]}}} in microns."""
     macros, m, mname, pin, layer, sect = {}, None, None, None, None, None
     with open(path) as f:
         toks = [l.split() for l in f.read().replace(';', ' ; ').split('\n')]
@@ -19,7 +22,7 @@ def read_lef(path):
             continue
         k = t[0]
         if k == 'MACRO':
-            mname, m = t[1], macros.setdefault(t[1], {'size': None, 'origin': (0.0, 0.0), 'pins': {}})
+            mname, m = t[1], macros.setdefault(t[1], {'size': None, 'origin': (0.0, 0.0), 'pins': {}, 'ports': {}})
         elif m is None:
             continue
         elif k == 'SIZE':
@@ -29,6 +32,9 @@ def read_lef(path):
         elif k == 'PIN':
             pin, sect = t[1], 'pin'
             m['pins'].setdefault(pin, [])
+            m['ports'].setdefault(pin, [])
+        elif k == 'PORT' and sect == 'pin':
+            m['ports'][pin].append([])
         elif k == 'OBS':
             sect = 'obs'
         elif k == 'LAYER':
@@ -38,6 +44,8 @@ def read_lef(path):
             if c[0] == 'MASK':
                 c = c[2:]
             m['pins'][pin].append((layer,) + tuple(float(x) for x in c[:4]))
+            if m['ports'][pin]:
+                m['ports'][pin][-1].append(m['pins'][pin][-1])
         elif k in ('POLYGON', 'PATH') and sect == 'pin':
             # not handled: say so rather than skip the shape
             m['pins'][pin].append((layer, k))
@@ -101,6 +109,17 @@ def main(lef, gdsdir):
                     faults.append(f'{name} {pin}: shape {r} is not a Metal1 RECT')
                     continue
                 lef_r.insert(db.Box(u(r[1]), u(r[2]), u(r[3]), u(r[4])))
+            # each PORT one piece of metal (Metal1 only here: shapes on other layers are flagged above)
+            for i, port in enumerate(m['ports'].get(pin, [])):
+                pr = db.Region()
+                for r in port:
+                    if r[0] == 'Metal1' and len(r) == 5:
+                        pr.insert(db.Box(u(r[1]), u(r[2]), u(r[3]), u(r[4])))
+                pieces = list(pr.merged().each())
+                if len(pieces) != 1:
+                    faults.append(f'{name} {pin}: PORT {i + 1} is {len(pieces)} pieces of metal, not one: {[str(p.bbox()) for p in pieces]} (dbu {dbu})')
+            if pin in m['pins'] and not m['ports'].get(pin):
+                faults.append(f'{name} {pin}: no PORT')
             g = pins.get(pin, db.Region())
             off = lef_r - g
             if not off.is_empty():

@@ -19,6 +19,10 @@ rect 1576 604 1840 904
 << psubdiff >>
 rect 40 104 1120 164
 rect 40 398 1120 456
+rect 244 396 304 456
+rect 448 396 508 456
+rect 652 396 712 456
+rect 856 396 916 456
 rect 40 104 100 456
 rect 1060 104 1120 456
 << ndiffc >>
@@ -60,24 +64,34 @@ rect 258 118 290 150
 rect 462 118 494 150
 rect 666 118 698 150
 rect 870 118 902 150
+rect 258 410 290 442
+rect 462 410 494 442
+rect 666 410 698 442
+rect 870 410 902 442
+rect 54 180 86 212
+rect 54 290 86 322
+rect 1074 180 1106 212
+rect 1074 290 1106 322
 << poly >>
-rect 210 194 236 384
+rect 210 194 236 382
 rect 210 470 236 722
-rect 312 194 338 384
+rect 312 194 338 382
 rect 312 470 338 722
-rect 414 194 440 384
+rect 414 194 440 382
 rect 414 470 440 722
-rect 516 194 542 384
+rect 516 194 542 382
 rect 516 470 542 722
-rect 618 194 644 384
+rect 618 194 644 382
 rect 618 470 644 722
-rect 720 194 746 384
+rect 720 194 746 382
 rect 720 470 746 722
-rect 822 194 848 384
+rect 822 194 848 382
 rect 822 470 848 722
-rect 924 194 950 384
+rect 924 194 950 382
 rect 924 470 950 722
-rect 142 324 950 384
+rect 142 324 950 382
+rect 142 382 202 384
+rect 346 382 406 384
 rect 142 470 950 530
 rect 1236 64 1262 940
 rect 1198 386 1262 446
@@ -98,13 +112,13 @@ rect 1620 400 1652 432
 << metal1 >>
 rect 0 -44 1920 44
 rect 0 964 1920 1052
-rect 258 0 290 306
+rect 258 0 290 456
 rect 258 570 290 1008
-rect 462 0 494 306
+rect 462 0 494 456
 rect 462 570 494 1008
-rect 666 0 698 306
+rect 666 0 698 456
 rect 666 570 698 1008
-rect 870 0 902 306
+rect 870 0 902 456
 rect 870 570 902 1008
 rect 156 234 188 682
 rect 360 234 392 682
@@ -112,6 +126,9 @@ rect 564 234 596 682
 rect 768 234 800 682
 rect 972 234 1004 682
 rect 123 380 188 460
+rect 156 496 392 534
+rect 46 0 94 332
+rect 1066 0 1114 332
 rect 1182 0 1214 196
 rect 1182 758 1214 1008
 rect 1284 104 1316 900
@@ -120,7 +137,8 @@ rect 1386 0 1418 296
 rect 1386 608 1418 1008
 rect 1488 104 1520 900
 rect 1416 390 1448 442
-rect 564 400 1244 432
+rect 564 496 1004 534
+rect 972 400 1244 432
 rect 1284 400 1448 432
 rect 1590 0 1622 296
 rect 1590 608 1622 1008
@@ -136,6 +154,8 @@ port 1 nsew signal input
 rlabel metal1 360 234 392 682 0 A
 port 1 nsew signal input
 rlabel metal1 123 380 188 460 0 A
+port 1 nsew signal input
+rlabel metal1 156 496 392 534 0 A
 port 1 nsew signal input
 rlabel metal1 1692 104 1724 900 0 Y
 port 2 nsew signal output
@@ -161,13 +181,13 @@ rlabel metal1 1794 608 1826 1008 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -44 1920 44 0 VSS
 port 4 nsew ground bidirectional abutment
-rlabel metal1 258 0 290 306 0 VSS
+rlabel metal1 258 0 290 456 0 VSS
 port 4 nsew ground bidirectional
-rlabel metal1 462 0 494 306 0 VSS
+rlabel metal1 462 0 494 456 0 VSS
 port 4 nsew ground bidirectional
-rlabel metal1 666 0 698 306 0 VSS
+rlabel metal1 666 0 698 456 0 VSS
 port 4 nsew ground bidirectional
-rlabel metal1 870 0 902 306 0 VSS
+rlabel metal1 870 0 902 456 0 VSS
 port 4 nsew ground bidirectional
 rlabel metal1 1182 0 1214 196 0 VSS
 port 4 nsew ground bidirectional
@@ -176,6 +196,10 @@ port 4 nsew ground bidirectional
 rlabel metal1 1590 0 1622 296 0 VSS
 port 4 nsew ground bidirectional
 rlabel metal1 1794 0 1826 296 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 46 0 94 332 0 VSS
+port 4 nsew ground bidirectional
+rlabel metal1 1066 0 1114 332 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
 string LEFclass CORE

@@ -113,12 +113,13 @@ set bad [levels [extracted $d vl_wdrv_1 limiter] limiter]
 puts "limiter shorted: [expr {[llength $bad] ? "caught: [join $bad {; }]" : "NOT caught"}]"
 check {[llength $bad]} "a shorted limiter passed the level check"
 # the termination's drains cut from the line: both A risers split into the n-contact, the middle (the
-# gates' contacts and the pin) and the p-contact pieces; the pin's labels moved to the middle pieces
+# gates' contacts, the pin and the bar joining the two risers) and the p-contact pieces; the pin's
+# labels moved to the middle pieces
 set cut {}
 foreach x {156 360} {
     set x2 [expr {$x + 32}]
-    lappend cut "rect $x 234 $x2 682" "rect $x 234 $x2 306\nrect $x 326 $x2 526\nrect $x 570 $x2 682" \
-        "rlabel metal1 $x 234 $x2 682 0 A" "rlabel metal1 $x 326 $x2 526 0 A"
+    lappend cut "rect $x 234 $x2 682" "rect $x 234 $x2 306\nrect $x 326 $x2 534\nrect $x 570 $x2 682" \
+        "rlabel metal1 $x 234 $x2 682 0 A" "rlabel metal1 $x 326 $x2 534 0 A"
 }
 set d [cellsdir dmg_diode vl_rx_1 $cut]
 set bad [swing [dict get $net vl_wdrv_1] [extracted $d vl_rx_1 diode] diode]

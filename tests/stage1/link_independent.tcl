@@ -357,24 +357,32 @@ proc mcopy {dir} {
     return [file normalize $dir]
 }
 
-# 1. the case c-report-x2 (tests/fixtures/c-report-x2/x2.patch) on a copy of docs/reports: its
-# results files' part (the figures; its link.md part is that file rewritten from them by
-# link/report.tcl, which this check does not read, and whose context moves with every report)
-file mkdir x2/docs/reports
-foreach f [glob $rep/*] { file copy $f x2/docs/reports/ }
-set parts {}
+# 1. the case c-report-x2 (tests/fixtures/c-report-x2/x2.patch) on a copy of docs/reports.  The patch
+# was made against results that later runs of the bench have moved (its context no longer applies),
+# so its damage is read from it and done to today's figures: each figure its results part changes
+# (a `-' and a `+' line of one length, corner and figure) is multiplied by the patch's new / old.
+# (Its link.md part is that file rewritten from the results: this check reads the results.)
+set x2 {}
+set fx ""
 foreach l [split [lc::slurp $repo/tests/fixtures/c-report-x2/x2.patch] \n] {
-    if {[string match "diff --git *" $l]} { lappend parts $l } elseif {[llength $parts]} { lset parts end "[lindex $parts end]\n$l" }
+    if {[regexp {^diff --git a/(\S+) } $l -> fx]} continue
+    if {![string match docs/reports/*.tsv $fx] || ![regexp {^([-+])(\d+)\t(\S+)\t(\S+)\t(\S+)$} $l -> sg len c fig v]} continue
+    dict set x2 [list [file tail $fx] $len $c $fig] $sg $v
 }
-set tsvpart [join [lsearch -all -inline -regexp $parts {^diff --git a/docs/reports/\S+\.tsv }] \n]\n
-set h [open x2.tsv.patch w]; puts -nonewline $h $tsvpart; close $h
-check {[llength $parts] == 2 && $tsvpart ne ""} "c-report-x2: the patch is not the two files it was ([llength $parts] parts)"
-if {[catch {exec patch -s -p1 -d x2 -i [file normalize x2.tsv.patch]} err]} { fail "c-report-x2: its results part did not apply: $err" } else {
-    set x [new [dict create kit x2/docs/reports/link-results.tsv cms x2/docs/reports/link-cms-results.tsv tx x2/docs/reports/link-tx-results.tsv]]
-    expect "c-report-x2 (6 mm typical transmitter: energy halved, maximum rate doubled)" $x 1
-    foreach fig {energy_rate max_rate} {
-        check {[llength [lsearch -all -regexp $x "^link-tx-results.tsv: 6000 typ_1p20V_25C $fig:"]] == 1} "c-report-x2: $fig at 6000 typ_1p20V_25C not named alone"
-    }
+check {[dict size $x2] == 2} "c-report-x2: the patch changes [dict size $x2] figures, not the two it did"
+set x2files $files
+dict for {key pm} $x2 {
+    lassign $key tsv len c fig
+    if {![dict exists $pm -] || ![dict exists $pm +]} { fail "c-report-x2: $key not changed from one value to another"; continue }
+    set k [expr {[dict get $pm +] / double([dict get $pm -])}]
+    puts "c-report-x2: $tsv $len $c $fig x [format %.4g $k]"
+    set fk [dict get {link-results.tsv kit link-cms-results.tsv cms link-tx-results.tsv tx} $tsv]
+    set x2files [changed $fk "^$len\t$c\t$fig\t" [list apply {{k v} {expr {$v * $k}}} $k] $x2files]
+}
+set x [new $x2files]
+expect "c-report-x2 (6 mm typical transmitter: energy halved, maximum rate doubled)" $x 1
+foreach fig {energy_rate max_rate} {
+    check {[llength [lsearch -all -regexp $x "^link-tx-results.tsv: 6000 typ_1p20V_25C $fig:"]] == 1} "c-report-x2: $fig at 6000 typ_1p20V_25C not named alone"
 }
 
 # 2. garbled, missing, unknown

@@ -32,12 +32,12 @@ With each length's lines, the current-mode links' rows (their sections below: th
 | least energy x delay: sg13g2_inv_16 x 1 | typ_1p20V_25C | 925 / 985 / 955 | 30 | 812 | 0.303 | 1.14 | 82 | 0.287 | 39.9 |
 | least energy x delay: sg13g2_inv_16 x 1 | slow_1p08V_125C | 1311 / 1392 / 1351 | - | - (bits lost) | 0.212 (bits lost) | 0.8 | 78 | 0.235 | 39.9 |
 | least energy x delay: sg13g2_inv_16 x 1 | slow_1p20V_125C | 1238 / 1299 / 1269 | - | - (bits lost) | 0.267 (bits lost) | 0.87 | 108 | 0.285 | 39.9 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1912 / 1778 / 1845 | - | - (bits lost) | 0.116 (bits lost) | 0.77 | 445 | 0.145 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3392 / 3005 / 3198 | - | - (bits lost) | 0.053 (bits lost) | 0.4 | 1045 | 0.112 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2429 / 2198 / 2313 | - | - (bits lost) | 0.101 (bits lost) | 0.62 | 227 | 0.152 | 89.2 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 737 / 726 / 731 | 96 | 787 | 0.197 | 2.71 | 58 | 0.167 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1121 / 1099 / 1110 | 176 | 1231 | 0.143 | 1.73 | 90 | 0.135 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 967 / 950 / 959 | 109 | 1029 | 0.188 | 2.1 | 82 | 0.167 | 127.4 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 1921 / 1786 / 1853 | - | - (bits lost) | 0.116 (bits lost) | 0.77 | 425 | 0.145 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 3408 / 3021 / 3215 | - | - (bits lost) | 0.053 (bits lost) | 0.4 | 1006 | 0.112 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 2439 / 2208 / 2324 | - | - (bits lost) | 0.101 (bits lost) | 0.62 | 151 | 0.152 | 89.2 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 742 / 731 / 737 | 97 | 793 | 0.197 | 2.68 | 99 | 0.167 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1129 / 1108 / 1118 | 177 | 1241 | 0.143 | 1.7 | 212 | 0.136 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 974 / 958 / 966 | 109 | 1036 | 0.188 | 2.06 | 151 | 0.167 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF: 0.314 pJ/bit at 1.08 V, 0.387 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
@@ -51,12 +51,12 @@ The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.067 pF:
 | least energy x delay: sg13g2_inv_16 x 2 | typ_1p20V_25C | 1402 / 1411 / 1406 | 15 | 1299 | 0.523 | 1.05 | 149 | 0.511 | 74.4 |
 | least energy x delay: sg13g2_inv_16 x 2 | slow_1p08V_125C | 2034 / 2052 / 2043 | - | - (bits lost) | 0.335 (bits lost) | 0.71 | 220 | 0.414 | 74.4 |
 | least energy x delay: sg13g2_inv_16 x 2 | slow_1p20V_125C | 1847 / 1859 / 1853 | - | - (bits lost) | 0.451 (bits lost) | 0.8 | 136 | 0.513 | 74.4 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2879 / 2691 / 2785 | - | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5006 / 4459 / 4733 | - | - (bits lost) | 0.053 (bits lost) | 0.28 | 723 | 0.153 | 89.2 |
-| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3692 / 3373 / 3532 | - | - (bits lost) | 0.101 (bits lost) | 0.37 | 1047 | 0.233 | 89.2 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 1207 / 1181 / 1194 | 40 | 1200 | 0.202 | 1.63 | 172 | 0.18 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1801 / 1741 / 1771 | 201 | 1798 | 0.143 | 1.05 | 357 | 0.142 | 127.4 |
-| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 1623 / 1578 / 1601 | 31 | 1551 | 0.192 | 1.23 | 266 | 0.183 | 127.4 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | typ_1p20V_25C | 2887 / 2700 / 2793 | - | - (bits lost) | 0.115 (bits lost) | 0.5 | 630 | 0.209 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p08V_125C | 5023 / 4476 / 4749 | - | - (bits lost) | 0.053 (bits lost) | 0.28 | 612 | 0.153 | 89.2 |
+| current-mode, weak driver: vl_wdrv_1 + vl_rx_1 | slow_1p20V_125C | 3702 / 3382 / 3542 | - | - (bits lost) | 0.101 (bits lost) | 0.37 | 1005 | 0.233 | 89.2 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | typ_1p20V_25C | 1216 / 1187 / 1202 | 41 | 1206 | 0.202 | 1.63 | 134 | 0.18 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p08V_125C | 1815 / 1755 / 1785 | 210 | 1812 | 0.143 | 1.05 | 313 | 0.142 | 127.4 |
+| current-mode, transmitter: vl_wdrv_1 + vl_sdrv_1 + vl_rx_1 | slow_1p20V_125C | 1632 / 1587 / 1610 | 33 | 1561 | 0.192 | 1.23 | 228 | 0.183 | 127.4 |
 
 The wire's own full-swing charging energy, 32/127 x C x VDD^2 with C = 1.601 pF: 0.471 pJ/bit at 1.08 V, 0.581 pJ/bit at 1.20 V. A line drawing less does not swing its wire fully at that rate (its receiver still resolves every bit where not marked).
 
@@ -84,7 +84,7 @@ vl_wdrv_1, the weak driver (after Katoch et al.), at the near end of the referen
 
 Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 313 s, then 83 transient runs on 5 jobs, 513 s in all. Machine-readable: link-cms-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 33 DC runs one at a time in 344 s, then 83 transient runs on 8 jobs, 574 s in all. Machine-readable: link-cms-results.tsv.
 
 **It does not reach 1.0 Gb/s** at either length or any corner (the first loss at 4.0 mm, typ_1p20V_25C: input transition at 117.010 ns: no output transition). The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 0.77 / 0.40 / 0.62; 6.0 mm 0.50 / 0.28 / 0.37 Gb/s.
 
@@ -107,16 +107,16 @@ Current-mode / repeated line, at the same length and corner; LD: the least-delay
 
 | length | corner | delay / LD | delay / EDP | energy at 1.0 Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |
 |---|---|---|---|---|---|---|---|---|---|
-| 4.0 mm | typ_1p20V_25C | 2.65 | 1.93 | 0.21 (c) | 0.38 (c) | 0.22 | 0.68 | 0.50 | 2.23 |
-| 4.0 mm | slow_1p08V_125C | 3.02 | 2.37 | 0.12 (c) | 0.25 (c, k) | 0.18 | 0.50 | 0.50 | 2.23 |
-| 4.0 mm | slow_1p20V_125C | 2.57 | 1.82 | 0.18 (c) | 0.38 (c, k) | 0.23 | 0.72 | 0.50 | 2.23 |
-| 6.0 mm | typ_1p20V_25C | 2.63 | 1.98 | 0.13 (c) | 0.22 (c) | 0.15 | 0.47 | 0.32 | 1.20 |
-| 6.0 mm | slow_1p08V_125C | 2.93 | 2.32 | 0.08 (c) | 0.16 (c, k) | 0.13 | 0.39 | 0.32 | 1.20 |
+| 4.0 mm | typ_1p20V_25C | 2.66 | 1.94 | 0.21 (c) | 0.38 (c) | 0.22 | 0.68 | 0.50 | 2.23 |
+| 4.0 mm | slow_1p08V_125C | 3.04 | 2.38 | 0.12 (c) | 0.25 (c, k) | 0.18 | 0.50 | 0.50 | 2.23 |
+| 4.0 mm | slow_1p20V_125C | 2.58 | 1.83 | 0.18 (c) | 0.38 (c, k) | 0.23 | 0.72 | 0.50 | 2.23 |
+| 6.0 mm | typ_1p20V_25C | 2.63 | 1.99 | 0.13 (c) | 0.22 (c) | 0.15 | 0.47 | 0.32 | 1.20 |
+| 6.0 mm | slow_1p08V_125C | 2.94 | 2.32 | 0.08 (c) | 0.16 (c, k) | 0.13 | 0.39 | 0.32 | 1.20 |
 | 6.0 mm | slow_1p20V_125C | 2.58 | 1.91 | 0.12 (c) | 0.22 (c, k) | 0.15 | 0.46 | 0.32 | 1.20 |
 
 Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
 
-Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.002 %, energy at the PRBS rate -0.019 %.
+Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay +0.003 %, energy at the PRBS rate -0.020 %.
 
 ## The transmitter (issue 8): vl_wdrv_1 + vl_sdrv_1 on one line
 
@@ -124,20 +124,20 @@ Two cells on one net: vl_wdrv_1, the weak driver (the section above), and vl_sdr
 
 Netlists: extracted, `build/ext/vl_wdrv_1/vl_wdrv_1.pex.spice`, `build/ext/vl_sdrv_1/vl_sdrv_1.pex.spice`, `build/ext/vl_rx_1/vl_rx_1.pex.spice` (Magic, devices and coupling capacitance, each cell between two taps: scripts/extract.tcl, `make ext`); the kit's latch extracted from the kit's GDS the same way (link/kitcells.tcl).
 
-Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 4 s, then 78 transient runs on 5 jobs, 256 s in all. Machine-readable: link-tx-results.tsv.
+Made by link/cms_run.tcl (`make link-cms`): 15 DC runs one at a time in 4 s, then 78 transient runs on 8 jobs, 209 s in all. Machine-readable: link-tx-results.tsv.
 
-It receives every bit at 1.0 Gb/s at every length and corner. The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 2.71 / 1.73 / 2.10; 6.0 mm 1.63 / 1.05 / 1.23 Gb/s.
+It receives every bit at 1.0 Gb/s at every length and corner. The highest rate at which it receives every bit (bisection over 0.25-16 Gb/s, 9 steps), typ_1p20V_25C / slow_1p08V_125C / slow_1p20V_125C: 4.0 mm 2.68 / 1.70 / 2.06; 6.0 mm 1.63 / 1.05 / 1.23 Gb/s.
 
 ### Delay and data-dependent delay
 
 | length | corner | step rise / fall / mean (ps) | PRBS at 1.0 Gb/s: median / worst (ps) | worst - step at 1.0 Gb/s (ps) | max rate (Gb/s) | PRBS at max: median / worst (ps) | worst - step at max (ps) | energy at 1.0 Gb/s / at max (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| 4.0 mm | typ_1p20V_25C | 737 / 726 / 731 | 787 / 827 | 96 | 2.71 | 798 / 926 | 195 | 0.197 / 0.167 |
-| 4.0 mm | slow_1p08V_125C | 1121 / 1099 / 1110 | 1231 / 1286 | 176 | 1.73 | 1233 / 1440 | 330 | 0.143 / 0.135 |
-| 4.0 mm | slow_1p20V_125C | 967 / 950 / 959 | 1029 / 1068 | 109 | 2.10 | 1025 / 1187 | 229 | 0.188 / 0.167 |
-| 6.0 mm | typ_1p20V_25C | 1207 / 1181 / 1194 | 1200 / 1234 | 40 | 1.63 | 1186 / 1357 | 163 | 0.202 / 0.180 |
-| 6.0 mm | slow_1p08V_125C | 1801 / 1741 / 1771 | 1798 / 1972 | 201 | 1.05 | 1800 / 2045 | 273 | 0.143 / 0.142 |
-| 6.0 mm | slow_1p20V_125C | 1623 / 1578 / 1601 | 1551 / 1632 | 31 | 1.23 | 1541 / 1752 | 151 | 0.192 / 0.183 |
+| 4.0 mm | typ_1p20V_25C | 742 / 731 / 737 | 793 / 834 | 97 | 2.68 | 804 / 919 | 182 | 0.197 / 0.167 |
+| 4.0 mm | slow_1p08V_125C | 1129 / 1108 / 1118 | 1241 / 1296 | 177 | 1.70 | 1241 / 1410 | 292 | 0.143 / 0.136 |
+| 4.0 mm | slow_1p20V_125C | 974 / 958 / 966 | 1036 / 1075 | 109 | 2.06 | 1034 / 1171 | 205 | 0.188 / 0.167 |
+| 6.0 mm | typ_1p20V_25C | 1216 / 1187 / 1202 | 1206 / 1242 | 41 | 1.63 | 1195 / 1380 | 179 | 0.202 / 0.180 |
+| 6.0 mm | slow_1p08V_125C | 1815 / 1755 / 1785 | 1812 / 1995 | 210 | 1.05 | 1814 / 2080 | 295 | 0.143 / 0.142 |
+| 6.0 mm | slow_1p20V_125C | 1632 / 1587 / 1610 | 1561 / 1642 | 33 | 1.23 | 1550 / 1776 | 167 | 0.192 / 0.183 |
 
 worst - step: the data-dependent delay, the PRBS's worst transition delay (input 50 % to receiver output 50 %) against the step's mean delay (each input edge after a settled line); at the maximum rate, the worst of the bisection's highest passing run.
 
@@ -160,23 +160,23 @@ Current-mode / repeated line, at the same length and corner; LD: the least-delay
 
 | length | corner | delay / LD | delay / EDP | energy at 1.0 Gb/s / LD | energy / EDP | max rate / LD | max rate / EDP | area / LD | area / EDP |
 |---|---|---|---|---|---|---|---|---|---|
-| 4.0 mm | typ_1p20V_25C | 1.05 | 0.77 | 0.36 | 0.65 | 0.78 | 2.37 | 0.72 | 3.19 |
-| 4.0 mm | slow_1p08V_125C | 1.05 | 0.82 | 0.32 | 0.67 (k) | 0.77 | 2.15 | 0.72 | 3.19 |
-| 4.0 mm | slow_1p20V_125C | 1.06 | 0.76 | 0.34 | 0.70 (k) | 0.77 | 2.42 | 0.72 | 3.19 |
+| 4.0 mm | typ_1p20V_25C | 1.06 | 0.77 | 0.36 | 0.65 | 0.77 | 2.35 | 0.72 | 3.19 |
+| 4.0 mm | slow_1p08V_125C | 1.06 | 0.83 | 0.32 | 0.67 (k) | 0.75 | 2.11 | 0.72 | 3.19 |
+| 4.0 mm | slow_1p20V_125C | 1.07 | 0.76 | 0.34 | 0.70 (k) | 0.76 | 2.39 | 0.72 | 3.19 |
 | 6.0 mm | typ_1p20V_25C | 1.13 | 0.85 | 0.24 | 0.39 | 0.51 | 1.56 | 0.45 | 1.71 |
-| 6.0 mm | slow_1p08V_125C | 1.10 | 0.87 | 0.21 | 0.43 (k) | 0.49 | 1.48 | 0.45 | 1.71 |
-| 6.0 mm | slow_1p20V_125C | 1.17 | 0.86 | 0.23 | 0.43 (k) | 0.49 | 1.54 | 0.45 | 1.71 |
+| 6.0 mm | slow_1p08V_125C | 1.11 | 0.87 | 0.21 | 0.43 (k) | 0.49 | 1.48 | 0.45 | 1.71 |
+| 6.0 mm | slow_1p20V_125C | 1.17 | 0.87 | 0.23 | 0.43 (k) | 0.49 | 1.54 | 0.45 | 1.71 |
 
 Energy at 1.0 Gb/s marked (c): the current-mode link loses bits there; (k): the repeated line does. It is then what the link draws at that rate, not a working link's figure.
 
-Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.015 %, energy at the PRBS rate -0.086 %, PRBS median -0.100 %.
+Convergence (6.0 mm, typ_1p20V_25C): twice the sections per mm (32) and half the largest time step: step delay -0.003 %, energy at the PRBS rate -0.085 %, PRBS median -0.017 %.
 
 ### Issue 8's targets (6.0 mm, typ_1p20V_25C, against the least-delay repeated line, sg13g2_inv_16 x 8)
 
 | figure | target | repeated line | transmitter | ratio | |
 |---|---|---|---|---|---|
 | energy per bit at 1.0 Gb/s | at most 0.155x (0.133 pJ/bit) | 0.857 pJ/bit | 0.202 pJ/bit | 0.236x | not met |
-| delay (the step's mean) | at most 0.6x (636 ps) | 1061 ps | 1194 ps | 1.126x | not met |
+| delay (the step's mean) | at most 0.6x (636 ps) | 1061 ps | 1202 ps | 1.133x | not met |
 | maximum rate | at least 0.9x (2.91 Gb/s) | 3.23 Gb/s | 1.63 Gb/s | 0.505x | not met |
 | TX + RX area | at most 0.1x (27.6 um2) | 275.8 um2 (8 x sg13g2_inv_16; the line's 281.2 with its receiving sg13g2_inv_1) | 127.4 um2 | 0.462x | not met |
 
