@@ -1,7 +1,7 @@
 // vireo-link cells: function and timing.  Written by scripts/verilog.tcl; do not edit.
 // specify delays (rise, fall of the output) = vireo_link_typ_1p20V_25C.lib cell_rise/cell_fall at
-// input slew index 2 and load index 4 (0-based) of each cell's tables:
-// slew 0.08 ns, load 0.02 pF x drive.
+// input slew index 2 and load index 4 (0-based) of each cell's own tables; each specify block
+// names the slew and load of that point (a line driver's load axis is its line's capacitance).
 `timescale 1ns/1ps
 
 // vl_fill_1: filler, no logic.
@@ -12,6 +12,7 @@ endmodule
 module vl_inv_1 (input A, output Y);
   assign Y = ~A;
   specify
+    // A -> Y at input slew 0.08 ns, load 0.02 pF
     (A => Y) = (0.102, 0.090);
   endspecify
 endmodule
@@ -21,6 +22,7 @@ endmodule
 module vl_rx_1 (input A, output Y);
   assign Y = A;
   specify
+    // A -> Y at input slew 0.08 ns, load 0.02 pF
     (A => Y) = (0.353, 0.351);
   endspecify
 endmodule
@@ -32,6 +34,7 @@ endmodule
 module vl_sdrv_1 (input A, output Y);
   assign Y = A;
   specify
+    // A -> Y at input slew 0.08 ns, load 0.533728 pF
     (A => Y) = (0.159, 0.171);
   endspecify
 endmodule
@@ -46,6 +49,7 @@ endmodule
 module vl_wdrv_1 (input A, output Y);
   assign Y = A;
   specify
+    // A -> Y at input slew 0.08 ns, load 0.533728 pF
     (A => Y) = (0.531, 0.466);
   endspecify
 endmodule

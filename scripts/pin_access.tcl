@@ -3,12 +3,14 @@
 # reachable when some Via1 at x = m2_offset + k*m2_pitch (a Metal2 track) and y = k*m1_pitch
 # (a Metal1 track) has its Metal1 landing (tpl::via1_land, w x h, either orientation) wholly inside
 # one Metal1 RECT of that pin.  Power pins (USE POWER/GROUND) are reached by the rails instead.
-# usage: tclsh scripts/pin_access.tcl LIB.lef    prints one line per pin; exit 0 all reachable, 1 not
+# usage: tclsh scripts/pin_access.tcl LIB.lef [M2_OFFSET]    prints one line per pin; exit 0 all
+# reachable, 1 not.  M2_OFFSET (um) in place of tpl::m2_offset: another flow's Metal2 grid (the kit's
+# tech LEF gives 0).
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/template.tcl
 # everything in integer nanometres, so a landing that fits exactly is not lost to rounding
 proc nm {v} { return [expr {round($v * 1000)}] }
-set off [nm $tpl::m2_offset]; set xp [nm $tpl::m2_pitch]; set yp [nm $tpl::m1_pitch]
+set off [nm [expr {[llength $argv] > 1 ? [lindex $argv 1] : $tpl::m2_offset}]]; set xp [nm $tpl::m2_pitch]; set yp [nm $tpl::m1_pitch]
 lassign [lmap v $tpl::via1_land {nm $v}] lw lh
 
 # smallest track off + k*pitch >= lo; returns it if <= hi, else {}

@@ -16,8 +16,8 @@ lassign [dict get $kit::char specify] si li
 set o [open $opt(-out).part w]
 puts $o "// vireo-link cells: function and timing.  Written by scripts/verilog.tcl; do not edit."
 puts $o "// specify delays (rise, fall of the output) = vireo_link_$corner.lib cell_rise/cell_fall at"
-puts $o "// input slew index $si and load index $li (0-based) of each cell's tables:"
-puts $o "// slew [lindex [dict get $kit::char slews] $si] ns, load [lindex [dict get $kit::char loads] $li] pF x drive."
+puts $o "// input slew index $si and load index $li (0-based) of each cell's own tables; each specify block"
+puts $o "// names the slew and load of that point (a line driver's load axis is its line's capacitance)."
 puts $o "`timescale 1ns/1ps"
 foreach d [lsort [glob -type d $top/cells/*]] {
     set c [file tail $d]
@@ -31,6 +31,7 @@ foreach d [lsort [glob -type d $top/cells/*]] {
                 set a [lib::arc $T $c $pn $rel]
                 set r [lindex [dict get $a cell_rise] 2 $si $li]
                 set fl [lindex [dict get $a cell_fall] 2 $si $li]
+                lappend spec [format "    // %s -> %s at input slew %g ns, load %g pF" $rel $pn [lindex [dict get $a cell_rise] 0 $si] [lindex [dict get $a cell_rise] 1 $li]]
                 lappend spec [format "    (%s => %s) = (%.3f, %.3f);" $rel $pn $r $fl]
             }
         }

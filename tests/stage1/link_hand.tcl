@@ -1,5 +1,5 @@
 # needs: none
-# The link bench against numbers worked by hand:
+# The link bench against numbers worked out in closed form:
 # 1. every committed energy per bit of the least-delay lines (docs/reports/link-results.tsv, at
 #    link::rate and at the maximum rate, every length and corner) is at least the wire's own
 #    full-swing charging energy, a C VDD^2 with a the PRBS-7's rising transitions per bit and C the

@@ -4,18 +4,28 @@
 # narrowed to 0.18 um (no landing fits either way) or shifted 0.1 um off the Metal2 track, and
 # cut 1 nm short of the landing on either side (caught) or to its exact edge (passes).
 source $env(REPO)/tests/lib.tcl
-kit::require magicrc
+kit::require magicrc techlef
 set lef [built lib/vireo_link.lef]
-proc access {lef} {
+proc access_at {lef args} {
     global repo
-    set rc [catch {exec tclsh $repo/scripts/pin_access.tcl $lef 2>@1} out]
+    set rc [catch {exec tclsh $repo/scripts/pin_access.tcl $lef {*}$args 2>@1} out]
     regsub {\nchild process exited abnormally$} $out {} out
     return [list $rc $out]
 }
+proc access {lef} { return [access_at $lef] }
 lassign [access $lef] rc out
 puts $out
 check {$rc == 0} "signal pins without Metal2 access (see above)"
 check {[regexp -line {^vl_inv_1 A: ok} $out]} "pin A not reported reachable in the undamaged LEF"
+# on the kit's own Metal2 grid (its tech LEF: PITCH 0.48, OFFSET 0), which a flow uses unless told
+# otherwise: what is reachable there (README and docs/template.md state it: the views need our grid)
+set tl [open [kit::path techlef]]; set tt [read $tl]; close $tl
+if {![regexp {LAYER Metal2\s.*?PITCH\s+([0-9.]+)\s*;.*?OFFSET\s+([0-9.]+)\s*;.*?END Metal2} $tt -> kp ko]} { fail "no Metal2 PITCH and OFFSET in the kit's tech LEF" } else {
+    check {abs($kp - $tpl::m2_pitch) < 1e-9} "the kit's Metal2 pitch $kp is not the template's $tpl::m2_pitch"
+    lassign [access_at $lef $ko] rc0 out0
+    set un [regexp -all -line -inline {^\S+ \S+: no Via1 landing} $out0]
+    puts "on the kit's Metal2 grid (offset $ko): [llength $un] signal pins unreachable: [join [lmap u $un {string trimright [lrange $u 0 1] :}] {, }]"
+}
 
 set f [open $lef]; set t [read $f]; close $f
 set orig {RECT 0.120 1.600 0.360 3.000 ;}

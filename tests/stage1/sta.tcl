@@ -27,7 +27,7 @@ foreach corner [dict keys $kit::corners] {
     }
     check {[llength $arr] == 4} "$corner: expected two path reports with an arrival time, found [expr {[llength $arr] / 2}]"
     if {[llength $arr] != 4} continue
-    # the same sum by hand: out rises when in falls (three inversions), and the other way round
+    # the same sum worked out here: out rises when in falls (three inversions), and the other way round
     set T [lib::read $lf]
     set a [lib::arc $T vl_inv_1 Y A]
     set pin [lib::pin $T vl_inv_1 A]

@@ -1,8 +1,26 @@
 # vireo-link
 
 A small current-mode signalling (CMS) cell library for the IHP SG13G2 open kit, on a 12-track
-(5.04 um) row with a 0.48 um site. Every layout is a hand-written Magic `.mag`; schematics are
-hand-written CDL; the flow is Tcl run through Magic, netgen, ngspice, OpenSTA and OpenROAD.
+(5.04 um) row with a 0.48 um site. Layouts are Magic `.mag` files written by hand, all but one:
+vl_sdrv_1's is written by `cells/vl_sdrv_1/gen_vl_sdrv_1.py`, a Python generator, for its finger
+count (the mission asks for hand-written layouts and Tcl batch scripts: docs/open-figures.md lists
+it). Schematics are hand-written CDL; the flow is Tcl run through Magic, netgen, ngspice, OpenSTA and
+OpenROAD.
+
+What the library has: vl_tap, vl_fill_1, vl_inv_1, the weak line driver vl_wdrv_1, the strong
+(dynamic-overdrive) driver vl_sdrv_1 and the receiver vl_rx_1 (shorted-inverter termination). What
+the mission names and it does not have yet (docs/open-figures.md, "Not built yet", lists each): the
+D-latch and the routed latch -> driver -> long net -> receiver -> latch block; stage 2 (inv x2/x4,
+buf x2/x4, nand2, nor2, tie-hi/lo, decap, D flip-flop, Vref generator); stage 3 (the pre-emphasis
+transmitters, the weak driver with two stacked limiters); the next release's cells; the link at the
+ff, sf and fs corners, -40 and 125 C targets and Monte Carlo; the current-mode cells' datasheet; a
+timed block, so no test holds SDC, derates, limits or corner-RC pairs to the docs.
+
+Using the views: the signal pins are reachable from Metal2 only on tracks at x = 0.24 + k * 0.48 from
+the row's origin (the middle of each site: docs/template.md). The kit's tech LEF gives Metal2 OFFSET 0,
+and on that grid 5 of the 8 signal pins hold no Via1 landing (tests/stage1/pins_access.tcl prints
+which); a flow must make its Metal2 tracks on our grid (OpenROAD: `make_tracks`, as scripts/pnr.tcl
+does). lib/ ships no track file.
 
 Needs: `$PDK_ROOT/ihp-sg13g2` (the kit), magic, netgen, ngspice, klayout (Python module, for the
 kit's DRC), openroad, sta, iverilog, tclsh.
@@ -38,7 +56,8 @@ and CPU time and the five largest jobs that made what it reads.
 - `tests/stage<N>/`: checks, run stage by stage (`tests/run.tcl`); `tests/bench.tcl` (the independent
   Liberty bench) and `tests/conv.tcl` (the characterizer's halved-step runs) measure one cell at one
   corner, jobs of their own in the pool; `tests/cases/`: inputs we wrote.
-- `docs/open-figures.md`: figures not yet met, printed at the end of every CI run.
+- `docs/open-figures.md`: figures not yet met and what the mission names that is not built,
+  printed at the end of every CI run.
 - `docs/tools.md`: the tool versions and kit files the committed views were made with.
 
 The link figures (docs/reports/link.md) are made by `make link` and `make link-cms`, which CI does not

@@ -192,10 +192,12 @@ centred within 5 mV of the termination's 0.606 / 0.548 / 0.606 V) and the driver
 at 20 ns on the 4 mm wire's C (high 0.818 / 0.705 / 0.825 V, low 0.390 / 0.379 / 0.380 V), with
 each window tried 1 mV past and inside both ends, and two planted faults: one pull-up limiter shorted
 (high level at VDD: caught by the level check) and the termination cut from the line (1.04 V swing:
-caught by the swing check) (then tests/stage1/drafts.tcl, now tests/stage1/cms_windows.tcl). Checked once by hand with the flow's own scripts
-(CELLS_DIR pointed at a copy of the library with the drafts): the router-style array of every cell with
-every cell in both orientations (clean), scripts/lef.tcl with scripts/lef_pins.py (0 faults) and
-scripts/pin_access.tcl (A and Y reachable).
+caught by the swing check) (then tests/stage1/drafts.tcl, now tests/stage1/cms_windows.tcl). Run once outside CI with the flow's
+own scripts (CELLS_DIR pointed at a copy of the library with the drafts), a run that no command in the
+tree remakes and whose output was not kept: the router-style array of every cell with every cell in
+both orientations (clean), scripts/lef.tcl with scripts/lef_pins.py (0 faults) and
+scripts/pin_access.tcl (A and Y reachable). The cells have since gone through CI's own checks of the
+same kinds as library cells (tests/stage1/drc_abutment.tcl, lef_pins.tcl, pins_access.tcl).
 
 - vl_wdrv_1, 7.20 um (15 sites): the input inverter, then three units of four gate columns shared by
   the pFET and nFET stacks (limiter, switch, switch, limiter), each stack merged in diffusion: six
