@@ -33,7 +33,8 @@ kit's DRC), openroad, sta, iverilog, tclsh.
 Both take a job count, `make NPROC=2 test` (the default: every core); that many jobs run at once in
 all, build steps, the heavy check jobs (one a cell and corner) and tests together, each test as soon
 as what it reads is made (its `# needs:` line). On 2 cores `make` took 8.5 minutes (aaea127) and
-`.ci/run` (`make test`, build included) 20 (f02f5f5; docs/reports/cost.md, with the cost of each step).
+`.ci/run` (`make test`, build included) 42.8 (f119c22: 2566 s, 5110 CPU-s, 2627 of them the
+independent link check; docs/reports/cost.md, with the cost of each step).
 `make update` copies regenerated views over the committed ones in `lib/` (only from a build that
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
 kit against `docs/tools.md` (`tclsh scripts/versions.tcl`), then runs `make test` on a clean clone.

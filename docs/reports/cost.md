@@ -31,6 +31,12 @@ CPU seconds depend on what else the machine runs: the same characterization job 
 vCPUs beside other pinned runs (the vCPUs of this machine share physical cores).  Compare figures
 of one run with each other, and runs side by side; not figures of different runs.
 
+- **with the independent link check** (issue 24): `.ci/run` on a fresh clone of f119c22, empty HOME,
+  `taskset -c 0,1` (NPROC=2), the machine otherwise quiet: 2566 s (42.8 min) wall, 42 passed, 0
+  failed; 5110 CPU-s: build and check jobs 4814 (the link check's 38 jobs 2627 (the 6 mm least-delay
+  lines the dearest, 170-179 each), characterization 1135, bench 578, convergence runs 468),
+  tests 296.  The link check is the largest part: CI's time grew from 20.1 min (f02f5f5) to 42.8.
+
 ## Per step, per cell and corner (CPU-s, the "after" run; typ_1p20V_25C / slow_1p08V_125C)
 
 | step (what it grows with) | vl_inv_1 (CMOS) | vl_rx_1 (receiver) | vl_wdrv_1 (driver) | vl_sdrv_1 (driver) |
