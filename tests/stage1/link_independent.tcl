@@ -152,7 +152,7 @@ proc against {k c m {T ""}} {
 # The check: results files (dict kit cms tx -> path), measurements dir, LEF; returns {failures notes},
 # each failure naming its file, key and figure.
 proc compare {files mdir lef} {
-    global kitfigs cmsfigs txfigs conv tol
+    global kitfigs cmsfigs txfigs
     set E {}; set N {}
     set K [readres [dict get $files kit] 6 E]
     set CM [readres [dict get $files cms] 4 E]
@@ -170,7 +170,6 @@ proc compare {files mdir lef} {
     foreach j $J { if {[regexp {^(\w+)/sw-(\w+)-(\d+)_(\d+)$} $j -> c cell k len]} { dict set swm [list "$cell x $k" $len $c] $j; lappend jobs $j } }
     set M [readmeas $mdir $jobs E]
     set meas {apply {{M j} { if {[dict exists $M $j]} { return [dict get $M $j] }; return {} }}}
-    set T0 [expr {1.0 / $link::rate}]
     # one committed figure against the measurement d (a job's dict): appends to E
     set one {apply {{where fig c d R lost} {
         upvar 1 E E
@@ -407,7 +406,7 @@ check {$rc && [string match "*no netlist for sg13g2_*" $out] && ![file exists j4
 
 # 3. each tolerance at its limits, one figure of one row alone: the committed figure set to the
 # check's value moved by k (x: times, +: plus, b: times the bound of the figure's tolerance)
-proc mval {key fig} {
+proc mval {key} {
     global mdir
     set E {}
     set M [readmeas $mdir [list $key] E]
@@ -415,9 +414,9 @@ proc mval {key fig} {
     return [dict get $M $key]
 }
 proc lims {label fkey re key fig how ks} {
-    set d [mval $key $fig]
+    set d [mval $key]
+    set m [expr {[string match ddd_* $fig] ? [dict get $d [expr {$fig eq "ddd_rate" ? "delay_prbs_worst" : "delay_prbs_worst_max"}]] - [dict get $d delay_mean] : [dict get $d [mname $fig]]}]
     foreach {k want} $ks {
-        set m [expr {[string match ddd_* $fig] ? [dict get $d [expr {$fig eq "ddd_rate" ? "delay_prbs_worst" : "delay_prbs_worst_max"}]] - [dict get $d delay_mean] : [dict get $d [mname $fig]]}]
         switch $how { x { set v [expr {$m * $k}] } + { set v [expr {$m + $k}] } }
         set got [new [changed $fkey $re [list apply {{v x} {return $v}} $v]]]
         expect "$label $how $k" $got $want
@@ -430,12 +429,12 @@ lims "ld 4000 slow_1p20V delay_rise" kit "^least_delay\t\[^\t\]*\t4000\tslow_1p2
 lims "cms 6000 slow_1p08V energy_rate" cms "^6000\tslow_1p08V_125C\tenergy_rate\t" slow_1p08V_125C/cms_6000 energy_rate x [list [expr {1 + 1.1 * $tol(energy)}] 1 [expr {1 - 1.1 * $tol(energy)}] 1 [expr {1 + 0.9 * $tol(energy)}] 0 [expr {1 - 0.9 * $tol(energy)}] 0]
 lims "tx 4000 typ op1_far" tx "^4000\ttyp_1p20V_25C\top1_far\t" typ_1p20V_25C/tx_4000 op1_far + {0.0011 1 -0.0011 1 0.0009 0 -0.0009 0}
 lims "cms 4000 typ unloaded_5ns_1" cms "^4000\ttyp_1p20V_25C\tunloaded_5ns_1\t" typ_1p20V_25C/cms_4000 unloaded_5ns_1 + {0.0011 1 -0.0011 1 0.0009 0}
-set d [mval slow_1p20V_125C/tx_6000 op1_irx]; set b [expr {$tol(current) * [dict get $d op1_irx] + $tol(floor)}]
+set d [mval slow_1p20V_125C/tx_6000]; set b [expr {$tol(current) * [dict get $d op1_irx] + $tol(floor)}]
 lims "tx 6000 slow_1p20V op1_irx" tx "^6000\tslow_1p20V_125C\top1_irx\t" slow_1p20V_125C/tx_6000 op1_irx + [list [expr {1.1 * $b}] 1 [expr {-1.1 * $b}] 1 [expr {0.9 * $b}] 0 [expr {-0.9 * $b}] 0]
-set d [mval typ_1p20V_25C/ld_6000 eye]
+set d [mval typ_1p20V_25C/ld_6000]
 set T [expr {1.0 / [lindex [lsort -real -index 0 [dict get $d probes]] 0 0]}]
 lims "ld 6000 typ eye" kit "^least_delay\t\[^\t\]*\t6000\ttyp_1p20V_25C\teye\t" typ_1p20V_25C/ld_6000 eye + [list [expr {1.1 * $T / $tol(eye)}] 1 [expr {-1.1 * $T / $tol(eye)}] 1 [expr {0.9 * $T / $tol(eye)}] 0]
-set d [mval typ_1p20V_25C/tx_6000 delay_mean]; set b [expr {$dl * ([dict get $d delay_prbs_worst] + [dict get $d delay_mean])}]
+set d [mval typ_1p20V_25C/tx_6000]; set b [expr {$dl * ([dict get $d delay_prbs_worst] + [dict get $d delay_mean])}]
 lims "tx 6000 typ ddd_rate" tx "^6000\ttyp_1p20V_25C\tddd_rate\t" typ_1p20V_25C/tx_6000 ddd_rate + [list [expr {1.1 * $b}] 1 [expr {-1.1 * $b}] 1 [expr {0.9 * $b}] 0]
 lims "convergence_fine delay" kit "^convergence_fine\t\[^\t\]*\t6000\ttyp_1p20V_25C\tdelay\t" typ_1p20V_25C/ld_6000 delay x [list [expr {1 + 1.1 * $dl}] 1 [expr {1 + 0.9 * $dl}] 0]
 lims "tx conv_fine_energy" tx "^6000\ttyp_1p20V_25C\tconv_fine_energy\t" typ_1p20V_25C/tx_6000 conv_fine_energy x [list [expr {1 - 1.1 * $tol(energy)}] 1 [expr {1 - 0.9 * $tol(energy)}] 0]
@@ -447,7 +446,7 @@ if {![regexp {^(\w+)/sw-(\w+)-(\d+)_(\d+)$} $sj -> sc scell sk slen]} { fail "no
 # the maximum rate: [R, 1.1 R) holds, the committed R from the check's first probe
 foreach {lk key fkey re} [list tx typ_1p20V_25C/tx_6000 tx "^6000\ttyp_1p20V_25C\tmax_rate\t" \
         edp slow_1p08V_125C/edp_4000 kit "^least_edp\t\[^\t\]*\t4000\tslow_1p08V_125C\tmax_rate\t"] {
-    set p [lsort -real -index 0 [dict get [mval $key max_rate] probes]]
+    set p [lsort -real -index 0 [dict get [mval $key] probes]]
     set R [lindex $p 0 0]; set up [lindex $p 1 0]
     foreach {v want} [list [expr {$R * 0.999}] 1 [expr {$up * 1.0001}] 1 $R 0 [expr {$up * 0.999}] 0 [expr {2 * $R}] 1 [expr {0.5 * $R}] 1] {
         set got [new [changed $fkey $re [list apply {{v x} {return $v}} $v]]]
@@ -465,7 +464,7 @@ foreach {i ok what} {0 0 "bits lost at the committed rate" 1 1 "every bit receiv
 }
 # rate_ok flipped; a committed median and worst swapped (min for max)
 expect "tx 4000 slow_1p20V rate_ok flipped" [new [changed tx "^4000\tslow_1p20V_125C\trate_ok\t" {apply {{v} {expr {!$v}}}}]] 1
-set d [mval typ_1p20V_25C/tx_6000 x]
+set d [mval typ_1p20V_25C/tx_6000]
 set sw [changed tx "^6000\ttyp_1p20V_25C\tdelay_prbs_worst\t" [list apply {{v x} {return $v}} [dict get $d delay_prbs_median]]]
 expect "tx 6000 typ: median and worst swapped" [new [changed tx "^6000\ttyp_1p20V_25C\tdelay_prbs_median\t" [list apply {{v x} {return $v}} [dict get $d delay_prbs_worst]] $sw]] 1
 # areas

@@ -22,6 +22,8 @@ proc layout {text} {
 }
 proc inside {a b} { lassign $a x1 y1 x2 y2; lassign $b X1 Y1 X2 Y2; expr {$x1 >= $X1 && $y1 >= $Y1 && $x2 <= $X2 && $y2 <= $Y2} }
 proc touch {a b} { lassign $a x1 y1 x2 y2; lassign $b X1 Y1 X2 Y2; expr {$x1 <= $X2 && $X1 <= $x2 && $y1 <= $Y2 && $Y1 <= $y2} }
+# the root of piece i in the caller's union-find array p
+proc root {i} { upvar 1 p p; while {$p($i) != $i} { set i $p($i) }; return $i }
 # the faults of one layout's taps: a list of lines
 proc taps {cell text} {
     lassign [layout $text] L lab
@@ -29,7 +31,6 @@ proc taps {cell text} {
     # Metal1 pieces: rects joined by touching (index -> piece)
     set n [llength $m1]
     for {set i 0} {$i < $n} {incr i} { set p($i) $i }
-    proc root {i} { upvar 1 p p; while {$p($i) != $i} { set i $p($i) }; return $i }
     for {set i 0} {$i < $n} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             if {[touch [lindex $m1 $i] [lindex $m1 $j]]} { set p([root $i]) [root $j] }
