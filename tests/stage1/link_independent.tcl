@@ -5,7 +5,9 @@
 # bit judge and energy integral of its own, no code of link/), measured in the pool a job a link,
 # length and corner (build/linkcheck/<corner>/<link>_<length>.M); the areas against the LEF files,
 # read here.  docs/reports/link.md is what link/report.tcl writes from these files
-# (tests/stage1/link_cms_reduced.tcl holds it to them), so its figures are held too.
+# (tests/stage1/link_cms_reduced.tcl holds it to them), so its figures are held too.  And the link rows of
+# docs/open-figures.md (those whose `where' is docs/reports/link.md): each row's transmitter figure,
+# repeated-line figure and ratio against the same measurements (below, "docs/open-figures.md").
 # Tolerances (the check's own settings differ from the link bench's: its measured figures agreed
 # within 0.15 % (delays), 0.1 % (energies), 1 uV (levels) on today's cells):
 # - delays (step, PRBS median and worst, far end, convergence rows): 0.5 % of the check's value,
@@ -25,7 +27,9 @@
 # are not re-simulated by CI; the text of why a link loses bits (present exactly where rate_ok is 0).
 # The chosen lines are held least among the configurations measured (delay; delay x energy).
 # Damage that must be caught: the case c-report-x2 (tests/fixtures/c-report-x2: the transmitter's
-# 6 mm typical energy halved and maximum rate doubled, link.md rewritten); each tolerance just past
+# 6 mm typical energy halved and maximum rate doubled, link.md rewritten); the case c-report-figures
+# (tests/fixtures/c-report-figures: open-figures.md's energy row halved), with open-figures.md's own
+# limit, exchange, garbled, unknown and missing cases; each tolerance just past
 # its limit on either side fails, just inside passes, one figure of one row alone; a committed
 # median and worst swapped; a value garbled (x0.5q), a row dropped, a figure unknown to the check, a
 # measurement missing or garbled, a job that cannot run.
@@ -315,6 +319,122 @@ puts "committed results against the independent check: [llength $base] failing"
 foreach x $base { fail $x }
 foreach n $notes { puts "not compared: $n" }
 
+# --- docs/open-figures.md: the link rows' measured column ------------------------------------------------------
+# Each row whose `where' is docs/reports/link.md states a link figure: "Rx (A unit against B unit)", A
+# the current-mode link's, B the repeated line's, R their ratio.  Which figure, link, length, corner and
+# line the row names is read from its figure column; a row that cannot be read fails.  Each of A and B
+# is held to the check's measurement with its kind's tolerance, plus half a unit of its last printed
+# digit; R to the measured ratio within the sum of the two tolerances, plus half a unit; a maximum rate
+# to the check's probes (the printed figure, give or take half a unit, in [R, 1.1 R)).  Areas are the
+# LEF's: the transmitter's cells, the receiver and their taps' share; the line's repeaters alone (the
+# row says `repeaters') or with the receiving inverter.
+proc half {s} { expr {[regexp {\.(\d+)$} $s -> d] ? 0.5 * 10.0 ** -[string length $d] : 0.5} }
+# the rows: list of {line-number figure target measured where}, or errors
+proc ofrows {text errs} {
+    upvar 1 $errs E
+    set R {}; set n 0
+    foreach l [split $text \n] {
+        incr n
+        if {![regexp {^\|(.*)\|$} $l -> body] || [regexp {^\|\s*(figure|item|---)} $l]} continue
+        set c [lmap x [split $body |] {string trim $x}]
+        if {[llength $c] != 4} continue
+        lappend R [concat $n $c]
+    }
+    if {![llength $R]} { lappend E "open-figures.md: no table rows" }
+    return $R
+}
+proc openfigs {text files mdir lef} {
+    global tol
+    set E {}
+    set rows [ofrows $text E]
+    set K [readres [dict get $files kit] 6 E]
+    set nlink 0
+    foreach r $rows {
+        lassign $r n fig target meas where
+        if {$where ne "docs/reports/link.md"} continue
+        incr nlink
+        set w "open-figures.md line $n"
+        # the figure: kind, length, corner, link, line
+        set kind ""
+        # (in this order: every row names the least-delay line)
+        foreach {re k} {{energy per bit at ([0-9.]+) Gb/s} energy {maximum rate} rate {\marea\M} area {\mdelay \(} delay} {
+            if {[regexp -- $re $fig -> at]} { set kind $k; break }
+        }
+        if {$kind eq ""} { lappend E "$w: a link figure the check does not know: `$fig'"; continue }
+        if {$kind eq "energy" && $at != $link::rate} { lappend E "$w: energy at $at Gb/s, the check measures it at $link::rate"; continue }
+        if {![regexp {(\d+(?:\.\d+)?) mm} $fig -> mm]} { lappend E "$w: no length in `$fig'"; continue }
+        set len [expr {round($mm * 1000)}]
+        if {$len ni $wire::lengths} { lappend E "$w: $mm mm is not a length the check measures"; continue }
+        set cs [lmap c [dict keys $link::corners] { if {[string first $c $fig] < 0} continue; set c }]
+        if {$kind eq "area" && ![llength $cs]} { set cs [lindex [dict keys $link::corners] 0] }
+        if {[llength $cs] != 1} { lappend E "$w: names [llength $cs] corners"; continue }
+        set c [lindex $cs 0]
+        if {![regexp {^Transmitter} $fig]} { lappend E "$w: a link the check does not know (not the transmitter): `$fig'"; continue }
+        if {[regexp {least-delay} $fig]} { set role least_delay; set lj ld } elseif {[regexp {least energy x delay} $fig]} { set role least_edp; set lj edp } else {
+            lappend E "$w: no repeated line (least-delay or least energy x delay) named"; continue }
+        set line ""
+        dict for {key -} $K { lassign $key ro lk kl kc; if {$ro eq $role && $kl == $len && $kc eq $c} { set line $lk } }
+        if {$line eq ""} { lappend E "$w: link-results.tsv has no $role line at $len $c"; continue }
+        regexp {^(\S+) x (\d+)$} $line -> rcell rk
+        # the line the row names, if it does: the chosen one
+        if {[regexp {(sg13g2_\w+) x (\d+)} $fig -> nc nk] || [regexp {(\d+) x (sg13g2_\w+)} $fig -> nk nc]} {
+            if {$nc ne $rcell || $nk != $rk} { lappend E "$w: names $nc x $nk, the $role line at $len $c is $line" }
+        }
+        # the measured cell
+        if {![regexp {^([0-9.]+)x \(([0-9.]+) (\S+) against ([0-9.]+) (\S+)\)$} $meas -> rr a ua b ub]} { lappend E "$w: the measured cell `$meas' is not `Rx (A unit against B unit)'"; continue }
+        set unit [dict get {energy pJ/bit delay ps rate Gb/s area um2} $kind]
+        if {$ua ne $unit || $ub ne $unit} { lappend E "$w: units $ua, $ub, not $unit"; continue }
+        set wj [expr {$kind eq "area" ? {} : [list $c/tx_$len $c/${lj}_$len]}]
+        set M [readmeas $mdir $wj E]
+        if {[llength $wj] && [dict size $M] != 2} continue
+        switch $kind {
+            energy - delay {
+                set f [expr {$kind eq "energy" ? "energy_rate" : "delay_mean"}]
+                set s [expr {$kind eq "delay" ? 1e3 : 1}]
+                set ma [expr {$s * [dict get $M $c/tx_$len $f]}]; set mb [expr {$s * [dict get $M $c/${lj}_$len $f]}]
+                set ta $tol($kind); set tb $tol($kind)
+            }
+            area {
+                set row 0; set ma 0
+                foreach cell {vl_wdrv_1 vl_sdrv_1 vl_rx_1} { lassign [lefarea $lef $cell] ar wd; set row [expr {$row + $wd}]; set ma [expr {$ma + $ar}] }
+                set ma [expr {$ma + $row / $link::tap_pitch * [lindex [lefarea $lef vl_tap] 0]}]
+                set mb [expr {$rk * [lindex [lefarea [kit::path sclef] $rcell] 0]}]
+                if {![regexp {repeaters} $fig]} { set mb [expr {$mb + [lindex [lefarea [kit::path sclef] $link::receiver] 0]}] }
+                set ta $tol(area); set tb $tol(area)
+            }
+            rate {
+                foreach {who v j} [list "the transmitter's" $a $c/tx_$len "the line's" $b $c/${lj}_$len] {
+                    set p [lsort -real -index 0 [dict get $M $j probes]]
+                    if {[llength $p] != 2} { lappend E "$w: the check has [llength $p] probes of $j"; continue }
+                    lassign $p at above
+                    if {![lindex $at 1] || [lindex $above 1]} { lappend E "$w: the check's probes of $j do not bracket a maximum rate ($p)"; continue }
+                    if {$v + [half $v] < [lindex $at 0] * (1 - 1e-9) || $v - [half $v] >= [lindex $above 0]} {
+                        lappend E "$w: $who maximum rate $v Gb/s outside the check's \[[format %.6g [lindex $at 0]], [format %.6g [lindex $above 0]]) Gb/s"
+                    }
+                    set m($who) [lindex $at 0]; set u($who) [lindex $above 0]
+                }
+                if {[info exists m(the\ transmitter's)] && [info exists m(the\ line's)]} {
+                    # the ratio of two figures each in [R, 1.1 R): within the ratio of the ranges' ends
+                    set lo [expr {$m(the\ transmitter's) / $u(the\ line's)}]; set hi [expr {$u(the\ transmitter's) / $m(the\ line's)}]
+                    if {$rr + [half $rr] < $lo || $rr - [half $rr] > $hi} { lappend E "$w: the ratio ${rr}x outside the check's \[[format %.4g $lo], [format %.4g $hi]\]" }
+                }
+                continue
+            }
+        }
+        foreach {who v mv t} [list "the transmitter's" $a $ma $ta "the line's" $b $mb $tb] {
+            if {abs($v - $mv) > $t * abs($mv) + [half $v]} { lappend E [format "%s: %s %s %s %s, the check %.6g (limit %.3g %%)" $w $who $kind $v $unit $mv [expr {100 * $t}]] }
+        }
+        set mr [expr {$ma / $mb}]
+        if {abs($rr - $mr) > ($ta + $tb) * $mr + [half $rr]} { lappend E [format "%s: the ratio %sx, the check %.4g" $w $rr $mr] }
+    }
+    if {!$nlink} { lappend E "open-figures.md: no row of docs/reports/link.md" }
+    return $E
+}
+set oftext [lc::slurp $repo/docs/open-figures.md]
+if {[catch {openfigs $oftext $files $mdir $lef} ofbase]} { set ofbase [list "open-figures.md: the check could not run: $ofbase"] }
+foreach x $ofbase { fail $x }
+puts "docs/open-figures.md's link rows against the independent check: [expr {[llength $ofbase] ? "[llength $ofbase] failing" : "every figure held"}]"
+
 # --- damage ---------------------------------------------------------------------------------------------
 # the failures of a comparison beyond the committed one's
 proc new {files {m ""} {l ""}} {
@@ -471,6 +591,110 @@ expect "tx 6000 typ: median and worst swapped" [new [changed tx "^6000\ttyp_1p20
 expect "tx area x 1.0011" [new [changed tx "^-\t-\tarea\t" {apply {{v} {expr {$v * 1.0011}}}}]] 1
 expect "kit least_delay area x 0.9989" [new [changed kit "^least_delay\t\[^\t\]*\t6000\ttyp_1p20V_25C\tarea\t" {apply {{v} {expr {$v * 0.9989}}}}]] 1
 expect "kit least_delay area x 1.0009" [new [changed kit "^least_delay\t\[^\t\]*\t6000\ttyp_1p20V_25C\tarea\t" {apply {{v} {expr {$v * 1.0009}}}}]] 0
+
+# 3b. docs/open-figures.md's link rows
+proc ofexpect {what text want} {
+    global files mdir lef
+    if {[catch {openfigs $text $files $mdir $lef} E]} { set E [list "the check could not run: $E"] }
+    if {$want eq ""} { check {![llength $E]} "open-figures, $what: [join $E {; }]" } else {
+        check {[llength $E] && [llength [lsearch -all -not -regexp $E $want]] == 0} "open-figures, $what: expected faults matching `$want' alone, got: [join $E {; }]"
+    }
+    puts "open-figures, $what: [expr {[llength $E] ? [join $E {; }] : "passes"}]"
+}
+# the text with the measured cell of the row whose figure matches re set to cell
+proc ofset {text re cell} {
+    set out {}; set hit 0
+    foreach l [split $text \n] {
+        if {[regexp {^\|(.*)\|$} $l -> body]} {
+            set c [lmap x [split $body |] {string trim $x}]
+            if {[llength $c] == 4 && [regexp -- $re [lindex $c 0]]} { lset c 2 $cell; set l "| [join $c { | }] |"; incr hit }
+        }
+        lappend out $l
+    }
+    if {$hit != 1} { fail "open-figures damage: $hit rows match `$re'" }
+    join $out \n
+}
+proc ofcell {text re} {
+    foreach r [ofrows $text E] { if {[regexp -- $re [lindex $r 1]]} { return [lindex $r 3] } }
+    return ""
+}
+# c-report-figures: its open-figures.md part, each number of a measured cell it changes done to
+# today's cell as the factor new / old
+set fx ""; set pm {}
+foreach l [split [lc::slurp $repo/tests/fixtures/c-report-figures/figures.patch] \n] {
+    if {[regexp {^diff --git a/(\S+) } $l -> fx]} continue
+    if {$fx ne "docs/open-figures.md" || ![regexp {^([-+])(\|.*\|)$} $l -> sg row]} continue
+    set c [lmap x [split [string range $row 1 end-1] |] {string trim $x}]
+    dict set pm [lindex $c 0] $sg [lindex $c 2]
+}
+check {[dict size $pm] == 1} "c-report-figures: its open-figures.md part changes [dict size $pm] rows, not one"
+set t $oftext
+dict for {f ch} $pm {
+    set re "^[regsub -all {[][()+*.?^$\\|{}]} $f {\\&}]$"
+    set now [ofcell $t $re]
+    set o [regexp -all -inline {[0-9]+\.[0-9]+} [dict get $ch -]]; set n [regexp -all -inline {[0-9]+\.[0-9]+} [dict get $ch +]]
+    set k 0
+    set new [regsub -all {[0-9]+\.[0-9]+} $now "\x01&\x01"]
+    set parts {}
+    foreach {txt num} [split $new \x01] {
+        set x [lindex $o $k]; set y [lindex $n $k]; incr k
+        if {$num ne "" && $x ne "" && $x != $y} { set num [format %.3f [expr {$num * $y / $x}]] }
+        append parts $txt $num
+    }
+    set t [ofset $t $re $parts]
+}
+ofexpect "c-report-figures (the transmitter's energy and its ratio halved)" $t {^open-figures.md line \d+: (the transmitter's energy 0\.1|the ratio 0\.11)}
+# each figure kind at its limits, one figure alone: the cell rewritten with the check's value moved by k
+# x the limit (printed to 6 decimals: half a unit is 5e-7)
+set mt [mval typ_1p20V_25C/tx_6000]; set ml [mval typ_1p20V_25C/ld_6000]
+set er {^Transmitter .* energy per bit}; set dr {^Transmitter .* delay}; set ar {^Transmitter \+ receiver area}; set rr {^Transmitter .* maximum rate}
+foreach {what re who} [list energy $er a delay $dr b] {
+    set cell [ofcell $oftext $re]
+    regexp {^([0-9.]+)x \(([0-9.]+) (\S+) against ([0-9.]+) (\S+)\)$} $cell -> r0 a0 u a1 -
+    set f [expr {$what eq "energy" ? "energy_rate" : "delay_mean"}]; set s [expr {$what eq "delay" ? 1e3 : 1}]
+    set m [expr {$s * [dict get [expr {$who eq "a" ? $mt : $ml}] $f]}]
+    foreach {k want} {1.1 x -1.1 x 0.9 "" -0.9 ""} {
+        set v [format %.6f [expr {$m * (1 + $k * $tol($what)) + ($k > 0 ? 1 : -1) * 5e-7}]]
+        set c2 [expr {$who eq "a" ? "${r0}x ($v $u against $a1 $u)" : "${r0}x ($a0 $u against $v $u)"}]
+        ofexpect "$what, [expr {$who eq "a" ? "the transmitter's" : "the line's"}] at $k x its limit" [ofset $oftext $re $c2] [expr {$want eq "" ? "" : "$what \[0-9.\]+ \\S+, the check"}]
+    }
+}
+# the area: ours at its limits
+set cell [ofcell $oftext $ar]
+regexp {^([0-9.]+)x \(([0-9.]+) (\S+) against ([0-9.]+) (\S+)\)$} $cell -> r0 a0 u a1 -
+set row 0; set ma 0
+foreach c {vl_wdrv_1 vl_sdrv_1 vl_rx_1} { lassign [lefarea $lef $c] x wd; set row [expr {$row + $wd}]; set ma [expr {$ma + $x}] }
+set ma [expr {$ma + $row / $link::tap_pitch * [lindex [lefarea $lef vl_tap] 0]}]
+foreach {k want} {1.1 x -1.1 x 0.9 "" -0.9 ""} {
+    set v [format %.6f [expr {$ma * (1 + $k * $tol(area)) + ($k > 0 ? 1 : -1) * 5e-7}]]
+    ofexpect "area, the transmitter's at $k x its limit" [ofset $oftext $ar "${r0}x ($v $u against $a1 $u)"] [expr {$want eq "" ? "" : {area [0-9.]+ um2, the check}}]
+}
+# the ratio: at its limits (the measured ratio moved by k x the sum of the tolerances)
+set cell [ofcell $oftext $er]
+regexp {^([0-9.]+)x \(([0-9.]+) (\S+) against ([0-9.]+) (\S+)\)$} $cell -> r0 a0 u a1 -
+set mr [expr {[dict get $mt energy_rate] / [dict get $ml energy_rate]}]
+foreach {k want} {1.1 x -1.1 x 0.9 "" -0.9 ""} {
+    set v [format %.6f [expr {$mr * (1 + $k * 2 * $tol(energy)) + ($k > 0 ? 1 : -1) * 5e-7}]]
+    ofexpect "energy, the ratio at $k x its limit" [ofset $oftext $er "${v}x ($a0 $u against $a1 $u)"] [expr {$want eq "" ? "" : {the ratio}}]
+}
+# ours and the line's exchanged (the ratio inverted with them)
+ofexpect "energy: the transmitter's and the line's exchanged" [ofset $oftext $er "[format %.3f [expr {1 / $r0}]]x ($a1 $u against $a0 $u)"] {energy|the ratio}
+# the maximum rate: the transmitter's at the probes' ends
+set cell [ofcell $oftext $rr]
+regexp {^([0-9.]+)x \(([0-9.]+) (\S+) against ([0-9.]+) (\S+)\)$} $cell -> r0 a0 u a1 -
+set p [lsort -real -index 0 [dict get $mt probes]]
+set lo [lindex $p 0 0]; set up [lindex $p 1 0]
+foreach {v want} [list [format %.6f [expr {$lo * 0.999}]] x [format %.6f [expr {$up * 1.0001}]] x [format %.6f $lo] "" [format %.6f [expr {$up * 0.999}]] ""] {
+    ofexpect "maximum rate, the transmitter's $v Gb/s (probes at [format %.6g $lo] and [format %.6g $up])" [ofset $oftext $rr "${r0}x ($v $u against $a1 $u)"] [expr {$want eq "" ? "" : {maximum rate .* outside|the ratio}}]
+}
+ofexpect "maximum rate doubled" [ofset $oftext $rr "[format %.3f [expr {2 * $r0}]]x ([format %.2f [expr {2 * $a0}]] $u against $a1 $u)"] {maximum rate .* outside|the ratio}
+# garbled, unknown, dropped
+ofexpect "a measured cell garbled" [ofset $oftext $er "0.236x (0.202q pJ/bit against 0.857 pJ/bit)"] {is not `Rx}
+ofexpect "a link figure the check does not know" [string map {"maximum rate, 6 mm" "jitter, 6 mm"} $oftext] {does not know}
+ofexpect "a row without its corner" [string map {"energy per bit at 1 Gb/s, 6 mm Metal3, typ_1p20V_25C" "energy per bit at 1 Gb/s, 6 mm Metal3"} $oftext] {corners}
+ofexpect "a row naming another line" [string map {"(sg13g2_inv_16 x 8)" "(sg13g2_inv_16 x 5)"} $oftext] {names sg13g2_inv_16 x 5}
+ofexpect "no link row" [join [lsearch -all -inline -not [split $oftext \n] "*docs/reports/link.md |"] \n] {no row of docs/reports/link.md}
+ofexpect "no table" "" {no table rows|no row of}
 
 # 4. the least claims, the judge, the median and the greatest, on unequal inputs in both orders
 set a [list A [dict create delay_mean 1.0 energy_rate 2.0 rate_ok 1]]

@@ -35,6 +35,11 @@ all, build steps, the heavy check jobs (one a cell and corner) and tests togethe
 as what it reads is made (its `# needs:` line). On 2 cores `make` took 8.5 minutes (aaea127) and
 `.ci/run` (`make test`, build included) 42.8 (f119c22: 2566 s, 5110 CPU-s, 2627 of them the
 independent link check; docs/reports/cost.md, with the cost of each step).
+
+CI does not hold the times above: they are measurements of the runs named beside them, which depend
+on the machine. The figures of docs/ each carry a statement of what CI holds of them
+(tests/stage1/doc_figures.tcl requires one wherever a figure is stated).
+
 `make update` copies regenerated views over the committed ones in `lib/` (only from a build that
 finished). CI runs `.ci/run`: it installs the Debian packages the flow uses, checks the tools and the
 kit against `docs/tools.md` (`tclsh scripts/versions.tcl`), then runs `make test` on a clean clone.

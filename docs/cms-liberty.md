@@ -1,5 +1,7 @@
 # Current-mode cells in Liberty: the convention
 
+CI does not hold the figures this page quotes (Vm, capacitances, currents, the axis study's deviations and CPU): they illustrate the convention and come from the runs each names. The Liberty files' own values are held to an independent bench by tests/stage1/liberty_bench.tcl, and the link's figures are docs/reports/link.md's.
+
 How the characterizer (scripts/characterize.tcl), the Liberty writer (scripts/liberty.tcl) and the
 independent bench (tests/bench.tcl) treat a current-mode cell, and what a user reads from the result.
 A current-mode cell is one with a `cells/<c>/<c>.cms.tcl` beside its layout; it names the cell's role

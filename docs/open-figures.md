@@ -14,10 +14,14 @@ A row is removed only with the measurement that meets it.
 | Characterization of today's cells, CPU against before issue 17 (issue 17) | at most 0.5x | not measured in one run against the start; its steps, each against the one before: 0.82x (Vm as a DC source, vl_sdrv_1 at typ), reruns at the slow corner 67 -> 16, 0.83x (one process per row, every cell and corner) | docs/reports/cost.md |
 | A current-mode cell's CPU per corner, every step included (issue 17) | at most 300 CPU-s | vl_sdrv_1 at slow_1p08V_125C about 610 (characterization 221 with row decks, bench 228 and convergence runs 163 at ebd39fb) | docs/reports/cost.md |
 
+CI holds the measured column of the four link rows (where: docs/reports/link.md): tests/stage1/link_independent.tcl reads each row's figure, link, length, corner and line, and sets the transmitter's figure, the repeated line's and their ratio against its independent link check's measurements (energies and delays within 0.5 %, areas 0.1 % from the LEF files, maximum rates between the check's two probes; each give or take half a unit of its last printed digit). CI does not hold the rows of CI time and CPU (where: docs/reports/cost.md), which are the timed runs each names and depend on the machine, nor the target column, the issues' targets.
+
 ## Not built yet
 
 What the mission names and the library does not have. Each row leaves with the commit that builds it
 and the run that checks it.
+
+CI does not hold the numbers of this table: they are the mission's and LINK-SPEC's (supplies, temperatures), not measurements.
 
 | item | the mission's words | state |
 |---|---|---|

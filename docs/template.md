@@ -2,6 +2,10 @@
 
 The numbers live in `tech/template.tcl`; scripts and tests read them from there. This page says why.
 
+CI does not hold this page's numbers as measurements: they are the template's specification, which the
+scripts and tests read from tech/template.tcl; the cells are checked against it by the DRC of each cell, of
+cells between taps and of the abutment array, and by the pin-access and tap checks.
+
 | item | value | why |
 |---|---|---|
 | cell prefix | `vl_` | our own; never `sg13g2_` |

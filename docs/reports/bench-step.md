@@ -1,5 +1,7 @@
 # The Liberty bench's time step (issue 16, "sign-off cost")
 
+CI does not hold the figures of this report: they are the measurements of the study it describes (commands and commits named below), made once; CI runs the bench at the rule's steps (tests/bench.tcl) but does not repeat the 1 ps and finer-step comparisons, the CPU counts or the damage survey.
+
 The bench (tests/bench.tcl) ran every transient at a fixed 1 ps step.  It now sets the step of each
 deck by a rule of its own, from its own runs, and measures a current-mode line driver at the five
 points where the Liberty damages bite and the four where its tables stray most from the simulation.  This report is the evidence: every figure at the rule's step

@@ -1,5 +1,7 @@
 # The characterizer's halved-step check: which points bound the rest
 
+CI does not hold the figures of this report: they are from the one-off runs it names (halved step at every point), not repeated by CI; CI's own convergence check, at the tables' corners, is tests/stage1/char_converged.tcl, which prints its figures in each run.
+
 Issue 16: a first version of `tests/conv.tcl` and `tests/stage1/char_converged.tcl` reran, for every logic cell at
 every corner, only the four corners of each table (slew index 0 and 7, load index 0 and 7) and the
 static currents at the halved time step (`char::stepscale 0.5`), and set them against the build's

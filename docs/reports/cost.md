@@ -1,5 +1,7 @@
 # What the build and the checks cost (issue 16)
 
+CI does not hold the times and CPU counts of this report: they are measurements of the runs named beside them, which depend on the machine and its load; CI prints its own run's times at its end (tests/run.tcl -report).
+
 Every job of `make test` runs in make's one pool (NPROC jobs at once, each one process at a time);
 each writes its wall and CPU seconds to build/times/ (scripts/timed.sh: user + system of everything
 it ran), and `tests/run.tcl -report` prints each test's with the five largest jobs it reads.

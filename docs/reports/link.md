@@ -2,9 +2,7 @@
 
 Made by `make link` (link/run.tcl, 450 ngspice runs in 1432 s on 5 jobs); figures as ../shared/notes/LINK-SPEC.md defines them. Machine-readable: link-results.tsv. The current-mode links: `make link-cms`, link-cms-results.tsv and link-tx-results.tsv (their sections below).
 
-## What CI checks of these figures
-
-Every run of `.ci/run` sets every figure of the results files against an independent bench, tests/linkcheck.tcl (decks, wire, PRBS source, bit judge and energy integral of its own: no code of link/), within the tolerances tests/stage1/link_independent.tcl states: each line and link of this report at both lengths and every corner (its step delays, PRBS delays, energies, eyes, levels and currents, and its maximum rate, held by a run there that receives every bit and one 10 % above it that does not), the sweep's configurations printed below, the convergence rows, and the areas (from the LEF files). Not re-simulated by CI: the sweep's other configurations, so the count of those losing bits and which line is least over the whole sweep rest on `make link` alone (CI holds the chosen lines least among the configurations it measures); and the text of why a link loses bits.
+CI holds the figures of this report: tests/stage1/link_cms_reduced.tcl requires this file to be what link/report.tcl writes from the three results files, and tests/stage1/link_independent.tcl sets every figure of those files against an independent bench, tests/linkcheck.tcl (decks, wire, PRBS source, bit judge and energy integral of its own: no code of link/), within the tolerances it states: each line and link of this report at both lengths and every corner (its step delays, PRBS delays, energies, eyes, levels and currents, and its maximum rate, held by a run there that receives every bit and one 10 % above it that does not), the sweep's configurations printed below, the convergence rows, and the areas (from the LEF files). The wire's r and c are what link/wire.tcl works out from the kit's files, which the report is regenerated with (a test of the wire holds them within 2 % of LINK-SPEC's). CI does not hold: the sweep's other configurations, so the count of those losing bits and which line is least over the whole sweep rest on `make link` alone (CI holds the chosen lines least among the configurations it measures); the text of why a link loses bits; the run's count and time above.
 
 ## The wire
 

@@ -1,5 +1,7 @@
 # Current-mode link, weak driver only: schematic sizing (issue 7)
 
+CI does not hold the figures of this study: they are schematic-level runs of issue 7, made once by the command named below, and CI runs none of them again (the library cells' figures are docs/reports/link.md's, which CI holds).
+
 Schematic level, no layout: the cells are CDL (`vl_wdrv_1.cdl`, `vl_rx_1.cdl`, kit convention w = total
 width, ng = fingers, L = 0.13 um everywhere), simulated as schematics (no parasitics). The link is built
 by `lb::cmsline` (link/cms.tcl) and measured by the unchanged bench (link/bench.tcl); all figures come

@@ -1,5 +1,7 @@
 # Current-mode transmitter with the strong (dynamic-overdrive) driver: schematic sizing (issue 8)
 
+CI does not hold the figures of this study: they are schematic-level runs of issue 8, made once by the commands named below, and CI runs none of them again (the library cells' figures are docs/reports/link.md's, which CI holds).
+
 Schematic level, no layout. The strong driver is CDL (`vl_sdrv_1.cdl`, and the optional faster
 `vl_sdrv_2.cdl`, beside this file; kit convention w = total width, ng = fingers, L = 0.13 um), simulated as a
 schematic. It sits on the near end in parallel with the **extracted** weak driver
