@@ -146,3 +146,46 @@ proc drc_contexts {gds top dir contexts} {
     if {$code != ($dirty || [llength [dict get $r ""]] ? 1 : 0)} { dict lappend r "" "drc.tcl exit status $code" }
     return $r
 }
+# A patch's change to one file done by content, not by place, so that a planted fault still lands when
+# the lines around it move: each block of removed lines ('-', in order) must occur exactly once in text
+# as consecutive lines and becomes the block's added lines ('+'); a block that only adds lines goes
+# after the hunk's last context line before it, which must occur exactly once.  Returns the new text;
+# an error names the block that did not land (the fixture then wants remaking, never a silent pass).
+proc patch_by_content {patchfile path text} {
+    set f [open $patchfile]; set pl [split [read $f] \n]; close $f
+    set cur ""; set blocks {}; set old {}; set new {}; set anchor ""; set inhunk 0
+    foreach l [concat $pl [list "@@end"]] {
+        set c [string index $l 0]
+        if {[llength $old] + [llength $new] && ($c ni {- +} || [string match "---*" $l] || [string match "+++*" $l])} {
+            if {$cur eq $path} { lappend blocks [list $old $new $anchor] }
+            set old {}; set new {}
+        }
+        if {[regexp {^diff --git a/(\S+) } $l -> cur]} { set inhunk 0; continue }
+        if {[string match "@@*" $l]} { set inhunk 1; set anchor ""; continue }
+        if {!$inhunk} continue
+        switch -- $c {
+            - { lappend old [string range $l 1 end] }
+            + { lappend new [string range $l 1 end] }
+            " " { set anchor [string range $l 1 end] }
+            default { set inhunk 0 }
+        }
+    }
+    if {![llength $blocks]} { error "$patchfile: no change to $path" }
+    set lines [split $text \n]
+    foreach b $blocks {
+        lassign $b old new anchor
+        set at {}
+        if {[llength $old]} {
+            for {set i 0} {$i + [llength $old] <= [llength $lines]} {incr i} {
+                if {[lrange $lines $i [expr {$i + [llength $old] - 1}]] eq $old} { lappend at $i }
+            }
+            if {[llength $at] != 1} { error "$patchfile: the lines it removes from $path (`[lindex $old 0]'...) occur [llength $at] times, not once" }
+            set lines [lreplace $lines $at [expr {$at + [llength $old] - 1}] {*}$new]
+        } else {
+            set at [lsearch -all -exact $lines $anchor]
+            if {[llength $at] != 1} { error "$patchfile: the line its addition to $path follows (`$anchor') occurs [llength $at] times, not once" }
+            set lines [linsert $lines [expr {$at + 1}] {*}$new]
+        }
+    }
+    return [join $lines \n]
+}
