@@ -43,7 +43,7 @@ $(B)/gds/%.gds: cells/$$*/$$*.mag scripts/gds.tcl $(MAGLOAD)
 
 # extraction between two taps (scripts/extract.tcl), one folder per cell
 ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
-$(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl tech/template.tcl $(MAGLOAD)
+$(B)/ext/%.pex.spice: cells/$$(*F)/$$(*F).mag cells/vl_tap/vl_tap.mag scripts/extract.tcl scripts/spice.tcl tech/template.tcl $(MAGLOAD)
 	@mkdir -p $(@D)
 	@cd $(@D) && $(RUN) $(abspath $(@D))/extract.log $(abspath $(call TIMED,ext/$(*F))) env CELL=$(*F) $(MAGIC) $(abspath scripts/extract.tcl)
 
@@ -73,7 +73,7 @@ KBYCOST := $(filter slow%,$(CORNERS)) $(filter-out slow%,$(CORNERS))
 CHARS   := $(foreach c,$(BYCOST),$(foreach k,$(KBYCOST),$(B)/char/$(k)/$(c).tcl))
 # (a current-mode cell's .cms.tcl states its line; its driver's loads are the wire's C: link/wire.tcl)
 $(B)/char/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
-		scripts/characterize.tcl $(wildcard scripts/char/*.tcl) scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
+		scripts/characterize.tcl $(wildcard scripts/char/*.tcl) scripts/jobs.tcl scripts/spice.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
 	@mkdir -p $(@D)
 	@$(JOB) char/$* tclsh scripts/characterize.tcl -jobs 1 -out $(B)/char -cells $(*F) -corners $(*D)
 liberty: $(LIBS)
@@ -137,7 +137,7 @@ $(B)/bench/%.M: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice) $(wildcard ce
 	@mkdir -p $(@D)
 	@$(JOB) bench/$* tclsh tests/bench.tcl $(*F) $(*D) $(abspath $(B)/bench/runs/$*) $(abspath $@)
 $(B)/conv/%.tcl: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice cells/$(c)/$(c).v) $(wildcard cells/*/*.cms.tcl) \
-		tests/conv.tcl scripts/characterize.tcl $(wildcard scripts/char/*.tcl) scripts/jobs.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
+		tests/conv.tcl scripts/characterize.tcl $(wildcard scripts/char/*.tcl) scripts/jobs.tcl scripts/spice.tcl tech/kit.tcl tech/wire.tcl link/wire.tcl
 	@mkdir -p $(@D)
 	@$(JOB) conv/$* tclsh tests/conv.tcl $(*F) $(*D) $(abspath $(B)/conv/runs/$*) $(abspath $@)
 

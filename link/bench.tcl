@@ -11,6 +11,7 @@
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
 source $top/tech/wire.tcl
+source $top/scripts/spice.tcl
 source $top/link/wire.tcl
 source $top/scripts/jobs.tcl
 
@@ -46,7 +47,9 @@ namespace eval lb {
     # ports of the first subcircuit in an extracted netlist
     proc ports {file} {
         set f [open $file]; set t [read $f]; close $f
-        if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> name p]} { error "$file: no .subckt" }
+        set D [spice::subckts $t]
+        if {![dict size $D]} { error "$file: no .subckt" }
+        lassign [lrange $D 0 1] name p
         return [list $name $p]
     }
     # an instance line: conn maps port names to nodes; every port must be connected

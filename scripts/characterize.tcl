@@ -15,6 +15,7 @@
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
 source $top/scripts/jobs.tcl
+source $top/scripts/spice.tcl
 source $top/link/wire.tcl
 
 namespace eval char {

@@ -11,6 +11,7 @@ set cdir [expr {[info exists env(CELLS_DIR)] ? $env(CELLS_DIR) : "$top/cells"}]
 source $top/tech/template.tcl
 source $top/tech/kit.tcl
 source $top/scripts/magic_load.tcl
+source $top/scripts/spice.tcl
 set cell $env(CELL)
 set tap ${tpl::prefix}tap
 proc width {c} { global cdir; vl_load $cdir $c; return [lindex [property FIXED_BBOX] 2] }   ;# microns
@@ -56,7 +57,7 @@ foreach style {lvs pex} xstyle {ngspice(lvs) ngspice()} {
 foreach style {lvs pex} {
     vl_written $cell.$style.spice.part
     set f [open $cell.$style.spice.part]; set t [read $f]; close $f
-    if {![regexp -line "^\.subckt ctx_$cell (.*)\$" $t -> ports] || "VDD" ni $ports || "VSS" ni $ports} {
+    if {[catch {spice::ports $t ctx_$cell} ports] || "VDD" ni $ports || "VSS" ni $ports} {
         vl_die "[pwd]/$cell.$style.spice.part: no subcircuit ctx_$cell with VDD and VSS ports"
     }
 }

@@ -11,6 +11,7 @@
 # Prints each mismatch; exit 0 all equal, 1 otherwise, 2 nokit.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/kit.tcl
+source $top/scripts/spice.tcl
 kit::require spiceinit mosmodels
 array set a $argv
 set cell $a(-cell); set dir [file normalize $a(-dir)]; set net [file normalize $a(-netlist)]
@@ -42,10 +43,10 @@ set expect [lmap l [split [string trim [exec vvp -n $dir/tb.vvp]] \n] {string tr
 
 # measured: the extracted netlist
 set T 2e-9; set tr 20e-12
-regexp -line "^\\.subckt\\s+(\\S+)\\s+(.*)$" [exec cat $net] -> sub ports
+lassign [lrange [spice::subckts [exec cat $net]] 0 1] sub ports
 # an instance of an extracted subckt, its ports renamed by conn (the others keep their names)
 proc xinst {name file conn} {
-    regexp -line "^\\.subckt\\s+(\\S+)\\s+(.*)$" [exec cat $file] -> s ps
+    lassign [lrange [spice::subckts [exec cat $file]] 0 1] s ps
     return "$name [join [lmap q $ps {expr {[dict exists $conn $q] ? [dict get $conn $q] : $q}}]] $s"
 }
 set cms {}

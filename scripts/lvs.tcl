@@ -11,15 +11,13 @@ set bad {}
 if {![regexp {Final result: Circuits match uniquely\.} $rep]} { lappend bad "circuits do not match uniquely" }
 if {[regexp {Property errors were found} $rep]} { lappend bad "property errors" }
 if {![regexp {Cell pin lists are equivalent\.} $rep]} { lappend bad "pin lists differ" }
-# the ports of subcircuit name in a netlist file, in order ({} where it is not there); a `+' line
-# continues the one before
+# the ports of subcircuit name in a netlist file, in order ({} where it is not there), read as SPICE
+# reads them (scripts/spice.tcl)
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 proc ports {file name} {
     set f [open $file]; set t [read $f]; close $f
-    regsub -all {\n\+} $t " " t
-    foreach {- n p} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $t] {
-        if {[string equal -nocase $n $name]} { return [regexp -all -inline {\S+} $p] }
-    }
-    return {}
+    if {[catch {spice::ports $t $name} p]} { return {} }
+    return $p
 }
 set lp [ports $env(LAYOUT) $env(LCELL)]; set sp [ports $env(SCHEM) $env(SCELL)]
 if {![llength $lp] || ![llength $sp]} {

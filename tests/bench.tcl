@@ -283,8 +283,27 @@ namespace eval bench {
         set p $repo/build/ext/$cell/$cell.pex.spice
         if {![file exists $p]} { error "$p missing (make ext)" }
         set f [open $p]; set t [read $f]; close $f
-        if {![regexp -line "^\\.subckt\\s+(ctx_$cell)\\s+(.*)$" $t -> name ports]} { error "$p: no .subckt ctx_$cell" }
-        return [dict create file $p name $name ports $ports]
+        if {[catch {subckt_ports $t ctx_$cell} ports]} { error "$p: no .subckt ctx_$cell" }
+        return [dict create file $p name ctx_$cell ports $ports]
+    }
+    # the bench's own reading of a subcircuit's ports, as SPICE reads them: comment lines (`*') dropped,
+    # a `+' line continuing the statement before it, keywords and the name without case, the ports
+    # ending at the parameters (`params:' or name=value); an error if there is no such subcircuit
+    proc subckt_ports {text name} {
+        set st {}
+        foreach l [split $text \n] {
+            if {[string index $l 0] eq "*" || [string trim $l] eq ""} continue
+            if {[string index $l 0] eq "+" && [llength $st]} { lset st end "[lindex $st end] [string range $l 1 end]"; continue }
+            lappend st $l
+        }
+        foreach s $st {
+            set w [regexp -all -inline {\S+} $s]
+            if {![string equal -nocase [lindex $w 0] .subckt] || ![string equal -nocase [lindex $w 1] $name]} continue
+            set p {}
+            foreach x [lrange $w 2 end] { if {[string equal -nocase $x params:] || [string first = $x] >= 0} break; lappend p $x }
+            return $p
+        }
+        error "no subcircuit $name"
     }
     # one copy k of the cell: its own supply p<k> (source Vp<k>) and ground g<k> (source Vg<k>, 0 V, so
     # the charge returned to ground is seen); pins on nodes n<k>_<pin>; `tie' pins (side inputs) at a

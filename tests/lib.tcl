@@ -4,6 +4,7 @@ set repo $env(REPO)
 source $repo/tech/kit.tcl
 source $repo/tech/template.tcl
 set build $repo/build
+source $repo/scripts/spice.tcl
 set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set errors {}
 proc fail {msg} { global errors; lappend errors $msg; puts "FAIL: $msg" }
@@ -188,4 +189,45 @@ proc patch_by_content {patchfile path text} {
         }
     }
     return [join $lines \n]
+}
+# A netlist text with subcircuit name's .subckt statement, in whatever form it has (one line, or a line
+# and `+' continuations), written again as one line with the given ports (its keyword, name and
+# parameters kept): so a planted port-order fault lands on any legal form of the file.
+proc with_ports {text name ports} {
+    lassign [spice::statement $text $name] a b stmt
+    set w [regexp -all -inline {\S+} $stmt]
+    set rest [lrange $w [expr {2 + [llength [spice::ports $text $name]]}] end]
+    join [lreplace [split $text \n] $a $b [join [concat [lrange $w 0 1] $ports $rest]]] \n
+}
+# The same statement split over lines: its name and first k ports on the .subckt line, each further
+# port on a `+' line of its own, a comment line between (a legal form that changes nothing).
+proc split_ports {text name k} {
+    lassign [spice::statement $text $name] a b stmt
+    set w [regexp -all -inline {\S+} $stmt]
+    set p [spice::ports $text $name]
+    set rest [lrange $w [expr {2 + [llength $p]}] end]
+    set L [list [join [concat [lrange $w 0 1] [lrange $p 0 [expr {$k - 1}]]]]]
+    foreach x [lrange $p $k end] { lappend L "* (a comment inside the statement)" "+ $x" }
+    if {[llength $rest]} { lappend L "+ [join $rest]" }
+    join [lreplace [split $text \n] $a $b {*}$L] \n
+}
+# The two ports a patch of one subcircuit's .subckt statement exchanges, read from its removed and
+# added lines (each statement joined as SPICE joins it); an error unless it is one exchange of two.
+proc patch_swap {patchfile name} {
+    set f [open $patchfile]; set pl [split [read $f] \n]; close $f
+    set old {}; set new {}
+    foreach l $pl {
+        if {[string match "---*" $l] || [string match "+++*" $l]} continue
+        switch -- [string index $l 0] { - { lappend old [string range $l 1 end] } + { lappend new [string range $l 1 end] } " " { lappend old [string range $l 1 end]; lappend new [string range $l 1 end] } }
+    }
+    set o [spice::ports [join $old \n] $name]; set n [spice::ports [join $new \n] $name]
+    set d [lmap x $o y $n { if {$x eq $y} continue; list $x $y }]
+    if {[llength $d] != 2 || [lindex $d 0] ne [lreverse [lindex $d 1]]} { error "$patchfile: not one exchange of two ports of $name ($o -> $n)" }
+    return [lindex $d 0]
+}
+# A port list with ports a and b exchanged.
+proc swap2 {ports a b} {
+    set i [lsearch -exact $ports $a]; set j [lsearch -exact $ports $b]
+    if {$i < 0 || $j < 0} { error "$a or $b not among the ports ($ports)" }
+    lreplace [lreplace $ports $i $i $b] $j $j $a
 }

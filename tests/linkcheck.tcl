@@ -85,6 +85,23 @@ namespace eval lc {
     }
 
     # --- cells ---------------------------------------------------------------------------------------
+    # the check's own reading of a netlist's first subcircuit: {name ports}, as SPICE reads it (comment
+    # and blank lines dropped, a `+' line continuing the one before, the ports ending at any parameters)
+    proc subckt {text} {
+        set joined ""
+        foreach l [split $text \n] {
+            if {[string index $l 0] eq "*" || [string trim $l] eq ""} continue
+            append joined [expr {[string index $l 0] eq "+" ? " [string range $l 1 end]" : "\n$l"}]
+        }
+        foreach l [split $joined \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {![string equal -nocase [lindex $w 0] .subckt] || [llength $w] < 2} continue
+            set p {}
+            foreach x [lrange $w 2 end] { if {[string equal -nocase $x params:] || [string first = $x] >= 0} break; lappend p $x }
+            return [list [lindex $w 1] $p]
+        }
+        error "no .subckt statement"
+    }
     # a cell's netlist: the kit's from KITCELLS, ours from the build's extraction
     proc netlist {cell} {
         variable repo
@@ -96,7 +113,8 @@ namespace eval lc {
     # subcircuit's name
     proc inst {name cell pins} {
         set f [netlist $cell]
-        if {![regexp -line -nocase {^\.subckt\s+(\S+)\s+(.+)$} [slurp $f] -> sub ports]} { die "$f: no .subckt line" }
+        if {[catch {subckt [slurp $f]} sp]} { die "$f: $sp" }
+        lassign $sp sub ports
         set nodes {}
         foreach p $ports {
             if {![dict exists $pins $p]} { die "$cell: its port $p is not connected" }

@@ -102,7 +102,7 @@ namespace eval char {
         set p $top/build/ext/$cell/$cell.pex.spice
         if {![file exists $p]} { error "$p missing (make ext)" }
         set f [open $p]; set t [read $f]; close $f
-        if {![regexp -line "^\\.subckt\\s+ctx_$cell\\s+(.*)$" $t -> ports]} { error "$p: no subckt ctx_$cell" }
+        if {[catch {spice::ports $t ctx_$cell} ports]} { error "$p: no subckt ctx_$cell" }
         return [list $p $ports]
     }
     proc fmt {x} { return [format %.6g $x] }

@@ -3,8 +3,9 @@
 # scripts/lvs.tcl) against its source netlist tests/cases/vl_chain.v with the cells' CDL.
 # The check must be able to fail: the same layout against a schematic with two inverter inputs
 # swapped, against one missing an inverter, against one made with vl_rx_1's CDL ports swapped in its
-# .subckt line (the schematic connects instances in the LEF's pin order: scripts/cdl.tcl), and a
-# layout with one net's wires removed, must not pass.
+# .subckt statement (the schematic connects instances in the LEF's pin order: scripts/cdl.tcl), and a
+# layout with one net's wires removed, must not pass; vl_rx_1's CDL with its .subckt line continued on
+# a `+' line (the case c-cdl-continuation) must.
 source $env(REPO)/tests/lib.tcl
 kit::require techlef lefdefmap magicrc netgen
 source $repo/tests/cases/block.tcl
@@ -49,15 +50,29 @@ foreach {tag vf} [list swap $sw missing $ms] {
     puts "damaged schematic ($tag): $v"
 }
 
-# damaged CDL: vl_rx_1's A and Y swapped in its .subckt line (the case c-lvs-port-order,
-# tests/fixtures); the schematic connects each instance in the LEF's order, as a user's netlist would
-file mkdir swapcdl/cells/vl_rx_1
-file copy -force $repo/cells/vl_rx_1/vl_rx_1.cdl swapcdl/cells/vl_rx_1/
-if {[catch {exec patch -s -p1 -d swapcdl -i $repo/tests/fixtures/c-lvs-port-order/swap.patch} err]} { fail "c-lvs-port-order: the patch did not apply: $err" } else {
-    set sc [lmap f $cdls {expr {[file tail $f] eq "vl_rx_1.cdl" ? [file normalize swapcdl/cells/vl_rx_1/vl_rx_1.cdl] : $f}}]
-    set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v swapcdl $sc] vl_chain swapcdl]
+# damaged CDL: vl_rx_1's two ports that the case c-lvs-port-order (tests/fixtures) exchanges, exchanged
+# in its .subckt statement in whatever form it has (tests/lib.tcl: with_ports); the schematic connects
+# each instance in the LEF's order, as a user's netlist would.  And the case c-cdl-continuation (that
+# statement split by a `+' line, the same circuit) must pass, with its ports swapped must not.
+# (the cells' CDLs with vl_rx_1's replaced by text t, written in folder tag)
+proc withrx {tag t} {
+    global cdls
+    file mkdir $tag; spit $tag/vl_rx_1.cdl $t
+    lmap f $cdls {expr {[file tail $f] eq "vl_rx_1.cdl" ? [file normalize $tag/vl_rx_1.cdl] : $f}}
+}
+set rx [slurp $repo/cells/vl_rx_1/vl_rx_1.cdl]
+if {[catch {patch_swap $repo/tests/fixtures/c-lvs-port-order/swap.patch vl_rx_1} ab]} { fail "c-lvs-port-order: $ab" } else {
+    set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v swapcdl [withrx swapcdl [with_ports $rx vl_rx_1 [swap2 [spice::ports $rx vl_rx_1] {*}$ab]]]] vl_chain swapcdl]
     check {$v ne "PASS"} "block LVS with vl_rx_1's CDL ports swapped passed"
-    puts "vl_rx_1's CDL with A and Y swapped (c-lvs-port-order): $v"
+    puts "vl_rx_1's CDL with [join $ab { and }] swapped (c-lvs-port-order): $v"
+}
+if {[catch {patch_by_content $repo/tests/fixtures/c-cdl-continuation/continuation.patch cells/vl_rx_1/vl_rx_1.cdl $rx} ct]} { fail "c-cdl-continuation: $ct" } else {
+    set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v contcdl [withrx contcdl $ct]] vl_chain contcdl]
+    check {$v eq "PASS"} "block LVS with vl_rx_1's .subckt line continued on a `+' line (c-cdl-continuation): $v"
+    puts "vl_rx_1's CDL with its .subckt line continued (c-cdl-continuation): $v"
+    set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v contswap [withrx contswap [with_ports $ct vl_rx_1 [swap2 [spice::ports $ct vl_rx_1] A Y]]]] vl_chain contswap]
+    check {$v ne "PASS"} "block LVS with the continued CDL's A and Y swapped passed"
+    puts "the same with A and Y swapped: $v"
 }
 
 # damaged layout: net n8 loses its wires (an open), merged again from the DEF

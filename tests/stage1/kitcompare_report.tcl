@@ -93,9 +93,14 @@ proc ngspice {tag deck} {
 # --- a deck of its own: vl_inv_1's extraction at one FO4 point -------------------------------------------
 proc simulate {pex L sf sr} {
     global vdd model temp
-    set subckt ""
-    regexp -line {^\.subckt\s+(\S+)\s+A\s+Y\s+VDD\s+VSS\s*$} [slurp $pex] -> subckt
-    if {$subckt eq ""} { error "$pex: no subcircuit with ports A Y VDD VSS" }
+    # the extraction's subcircuit (the cell between taps), connected by its port names
+    set D [spice::subckts [slurp $pex]]
+    if {[dict size $D] != 1} { error "$pex: [dict size $D] subcircuits, not one" }
+    lassign $D subckt ports
+    set nodes [dict create A a Y y VDD vdd VSS vss]
+    foreach p $ports { if {![dict exists $nodes $p]} { error "$pex: a port $p the deck does not know" } }
+    if {[llength $ports] != 4} { error "$pex: ports $ports, not A Y VDD VSS" }
+    set inst "X1 [join [lmap p $ports {dict get $nodes $p}]] $subckt"
     # linear ramps whose 20-80 % times are the slews: the whole ramp is slew / 0.6
     set rf [expr {$sf / 0.6}]; set rr [expr {$sr / 0.6}]
     set t1 1e-9; set t2 3e-9
@@ -103,7 +108,7 @@ proc simulate {pex L sf sr} {
     set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
     set deck [join [list "* kitcompare_report: vl_inv_1 at one FO4 point" \
         ".lib [kit::path mosmodels] $model" ".include $pex" ".temp $temp" ".options seed=1" \
-        "Vdd vdd 0 $vdd" "Vss vss 0 0" "Va a 0 PWL($pwl)" "X1 a y vdd vss $subckt" "Cl y 0 $L" \
+        "Vdd vdd 0 $vdd" "Vss vss 0 0" "Va a 0 PWL($pwl)" $inst "Cl y 0 $L" \
         ".tran 0.1p 5n 0 0.2p" \
         ".meas tran df TRIG v(a) VAL=$mid RISE=1 TARG v(y) VAL=$mid FALL=1" \
         ".meas tran dr TRIG v(a) VAL=$mid FALL=1 TARG v(y) VAL=$mid RISE=1" \
@@ -115,7 +120,7 @@ proc simulate {pex L sf sr} {
     # the static supply current of each input state: an operating point with A held
     foreach {k va} [list ilo 0 ihi $vdd] {
         set op [ngspice $k [join [list "* kitcompare_report: vl_inv_1, A at $va V" ".lib [kit::path mosmodels] $model" ".include $pex" ".temp $temp" \
-            "Vdd vdd 0 $vdd" "Vss vss 0 0" "Va a 0 $va" "X1 a y vdd vss $subckt" ".op" ".end"] \n]]
+            "Vdd vdd 0 $vdd" "Vss vss 0 0" "Va a 0 $va" $inst ".op" ".end"] \n]]
         if {![dict exists $op vdd#branch] || ![dict exists $op va#branch]} { error "ngspice gave no supply currents with A at $va V (sim-$k/log)" }
         # the power the cell draws from every source (A's gate current included, as when A is tied high)
         dict set M $k [expr {-$vdd * [dict get $op vdd#branch] - $va * [dict get $op va#branch]}]

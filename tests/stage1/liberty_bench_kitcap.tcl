@@ -28,7 +28,7 @@ foreach l $cdl {
 }
 if {!$on} { fail "$kcell not in the kit's CDL"; finish }
 set f [open $kcell.spice w]; puts $f "* $kcell from [kit::path sccdl], M cards as X\n[join $sp \n]"; close $f
-regexp {^\.SUBCKT\s+(\S+)\s+(.*)$} [lindex $sp 0] -> name ports
+set name $kcell; set ports [bench::subckt_ports [join $sp \n] $kcell]
 set net [dict create file [file normalize $kcell.spice] name $name ports $ports]
 
 set th [bench::thresholds $K]
