@@ -199,17 +199,34 @@ proc with_ports {text name ports} {
     set rest [lrange $w [expr {2 + [llength [spice::ports $text $name]]}] end]
     join [lreplace [split $text \n] $a $b [join [concat [lrange $w 0 1] $ports $rest]]] \n
 }
-# The same statement split over lines: its name and first k ports on the .subckt line, each further
-# port on a `+' line of its own, a comment line between (a legal form that changes nothing).
-proc split_ports {text name k} {
+# The same statement split over lines: its name and first k ports on the .subckt line, then either
+# each further port on a `+' line of its own with a comment line before it (each 1), or the rest on
+# one `+' line (each 0): legal forms that change nothing.
+proc split_ports {text name k {each 1}} {
     lassign [spice::statement $text $name] a b stmt
     set w [regexp -all -inline {\S+} $stmt]
     set p [spice::ports $text $name]
     set rest [lrange $w [expr {2 + [llength $p]}] end]
     set L [list [join [concat [lrange $w 0 1] [lrange $p 0 [expr {$k - 1}]]]]]
-    foreach x [lrange $p $k end] { lappend L "* (a comment inside the statement)" "+ $x" }
-    if {[llength $rest]} { lappend L "+ [join $rest]" }
+    if {$each} {
+        foreach x [lrange $p $k end] { lappend L "* (a comment inside the statement)" "+ $x" }
+        if {[llength $rest]} { lappend L "+ [join $rest]" }
+    } elseif {[llength [concat [lrange $p $k end] $rest]]} { lappend L "+ [join [concat [lrange $p $k end] $rest]]" }
     join [lreplace [split $text \n] $a $b {*}$L] \n
+}
+# The case c-cdl-continuation done to subcircuit name's statement in whatever form it has: the patch's
+# split read from its added lines (how many ports stay on the .subckt line), the statement written
+# that way; an error unless the patch splits that statement.
+proc patch_split {patchfile name text} {
+    set f [open $patchfile]; set pl [split [read $f] \n]; close $f
+    set k ""
+    foreach l $pl {
+        if {[string match "+++*" $l] || [string index $l 0] ne "+"} continue
+        set w [regexp -all -inline {\S+} [string range $l 1 end]]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $name]} { set k [expr {[llength $w] - 2}] }
+    }
+    if {$k eq ""} { error "$patchfile: no .subckt $name among its added lines" }
+    split_ports [with_ports $text $name [spice::ports $text $name]] $name $k 0
 }
 # The two ports a patch of one subcircuit's .subckt statement exchanges, read from its removed and
 # added lines (each statement joined as SPICE joins it); an error unless it is one exchange of two.

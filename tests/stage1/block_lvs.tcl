@@ -66,7 +66,7 @@ if {[catch {patch_swap $repo/tests/fixtures/c-lvs-port-order/swap.patch vl_rx_1}
     check {$v ne "PASS"} "block LVS with vl_rx_1's CDL ports swapped passed"
     puts "vl_rx_1's CDL with [join $ab { and }] swapped (c-lvs-port-order): $v"
 }
-if {[catch {patch_by_content $repo/tests/fixtures/c-cdl-continuation/continuation.patch cells/vl_rx_1/vl_rx_1.cdl $rx} ct]} { fail "c-cdl-continuation: $ct" } else {
+if {[catch {patch_split $repo/tests/fixtures/c-cdl-continuation/continuation.patch vl_rx_1 $rx} ct]} { fail "c-cdl-continuation: $ct" } else {
     set v [lvs $spice flat_vl_chain [schematic $repo/tests/cases/vl_chain.v contcdl [withrx contcdl $ct]] vl_chain contcdl]
     check {$v eq "PASS"} "block LVS with vl_rx_1's .subckt line continued on a `+' line (c-cdl-continuation): $v"
     puts "vl_rx_1's CDL with its .subckt line continued (c-cdl-continuation): $v"

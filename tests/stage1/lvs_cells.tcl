@@ -70,12 +70,13 @@ foreach {cell a b} {vl_inv_1 VDD VSS vl_wdrv_1 A Y} {
     set t [slurp $repo/cells/$cell/$cell.cdl]
     swapped $cell [spit ${cell}_swapped.cdl [with_ports $t $cell [swap2 [spice::ports $t $cell] $a $b]]] "$cell $a and $b swapped"
 }
-# a legal `+' continuation changes nothing: the case c-cdl-continuation (vl_rx_1's .subckt line split,
-# done by content to a copy), and every logic cell's statement split after each of its ports (a
+# a legal `+' continuation changes nothing: the case c-cdl-continuation (vl_rx_1's .subckt statement
+# split where its patch splits it, tests/lib.tcl: patch_split, on a copy of the CDL in whatever form it
+# has), and every logic cell's statement split after each of its ports (a
 # comment line inside) must pass LVS with the same port order; the same split forms with two ports
 # exchanged must still fail
 set cc $repo/tests/fixtures/c-cdl-continuation/continuation.patch
-if {[catch {patch_by_content $cc cells/vl_rx_1/vl_rx_1.cdl [slurp $repo/cells/vl_rx_1/vl_rx_1.cdl]} t]} { fail "c-cdl-continuation: $t" } else {
+if {[catch {patch_split $cc vl_rx_1 [slurp $repo/cells/vl_rx_1/vl_rx_1.cdl]} t]} { fail "c-cdl-continuation: $t" } else {
     set f [spit c-cdl-continuation.cdl $t]
     set v [lvs $build/ext/vl_rx_1/vl_rx_1.lvs.spice ctx_vl_rx_1 $f vl_rx_1 c-cdl-continuation]
     puts "c-cdl-continuation: $v; ports [subports $f vl_rx_1]"

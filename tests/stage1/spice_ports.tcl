@@ -20,7 +20,11 @@ set readers {
     tests/linkcheck.tcl {apply {{t n} { lassign [lc::subckt $t] name p; if {![string equal -nocase $name $n]} { error "first subcircuit $name, not $n" }; return $p }}}
 }
 set rx [slurp $repo/cells/vl_rx_1/vl_rx_1.cdl]
-set cont [patch_by_content $repo/tests/fixtures/c-cdl-continuation/continuation.patch cells/vl_rx_1/vl_rx_1.cdl $rx]
+set cont [patch_split $repo/tests/fixtures/c-cdl-continuation/continuation.patch vl_rx_1 $rx]
+# (the patch itself, done by content, gives the same text where today's CDL is in its one-line form)
+if {![catch {patch_by_content $repo/tests/fixtures/c-cdl-continuation/continuation.patch cells/vl_rx_1/vl_rx_1.cdl $rx} byc]} {
+    check {$byc eq $cont} "c-cdl-continuation: patch_split differs from the patch done by content"
+}
 set contswap [string map {".SUBCKT vl_rx_1 A Y\n" ".SUBCKT vl_rx_1 Y A\n"} $cont]
 check {$contswap ne $cont} "the swapped continuation case did not change the text"
 set cases [list \
