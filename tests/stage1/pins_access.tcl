@@ -18,13 +18,21 @@ puts $out
 check {$rc == 0} "signal pins without Metal2 access (see above)"
 check {[regexp -line {^vl_inv_1 A: ok} $out]} "pin A not reported reachable in the undamaged LEF"
 # on the kit's own Metal2 grid (its tech LEF: PITCH 0.48, OFFSET 0), which a flow uses unless told
-# otherwise: what is reachable there (README and docs/template.md state it: the views need our grid)
+# otherwise: what is reachable there (README and docs/template.md state it: the views need our grid;
+# their count is held to this one)
 set tl [open [kit::path techlef]]; set tt [read $tl]; close $tl
 if {![regexp {LAYER Metal2\s.*?PITCH\s+([0-9.]+)\s*;.*?OFFSET\s+([0-9.]+)\s*;.*?END Metal2} $tt -> kp ko]} { fail "no Metal2 PITCH and OFFSET in the kit's tech LEF" } else {
     check {abs($kp - $tpl::m2_pitch) < 1e-9} "the kit's Metal2 pitch $kp is not the template's $tpl::m2_pitch"
     lassign [access_at $lef $ko] rc0 out0
     set un [regexp -all -line -inline {^\S+ \S+: no Via1 landing} $out0]
     puts "on the kit's Metal2 grid (offset $ko): [llength $un] signal pins unreachable: [join [lmap u $un {string trimright [lrange $u 0 1] :}] {, }]"
+    # what README.md and docs/template.md state of it: "N of the M signal pins"
+    set nsig [llength [regexp -all -line -inline {^\S+ \S+: } $out0]]
+    foreach doc {README.md docs/template.md} {
+        set f [open $repo/$doc]; set dt [string map {\n " "} [read $f]]; close $f
+        if {![regexp {(\d+) of the (\d+) signal pins hold no Via1 landing} $dt -> dn dm]} { fail "$doc: no statement `N of the M signal pins hold no Via1 landing'"; continue }
+        check {$dn == [llength $un] && $dm == $nsig} "$doc: says $dn of the $dm signal pins are unreachable on the kit's grid; the check finds [llength $un] of $nsig"
+    }
 }
 
 set f [open $lef]; set t [read $f]; close $f
