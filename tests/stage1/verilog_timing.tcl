@@ -5,13 +5,16 @@
 # cell_fall (it fell) at the point kit::char `specify' names, read by the tests' own Liberty reader
 # (tests/libread.tcl) in the Liberty's own time_unit, within half a picosecond (the file prints its
 # delays in ns to 1 ps), and its direction the one the arc's timing_sense gives.  So the unit the file
-# declares (its `timescale) and both edges are held, for lib/vireo_link.v (committed) and for what the
+# declares (its `timescale) and both edges are held; and what the file says of them: its header's table
+# point is kit::char's, each specify block's note of its slew and load the Liberty's at that point.
+# For lib/vireo_link.v (committed) and for what the
 # writer (scripts/verilog.tcl) makes of the committed Liberty now (verilog_delays holds the build's
 # regenerated view to the committed one).
 # Damage that must fail (each on a copy): the case c-verilog-timescale (tests/fixtures/
 # c-verilog-timescale: the writer's timescale 1ps/1ps, done to a copy of scripts/verilog.tcl, which then
 # writes the view); a timescale of 10ns; no timescale; one delay doubled; one cell's rise and fall
-# swapped; a specify line dropped; a semicolon dropped (no compile); iverilog missing; the file missing.
+# swapped; a specify line dropped; a note naming another load; the header naming another point; a
+# semicolon dropped (no compile); iverilog missing; the file missing.
 # The limit, one delay alone under a precision of 1 fs: 0.55 ps off either way fails, 0.45 ps passes.
 source $env(REPO)/tests/lib.tcl
 source $repo/tests/libread.tcl
@@ -38,10 +41,10 @@ proc arcs {libfile} {
                 set rel [lr::attr $g related_pin]; set sense [lr::attr $g timing_sense]
                 set v {}
                 foreach k {cell_rise cell_fall} {
-                    lassign [lr::table "timing () \u007b$g\u007d" $rel $k] - - rows
+                    lassign [lr::table "timing () \u007b$g\u007d" $rel $k] i1 i2 rows
                     lappend v [expr {$ns * [lindex $rows $si $li]}]
                 }
-                lappend A [list $c $rel $p $sense {*}$v]
+                lappend A [list $c $rel $p $sense {*}$v [lindex $i1 $si] [lindex $i2 $li]]
             }
         }
     }
@@ -120,10 +123,27 @@ proc judge {A sim} {
     }
     return $E
 }
+# what the file says of its delays: the header's table point, each specify block's slew and load
+proc notes {A vtext} {
+    global si li
+    set E {}
+    if {![regexp {input slew index (\d+) and load index (\d+) \(0-based\)} $vtext -> a b] || $a != $si || $b != $li} {
+        lappend E "the header does not name the point kit::char specify gives (slew index $si, load index $li)"
+    }
+    foreach a $A {
+        lassign $a c in out - - - s l
+        if {![regexp "module $c \\(.*?endmodule" $vtext m]} { lappend E "$c: no module"; continue }
+        if {![regexp "// $in -> $out at input slew (\\S+) ns, load (\\S+) pF" $m -> ms ml]} { lappend E "$c ($in => $out): no note of its slew and load"; continue }
+        foreach {what x y} [list slew $ms $s load $ml $l] {
+            if {![string is double -strict $x] || abs($x - $y) > 1e-5 * abs($y)} { lappend E "$c ($in => $out): the note's $what $x, the Liberty's point $y" }
+        }
+    }
+    return $E
+}
 proc verdict {what vfile want {tag ""}} {
     global A
     if {$tag eq ""} { set tag [regsub -all {\W+} $what _] }
-    if {[catch {judge $A [simulate $vfile $tag]} E]} { set E [list "the check could not run: $E"] }
+    if {[catch {concat [judge $A [simulate $vfile $tag]] [notes $A [slurp $vfile]]} E]} { set E [list "the check could not run: $E"] }
     if {$want eq ""} { check {![llength $E]} "$what: [join $E {; }]" } else {
         check {[llength $E] && [llength [lsearch -all -not -regexp $E $want]] == 0} "$what: expected faults matching `$want' alone, got: [join $E {; }]"
     }
@@ -167,6 +187,10 @@ proc inv {v new} {
 verdict "vl_inv_1's rise delay doubled" [spit x2.v [inv $v "[expr {2 * $r}], $f"]] {^vl_inv_1 \(A fall => Y\): the model answers}
 verdict "vl_inv_1's rise and fall swapped" [spit sw.v [inv $v "$f, $r"]] {^vl_inv_1 \(A (rise|fall) => Y\): the model answers}
 verdict "vl_inv_1's specify line dropped" [spit nosp.v [inv $v "0, 0"]] {^vl_inv_1 .*the model answers in 0\.000}
+regexp -indices {module vl_inv_1 .*?endmodule} $v m
+set nv [string replace $v {*}$m [regsub {(A -> Y at input slew \S+ ns, load )[0-9.e-]+} [string range $v {*}$m] {\10.05}]]
+verdict "vl_inv_1's note names another load" [spit note.v $nv] {^vl_inv_1 \(A => Y\): the note's load 0\.05,}
+verdict "the header names another point" [spit head.v [regsub {input slew index \d+} $v {input slew index 3}]] {^the header does not name}
 verdict "a semicolon dropped" [spit semi.v [string map {"assign Y = ~A;" "assign Y = ~A"} $v]] {could not run: iverilog}
 verdict "the file missing" [file normalize gone.v] {could not run: .*missing}
 set path $env(PATH)
