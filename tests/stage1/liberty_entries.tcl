@@ -15,7 +15,16 @@
 #   cell_leakage_power the mean of the per-state values;
 # - the header's units, thresholds, slew derate and nominal process, voltage, temperature: the kit's
 #   Liberty file of the same corner name (so that the two libraries mix in one STA run);
-# - every logic cell (an output in cells/<c>/<c>.v) present, and no cell without a folder.
+# - every logic cell (an output in cells/<c>/<c>.v) present, and no cell without a folder;
+# - voltage_map VDD the nominal voltage and VSS 0, each pg_pin's voltage_name its own map; the one
+#   operating_conditions group at the nominal process, voltage and temperature, and named the default;
+#   delay_model table_lookup; the templates' variables an input slew and an output load;
+# - dont_use and dont_touch true exactly on the physical cells (no signal pin); every leakage_power and
+#   internal_power drawn from the cell's primary_power pg_pin; every arc combinational, as the cell's
+#   Verilog module is.
+# Not held, and why: the library's default_* attributes (cell leakage, fanout load, pin capacitances,
+# leakage density) stand in only for values a cell leaves out, and every cell states its own (a pin
+# without capacitance, a logic cell without cell_leakage_power fail above); technology (cmos).
 # The table values, pin capacitances and leakage are the independent bench's (liberty_bench).
 # Damage that must fail, each on a copy: the cases c-liberty-limits (the writer's limits min for max)
 # and c-liberty-area (the writer's area doubled), each done to a copy of scripts/liberty.tcl that then
@@ -130,6 +139,23 @@ proc faults {text corner} {
         }
     }
     set lib [lindex [lr::groups $text library] 0 1]
+    # the supplies and the operating point: the nominal ones (held to the kit's above)
+    set vm {}
+    foreach {- n v} [regexp -all -inline {voltage_map\s*\(\s*(\w+)\s*,\s*([^)\s]+)\s*\)} $lib] { dict set vm $n $v }
+    if {![catch {lr::attr $lib nom_voltage} nv] && ![catch {lr::attr $lib nom_temperature} nt] && ![catch {lr::attr $lib nom_process} np]} {
+        foreach {n want} [list VDD $nv VSS 0] {
+            if {![dict exists $vm $n]} { lappend E "library: no voltage_map ($n, ...)" } elseif {[num [dict get $vm $n]] ne [dict get $vm $n] || [dict get $vm $n] != $want} { lappend E "library voltage_map ($n, [dict get $vm $n]), not $want" }
+        }
+        set oc [lr::groups $lib operating_conditions]
+        if {[llength $oc] != 1} { lappend E "library: [llength $oc] operating_conditions groups, not one" } else {
+            lassign [lindex $oc 0] ocn ocb
+            foreach {a want} [list voltage $nv temperature $nt process $np] {
+                if {[catch {lr::attr $ocb $a} x] || [num $x] ne $x || $x != $want} { lappend E "operating_conditions $a [expr {[info exists x] ? $x : "missing"}], not the nominal $want" }
+            }
+            if {[catch {lr::attr $lib default_operating_conditions} x] || $x ne $ocn} { lappend E "default_operating_conditions does not name $ocn" }
+        }
+    }
+    if {[catch {lr::attr $lib delay_model} x] || $x ne "table_lookup"} { lappend E "library delay_model: not table_lookup" }
     set templates {}
     foreach k {lu_table_template power_lut_template} {
         foreach g [lr::groups $lib $k] {
@@ -140,6 +166,8 @@ proc faults {text corner} {
                 if {[regexp "index_$i\\s*\\((\[^)\]*)\\)" $b -> ax]} { dict set t index_$i [lr::nums $ax] }
             }
             dict set templates $n $t
+            if {![dict exists $t variable_1] || [dict get $t variable_1] ni {input_net_transition input_transition_time} || \
+                ([dict exists $t variable_2] && [dict get $t variable_2] ne "total_output_net_capacitance")} { lappend E "$k $n: variables [dict filter $t key variable_*], not an input slew and an output load" }
         }
     }
     set all [tables $lib $templates]
@@ -161,11 +189,18 @@ proc faults {text corner} {
                 if {[num $a] ne $a || abs($a - $want) > 1e-4} { lappend E [format "%s area %s, %s %.4f" $c $a $who $want] }
             }
         }
+        # a physical cell (no signal pin: tap, filler) is kept from synthesis and from resizing; a logic cell not
+        set phys [expr {![llength [lr::groups $ct pin]]}]
+        foreach a {dont_use dont_touch} {
+            set x [expr {[catch {lr::attr $ct $a} y] ? "false" : $y}]
+            if {$x ne ($phys ? "true" : "false")} { lappend E "$c $a $x on a [expr {$phys ? "physical" : "logic"}] cell" }
+        }
         # pg pins
         set pg {}
         foreach g [lr::groups $ct pg_pin] {
             lassign $g p b
             set ty [lr::attr $b pg_type]
+            if {[catch {lr::attr $b voltage_name} vn] || ![dict exists $vm $vn] || $vn ne $p} { lappend E "$c pg_pin $p: voltage_name [expr {[info exists vn] ? $vn : "missing"}], not its own voltage_map" }
             dict set pg $p $ty
             set want [expr {[dict exists $V pins $p] ? [dict get {power primary_power ground primary_ground} [lindex [dict get $V pins $p] 0]] : "none"}]
             if {$ty ne $want} { lappend E "$c pg_pin $p: $ty, the layout's port says $want" }
@@ -238,6 +273,17 @@ proc faults {text corner} {
                 }
             }
         }
+        # the power pin the leakage and the internal energies are drawn from: the cell's primary_power
+        foreach k {leakage_power internal_power} {
+            foreach g [concat [lr::groups $ct $k] {*}[lmap pp [lr::groups $ct pin] { lr::groups [lindex $pp 1] $k }]] {
+                if {[catch {lr::attr [lindex $g 1] related_pg_pin} rp] || ![dict exists $pg $rp] || [dict get $pg $rp] ne "primary_power"} { lappend E "$c $k: related_pg_pin not the cell's primary_power pg_pin" }
+            }
+        }
+        # the arcs' type: combinational, as the cell's Verilog module is (no always block, no reg)
+        set comb [expr {![regexp {\m(always|reg|initial)\M} [slurp $::repo/cells/$c/$c.v]]}]
+        foreach pp [lr::groups $ct pin] { foreach tg [lr::groups [lindex $pp 1] timing] {
+            if {[catch {lr::attr [lindex $tg 1] timing_type} tt] || ($comb && $tt ne "combinational")} { lappend E "$c [lindex $pp 0] timing_type [expr {[info exists tt] ? $tt : "missing"}], the module is [expr {$comb ? "combinational" : "sequential"}]" }
+        } }
         # leakage: the mean of the states
         set st [lmap g [lr::groups $ct leakage_power] { lr::attr [lindex $g 1] value }]
         if {[llength $st]} {
@@ -341,6 +387,12 @@ verdict "vl_rx_1's A an output" [regsub {(cell \(vl_rx_1\).*?pin \(A\) \{\s*dire
 verdict "vl_inv_1's sense positive" [regsub {(cell \(vl_inv_1\).*?timing_sense : )negative_unate;} $base {\1positive_unate;}] $typ {^vl_inv_1 Y timing_sense}
 verdict "the kit's slew thresholds not ours" [regsub {slew_lower_threshold_pct_rise : 20;} $base {slew_lower_threshold_pct_rise : 10;}] $typ {slew_lower_threshold_pct_rise}
 verdict "a min_capacitance on vl_wdrv_1's line" [regsub {(cell \(vl_wdrv_1\).*?max_capacitance : [0-9.]+;)} $base "\\1\n      min_capacitance : 0.0667161;"] $typ {vl_wdrv_1 Y: min_capacitance .* line driver}
+verdict "VDD's voltage_map at 1.08 V" [regsub {voltage_map \(VDD, [0-9.]+\);} $base {voltage_map (VDD, 1.08);}] $typ {voltage_map \(VDD}
+verdict "operating_conditions at 125 C" [regsub {(operating_conditions \(\w+\) \{\s*process : 1;\s*temperature : )25;} $base {\1125;}] $typ {operating_conditions temperature}
+verdict "vl_tap usable" [regsub {(cell \(vl_tap\) \{\s*area : [0-9.]+;\s*dont_touch : true;\s*dont_use : )true;} $base {\1false;}] $typ {^vl_tap dont_use false}
+verdict "vl_inv_1 dont_use" [regsub {(cell \(vl_inv_1\) \{\s*area : [0-9.]+;)} $base "\\1\n    dont_use : true;"] $typ {^vl_inv_1 dont_use true}
+verdict "vl_inv_1's leakage from VSS" [regsub {(cell \(vl_inv_1\).*?leakage_power \(\) \{[^\}]*related_pg_pin : )VDD;} $base {\1VSS;}] $typ {^vl_inv_1 leakage_power: related_pg_pin}
+verdict "vl_inv_1's arc a rising edge" [regsub {(cell \(vl_inv_1\).*?timing_type : )combinational;} $base {\1rising_edge;}] $typ {^vl_inv_1 Y timing_type rising_edge}
 verdict "vl_inv_1 dropped" [regsub {\n  cell \(vl_inv_1\) \{.*?\n  \}\n} $base "\n"] $typ {vl_inv_1: a logic cell not in the Liberty}
-verdict "an empty file" "" $typ {could not run|no table|missing|not in the Liberty}
+verdict "an empty file" "" $typ {could not run|no table|missing|not in the Liberty|delay_model|operating_conditions groups}
 finish
