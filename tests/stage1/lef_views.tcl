@@ -1,4 +1,4 @@
-# needs: lef
+# needs: lef ext
 # What the LEF states about each pin agrees with the other views: every PIN of every MACRO in
 # lib/vireo_link.lef (committed) and build/lib/vireo_link.lef (regenerated) has a DIRECTION and a USE;
 # DIRECTION is the .mag port class (input INPUT, output OUTPUT, bidirectional INOUT), the Verilog
@@ -6,12 +6,17 @@
 # .mag port use (signal SIGNAL, power POWER, ground GROUND) and the Liberty's pg_type (primary_power
 # POWER, primary_ground GROUND); SHAPE ABUTMENT stands exactly where the .mag port says abutment; the
 # LEF's pins are the .mag's ports.  A router reads direction and use from the LEF alone (OpenROAD:
-# dbITerm's io type), so a pin the other views call an input must be one here.
+# dbITerm's io type), so a pin the other views call an input must be one here.  The antenna areas a
+# router's antenna check reads: ANTENNAGATEAREA the gate area on the pin's net (the sum of W x L x m of
+# the CDL's devices gated by it: the hand-written schematic, which LVS holds to the layout),
+# ANTENNADIFFAREA the diffusion on it (the sum of the extraction's ad and as of the terminals on it),
+# each within its print (1e-6 um2), stated exactly where the area is not zero.
 # Damage that must fail (each on a copy): the case c-lef-direction (tests/fixtures/c-lef-direction: the
 # LEF writer swaps DIRECTION INPUT and OUTPUT; done to a copy of scripts/lef.tcl run in Magic, whose LEF
 # must fail on every signal pin, while the unpatched copy's passes); and in LEF text, one pin's
 # direction flipped, its DIRECTION dropped, a garbled DIRECTION, a USE changed, a USE dropped, an
-# ABUTMENT shape dropped and one added, a PIN dropped, the file missing.
+# ABUTMENT shape dropped and one added, an antenna area doubled, dropped, stated where there is none,
+# a PIN dropped, the file missing.
 source $env(REPO)/tests/lib.tcl
 kit::require magicrc
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
@@ -36,6 +41,39 @@ foreach d [lsort [glob -type d $repo/cells/*]] {
         dict set W $c $n mag [list $dir $u $ab]
     }
     foreach {- io p} [regexp -all -inline {(input|output)\s+(\w+)} [slurp $d/$c.v]] { dict set W $c $p verilog [string toupper $io] }
+}
+# the antenna areas (um2) of each signal net: gate from the CDL, diffusion from the extraction
+proc si {v} {
+    if {![regexp {^([-0-9.eE+]+)([a-zA-Z]*)$} $v -> n u] || ![dict exists {"" 1 u 1e-6 p 1e-12 n 1e-9 f 1e-15 m 1e-3} [string tolower $u]]} { error "not a value: $v" }
+    expr {$n * [dict get {"" 1 u 1e-6 p 1e-12 n 1e-9 f 1e-15 m 1e-3} [string tolower $u]]}
+}
+proc devices {text} {
+    # {d g s params} of every MOS device statement (M, or X with w= and l=)
+    set D {}
+    foreach s [spice::statements $text] {
+        set w [regexp -all -inline {\S+} [lindex $s 2]]
+        if {![regexp -nocase {^[MX]} [lindex $w 0]]} continue
+        set P {}; foreach x [lrange $w 6 end] { if {[regexp {^(\w+)=(\S+)$} $x -> k v]} { dict set P [string tolower $k] $v } }
+        if {![dict exists $P w] || ![dict exists $P l]} continue
+        lappend D [list {*}[lrange $w 1 3] $P]
+    }
+    return $D
+}
+foreach c [dict keys $W] {
+    if {[catch {
+        foreach d [devices [slurp $repo/cells/$c/$c.cdl]] {
+            lassign $d - g - P
+            set m [expr {[dict exists $P m] ? [dict get $P m] : 1}]
+            dict set W $c $g gate [expr {([dict exists $W $c $g gate] ? [dict get $W $c $g gate] : 0) + [si [dict get $P w]] * [si [dict get $P l]] * $m * 1e12}]
+        }
+        foreach d [devices [slurp [built ext/$c/$c.lvs.spice]]] {
+            lassign $d dn - sn P
+            foreach {n k} [list $dn ad $sn as] {
+                if {![dict exists $P $k]} continue
+                dict set W $c $n diff [expr {([dict exists $W $c $n diff] ? [dict get $W $c $n diff] : 0) + [si [dict get $P $k]] * 1e12}]
+            }
+        }
+    } e]} { fail "$c: the antenna areas could not be read: $e" }
 }
 if {[catch {
     source $repo/tests/libread.tcl
@@ -74,6 +112,14 @@ proc faults {leftext} {
                 foreach {who want} $others { if {$use ne $want} { lappend E "$c PIN $p: USE $use, $who says $want" } }
             }
             if {$ab != $ma} { lappend E "$c PIN $p: [expr {$ab ? "SHAPE ABUTMENT" : "no SHAPE ABUTMENT"}], the .mag port [expr {$ma ? "says" : "does not say"}] abutment" }
+            if {$mu eq "SIGNAL"} {
+                foreach {k key who} {ANTENNAGATEAREA gate "the CDL's gates" ANTENNADIFFAREA diff "the extraction's diffusion"} {
+                    set want [expr {[dict exists $W $c $p $key] ? [dict get $W $c $p $key] : 0}]
+                    set has [regexp -line "^\\s*$k\\s+(\\S+)\\s*;" $pb -> x]
+                    if {!$has && $want > 0} { lappend E [format "%s PIN %s: no %s, %s on it %.6f um2" $c $p $k $who $want] }
+                    if {$has && (![string is double -strict $x] || abs($x - $want) > 1e-6 + 1e-6 * $want)} { lappend E [format "%s PIN %s: %s %s, %s on it %.6f um2" $c $p $k $x $who $want] }
+                }
+            }
         }
         dict for {p v} [dict get $W $c] { if {[dict exists $v mag] && ![dict exists $pins $p]} { lappend E "$c: port $p has no PIN" } }
     }
@@ -135,6 +181,9 @@ verdict "vl_inv_1 VSS: no SHAPE ABUTMENT" [inpin $lef VSS {^\s*SHAPE ABUTMENT ;\
 verdict "vl_inv_1 A: SHAPE ABUTMENT" [inpin $lef A {(USE SIGNAL ;)} "\\1\n    SHAPE ABUTMENT ;"] {^vl_inv_1 PIN A: SHAPE ABUTMENT}
 regexp {\nMACRO vl_inv_1\n.*?\nEND vl_inv_1\n} $lef mac
 regexp {\n  PIN Y\n.*?\n  END Y\n} $mac pin
+verdict "vl_inv_1 A: ANTENNAGATEAREA doubled" [inpin $lef A {ANTENNAGATEAREA 0\.241800 ;} {ANTENNAGATEAREA 0.483600 ;}] {^vl_inv_1 PIN A: ANTENNAGATEAREA 0\.4836}
+verdict "vl_inv_1 Y: ANTENNADIFFAREA dropped" [inpin $lef Y {^\s*ANTENNADIFFAREA [0-9.]+ ;\n} {}] {^vl_inv_1 PIN Y: no ANTENNADIFFAREA}
+verdict "vl_inv_1 Y: an ANTENNAGATEAREA where no gate is" [inpin $lef Y {(USE SIGNAL ;)} "\\1\n    ANTENNAGATEAREA 0.100000 ;"] {^vl_inv_1 PIN Y: ANTENNAGATEAREA 0\.1}
 verdict "vl_inv_1 Y: PIN dropped" [string map [list $mac [string map [list $pin "\n"] $mac]] $lef] {^vl_inv_1: port Y has no PIN}
 verdict "vl_inv_1: MACRO dropped" [regsub {\nMACRO vl_inv_1\n.*?\nEND vl_inv_1\n} $lef "\n"] {^vl_inv_1: no MACRO}
 verdict "an empty file" "" {no MACRO}
