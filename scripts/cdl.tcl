@@ -9,6 +9,7 @@
 lassign $argv vfile topname out lef
 set cdls [lrange $argv 4 end]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # the cells' pin orders, from the LEF (MACRO ... PIN ... END macro)
 set order {}
@@ -21,6 +22,8 @@ foreach l [split [slurp $lef] \n] {
 set text ""
 foreach f $cdls { append text [string trim [slurp $f]] \n }
 set supplies {VDD VSS}
+# the subcircuits the CDL defines, read as SPICE reads them (a `+' line continues a .subckt line)
+set defined [lmap n [dict keys [spice::subckts $text]] {string tolower $n}]
 
 set v [regsub -all {//[^\n]*|/\*.*?\*/} [slurp $vfile] ""]
 if {![regexp "module\\s+$topname\\s*\\((.*?)\\);(.*?)endmodule" $v -> header body]} {
@@ -31,7 +34,7 @@ set lines [list "$text" "* $topname: from [file tail $vfile]" ".SUBCKT $topname 
 set n 0
 foreach {- cell inst conns} [regexp -all -inline {(\w+)\s+(\w+)\s*\(\s*(\.[^;]*?)\)\s*;} $body] {
     if {![dict exists $order $cell] || ![llength [dict get $order $cell]]} { puts stderr "cdl: no pins of $cell in $lef ($inst)"; exit 1 }
-    if {![regexp -line -nocase "^\\.SUBCKT\\s+$cell\\s" $text]} { puts stderr "cdl: no CDL for $cell ($inst)"; exit 1 }
+    if {[string tolower $cell] ni $defined} { puts stderr "cdl: no CDL for $cell ($inst)"; exit 1 }
     set c [dict create]
     foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\w+)\s*\)} $conns] { dict set c $pin $net }
     set nets {}
