@@ -33,8 +33,9 @@ kit's DRC), openroad, sta, iverilog, tclsh.
 Both take a job count, `make NPROC=2 test` (the default: every core); that many jobs run at once in
 all, build steps, the heavy check jobs (one a cell and corner) and tests together, each test as soon
 as what it reads is made (its `# needs:` line). On 2 cores `make` took 8.5 minutes (aaea127) and
-`.ci/run` (`make test`, build included) 42.8 (f119c22: 2566 s, 5110 CPU-s, 2627 of them the
-independent link check; docs/reports/cost.md, with the cost of each step).
+`.ci/run` (`make test`, build included) 30.3 (b3e3d51: 1816 s, about 3600 CPU-s, 1810 of them the
+independent link check; at f119c22 42.8 min and 5110 CPU-s on a busier machine; docs/reports/cost.md,
+with the cost of each step).
 
 CI does not hold the times above: they are measurements of the runs named beside them, which depend
 on the machine. The figures of docs/ each carry a statement of what CI holds of them

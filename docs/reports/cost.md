@@ -38,6 +38,11 @@ of one run with each other, and runs side by side; not figures of different runs
   failed; 5110 CPU-s: build and check jobs 4814 (the link check's 38 jobs 2627 (the 6 mm least-delay
   lines the dearest, 170-179 each), characterization 1135, bench 578, convergence runs 468),
   tests 296.  The link check is the largest part: CI's time grew from 20.1 min (f02f5f5) to 42.8.
+- **with the view and report checks of issues 31-35**: `.ci/run` on a fresh clone of b3e3d51, empty
+  HOME, `taskset -c 0,1` (NPROC=2), the machine otherwise quiet: 1816 s (30.3 min) wall, 48 passed,
+  0 failed; build and check jobs 3329 CPU-s (the link check 1810, characterization 807, bench 388,
+  convergence runs 320), tests 276.  The same jobs as at f119c22 took about 30 % less CPU (the
+  machine's other load, above); the six new tests add about 40 CPU-s.
 
 ## Per step, per cell and corner (CPU-s, the "after" run; typ_1p20V_25C / slow_1p08V_125C)
 
