@@ -248,3 +248,25 @@ proc swap2 {ports a b} {
     if {$i < 0 || $j < 0} { error "$a or $b not among the ports ($ports)" }
     lreplace [lreplace $ports $i $i $b] $j $j $a
 }
+# Half a unit of a printed number's last digit (its exponent read too): the rounding its text carries.
+proc half {s} {
+    if {![regexp {^-?\d*(?:\.(\d+))?(?:[eE]([-+]?\d+))?$} $s -> d e]} { return 0 }
+    if {$e eq ""} { set e 0 }
+    expr {0.5 * 10.0 ** ($e - [string length $d])}
+}
+# A .mag's ports: dict name -> {use class abutment} (use signal/power/ground, class input/output/
+# bidirectional, abutment 1 where any of the port's labels says so).  An error where two labels of one
+# port disagree on use or class.
+proc magports {magtext} {
+    set P {}
+    foreach {- n use cls ab} [regexp -all -inline -line {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)\nport \d+ \S+ (\w+) (\w+)((?: abutment)?)$} $magtext] {
+        set ab [expr {$ab ne ""}]
+        if {[dict exists $P $n]} {
+            lassign [dict get $P $n] u0 c0 a0
+            if {$u0 ne $use || $c0 ne $cls} { error "port $n's labels disagree ($u0 $c0, $use $cls)" }
+            set ab [expr {$ab || $a0}]
+        }
+        dict set P $n [list $use $cls $ab]
+    }
+    return $P
+}

@@ -134,8 +134,18 @@ proc simulate {pex L sf sr} {
 
 # --- the judge: a report's table against the reading and the simulation -------------------------------------
 # half a unit of the printed last digit
-proc half {s} { expr {[regexp {\.(\d+)$} $s -> d] ? 0.5 * 10.0 ** -[string length $d] : 0.5} }
+# (half: tests/lib.tcl)
 proc near {got want rel s} { expr {abs($got - $want) <= $rel * abs($want) + [half $s]} }
+# a figure of a reading (figures' list) in the report's unit
+proc readval {X f i} {
+    switch -- $f {
+        "area (um2)" { lindex $X 0 }
+        "input capacitance (fF)" { expr {1e3 * [lindex $X 1]} }
+        "leakage (pW)" { lindex $X 2 }
+        "FO4 delay rise / fall (ps)" { expr {1e3 * [lindex $X 4 $i]} }
+        "output transition rise / fall (ps)" { expr {1e3 * [lindex $X 5 $i]} }
+    }
+}
 # the faults of report R against the readings O (ours), K (kit's) and the simulation S
 proc judge {R O K S} {
     global tol
@@ -147,21 +157,20 @@ proc judge {R O K S} {
     }
     foreach {col X} [list 0 $O 1 $K] {
         set who [expr {$col ? "kit" : "ours"}]
-        lassign $X area cap leak - del tra
-        set read [dict create "area (um2)" [list $area] "input capacitance (fF)" [list [expr {1e3 * $cap}]] \
-            "FO4 delay rise / fall (ps)" [lmap x $del {expr {1e3 * $x}}] "output transition rise / fall (ps)" [lmap x $tra {expr {1e3 * $x}}] "leakage (pW)" [list $leak]]
-        dict for {f vs} $read {
-            foreach d [lindex [dict get $R rows $f] $col] v $vs e [lrange {rise fall} 0 [llength $vs]-1] {
-                if {![near $v $d $tol(read) $d]} { lappend E "$f, $who[expr {[llength $vs] > 1 ? " $e" : ""}]: the report $d, its Liberty read [format %.6g $v]" }
+        foreach f $::figs {
+            set ds [lindex [dict get $R rows $f] $col]
+            foreach d $ds e [lrange {rise fall} 0 [llength $ds]-1] i [lrange {0 1} 0 [llength $ds]-1] {
+                set v [readval $X $f $i]
+                if {![near $v $d $tol(read) $d]} { lappend E "$f, $who[expr {[llength $ds] > 1 ? " $e" : ""}]: the report $d, its Liberty read [format %.6g $v]" }
             }
         }
     }
     # ours against the simulation
     set rows [dict get $R rows]
-    foreach {f k sim t} [list "FO4 delay rise / fall (ps)" 0 [list [dict get $S dr] [dict get $S df]] delay \
-            "output transition rise / fall (ps)" 0 [list [dict get $S tr] [dict get $S tf]] tran \
-            "input capacitance (fF)" 0 [list [dict get $S cap]] cap "leakage (pW)" 0 [list [dict get $S leak]] leak \
-            "area (um2)" 0 [list [dict get $S area]] area] {
+    foreach {f sim t} [list "FO4 delay rise / fall (ps)" [list [dict get $S dr] [dict get $S df]] delay \
+            "output transition rise / fall (ps)" [list [dict get $S tr] [dict get $S tf]] tran \
+            "input capacitance (fF)" [list [dict get $S cap]] cap "leakage (pW)" [list [dict get $S leak]] leak \
+            "area (um2)" [list [dict get $S area]] area] {
         foreach d [lindex [dict get $rows $f] 0] v $sim e [lrange {rise fall} 0 [llength $sim]-1] {
             set u [expr {$t eq "delay" || $t eq "tran" ? 1e12 : $t eq "cap" ? 1e15 : $t eq "leak" ? 1e12 : 1}]
             set v [expr {$v * $u}]
@@ -228,16 +237,6 @@ proc with {text f col i v} {
         lappend out $l
     }
     join $out \n
-}
-# a figure of a reading (figures' list) in the report's unit
-proc readval {X f i} {
-    switch -- $f {
-        "area (um2)" { lindex $X 0 }
-        "input capacitance (fF)" { expr {1e3 * [lindex $X 1]} }
-        "leakage (pW)" { lindex $X 2 }
-        "FO4 delay rise / fall (ps)" { expr {1e3 * [lindex $X 4 $i]} }
-        "output transition rise / fall (ps)" { expr {1e3 * [lindex $X 5 $i]} }
-    }
 }
 proc fre {f} { regsub -all {[()/]} $f {\\&} }
 # c-report-figures: its vl_inv_1-vs-kit.md part, each figure it changes done to today's report as the

@@ -28,17 +28,11 @@ set libt [slurp $repo/lib/vireo_link_$corner.lib]
 foreach d [lsort [glob -type d $repo/cells/*]] {
     set c [file tail $d]
     set mag [slurp $d/$c.mag]
-    foreach {- n use cls ab} [regexp -all -inline -line {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)\nport \d+ \S+ (\w+) (\w+)((?: abutment)?)$} $mag] {
-        set dir [dict get {input INPUT output OUTPUT bidirectional INOUT} $cls]
-        set u [string toupper $use]
-        set ab [expr {$ab ne ""}]
-        # a port drawn in several labels: each must say the same; abutment if any label's does
-        if {[dict exists $W $c $n mag]} {
-            lassign [dict get $W $c $n mag] d0 u0 a0
-            if {$d0 ne $dir || $u0 ne $u} { fail "$c.mag: port $n's labels disagree ($d0 $u0, $dir $u)" }
-            set ab [expr {$ab || $a0}]
-        }
-        dict set W $c $n mag [list $dir $u $ab]
+    # (a port drawn in several labels: each must say the same; abutment if any label's does)
+    if {[catch {magports $mag} mp]} { fail "$c.mag: $mp"; continue }
+    dict for {n v} $mp {
+        lassign $v use cls ab
+        dict set W $c $n mag [list [dict get {input INPUT output OUTPUT bidirectional INOUT} $cls] [string toupper $use] $ab]
     }
     foreach {- io p} [regexp -all -inline {(input|output)\s+(\w+)} [slurp $d/$c.v]] { dict set W $c $p verilog [string toupper $io] }
 }

@@ -52,10 +52,7 @@ foreach d [lsort [glob -type d $repo/cells/*]] {
     }
     set u [expr {$sf * 1e-3 * $m1 / double($m2)}]
     dict set views $c area [expr {($x2 - $x1) * $u * ($y2 - $y1) * $u}]
-    set pins {}
-    foreach {- n use cls} [regexp -all -inline -line {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)\nport \d+ \S+ (\w+) (\w+)} $mag] {
-        dict set pins $n [list $use $cls]
-    }
+    if {[catch {magports $mag} pins]} { fail "$c.mag: $pins"; continue }
     dict set views $c pins $pins
     set vm {}
     foreach {- dir p} [regexp -all -inline {(input|output)\s+(\w+)} [slurp $d/$c.v]] { dict set vm $p $dir }
@@ -104,12 +101,7 @@ proc along {T re} {
 }
 # the value itself if it is a number, else "x" (never equal to a value read)
 proc num {s} { if {[string is double -strict $s]} { return $s }; return x }
-# half a unit of a printed number's last digit (mantissa and exponent read apart)
-proc half {s} {
-    if {![regexp {^-?\d*(?:\.(\d+))?(?:[eE]([-+]?\d+))?$} $s -> d e]} { return 0 }
-    if {$e eq ""} { set e 0 }
-    expr {0.5 * 10.0 ** ($e - [string length $d])}
-}
+# (half: tests/lib.tcl)
 # a Liberty function over pin values (dict): 1 or 0
 proc fval {fn vals} {
     set e [string map {"!" " !" "&" " && " "*" " && " "|" " || " "+" " || " "^" " ^ "} [string trim $fn \"]]

@@ -328,7 +328,7 @@ foreach n $notes { puts "not compared: $n" }
 # to the check's probes (the printed figure, give or take half a unit, in [R, 1.1 R)).  Areas are the
 # LEF's: the transmitter's cells, the receiver and their taps' share; the line's repeaters alone (the
 # row says `repeaters') or with the receiving inverter.
-proc half {s} { expr {[regexp {\.(\d+)$} $s -> d] ? 0.5 * 10.0 ** -[string length $d] : 0.5} }
+# (half: tests/lib.tcl)
 # the rows: list of {line-number figure target measured where}, or errors
 proc ofrows {text errs} {
     upvar 1 $errs E
