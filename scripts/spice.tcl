@@ -44,10 +44,7 @@ namespace eval spice {
         return $D
     }
     # the ports of subcircuit name (its name matched without case); an error if it is not there
-    proc ports {text name} {
-        dict for {n p} [subckts $text] { if {[string equal -nocase $n $name]} { return $p } }
-        error "no subcircuit $name"
-    }
+    proc ports {text name} { lindex [parse [lindex [statement $text $name] 2]] 1 }
     # the statement of subcircuit name: {first-line last-line text}; an error if it is not there
     proc statement {text name} {
         foreach s [statements $text] {

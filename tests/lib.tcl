@@ -196,7 +196,7 @@ proc patch_by_content {patchfile path text} {
 proc with_ports {text name ports} {
     lassign [spice::statement $text $name] a b stmt
     set w [regexp -all -inline {\S+} $stmt]
-    set rest [lrange $w [expr {2 + [llength [spice::ports $text $name]]}] end]
+    set rest [lrange $w [expr {2 + [llength [lindex [spice::parse $stmt] 1]]}] end]
     join [lreplace [split $text \n] $a $b [join [concat [lrange $w 0 1] $ports $rest]]] \n
 }
 # The same statement split over lines: its name and first k ports on the .subckt line, then either
@@ -205,7 +205,7 @@ proc with_ports {text name ports} {
 proc split_ports {text name k {each 1}} {
     lassign [spice::statement $text $name] a b stmt
     set w [regexp -all -inline {\S+} $stmt]
-    set p [spice::ports $text $name]
+    set p [lindex [spice::parse $stmt] 1]
     set rest [lrange $w [expr {2 + [llength $p]}] end]
     set L [list [join [concat [lrange $w 0 1] [lrange $p 0 [expr {$k - 1}]]]]]
     if {$each} {
@@ -226,7 +226,7 @@ proc patch_split {patchfile name text} {
         if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $name]} { set k [expr {[llength $w] - 2}] }
     }
     if {$k eq ""} { error "$patchfile: no .subckt $name among its added lines" }
-    split_ports [with_ports $text $name [spice::ports $text $name]] $name $k 0
+    split_ports $text $name $k 0
 }
 # The two ports a patch of one subcircuit's .subckt statement exchanges, read from its removed and
 # added lines (each statement joined as SPICE joins it); an error unless it is one exchange of two.

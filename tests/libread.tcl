@@ -14,7 +14,7 @@ namespace eval lr {
     }
     proc attr {text name} {
         # an attribute of the group itself (not of a group inside it)
-        set depth 0; set out ""
+        set depth 0
         foreach l [split $text \n] {
             if {!$depth && [regexp "^\\s*$name\\s*:\\s*\"?(\[^\";\]+)\"?\\s*;" $l -> v]} { return [string trim $v] }
             incr depth [expr {[regexp -all "\\\{" $l] - [regexp -all "\\\}" $l]}]
